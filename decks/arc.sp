@@ -1,0 +1,17 @@
+* @TITLE@
+.lib "@MODELS@" @PROCESS@
+.include "@NETLIST@"
+.temp @TEMPERATURE@
+.option method=gear reltol=1e-4
+.param vdd=@VDD@
+
+VPWR vpwr 0 {vdd}
+@SOURCES@
+Cload @OUTPUT@ 0 1f
+Xdut @PORTS@ @CELL@
+
+.control
+set num_threads=1
+@POINTS@
+.endc
+.end

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the plan, the sign-off command's help and the machine's facts. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. Where the part is not built yet, the row names the planned test, and the part stands on ``signoff/pending``.
+
+A second reading of the plan against the specification added two cases (S1, S2) on the random telegraph noise study. They were not simulated, because that part is not built yet. Their rules are written into the pending rows of that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 28 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A scaler that multiplies tables by a factor cannot map inv_1 cell_fall at 1.5 ns and 0.5 fF (−63 ps nominal, −44 ps at ΔVtp = +60 mV). At (0.65 ns, 2 fF) the scaled entry was 7.6 ps off against a 2.3 ps bound, so the clean scaler failed and the sign-flip fault had nothing to turn.
+     - Fit and add the change in time units on a 4 × 4 sub-grid of base points 1, 3, 5 and 7, so that the table's corners are measured.
+     - Not built yet. Planned: die library check at unseen points in every interval, at the five offsets, passing on clean code (``plan:scale:die_library``).
+   * - R2
+     - high
+     - An offset fit on periods composed from cell sensitivities returned ΔVtn 6.6 mV low at the die (+21.3, −18.7) mV, because the NAND and NOR rings give a condition number near 8 and the composed nand2_2 slopes were 10 % high.
+     - Quadratic period model per ring flavour from direct ring ``delvto`` runs. The composed model stays as a prediction held to 2 %, misses listed.
+     - Not built yet. Planned: offset recovery over the 100 planted dies and the composed-against-direct slope comparison (``plan:fit:offset_recovery``, ``plan:fit:composed_sensitivity``).
+   * - R3
+     - high
+     - ``write_path_spice`` in OpenSTA 3.1.0 stops on the kit's cell netlist, and with empty subcircuits writes a deck without the cells and without the port's ``set_load``.
+     - Port-only stubs for OpenSTA, the kit netlist included in the deck, and a real load at the end of the chain that both sides see.
+     - Not built yet. Planned: a test that every bulk and supply pin is connected and that the deck's load equals STA's, and the path correlation run (``plan:sta:path_correlation``).
+   * - R4
+     - high
+     - A ngspice error in one cell's session led to the cell being left out with a ``present`` row, and signoff then reported SIGNOFF OPEN with exit 0.
+     - A failed run stops the build with its deck and log kept, and is never cached. Only a measured miss leaves a part out, in a committed row. CI fails when the library lacks a configured cell that no row accounts for.
+     - ``tests/failed_run.test`` plants an invalid device line in a copy of the arc deck and expects the build to exit non-zero with the deck and log kept. ``bin/wobbit pending`` in CI, with ``tests/pending.test``.
+   * - R5
+     - high
+     - The first CI budget of 30 minutes ignored model loading (several seconds per session), ran each planted die as its own deck, and left out the refinement runs.
+     - Few sessions, each looping over many points with ``alter`` and read-back. The grid study runs outside CI and its indexes are committed.
+     - CI wall time of ``.ci/run``, recorded in ``doc/results.md`` for the parts built so far.
+   * - R6
+     - medium
+     - Refinement that tests each axis at half the bound leaves up to the full bound at a table cell's centre, where the two axis errors add.
+     - The grid study tests the centre and the edge midpoints of every table cell at 40 % of the arc bound (2 % or 0.8 ps).
+     - The grid study log in each committed grid file, and the unseen-point check of the library in every build.
+   * - R7
+     - medium
+     - A planted grid shifted by +1.3 mV runs from −18.7 to +21.3 mV and never plants the (−20, −20) corner of the specified range.
+     - Plant ±1.3, ±6.3, ±11.3, ±16.3 and ±21.3 mV on each axis (100 dies).
+     - Not built yet. Planned: the planted-die list in ``tests/cases`` (``plan:fit:offset_recovery``).
+   * - R8
+     - medium
+     - A σ from 100 samples has a 7.1 % standard error, so an exact formula misses the 15 % bound for about one seed in 25.
+     - σ_T is reported with its χ² interval and a paired comparison on the same draws, and a miss is listed rather than failing CI.
+     - Not built yet. Planned: the Monte Carlo run and its report (``plan:jitter:sigma_t``).
+   * - R9
+     - medium
+     - The noise study had no τ window or record length, and ``wrdata`` rounds times near 1 µs to 10 fs, more than one trap's 6 fs effect.
+     - τ of 6 to 10 periods, 4096 periods, 16 segments, crossings read from a binary rawfile. CI runs the unloaded case only.
+     - Not built yet (release 2, ``plan:rtn:lorentzian``).
+   * - S1
+     - medium
+     - With τc = τe = 8 periods the corner lies at 0.040 per period and one decade above it at 0.40, near the Nyquist limit. The period series samples the trap once per period, so its spectrum folds: 1.7 times equation 10 at 0.40 and 2.5 times at 0.5. A correct simulation would fail a plain shape check, or a loose one would pass a wrong roll-off.
+     - Compare the averaged periodogram with equation 10 folded at the ring frequency (summed over f + k/T), with stated bounds for the corner and for the level on each side of it.
+     - Not built yet (release 2). The rule is in the row ``plan:rtn:lorentzian``.
+   * - S2
+     - medium
+     - Dwell times set in periods give the loaded ring a trap about 4.6 times slower than the unloaded one (8 periods are 2.1 ns unloaded and 9.8 ns at the heavy load), so absolute jitter and MTIE at the heavy load grow by about 2 from the trap alone and the load study changes two things at once.
+     - Fix τc and τe in seconds from the unloaded period, and use the same values and trap sequence for every load. Report windows in seconds as well as periods.
+     - Not built yet (release 2). The rule is in the row ``plan:rtn:window_load_study``.

@@ -1,0 +1,13 @@
+library ("wobbit_garbled") {
+    delay_model : "table_lookup" ;
+    cell ("wobbit_inv") {
+        area : 3.75 ;
+        pin ("A") {
+            direction : "input" ;
+        }
+        }
+    }
+    cell ("wobbit_buf") {
+        area : 3.75 ;
+    }
+}

@@ -1,0 +1,10 @@
+library ("wobbit_garbled") {
+    delay_model : "table_lookup" ;
+    cell ("wobbit_inv") {
+        area : 3.75 ;
+        pin ("A") {
+            direction : "input ;
+            capacitance : 0.0023 ;
+        }
+    }
+}

@@ -1,0 +1,168 @@
+package require wobbit::liberty
+package require wobbit::header
+package require wobbit::char
+package require wobbit::grid
+package require wobbit::unseen
+package require wobbit::report
+
+namespace eval ::wobbit::build {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable corner tt_025C_1v80
+}
+
+proc ::wobbit::build::build_folder {} {
+    variable root
+    return [file join $root build]
+}
+
+proc ::wobbit::build::library_path {corner} {
+    return [file join [build_folder] lib $corner wobbit__$corner.lib]
+}
+
+proc ::wobbit::build::cell_path {corner cell} {
+    return [file join [build_folder] char $corner $cell.lib]
+}
+
+# The cells of a corner are those with a committed grid
+proc ::wobbit::build::gridded_cells {corner} {
+    variable root
+    set cells {}
+    foreach path [lsort [glob -nocomplain -directory [file join $root grids $corner] *.grid]] {
+        lappend cells [file rootname [file tail $path]]
+    }
+    if {![llength $cells]} {
+        error "no grid files in grids/$corner"
+    }
+    return $cells
+}
+
+proc ::wobbit::build::kit {corner} {
+    set path [::wobbit::header::kit_library $corner]
+    puts "build: reading $path"
+    set library [::wobbit::liberty::read $path]
+    return [list $library [::wobbit::header::facts $library]]
+}
+
+proc ::wobbit::build::full_name {cell} {
+    if {![string match sky130_fd_sc_hd__* $cell]} {
+        return sky130_fd_sc_hd__$cell
+    }
+    return $cell
+}
+
+# CHARACTERISATION
+
+# Characterises CELLS, writes each one's library file, and assembles the
+# corner library from every gridded cell's file.
+proc ::wobbit::build::characterise {corner cells} {
+    variable root
+    lassign [kit $corner] kit facts
+    set name wobbit__$corner
+    foreach cell $cells {
+        set cell_interface [::wobbit::char::interface $kit $cell]
+        set grid [::wobbit::grid::read [::wobbit::grid::path $root $corner $cell]]
+        puts "build: characterising $cell on a [llength [dict get $grid slew]] x [llength [dict get $grid load]] grid"
+        set measured [::wobbit::char::characterise $facts $cell_interface $grid [build_folder]]
+        set library [::wobbit::char::library $facts $name [list $measured] [list $cell_interface]]
+        set path [cell_path $corner $cell]
+        file mkdir [file dirname $path]
+        ::wobbit::liberty::write_file $library $path
+    }
+    return [assemble $corner $facts]
+}
+
+# Header from the kit facts, then every cell file's templates and cells
+proc ::wobbit::build::assemble {corner facts} {
+    set body [dict get $facts statements]
+    set cells {}
+    foreach cell [gridded_cells $corner] {
+        set path [cell_path $corner $cell]
+        if {![file exists $path]} {
+            error "cell $cell has a grid but no characterisation in $path"
+        }
+        set part [::wobbit::liberty::read $path]
+        lappend body {*}[::wobbit::liberty::children $part lu_table_template]
+        lappend cells {*}[::wobbit::liberty::children $part cell]
+    }
+    set library [::wobbit::liberty::group library [list wobbit__$corner] [concat $body $cells]]
+    dict unset library kind
+    set path [library_path $corner]
+    file mkdir [file dirname $path]
+    ::wobbit::liberty::write_file $library $path
+    puts "build: wrote $path"
+    return $path
+}
+
+# UNSEEN POINTS
+
+proc ::wobbit::build::unseen {corner} {
+    variable root
+    lassign [kit $corner] kit facts
+    set library [::wobbit::liberty::read [library_path $corner]]
+    set comparisons {}
+    foreach cell [gridded_cells $corner] {
+        set cell_interface [::wobbit::char::interface $kit $cell]
+        set grid [::wobbit::grid::read [::wobbit::grid::path $root $corner $cell]]
+        set group [::wobbit::liberty::child $library cell $cell]
+        lappend comparisons [::wobbit::unseen::compare $facts $cell_interface $group $grid [build_folder]]
+    }
+    lassign [::wobbit::unseen::report_lines $corner $comparisons [dict get $facts time_unit]] lines misses
+    set path [file join [build_folder] reports unseen_$corner.txt]
+    ::wobbit::report::write $path $lines
+    puts [join $lines \n]
+    puts "build: wrote $path"
+    return $misses
+}
+
+# GRID STUDY
+
+proc ::wobbit::build::study {corner cells} {
+    variable root
+    lassign [kit $corner] kit facts
+    foreach cell $cells {
+        set cell_interface [::wobbit::char::interface $kit $cell]
+        set grid [::wobbit::grid::study $facts $cell_interface [build_folder]]
+        set path [::wobbit::grid::path $root $corner $cell]
+        ::wobbit::grid::write $path $cell $grid
+        puts "build: wrote $path"
+    }
+    return 0
+}
+
+# COMMANDS
+
+proc ::wobbit::build::main {command arguments} {
+    variable corner
+    set cells [lmap cell $arguments {full_name $cell}]
+    switch -- $command {
+        build {
+            characterise $corner [gridded_cells $corner]
+            set misses [unseen $corner]
+            if {$misses} {
+                puts "build: FAILED, $misses unseen-point misses"
+                return 1
+            }
+            puts "build: done"
+            return 0
+        }
+        char {
+            if {![llength $cells]} {
+                error "char needs the cells to characterise"
+            }
+            characterise $corner $cells
+            return 0
+        }
+        unseen {
+            return [expr {[unseen $corner] ? 1 : 0}]
+        }
+        grid {
+            if {![llength $cells]} {
+                error "grid needs the cells to study"
+            }
+            return [study $corner $cells]
+        }
+    }
+    error "unknown build command $command"
+}
+
+package provide wobbit::build 0.1

@@ -1,0 +1,643 @@
+package require wobbit::liberty
+package require wobbit::header
+package require wobbit::spice
+
+namespace eval ::wobbit::char {
+    variable quantities {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# KIT FILES
+
+proc ::wobbit::char::kit_netlist {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+}
+
+proc ::wobbit::char::kit_models {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+proc ::wobbit::char::subckt_ports {netlist cell} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "cell $cell has no subcircuit in $netlist"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# FUNCTIONS AND ARC-STATES
+
+# A Liberty function string as a Tcl expression over the variables of its pins
+proc ::wobbit::char::function_expr {function pins} {
+    set text [string trim $function]
+    if {$text eq ""} {
+        error "empty function"
+    }
+    set expression ""
+    set position 0
+    set length [string length $text]
+    while {$position < $length} {
+        set character [string index $text $position]
+        if {[regexp -start $position {\A[A-Za-z_][A-Za-z0-9_]*} $text name]} {
+            if {$name ni $pins} {
+                error "function '$function' names $name, which is not an input"
+            }
+            append expression "\$$name"
+            incr position [string length $name]
+            continue
+        }
+        switch -- $character {
+            "!" { append expression "!" }
+            "&" - "*" { append expression " && " }
+            "|" - "+" { append expression " || " }
+            "^" { append expression " ^ " }
+            "(" - ")" { append expression $character }
+            " " - "\t" {}
+            default {
+                error "function '$function' has '$character', which is not understood"
+            }
+        }
+        incr position
+    }
+    return $expression
+}
+
+proc ::wobbit::char::evaluate {expression assignment} {
+    return [apply [list [dict keys $assignment] "expr {($expression) ? 1 : 0}"] {*}[dict values $assignment]]
+}
+
+# Every input with each state of the other inputs that makes the output
+# follow it, in pin order and counting the side states up in binary.
+proc ::wobbit::char::arc_states {function inputs} {
+    set expression [function_expr $function $inputs]
+    set states {}
+    foreach pin $inputs {
+        set others [lmap other $inputs {expr {$other eq $pin ? [continue] : $other}}]
+        set count [llength $others]
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set side [dict create]
+            for {set bit 0} {$bit < $count} {incr bit} {
+                dict set side [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+            }
+            set low [evaluate $expression [dict merge $side [dict create $pin 0]]]
+            set high [evaluate $expression [dict merge $side [dict create $pin 1]]]
+            if {$low == $high} {
+                continue
+            }
+            set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+            lappend states [dict create pin $pin side $side sense $sense]
+        }
+    }
+    if {![llength $states]} {
+        error "function '$function' has no arc"
+    }
+    return $states
+}
+
+proc ::wobbit::char::state_text {state} {
+    set text "[dict get $state pin] ([dict get $state sense])"
+    if {[dict size [dict get $state side]]} {
+        set parts {}
+        dict for {pin value} [dict get $state side] {
+            lappend parts $pin=$value
+        }
+        append text " with [join $parts { }]"
+    }
+    return $text
+}
+
+# CELL INTERFACE
+
+# Pins, function, supplies and area from the kit's cell group. Nothing in it
+# that is a table or a capacitance is used.
+proc ::wobbit::char::interface {kit_library cell} {
+    set group [::wobbit::liberty::child $kit_library cell $cell]
+    set inputs {}
+    set outputs {}
+    set functions [dict create]
+    foreach pin [::wobbit::liberty::children $group pin] {
+        set name [::wobbit::liberty::name $pin]
+        switch -- [::wobbit::liberty::attribute $pin direction] {
+            input { lappend inputs $name }
+            output {
+                lappend outputs $name
+                dict set functions $name [string trim [::wobbit::liberty::attribute $pin function] "\""]
+            }
+            default {
+                error "cell $cell pin $name is neither input nor output"
+            }
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "cell $cell has [llength $outputs] outputs, and only single-output cells are characterised"
+    }
+    set supplies [dict create]
+    foreach pg [::wobbit::liberty::children $group pg_pin] {
+        dict set supplies [::wobbit::liberty::name $pg] [::wobbit::liberty::attribute $pg pg_type]
+    }
+    set output [lindex $outputs 0]
+    return [dict create name $cell group $group inputs $inputs output $output \
+        function [dict get $functions $output] supplies $supplies \
+        states [arc_states [dict get $functions $output] $inputs]]
+}
+
+# Subcircuit ports as deck nodes: supplies by their pg_type, signals by name
+proc ::wobbit::char::port_nodes {cell_interface ports} {
+    set nodes {}
+    foreach port $ports {
+        if {[dict exists $cell_interface supplies $port]} {
+            switch -- [dict get $cell_interface supplies $port] {
+                primary_power - nwell { lappend nodes vpwr }
+                primary_ground - pwell { lappend nodes 0 }
+                default {
+                    error "supply pin $port has pg_type [dict get $cell_interface supplies $port]"
+                }
+            }
+        } elseif {$port in [dict get $cell_interface inputs] || $port eq [dict get $cell_interface output]} {
+            lappend nodes [string tolower $port]
+        } else {
+            error "subcircuit port $port is not a pin of [dict get $cell_interface name]"
+        }
+    }
+    return $nodes
+}
+
+# DECKS
+
+proc ::wobbit::char::number {value} {
+    return [format %.6g $value]
+}
+
+# Transient window after an input edge. The output transition is taken to
+# grow with load from near zero to default_max_transition at max_load, and
+# each point checks afterwards that the output has settled.
+proc ::wobbit::char::window {facts ramp load max_load} {
+    set expected [expr {[dict get $facts default_max_transition] * [dict get $facts time_unit] * $load / $max_load}]
+    return [expr {$ramp + 4.0 * $expected + 0.2e-9}]
+}
+
+proc ::wobbit::char::point_text {facts cell_interface point max_load} {
+    set state [dict get $point state]
+    set tag [dict get $point tag]
+    set vdd [dict get $facts voltage]
+    set slew [expr {[dict get $point slew] * [dict get $facts time_unit]}]
+    set load [expr {[dict get $point load] * [dict get $facts capacitance_unit]}]
+    set rise [::wobbit::header::full_ramp $facts $slew rise]
+    set fall [::wobbit::header::full_ramp $facts $slew fall]
+    set window [window $facts [expr {max($rise, $fall)}] $load $max_load]
+
+    set t1 50e-12
+    set t2 [expr {$t1 + $rise}]
+    set t3 [expr {$t2 + $window}]
+    set t4 [expr {$t3 + $fall}]
+    set stop [expr {$t4 + $window}]
+    # A maximum step of exactly 1 ps left ngspice 45 stuck at a corner of the
+    # input wave ("Timestep too small") at some points, and 0.999 ps does not.
+    set step [expr {0.999 * min(min($rise, $fall) / 20.0, 1e-12)}]
+
+    set alters {}
+    foreach pin [dict get $cell_interface inputs] {
+        set source v[string tolower $pin]
+        if {$pin eq [dict get $state pin]} {
+            set wave [list 0 0 $t1 0 $t2 $vdd $t3 $vdd $t4 0 $stop 0]
+        } else {
+            set level [expr {[dict get $state side $pin] ? $vdd : 0}]
+            set wave [list 0 $level $stop $level]
+        }
+        set wave [lmap value $wave {number $value}]
+        lappend alters "alter @$source\[pwl\] = \[ $wave \]" \
+            "let ${tag}_$source = @$source\[pwl\]" \
+            "echo readback ${tag}_$source \$&${tag}_$source"
+    }
+
+    # Output edges: the first follows the rising input, the second the falling one
+    if {[dict get $state sense] eq "negative_unate"} {
+        set edges {fall rise}
+    } else {
+        set edges {rise fall}
+    }
+    set values [dict create TAG $tag ARC [state_text $state] SLEW [number $slew] LOAD [number $load] \
+        ALTERS [join $alters \n] STEP [number $step] STOP [number $stop] T1 [number $t1] T3 [number $t3] \
+        TEND [number [expr {$stop - 2.0 * $step}]] \
+        INPUT [string tolower [dict get $state pin]] OUTPUT [string tolower [dict get $cell_interface output]] \
+        IN1 [number [expr {[dict get $facts input_threshold_pct_rise] * $vdd / 100.0}]] \
+        IN2 [number [expr {[dict get $facts input_threshold_pct_fall] * $vdd / 100.0}]]]
+    foreach index {1 2} edge $edges {
+        set lower [expr {[dict get $facts slew_lower_threshold_pct_$edge] * $vdd / 100.0}]
+        set upper [expr {[dict get $facts slew_upper_threshold_pct_$edge] * $vdd / 100.0}]
+        dict set values EDGE$index $edge
+        dict set values OUT$index [number [expr {[dict get $facts output_threshold_pct_$edge] * $vdd / 100.0}]]
+        if {$edge eq "rise"} {
+            dict set values FROM$index [number $lower]
+            dict set values TO$index [number $upper]
+        } else {
+            dict set values FROM$index [number $upper]
+            dict set values TO$index [number $lower]
+        }
+    }
+    set text [::wobbit::spice::render [::wobbit::spice::template arc_point.sp] $values]
+    dict set point expected [dict create edges $edges load [number $load] waves [readbacks $alters]]
+    return [list $text $point]
+}
+
+proc ::wobbit::char::readbacks {alters} {
+    set waves [dict create]
+    foreach line $alters {
+        if {[regexp {^alter @(\S+)\[pwl\] = \[ (.*) \]$} $line -> source wave]} {
+            dict set waves $source $wave
+        }
+    }
+    return $waves
+}
+
+proc ::wobbit::char::point_names {tag} {
+    return [lmap name {delay1 slew1 delay2 slew2 start middle end charge1 charge2} {string cat $tag _ $name}]
+}
+
+# One deck for a list of points of one cell. Returns the job for the runner
+# and the points with what each must read back.
+proc ::wobbit::char::deck {facts cell_interface points max_load name} {
+    set cell [dict get $cell_interface name]
+    set ports [subckt_ports [kit_netlist] $cell]
+    set sources {}
+    foreach pin [dict get $cell_interface inputs] {
+        lappend sources "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
+    }
+    set blocks {}
+    set expect {}
+    set checked {}
+    foreach point $points {
+        lassign [point_text $facts $cell_interface $point $max_load] text point
+        lappend blocks $text
+        lappend checked $point
+        lappend expect {*}[point_names [dict get $point tag]]
+    }
+    set text [::wobbit::spice::render [::wobbit::spice::template arc.sp] [dict create \
+        TITLE "wobbit $name" MODELS [kit_models] PROCESS [dict get $facts process] \
+        NETLIST [kit_netlist] TEMPERATURE [number [dict get $facts temperature]] \
+        VDD [number [dict get $facts voltage]] SOURCES [join $sources \n] \
+        OUTPUT [string tolower [dict get $cell_interface output]] \
+        PORTS [join [port_nodes $cell_interface $ports] { }] CELL $cell POINTS [join $blocks \n]]]
+    return [list [dict create name $name deck $text expect $expect] $checked]
+}
+
+# RESULTS
+
+proc ::wobbit::char::readback_values {values name} {
+    if {![dict exists $values $name]} {
+        error "no read-back of $name"
+    }
+    return [dict get $values $name]
+}
+
+# What one point measured, in seconds and farads, after the read-back and
+# settling checks. Any doubt about the run is an error, never a guess.
+proc ::wobbit::char::point_result {facts values point} {
+    set tag [dict get $point tag]
+    set expected [dict get $point expected]
+    set vdd [dict get $facts voltage]
+
+    set got [readback_values $values ${tag}_cload]
+    if {![same_numbers $got [dict get $expected load]]} {
+        error "$tag: load reads back as $got, not [dict get $expected load]"
+    }
+    dict for {source wave} [dict get $expected waves] {
+        set got [readback_values $values ${tag}_$source]
+        if {![same_numbers $got $wave]} {
+            error "$tag: source $source reads back as '$got', not '$wave'"
+        }
+    }
+
+    lassign [dict get $expected edges] first second
+    set levels [dict create rise $vdd fall 0.0]
+    set start [expr {$first eq "rise" ? 0.0 : $vdd}]
+    foreach {name level} [list start $start middle [dict get $levels $first] end [dict get $levels $second]] {
+        set value [dict get $values ${tag}_$name]
+        if {abs($value - $level) > 0.01 * $vdd} {
+            error "$tag: output is at $value V at the $name of its window, not within 1 % of $level V"
+        }
+    }
+
+    set result [dict create]
+    dict set result cell_$first [dict get $values ${tag}_delay1]
+    dict set result cell_$second [dict get $values ${tag}_delay2]
+    set derate [dict get $facts slew_derate_from_library]
+    dict set result ${first}_transition [expr {[dict get $values ${tag}_slew1] / $derate}]
+    dict set result ${second}_transition [expr {[dict get $values ${tag}_slew2] / $derate}]
+    set charge_rise [expr {abs([dict get $values ${tag}_charge1])}]
+    set charge_fall [expr {abs([dict get $values ${tag}_charge2])}]
+    dict set result rise_capacitance [expr {$charge_rise / $vdd}]
+    dict set result fall_capacitance [expr {$charge_fall / $vdd}]
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        if {![string is double -strict [dict get $result $name]]} {
+            error "$tag: $name is not a number"
+        }
+    }
+    if {[dict get $result rise_transition] <= 0 || [dict get $result fall_transition] <= 0} {
+        error "$tag: a transition is not positive"
+    }
+    return $result
+}
+
+proc ::wobbit::char::check_points {facts points values} {
+    foreach point $points {
+        point_result $facts $values $point
+    }
+}
+
+proc ::wobbit::char::same_numbers {got wanted} {
+    if {[llength $got] != [llength $wanted]} {
+        return 0
+    }
+    foreach a $got b $wanted {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            return 0
+        }
+        if {abs($a - $b) > 2e-5 * max(abs($a), abs($b)) + 1e-30} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# SIMULATION OF POINT SETS
+
+# Points are dicts with state (an index into the cell's arc-states), slew and
+# load in library units. They are split into sessions of at most CHUNK points.
+# Returns a list of results in the order of the points.
+proc ::wobbit::char::simulate {facts cell_interface points max_load purpose build {chunk 160}} {
+    set cell [dict get $cell_interface name]
+    set short [string map {sky130_fd_sc_hd__ ""} $cell]
+    set states [dict get $cell_interface states]
+    set jobs {}
+    set tagged {}
+    set part 0
+    for {set first 0} {$first < [llength $points]} {incr first $chunk} {
+        set group {}
+        set index $first
+        foreach point [lrange $points $first [expr {$first + $chunk - 1}]] {
+            set state [lindex $states [dict get $point state]]
+            lappend group [dict create tag p$index state $state slew [dict get $point slew] load [dict get $point load]]
+            incr index
+        }
+        set name [format %s_%s_%s_%02d $short [dict get $facts corner] $purpose $part]
+        lassign [deck $facts $cell_interface $group [expr {$max_load * [dict get $facts capacitance_unit]}] $name] job checked
+        dict set job check [list ::wobbit::char::check_points $facts $checked]
+        lappend jobs $job
+        lappend tagged $name $checked
+        incr part
+    }
+    set outputs [::wobbit::spice::run_jobs $jobs $build]
+    set results {}
+    foreach {name checked} $tagged {
+        set values [dict get $outputs $name]
+        foreach point $checked {
+            lappend results [point_result $facts $values $point]
+        }
+    }
+    return $results
+}
+
+# TABLES
+
+# The arcs of a cell as written: one timing group per input and sense, each
+# from one or more arc-states (indexes into the cell's states).
+proc ::wobbit::char::arcs {cell_interface} {
+    set arcs [dict create]
+    set index 0
+    foreach state [dict get $cell_interface states] {
+        dict lappend arcs [list [dict get $state pin] [dict get $state sense]] $index
+        incr index
+    }
+    return $arcs
+}
+
+# Per point and output edge, the slowest arc-state supplies both the delay
+# and the transition.
+proc ::wobbit::char::slowest {results} {
+    if {![llength $results]} {
+        error "no arc-state results"
+    }
+    set chosen [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        foreach edge {rise fall} {
+            if {[dict get $result cell_$edge] > [dict get $chosen cell_$edge]} {
+                dict set chosen cell_$edge [dict get $result cell_$edge]
+                dict set chosen ${edge}_transition [dict get $result ${edge}_transition]
+            }
+        }
+    }
+    return $chosen
+}
+
+proc ::wobbit::char::geometric_middle {values} {
+    return [expr {sqrt([lindex $values 0] * [lindex $values end])}]
+}
+
+# Grid points of every arc-state, then one capacitance point per input pin
+# at its first arc-state.
+proc ::wobbit::char::grid_points {cell_interface grid} {
+    set points {}
+    set count [llength [dict get $cell_interface states]]
+    for {set state 0} {$state < $count} {incr state} {
+        foreach slew [dict get $grid slew] {
+            foreach load [dict get $grid load] {
+                lappend points [dict create state $state slew $slew load $load]
+            }
+        }
+    }
+    set slew [geometric_middle [dict get $grid slew]]
+    set load [geometric_middle [dict get $grid load]]
+    foreach pin [dict get $cell_interface inputs] {
+        set state 0
+        foreach entry [dict get $cell_interface states] {
+            if {[dict get $entry pin] eq $pin} {
+                break
+            }
+            incr state
+        }
+        if {$state == $count} {
+            error "input $pin has no arc"
+        }
+        lappend points [dict create state $state slew $slew load $load]
+    }
+    return $points
+}
+
+# The load at which the slower output transition reaches default_max_transition
+# at the largest slew, from the last slew row of the grid. Linear between the
+# two loads that bracket it; beyond the last load by at most a tenth of it.
+proc ::wobbit::char::max_capacitance {facts loads row_transitions} {
+    set limit [dict get $facts default_max_transition]
+    if {[llength $loads] < 2 || [llength $loads] != [llength $row_transitions]} {
+        error "max_capacitance needs a row of at least two loads"
+    }
+    if {[lindex $row_transitions 0] >= $limit} {
+        error "transition exceeds default_max_transition already at the smallest load"
+    }
+    set last [expr {[llength $loads] - 1}]
+    for {set index 1} {$index <= $last} {incr index} {
+        if {[lindex $row_transitions $index] >= $limit || $index == $last} {
+            set c0 [lindex $loads [expr {$index - 1}]]
+            set c1 [lindex $loads $index]
+            set t0 [lindex $row_transitions [expr {$index - 1}]]
+            set t1 [lindex $row_transitions $index]
+            if {$t1 <= $t0} {
+                error "transition does not grow with load between $c0 and $c1"
+            }
+            set load [expr {$c0 + ($limit - $t0) * ($c1 - $c0) / ($t1 - $t0)}]
+            if {$load > 1.1 * [lindex $loads end]} {
+                error "max_capacitance lies at $load, past the last grid load [lindex $loads end] by more than a tenth"
+            }
+            return $load
+        }
+    }
+}
+
+# Measures one cell on its grid and returns its tables in library units.
+proc ::wobbit::char::characterise {facts cell_interface grid build} {
+    set slews [dict get $grid slew]
+    set loads [dict get $grid load]
+    if {abs([lindex $slews end] - [dict get $facts default_max_transition]) > 1e-9} {
+        error "the last slew index of [dict get $cell_interface name] is not default_max_transition"
+    }
+    set points [grid_points $cell_interface $grid]
+    set results [simulate $facts $cell_interface $points [lindex $loads end] grid $build]
+    set time [dict get $facts time_unit]
+    set capacitance_unit [dict get $facts capacitance_unit]
+
+    set per_state [llength $slews]
+    set per_state [expr {$per_state * [llength $loads]}]
+    set tables [dict create]
+    set limits {}
+    dict for {arc members} [arcs $cell_interface] {
+        set rows [dict create]
+        foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+            dict set rows $quantity {}
+        }
+        set index 0
+        foreach slew $slews {
+            foreach quantity [dict keys $rows] {
+                set row($quantity) {}
+            }
+            foreach load $loads {
+                set chosen [slowest [lmap member $members {
+                    lindex $results [expr {$member * $per_state + $index}]
+                }]]
+                foreach quantity [dict keys $rows] {
+                    lappend row($quantity) [expr {[dict get $chosen $quantity] / $time}]
+                }
+                incr index
+            }
+            foreach quantity [dict keys $rows] {
+                dict lappend rows $quantity $row($quantity)
+            }
+        }
+        dict set tables $arc $rows
+        foreach member $members {
+            set first [expr {$member * $per_state + ([llength $slews] - 1) * [llength $loads]}]
+            set transitions {}
+            for {set column 0} {$column < [llength $loads]} {incr column} {
+                set result [lindex $results [expr {$first + $column}]]
+                lappend transitions [expr {max([dict get $result rise_transition], [dict get $result fall_transition]) / $time}]
+            }
+            lappend limits [max_capacitance $facts $loads $transitions]
+        }
+    }
+
+    set capacitances [dict create]
+    set offset [expr {[llength [dict get $cell_interface states]] * $per_state}]
+    foreach pin [dict get $cell_interface inputs] result [lrange $results $offset end] {
+        dict set capacitances $pin [dict create \
+            rise [expr {[dict get $result rise_capacitance] / $capacitance_unit}] \
+            fall [expr {[dict get $result fall_capacitance] / $capacitance_unit}]]
+    }
+    return [dict create cell [dict get $cell_interface name] grid $grid tables $tables \
+        capacitance $capacitances max_capacitance [tcl::mathfunc::min {*}$limits]]
+}
+
+# LIBERTY
+
+proc ::wobbit::char::template_name {cell} {
+    return "wobbit_[string map {sky130_fd_sc_hd__ {}} $cell]"
+}
+
+proc ::wobbit::char::template_group {cell grid} {
+    set number ::wobbit::liberty::number
+    return [::wobbit::liberty::group lu_table_template [list [template_name $cell]] [list \
+        [::wobbit::liberty::simple variable_1 input_net_transition] \
+        [::wobbit::liberty::simple variable_2 total_output_net_capacitance] \
+        [::wobbit::liberty::complex index_1 [list [join [lmap value [dict get $grid slew] {$number $value}] {, }]] 1] \
+        [::wobbit::liberty::complex index_2 [list [join [lmap value [dict get $grid load] {$number $value}] {, }]] 1]]]
+}
+
+# The kit's cell group with its tables, capacitances, power and leakage
+# replaced by ours or dropped.
+proc ::wobbit::char::cell_group {cell_interface measured} {
+    set kit [dict get $cell_interface group]
+    set cell [dict get $cell_interface name]
+    set kept_cell {area cell_footprint pg_pin}
+    set kept_pin {direction function related_power_pin related_ground_pin power_down_function}
+    set body {}
+    foreach statement [dict get $kit body] {
+        set kind [dict get $statement kind]
+        set name [expr {$kind eq "group" ? [dict get $statement type] : [dict get $statement name]}]
+        if {$name eq "pin"} {
+            lappend body [pin_group $cell_interface $measured $statement $kept_pin]
+        } elseif {$name in $kept_cell} {
+            lappend body $statement
+        }
+    }
+    return [::wobbit::liberty::group cell [list $cell] $body]
+}
+
+proc ::wobbit::char::pin_group {cell_interface measured pin kept} {
+    set name [::wobbit::liberty::name $pin]
+    set number ::wobbit::liberty::number
+    set body {}
+    foreach statement [dict get $pin body] {
+        if {[dict get $statement kind] eq "simple" && [dict get $statement name] in $kept} {
+            lappend body $statement
+        }
+    }
+    if {$name in [dict get $cell_interface inputs]} {
+        set rise [dict get $measured capacitance $name rise]
+        set fall [dict get $measured capacitance $name fall]
+        lappend body [::wobbit::liberty::simple capacitance [$number [expr {($rise + $fall) / 2.0}]]] \
+            [::wobbit::liberty::simple rise_capacitance [$number $rise]] \
+            [::wobbit::liberty::simple fall_capacitance [$number $fall]]
+        return [::wobbit::liberty::group pin [list $name] $body]
+    }
+
+    lappend body [::wobbit::liberty::simple max_capacitance [$number [dict get $measured max_capacitance]]]
+    set cell [dict get $cell_interface name]
+    set grid [dict get $measured grid]
+    dict for {arc tables} [dict get $measured tables] {
+        lassign $arc related sense
+        set timing [list [::wobbit::liberty::simple related_pin $related 1] \
+            [::wobbit::liberty::simple timing_sense $sense] \
+            [::wobbit::liberty::simple timing_type combinational]]
+        foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
+            lappend timing [::wobbit::liberty::table_group $quantity [template_name $cell] \
+                [dict get $grid slew] [dict get $grid load] [dict get $tables $quantity]]
+        }
+        lappend body [::wobbit::liberty::group timing {} $timing]
+    }
+    return [::wobbit::liberty::group pin [list $name] $body]
+}
+
+# A library of the kit header facts, one template per cell and the cells
+proc ::wobbit::char::library {facts name measured_cells cell_interfaces} {
+    set body [dict get $facts statements]
+    set cells {}
+    foreach measured $measured_cells cell_interface $cell_interfaces {
+        lappend body [template_group [dict get $measured cell] [dict get $measured grid]]
+        lappend cells [cell_group $cell_interface $measured]
+    }
+    set library [::wobbit::liberty::group library [list $name] [concat $body $cells]]
+    dict unset library kind
+    return $library
+}
+
+package provide wobbit::char 0.1

@@ -1,0 +1,37 @@
+# Entry point under sta or tclsh: bin/wobbit puts the subcommand in the environment.
+set ::wobbit_root [file normalize [file join [file dirname [info script]] ..]]
+lappend ::auto_path [file join $::wobbit_root wobbit]
+
+proc wobbit_main {command arguments} {
+    switch -- $command {
+        test {
+            source [file join $::wobbit_root tests all.tcl]
+            return [run_tests $arguments]
+        }
+        pending {
+            package require wobbit::pending
+            set corner tt_025C_1v80
+            lassign [::wobbit::pending::check [file join $::wobbit_root signoff pending] \
+                [file join $::wobbit_root signoff wobbit.toml] \
+                [file join $::wobbit_root build lib $corner wobbit__$corner.lib] $corner] lines ok
+            puts [join $lines \n]
+            return [expr {$ok ? 0 : 1}]
+        }
+        build - grid - unseen - char {
+            package require wobbit::build
+            return [::wobbit::build::main $command $arguments]
+        }
+        default {
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, pending, test)"
+            return 2
+        }
+    }
+}
+
+set command [expr {[info exists ::env(WOBBIT_COMMAND)] ? $::env(WOBBIT_COMMAND) : ""}]
+set arguments [expr {[info exists ::env(WOBBIT_ARGS)] ? $::env(WOBBIT_ARGS) : ""}]
+if {[catch {wobbit_main $command $arguments} status options]} {
+    puts stderr "wobbit: [dict get $options -errorinfo]"
+    exit 1
+}
+exit $status

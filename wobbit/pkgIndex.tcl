@@ -1,0 +1,13 @@
+foreach {name file} {
+    wobbit::liberty liberty.tcl
+    wobbit::header  header.tcl
+    wobbit::spice   spice.tcl
+    wobbit::char    char.tcl
+    wobbit::grid    grid.tcl
+    wobbit::unseen  unseen.tcl
+    wobbit::report  report.tcl
+    wobbit::build   build.tcl
+    wobbit::pending pending.tcl
+} {
+    package ifneeded $name 0.1 [list source [file join $dir $file]]
+}

@@ -1,0 +1,49 @@
+namespace eval ::wobbit::report {}
+
+# Errors as a share of their bound, in bins of a tenth of the bound and one
+# bin for misses. Returns the lines of a text histogram.
+proc ::wobbit::report::histogram {ratios {title "error / bound"}} {
+    if {![llength $ratios]} {
+        error "histogram of no values"
+    }
+    set bins [lrepeat 11 0]
+    foreach ratio $ratios {
+        if {![string is double -strict $ratio] || $ratio < 0} {
+            error "histogram value '$ratio' is not a non-negative number"
+        }
+        set bin [expr {$ratio > 1.0 ? 10 : min(9, int(floor($ratio * 10.0)))}]
+        lset bins $bin [expr {[lindex $bins $bin] + 1}]
+    }
+    set widest [tcl::mathfunc::max {*}$bins]
+    set lines [list $title]
+    for {set bin 0} {$bin < 11} {incr bin} {
+        set label [expr {$bin == 10 ? "  > 1.0  " : [format "%.1f - %.1f" [expr {$bin / 10.0}] [expr {($bin + 1) / 10.0}]]}]
+        set count [lindex $bins $bin]
+        set bar [string repeat # [expr {$widest ? int(ceil(40.0 * $count / $widest)) : 0}]]
+        lappend lines [format "  %s %5d %s" $label $count $bar]
+    }
+    return $lines
+}
+
+# The entry with the greatest value of KEY in a list of dicts
+proc ::wobbit::report::worst {entries key} {
+    if {![llength $entries]} {
+        error "worst of no entries"
+    }
+    set found [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[dict get $entry $key] > [dict get $found $key]} {
+            set found $entry
+        }
+    }
+    return $found
+}
+
+proc ::wobbit::report::write {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+package provide wobbit::report 0.1

@@ -1,0 +1,40 @@
+# wobbit
+
+wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
+
+This release characterises `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_2` at tt_025C_1v80. The other four cells of the specification, the offset fit, the die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine of this kind the two commands below do the whole set-up (they install tcllib's accelerators from Debian when missing):
+
+| command | what it does |
+|---|---|
+| `bin/wobbit build` | characterises every cell with a committed grid at tt, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
+| `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
+
+Other commands: `bin/wobbit char CELL...` characterises some cells and assembles the library again from every cell's file, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit pending` checks the pending list against the written library.
+
+## Tools it needs
+
+| tool | use |
+|---|---|
+| `sta` (OpenSTA 3.1.0) | the Tcl interpreter everything runs in |
+| `ngspice` 45 | every number in the library |
+| tcllib 2.0 with `tcllib-critcl` | `sha256` for the cache keys |
+| the sky130A kit in `$PDK_ROOT` | cell netlists, `libs.tech/combined` models, the tt Liberty header and cell interfaces |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the tests and signoff, checks `signoff/pending`, and prints it.
+
+## Method
+
+- The kit's tt Liberty is read once. Its units, thresholds, slew derate, operating conditions and `default_max_transition` set every measurement point and are written unchanged into our header. Pins, functions, `pg_pin` groups and areas come from the kit's cell groups. No table, index or capacitance is taken from the kit.
+- Arcs and side states come from each cell's function by Boolean difference. An arc with several side states is written with the slowest state at each point.
+- One ngspice session per cell (split into sessions of at most 160 points) loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
+- Pin capacitance is the charge delivered by the input source over a full swing, divided by the swing, at the geometric middle of the grid.
+- `max_capacitance` is the load at which the slower output transition reaches `default_max_transition` at the largest slew, read from the last slew row of the grid.
+- A run that fails, prints an error, or leaves a measurement unset stops the build, which keeps the deck and log under `build/runs/`. Successful runs are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes.
+- The grids are refined once by the grid study and committed. A table cell is split where its centre or an edge midpoint misses bilinear interpolation by more than 2 % or 0.8 ps, up to 15 points per axis.
+
+Results and their runs are in `doc/results.md`. The design review is kept in `doc/design_review.rst`.
