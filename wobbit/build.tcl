@@ -114,6 +114,24 @@ proc ::wobbit::build::unseen {corner} {
     return $misses
 }
 
+# CPU
+
+proc ::wobbit::build::cpu_report {corner} {
+    set lines [list "ngspice CPU at $corner (user and system time of each session, model loading included)" \
+        [format "%-26s %-8s %8s %10s %10s %14s" cell purpose sessions transients "CPU s" "CPU s/point"]]
+    dict for {key entry} $::wobbit::char::cpu {
+        lassign $key cell purpose
+        dict with entry {
+            set per [expr {$transients ? $seconds / $transients : 0.0}]
+            set note [expr {$unknown ? " ($unknown sessions from an older cache entry without CPU)" : ""}]
+            lappend lines [format "%-26s %-8s %8d %10d %10.1f %14.3f%s" $cell $purpose $sessions $transients $seconds $per $note]
+        }
+    }
+    set path [file join [build_folder] reports cpu_$corner.txt]
+    ::wobbit::report::write $path $lines
+    puts [join $lines \n]
+}
+
 # GRID STUDY
 
 proc ::wobbit::build::study {corner cells} {
@@ -138,6 +156,7 @@ proc ::wobbit::build::main {command arguments} {
         build {
             characterise $corner [gridded_cells $corner]
             set misses [unseen $corner]
+            cpu_report $corner
             if {$misses} {
                 puts "build: FAILED, $misses unseen-point misses"
                 return 1

@@ -3,7 +3,26 @@ package require wobbit::header
 package require wobbit::spice
 
 namespace eval ::wobbit::char {
-    variable quantities {cell_rise cell_fall rise_transition fall_transition}
+    variable cpu [dict create]    ;# cell and purpose to sessions, transients and CPU seconds
+}
+
+# CPU of the runs behind a result, for the build's report. A result from the
+# cache carries the CPU of the run that made it.
+proc ::wobbit::char::account {cell purpose transients values} {
+    variable cpu
+    set key [list $cell [regsub {\d+$} $purpose ""]]
+    if {![dict exists $cpu $key]} {
+        dict set cpu $key [dict create sessions 0 transients 0 seconds 0.0 unknown 0]
+    }
+    dict with cpu $key {
+        incr sessions
+        incr transients $transients
+        if {[dict exists $values _cpu_seconds]} {
+            set seconds [expr {$seconds + [dict get $values _cpu_seconds]}]
+        } else {
+            incr unknown
+        }
+    }
 }
 
 # KIT FILES
@@ -33,6 +52,9 @@ proc ::wobbit::char::function_expr {function pins} {
     set text [string trim $function]
     if {$text eq ""} {
         error "empty function"
+    }
+    if {[regexp {[A-Za-z0-9_)]\s+[A-Za-z_(!]} $text]} {
+        error "function '$function' uses an implicit AND, which is not understood"
     }
     set expression ""
     set position 0
@@ -329,8 +351,8 @@ proc ::wobbit::char::point_result {facts values point} {
     set charge_fall [expr {abs([dict get $values ${tag}_charge2])}]
     dict set result rise_capacitance [expr {$charge_rise / $vdd}]
     dict set result fall_capacitance [expr {$charge_fall / $vdd}]
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
-        if {![string is double -strict [dict get $result $name]]} {
+    foreach name {cell_rise cell_fall rise_transition fall_transition rise_capacitance fall_capacitance} {
+        if {![is_number [dict get $result $name]]} {
             error "$tag: $name is not a number"
         }
     }
@@ -338,6 +360,11 @@ proc ::wobbit::char::point_result {facts values point} {
         error "$tag: a transition is not positive"
     }
     return $result
+}
+
+# A finite number: string is double also takes nan and inf
+proc ::wobbit::char::is_number {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
 }
 
 proc ::wobbit::char::check_points {facts points values} {
@@ -392,6 +419,7 @@ proc ::wobbit::char::simulate {facts cell_interface points max_load purpose buil
     set results {}
     foreach {name checked} $tagged {
         set values [dict get $outputs $name]
+        account $cell $purpose [llength $checked] $values
         foreach point $checked {
             lappend results [point_result $facts $values $point]
         }
@@ -418,6 +446,13 @@ proc ::wobbit::char::arcs {cell_interface} {
 proc ::wobbit::char::slowest {results} {
     if {![llength $results]} {
         error "no arc-state results"
+    }
+    foreach result $results {
+        foreach edge {rise fall} {
+            if {![is_number [dict get $result cell_$edge]]} {
+                error "cell_$edge '[dict get $result cell_$edge]' is not a number"
+            }
+        }
     }
     set chosen [lindex $results 0]
     foreach result [lrange $results 1 end] {
@@ -475,6 +510,11 @@ proc ::wobbit::char::max_capacitance {facts loads row_transitions} {
     }
     if {[lindex $row_transitions 0] >= $limit} {
         error "transition exceeds default_max_transition already at the smallest load"
+    }
+    foreach previous [lrange $row_transitions 0 end-1] next [lrange $row_transitions 1 end] {
+        if {![is_number $previous] || ![is_number $next] || $next <= $previous} {
+            error "transition does not grow with load at the largest slew: $row_transitions"
+        }
     }
     set last [expr {[llength $loads] - 1}]
     for {set index 1} {$index <= $last} {incr index} {

@@ -13,6 +13,9 @@ namespace eval ::wobbit::grid {
 }
 
 proc ::wobbit::grid::geometric {first last count} {
+    if {$count < 2 || $first <= 0 || $last <= $first} {
+        error "a geometric index needs two or more points from a positive first value up to a larger last"
+    }
     set values {}
     for {set index 0} {$index < $count} {incr index} {
         lappend values [format %.6g [expr {$first * pow($last / $first, double($index) / ($count - 1))}]]
@@ -176,19 +179,37 @@ proc ::wobbit::grid::splits {facts cell_interface grid measured} {
                         slew  $sm $l1 [expr {($v01 + $v11) / 2.0}] \
                         load  $s0 $lm [expr {($v00 + $v01) / 2.0}] \
                         load  $s1 $lm [expr {($v10 + $v11) / 2.0}]]
+                    set worst [dict create both 0.0 slew 0.0 load 0.0]
                     foreach {axis slew load interpolated} $tests {
                         set direct [arc_value $measured $members $quantity $slew $load]
                         set ratio [expr {abs($interpolated - $direct) / [study_bound $direct]}]
                         lappend ratios $ratio
-                        if {$ratio <= 1.0} {
-                            continue
+                        dict set worst $axis [expr {max([dict get $worst $axis], $ratio)}]
+                    }
+
+                    # A centre miss splits the axis whose edges miss more, or
+                    # both when neither edge shows it (a cross term)
+                    set targets {}
+                    if {[dict get $worst slew] > 1.0} {
+                        lappend targets slew $i [dict get $worst slew]
+                    }
+                    if {[dict get $worst load] > 1.0} {
+                        lappend targets load $j [dict get $worst load]
+                    }
+                    set centre [dict get $worst both]
+                    if {$centre > 1.0 && ![llength $targets]} {
+                        if {[dict get $worst slew] > 2.0 * [dict get $worst load]} {
+                            lappend targets slew $i $centre
+                        } elseif {[dict get $worst load] > 2.0 * [dict get $worst slew]} {
+                            lappend targets load $j $centre
+                        } else {
+                            lappend targets slew $i $centre load $j $centre
                         }
-                        set targets [expr {$axis eq "both" ? [list slew $i load $j] : ($axis eq "slew" ? [list slew $i] : [list load $j])}]
-                        foreach {which interval} $targets {
-                            set split [list $which $interval]
-                            if {![dict exists $wanted $split] || [dict get $wanted $split] < $ratio} {
-                                dict set wanted $split $ratio
-                            }
+                    }
+                    foreach {which interval ratio} $targets {
+                        set split [list $which $interval]
+                        if {![dict exists $wanted $split] || [dict get $wanted $split] < $ratio} {
+                            dict set wanted $split $ratio
                         }
                     }
                 }
@@ -304,6 +325,9 @@ proc ::wobbit::grid::read {path} {
         }
         if {[catch {llength $line} size] || $size != 2 || [lindex $line 0] ni {slew load}} {
             error "$path:$number: expected 'slew {...}' or 'load {...}'"
+        }
+        if {[dict exists $grid [lindex $line 0]]} {
+            error "$path:$number: a second [lindex $line 0] index"
         }
         dict set grid [lindex $line 0] [lindex $line 1]
     }

@@ -51,10 +51,23 @@ proc ::wobbit::pending::gate_rows {rows} {
 
 # The cells of the [library] table of a signoff configuration
 proc ::wobbit::pending::configured_cells {text} {
-    if {![regexp {(?n)^\[library\]\s*$(.*?)(^\[|\Z)} $text -> table]} {
+    set table ""
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            set inside [regexp {^\s*\[library\]\s*(#.*)?$} $line]
+            incr found $inside
+            continue
+        }
+        if {$inside} {
+            append table $line \n
+        }
+    }
+    if {!$found} {
         error "the configuration has no \[library\] table"
     }
-    if {![regexp {(?n)^\s*cells\s*=\s*\[([^\]]*)\]} $table -> list]} {
+    if {![regexp {(?:^|\n)\s*cells\s*=\s*\[([^\]]*)\]} $table -> list]} {
         error "the \[library\] table has no cells list"
     }
     set cells [regexp -all -inline {"[^"]+"} $list]

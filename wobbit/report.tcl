@@ -30,6 +30,11 @@ proc ::wobbit::report::worst {entries key} {
     if {![llength $entries]} {
         error "worst of no entries"
     }
+    foreach entry $entries {
+        if {![string is double -strict [dict get $entry $key]] || [dict get $entry $key] != [dict get $entry $key]} {
+            error "worst: $key '[dict get $entry $key]' is not a number"
+        }
+    }
     set found [lindex $entries 0]
     foreach entry [lrange $entries 1 end] {
         if {[dict get $entry $key] > [dict get $found $key]} {

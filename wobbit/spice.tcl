@@ -29,7 +29,7 @@ proc ::wobbit::spice::render {text values} {
         lappend mapping "@$key@" $value
     }
     set deck [string map $mapping $text]
-    if {[regexp {@[A-Z_]+@} $deck unfilled]} {
+    if {[regexp {@[A-Z0-9_]+@} $deck unfilled]} {
         error "deck template key $unfilled was not given"
     }
     return $deck
@@ -71,6 +71,10 @@ proc ::wobbit::spice::included_files {text {directory .} {section ""}} {
     }
     foreach line $lines {
         if {![regexp -nocase {^\s*\.(include|inc|lib)\s+(\S+)\s*(\S*)} $line -> card name part]} {
+            continue
+        }
+        # A .lib card with one word opens a section and includes nothing
+        if {[string tolower $card] eq "lib" && $part eq ""} {
             continue
         }
         set name [string trim $name {"'}]
@@ -224,7 +228,7 @@ proc ::wobbit::spice::start {job build} {
     write_text [file join $folder deck.sp] [dict get $job deck]
     write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
     set ::env(OMP_NUM_THREADS) 1
-    set command [list | sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder]
+    set command [list | sh -c {cd "$1" || exit 1; ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > cpu.txt; exit $status} sh $folder]
     set channel [open $command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::wobbit::spice::finish $channel $job $build]
@@ -256,6 +260,7 @@ proc ::wobbit::spice::finish {channel job build} {
     }
     if {![llength $problems]} {
         set values [log_values $text]
+        dict set values _cpu_seconds [cpu_seconds [file join $folder cpu.txt]]
         if {[catch {check_values $job $values} problem]} {
             lappend problems $problem
         }
@@ -269,6 +274,23 @@ proc ::wobbit::spice::finish {channel job build} {
         puts "ngspice: finished $name"
     }
     incr running -1
+}
+
+# User and system time of the shell's children, from the second line that
+# the shell's own 'times' printed
+proc ::wobbit::spice::cpu_seconds {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[llength $lines] != 2} {
+        error "$path does not hold two lines of times"
+    }
+    set total 0.0
+    foreach field [lindex $lines 1] {
+        if {![regexp {^(\d+)m([\d.]+)s$} $field -> minutes seconds]} {
+            error "$path: '$field' is not a time"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
 }
 
 proc ::wobbit::spice::check_values {job values} {

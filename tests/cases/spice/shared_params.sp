@@ -1,0 +1,1 @@
+.param wobbit_vth0 = 0.45

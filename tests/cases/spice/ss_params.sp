@@ -1,0 +1,1 @@
+.param wobbit_tox = 4.3e-9

@@ -1,0 +1,1 @@
+.param wobbit_tox = 4.1e-9

@@ -1,0 +1,418 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::test
+
+lappend auto_path [file join $::wobbit_root wobbit]
+package require wobbit::char
+
+namespace eval ::char_test {
+    # Rise and fall thresholds differ so that an edge mix-up shows
+    variable facts {
+        voltage 1.8 time_unit 1e-9 capacitance_unit 1e-12 default_max_transition 1.5
+        input_threshold_pct_rise 50 input_threshold_pct_fall 45
+        output_threshold_pct_rise 55 output_threshold_pct_fall 40
+        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90
+        slew_derate_from_library 0.5
+    }
+    variable nand2 {name sky130_fd_sc_hd__nand2_1 inputs {A B} output Y}
+    variable falling_state {pin A side {B 1} sense negative_unate}
+    variable rising_state {pin A side {B 1} sense positive_unate}
+    variable max_load 5e-14
+}
+
+# Lists of numbers equal to within 1e-9 of the expected value
+proc ::char_test::relative {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-9 * abs($want) + 1e-30} {
+            return 0
+        }
+    }
+    return 1
+}
+::tcltest::customMatch relative ::char_test::relative
+
+# A point of the nand2 at 0.1 ns and 0.01 pF, as point_text builds it
+proc ::char_test::point {state} {
+    variable facts
+    variable nand2
+    variable max_load
+    set point [dict create tag p3 state $state slew 0.1 load 0.01]
+    return [::wobbit::char::point_text $facts $nand2 $point $max_load]
+}
+
+# What ngspice would print for POINT: the read-backs in its own number
+# format and settled levels for the edge order of the point
+proc ::char_test::values {point} {
+    variable facts
+    set vdd [dict get $facts voltage]
+    set expected [dict get $point expected]
+    set values [dict create p3_cload [format %E [dict get $expected load]]]
+    dict for {source wave} [dict get $expected waves] {
+        dict set values p3_$source [lmap number $wave {format %.6E $number}]
+    }
+    if {[lindex [dict get $expected edges] 0] eq "fall"} {
+        set levels [list $vdd 0.0 $vdd]
+    } else {
+        set levels [list 0.0 $vdd 0.0]
+    }
+    foreach name {start middle end} level $levels {
+        dict set values p3_$name $level
+    }
+    return [dict merge $values {
+        p3_delay1 3e-11 p3_slew1 4e-11 p3_delay2 5e-11 p3_slew2 6e-11
+        p3_charge1 -3.6e-15 p3_charge2 5.4e-15
+    }]
+}
+
+proc ::char_test::result_list {result} {
+    lmap name {cell_rise cell_fall rise_transition fall_transition rise_capacitance fall_capacitance} {
+        dict get $result $name
+    }
+}
+
+# Outcome of point_result on the negative-unate point with one value replaced
+proc ::char_test::outcome {name value} {
+    variable facts
+    variable falling_state
+    lassign [point $falling_state] text point
+    set values [dict replace [values $point] $name $value]
+    if {[catch {::wobbit::char::point_result $facts $values $point}]} {
+        return error
+    }
+    return ok
+}
+
+namespace eval ::char_test {
+
+# FUNCTIONS
+
+test char-1.1 {function becomes a Tcl expression} -body {
+    ::wobbit::char::function_expr "(!A&B) | C" {A B C}
+} -result {(!$A && $B) || $C}
+
+test char-1.2 {function naming a pin that is not an input fails} -body {
+    ::wobbit::char::function_expr "(!A&D)" {A B}
+} -returnCodes error -match glob -result {*names D, which is not an input}
+
+test char-1.3 {function with an unknown character fails} -body {
+    ::wobbit::char::function_expr "A#B" {A B}
+} -returnCodes error -match glob -result {*has '#'*}
+
+test char-1.4 {postfix negation is not understood and fails} -body {
+    ::wobbit::char::function_expr "A'" {A}
+} -returnCodes error -match glob -result {*not understood}
+
+test char-1.5 {empty function fails} -body {
+    ::wobbit::char::function_expr "  " {A}
+} -returnCodes error -result {empty function}
+
+# ARC-STATES
+
+test char-2.1 {nand2 has one state per input} -body {
+    ::wobbit::char::arc_states "(!A) | (!B)" {A B}
+} -result {{pin A side {B 1} sense negative_unate} {pin B side {A 1} sense negative_unate}}
+
+test char-2.2 {nor3 holds the other inputs low} -body {
+    ::wobbit::char::arc_states "(!A&!B&!C)" {A B C}
+} -result {{pin A side {B 0 C 0} sense negative_unate} {pin B side {A 0 C 0} sense negative_unate} {pin C side {A 0 B 0} sense negative_unate}}
+
+test char-2.3 {a21oi gives B1 the side states 00, 01 and 10 of A1 A2} -body {
+    ::wobbit::char::arc_states "(!A1&!B1) | (!A2&!B1)" {A1 A2 B1}
+} -result {{pin A1 side {A2 1 B1 0} sense negative_unate} {pin A2 side {A1 1 B1 0} sense negative_unate} {pin B1 side {A1 0 A2 0} sense negative_unate} {pin B1 side {A1 0 A2 1} sense negative_unate} {pin B1 side {A1 1 A2 0} sense negative_unate}}
+
+test char-2.4 {xnor2 gives every pin one state of each sense} -body {
+    ::wobbit::char::arc_states "(!A&!B) | (A&B)" {A B}
+} -result {{pin A side {B 0} sense negative_unate} {pin A side {B 1} sense positive_unate} {pin B side {A 0} sense negative_unate} {pin B side {A 1} sense positive_unate}}
+
+test char-2.5 {constant function has no arc and fails} -body {
+    ::wobbit::char::arc_states "A | !A" {A}
+} -returnCodes error -match glob -result {*has no arc}
+
+test char-2.6 {unknown pin fails in arc_states too} -body {
+    ::wobbit::char::arc_states "(!A) | (!C)" {A B}
+} -returnCodes error -match glob -result {*names C*}
+
+test char-2.7 {a21oi arcs group the three B1 states} -body {
+    set states [::wobbit::char::arc_states "(!A1&!B1) | (!A2&!B1)" {A1 A2 B1}]
+    ::wobbit::char::arcs [dict create states $states]
+} -result {{A1 negative_unate} 0 {A2 negative_unate} 1 {B1 negative_unate} {2 3 4}}
+
+test char-2.8 {xnor2 arcs keep the two senses of a pin apart} -body {
+    set states [::wobbit::char::arc_states "(!A&!B) | (A&B)" {A B}]
+    dict keys [::wobbit::char::arcs [dict create states $states]]
+} -result {{A negative_unate} {A positive_unate} {B negative_unate} {B positive_unate}}
+
+# SLOWEST ARC-STATE
+
+# The slower rise comes from the second result and the slower fall from the
+# first, and neither brings the larger transition of its edge.
+test char-3.1 {slowest takes each edge from its slower state} -body {
+    set first {cell_rise 2e-11 cell_fall 5e-11 rise_transition 4e-11 fall_transition 1e-11}
+    set second {cell_rise 3e-11 cell_fall 4e-11 rise_transition 3e-11 fall_transition 6e-11}
+    set chosen [::wobbit::char::slowest [list $first $second]]
+    lmap name {cell_rise cell_fall rise_transition fall_transition} {dict get $chosen $name}
+} -result {3e-11 5e-11 3e-11 1e-11}
+
+test char-3.2 {slowest gives the same in the other order} -body {
+    set first {cell_rise 2e-11 cell_fall 5e-11 rise_transition 4e-11 fall_transition 1e-11}
+    set second {cell_rise 3e-11 cell_fall 4e-11 rise_transition 3e-11 fall_transition 6e-11}
+    set chosen [::wobbit::char::slowest [list $second $first]]
+    lmap name {cell_rise cell_fall rise_transition fall_transition} {dict get $chosen $name}
+} -result {3e-11 5e-11 3e-11 1e-11}
+
+test char-3.3 {slowest of no results fails} -body {
+    ::wobbit::char::slowest {}
+} -returnCodes error -result {no arc-state results}
+
+test char-3.4 {slowest with a result missing a delay fails} -body {
+    ::wobbit::char::slowest {
+        {cell_rise 2e-11 cell_fall 5e-11 rise_transition 4e-11 fall_transition 1e-11}
+        {cell_rise 3e-11 rise_transition 3e-11 fall_transition 6e-11}
+    }
+} -returnCodes error -match glob -result {*cell_fall*}
+
+test char-3.5 {slowest with a delay that is not a number fails} -body {
+    ::wobbit::char::slowest {
+        {cell_rise 2e-11 cell_fall 5e-11 rise_transition 4e-11 fall_transition 1e-11}
+        {cell_rise nan cell_fall 4e-11 rise_transition 3e-11 fall_transition 6e-11}
+    }
+} -returnCodes error -match glob -result *
+
+# MAX_CAPACITANCE
+
+test char-4.1 {max_capacitance between the bracketing loads} -body {
+    # 0.02 + (1.5 - 0.9) * (0.04 - 0.02) / (2.1 - 0.9)
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} {0.3 0.9 2.1}
+} -match relative -result 0.03
+
+test char-4.2 {max_capacitance on a grid load} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} {0.3 1.5 2.1}
+} -match relative -result 0.02
+
+test char-4.3 {extrapolation to 1.09 times the last load passes} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02} {0.32 1.32}
+} -match relative -result 0.0218
+
+test char-4.4 {extrapolation to 1.11 times the last load fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02} {0.28 1.28}
+} -returnCodes error -match glob -result {*past the last grid load*}
+
+test char-4.5 {transition just under the limit at the smallest load passes} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02} {1.499 2.499}
+} -match relative -result 0.01001
+
+test char-4.6 {transition at the limit already at the smallest load fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02} {1.5 2.5}
+} -returnCodes error -match glob -result {*already at the smallest load}
+
+test char-4.7 {transition that stays flat fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02} {0.8 0.8}
+} -returnCodes error -match glob -result {*does not grow*}
+
+test char-4.8 {transition that falls at the last load fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} {0.3 0.9 0.8}
+} -returnCodes error -match glob -result {*does not grow*}
+
+test char-4.9 {transition that falls before the crossing fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} {1.0 0.9 1.6}
+} -returnCodes error -match glob -result {*does not grow*}
+
+test char-4.10 {more loads than transitions fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} {0.3 0.9}
+} -returnCodes error -match glob -result {*row of at least two loads}
+
+test char-4.11 {one load fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01} {0.3}
+} -returnCodes error -match glob -result {*row of at least two loads}
+
+test char-4.12 {transition that is not a number fails} -body {
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} {0.3 abc 2.1}
+} -returnCodes error -match glob -result *
+
+test char-4.13 {facts without default_max_transition fail} -body {
+    ::wobbit::char::max_capacitance {} {0.01 0.02} {0.3 0.9}
+} -returnCodes error -match glob -result *default_max_transition*
+
+# POINT DECKS
+
+test char-5.1 {negative-unate point falls first} -body {
+    lassign [point $falling_state] text point
+    set expected [dict get $point expected]
+    list [dict get $expected edges] [dict get $expected load] [dict keys [dict get $expected waves]]
+} -result {{fall rise} 1e-14 {va vb}}
+
+test char-5.2 {positive-unate point rises first} -body {
+    lassign [point $rising_state] text point
+    dict get $point expected edges
+} -result {rise fall}
+
+test char-5.3 {side input is held at the rail for the whole run} -body {
+    lassign [point $falling_state] text point
+    set wave [dict get $point expected waves vb]
+    list [llength $wave] [lindex $wave 0] [lindex $wave 1] [lindex $wave 3]
+} -result {4 0 1.8 1.8}
+
+test char-5.4 {input ramps take the full ramp of each edge} -body {
+    lassign [point $falling_state] text point
+    set wave [dict get $point expected waves va]
+    # 0.1 ns x 0.5 x 100 / (80 - 20) and 0.1 ns x 0.5 x 100 / (90 - 10)
+    set rise [expr {[lindex $wave 4] - [lindex $wave 2]}]
+    set fall [expr {[lindex $wave 8] - [lindex $wave 6]}]
+    list [expr {abs($rise / 8.333333e-11 - 1) < 1e-5}] [expr {abs($fall / 6.25e-11 - 1) < 1e-5}]
+} -result {1 1}
+
+test char-5.5 {measurements use the thresholds of their own edge} -body {
+    lassign [point $falling_state] text point
+    lsearch -all -inline -regexp [split $text \n] {^meas tran p3_(delay|slew)}
+} -result {{meas tran p3_delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.72 fall=1} {meas tran p3_slew1 trig v(y) val=1.62 fall=1 targ v(y) val=0.18 fall=1} {meas tran p3_delay2 trig v(a) val=0.81 fall=1 targ v(y) val=0.99 rise=1} {meas tran p3_slew2 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1}}
+
+test char-5.6 {window grows with load} -body {
+    set windows [lmap load {0 1e-14 2e-14 5e-14} {
+        ::wobbit::char::window $facts 1e-10 $load $max_load
+    }]
+    lmap shorter [lrange $windows 0 end-1] longer [lrange $windows 1 end] {expr {$shorter < $longer}}
+} -result {1 1 1}
+
+test char-5.7 {window at half of max_load} -body {
+    # 0.1 ns + 4 x 1.5 ns x 0.5 + 0.2 ns
+    ::wobbit::char::window $facts 1e-10 2.5e-14 $max_load
+} -match relative -result 3.3e-9
+
+# POINT RESULTS
+
+test char-6.1 {negative-unate point result} -body {
+    lassign [point $falling_state] text point
+    # Transitions are divided by the derate 0.5 and charges by 1.8 V
+    result_list [::wobbit::char::point_result $facts [values $point] $point]
+} -match relative -result {5e-11 3e-11 1.2e-10 8e-11 2e-15 3e-15}
+
+test char-6.2 {positive-unate point result} -body {
+    lassign [point $rising_state] text point
+    result_list [::wobbit::char::point_result $facts [values $point] $point]
+} -match relative -result {3e-11 5e-11 8e-11 1.2e-10 2e-15 3e-15}
+
+test char-6.3 {derate of 1 leaves the transitions as measured} -body {
+    lassign [point $falling_state] text point
+    set result [::wobbit::char::point_result [dict replace $facts slew_derate_from_library 1.0] [values $point] $point]
+    list [dict get $result rise_transition] [dict get $result fall_transition]
+} -match relative -result {6e-11 4e-11}
+
+test char-6.4 {load that reads back differently fails} -body {
+    outcome p3_cload 1.001E-14
+} -result error
+
+test char-6.5 {load read back within 1e-5 passes} -body {
+    outcome p3_cload 1.00001E-14
+} -result ok
+
+test char-6.6 {source wave that reads back differently fails} -body {
+    lassign [point $falling_state] text point
+    set wave [lreplace [dict get $point expected waves va] 5 5 1.7]
+    set values [dict replace [values $point] p3_va $wave]
+    ::wobbit::char::point_result $facts $values $point
+} -returnCodes error -match glob -result {p3: source va reads back as*}
+
+test char-6.7 {source wave read back short fails} -body {
+    lassign [point $falling_state] text point
+    set values [dict replace [values $point] p3_vb [lrange [dict get $point expected waves vb] 0 end-1]]
+    ::wobbit::char::point_result $facts $values $point
+} -returnCodes error -match glob -result {p3: source vb reads back as*}
+
+test char-6.8 {missing read-back fails} -body {
+    lassign [point $falling_state] text point
+    ::wobbit::char::point_result $facts [dict remove [values $point] p3_vb] $point
+} -returnCodes error -result {no read-back of p3_vb}
+
+# Rail 1.8 V, so 1 % is 18 mV
+test char-6.9 {output at the start within 1 % of its rail} -body {
+    list [outcome p3_start 1.7822] [outcome p3_start 1.7818] [outcome p3_start 1.8182]
+} -result {ok error error}
+
+test char-6.10 {output in the middle within 1 % of its rail} -body {
+    list [outcome p3_middle 0.0178] [outcome p3_middle 0.0182] [outcome p3_middle -0.0182]
+} -result {ok error error}
+
+test char-6.11 {output at the end within 1 % of its rail} -body {
+    list [outcome p3_end 1.7822] [outcome p3_end 1.7818] [outcome p3_end 1.8182]
+} -result {ok error error}
+
+test char-6.12 {every missing measurement fails} -body {
+    lassign [point $falling_state] text point
+    set passed {}
+    foreach name {delay1 slew1 delay2 slew2 start middle end charge1 charge2} {
+        set values [dict remove [values $point] p3_$name]
+        if {![catch {::wobbit::char::point_result $facts $values $point}]} {
+            lappend passed $name
+        }
+    }
+    set passed
+} -result {}
+
+test char-6.13 {every measurement that is not a number fails} -body {
+    set passed {}
+    foreach name {delay1 slew1 delay2 slew2 start middle end charge1 charge2} {
+        if {[outcome p3_$name abc] eq "ok" || [outcome p3_$name {}] eq "ok"} {
+            lappend passed $name
+        }
+    }
+    set passed
+} -result {}
+
+test char-6.14 {delay that is NaN fails} -body {
+    list [outcome p3_delay1 nan] [outcome p3_delay2 NaN]
+} -result {error error}
+
+test char-6.15 {transition that is zero or negative fails} -body {
+    list [outcome p3_slew1 0] [outcome p3_slew2 -1e-12] [outcome p3_slew2 1e-15]
+} -result {error error ok}
+
+test char-6.16 {check_points fails on the first bad point} -body {
+    lassign [point $falling_state] text point
+    ::wobbit::char::check_points $facts [list $point] [dict replace [values $point] p3_end 0.9]
+} -returnCodes error -match glob -result {p3: output is at 0.9 V at the end*}
+
+# SAME NUMBERS
+
+test char-7.1 {same numbers in another format} -body {
+    ::wobbit::char::same_numbers {5E-11 1.80000E+00 0} {5e-11 1.8 0}
+} -result 1
+
+test char-7.2 {numbers 1.9e-5 apart are the same, 2.1e-5 apart are not} -body {
+    list [::wobbit::char::same_numbers {1.0} {1.000019}] [::wobbit::char::same_numbers {1.000021} {1.0}]
+} -result {1 0}
+
+test char-7.3 {lists of different length differ} -body {
+    list [::wobbit::char::same_numbers {1 2} {1 2 3}] [::wobbit::char::same_numbers {} {1}]
+} -result {0 0}
+
+test char-7.4 {a word or NaN is never the same number} -body {
+    lmap pair {{{1 x} {1 x}} {nan 1} {nan nan}} {
+        expr {[catch {::wobbit::char::same_numbers {*}$pair} same] ? "error" : $same}
+    }
+} -match regexp -result {^(0|error) (0|error) (0|error)$}
+
+# GRID POINTS
+
+test char-8.1 {grid points of every state, then one capacitance point per input} -body {
+    set states [::wobbit::char::arc_states "(!A1&!B1) | (!A2&!B1)" {A1 A2 B1}]
+    set cell_interface [dict create inputs {A1 A2 B1} states $states]
+    set points [::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.01 0.1}}]
+    list [llength $points] [lrange $points 0 3] \
+        [lmap point [lrange $points 30 end] {dict get $point state}]
+} -result {33 {{state 0 slew 0.01 load 0.001} {state 0 slew 0.01 load 0.01} {state 0 slew 0.01 load 0.1} {state 0 slew 1.5 load 0.001}} {0 1 2}}
+
+test char-8.2 {capacitance points sit at the geometric middle of the grid} -body {
+    set cell_interface [dict create inputs {A B} states [::wobbit::char::arc_states "(!A) | (!B)" {A B}]]
+    set point [lindex [::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.1}}] end]
+    list [dict get $point state] [dict get $point slew] [dict get $point load]
+} -match relative -result {1 0.12247448713915891 0.01}
+
+test char-8.3 {input without an arc fails} -body {
+    set cell_interface [dict create inputs {A B} states {{pin A side {B 1} sense negative_unate}}]
+    ::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.1}}
+} -returnCodes error -result {input B has no arc}
+
+}

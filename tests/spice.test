@@ -1,0 +1,249 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::test
+
+lappend auto_path [file join $::wobbit_root wobbit]
+package require wobbit::spice
+
+namespace eval ::spice_test {
+    variable cases [file join $::wobbit_root tests cases spice]
+}
+
+proc ::spice_test::text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::spice_test::put {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::spice_test::temporary_folder {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    return $path
+}
+
+# Included files as {name section} with the folders left off
+proc ::spice_test::included {deck} {
+    variable cases
+    lmap entry [::wobbit::spice::included_files $deck $cases] {
+        list [file tail [lindex $entry 0]] [lindex $entry 1]
+    }
+}
+
+# A copy of the model library and its parameter files in a new folder
+proc ::spice_test::model_copy {} {
+    variable cases
+    set folder [temporary_folder]
+    foreach name {models.lib tt_params.sp ss_params.sp shared_params.sp cells.sp} {
+        file copy [file join $cases $name] $folder
+    }
+    return $folder
+}
+
+proc ::spice_test::append_line {path line} {
+    set channel [open $path a]
+    puts $channel $line
+    close $channel
+}
+
+namespace eval ::spice_test {
+
+# TEMPLATES
+
+test spice-1.1 {render fills every key} -body {
+    ::wobbit::spice::render "x @A@ y @B_C@ @A@" {A 1 B_C 2}
+} -result {x 1 y 2 1}
+
+test spice-1.2 {key that the template lacks fails} -body {
+    ::wobbit::spice::render "x @A@" {A 1 B 2}
+} -returnCodes error -result {deck template has no @B@}
+
+test spice-1.3 {template key left unfilled fails} -body {
+    ::wobbit::spice::render "x @A@ @B@" {A 1}
+} -returnCodes error -result {deck template key @B@ was not given}
+
+test spice-1.4 {template key with a digit left unfilled fails} -body {
+    ::wobbit::spice::render "meas tran x trig v(a) val=@IN1@ rise=1" {}
+} -returnCodes error -match glob -result {*@IN1@*}
+
+test spice-1.5 {point template with OUT2 left unfilled fails} -body {
+    set template [::wobbit::spice::template arc_point.sp]
+    set values [dict create]
+    foreach {- key} [regexp -all -inline {@([A-Z0-9_]+)@} $template] {
+        if {$key ne "OUT2"} {
+            dict set values $key 1
+        }
+    }
+    ::wobbit::spice::render $template $values
+} -returnCodes error -match glob -result {*@OUT2@*}
+
+test spice-1.6 {device parameters of the template are not taken for keys} -body {
+    ::wobbit::spice::render "alter @cload\[capacitance\] = @LOAD@" {LOAD 1e-15}
+} -result {alter @cload[capacitance] = 1e-15}
+
+test spice-1.7 {missing template fails} -body {
+    ::wobbit::spice::template no_such_deck.sp
+} -returnCodes error -match glob -result {deck template *no_such_deck.sp is missing}
+
+# LOG VALUES
+
+test spice-2.1 {log values keep measurements and read-backs only} -body {
+    lsort [dict keys [::wobbit::spice::log_values [text [file join $cases sample_run.txt]]]]
+} -result {p0_charge1 p0_charge2 p0_cload p0_delay1 p0_delay2 p0_end p0_middle p0_slew1 p0_slew2 p0_start p0_va p1_cload p1_delay1 p1_va}
+
+test spice-2.2 {measurement value comes before targ and trig} -body {
+    set values [::wobbit::spice::log_values [text [file join $cases sample_run.txt]]]
+    list [dict get $values p0_delay1] [dict get $values p0_charge1] [dict get $values p1_delay1]
+} -result {-3.805066e-11 -3.70148e-15 3.304587e-11}
+
+test spice-2.3 {read-back keeps every number of the line} -body {
+    set values [::wobbit::spice::log_values [text [file join $cases sample_run.txt]]]
+    list [dict get $values p1_va] [dict get $values p0_cload]
+} -result {{0 0 5E-11 0 2.55E-09 1.8 7.05E-09 1.8 9.55E-09 0 1.405E-08 0} 1E-15}
+
+test spice-2.4 {garbled values are left out} -body {
+    set values [::wobbit::spice::log_values [text [file join $cases sample_run.txt]]]
+    lmap name {p1_slew1 p1_delay2 p1_slew2 p1_start} {dict exists $values $name}
+} -result {0 0 0 0}
+
+test spice-2.5 {empty log has no values} -body {
+    ::wobbit::spice::log_values ""
+} -result {}
+
+# LOG ERRORS
+
+test spice-3.1 {clean log has no errors} -body {
+    ::wobbit::spice::log_errors [text [file join $cases sample_run.txt]]
+} -result {}
+
+test spice-3.2 {error line is found} -body {
+    set log [text [file join $cases sample_run.txt]]
+    ::wobbit::spice::log_errors "$log\nError: unknown subckt: xbroken n1 n2 nosuchsubckt\n"
+} -result {{Error: unknown subckt: xbroken n1 n2 nosuchsubckt}}
+
+test spice-3.3 {timestep too small is found} -body {
+    set log [text [file join $cases sample_run.txt]]
+    ::wobbit::spice::log_errors "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22\n$log"
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22}}
+
+test spice-3.4 {failed measurement is found} -body {
+    set log [text [file join $cases sample_run.txt]]
+    ::wobbit::spice::log_errors "$log\n meas tran p1_slew2 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1 failed!\n"
+} -result {{meas tran p1_slew2 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1 failed!}}
+
+test spice-3.5 {a measurement named like an error is not one} -body {
+    ::wobbit::spice::log_errors "errors = 0\np0_error = 1e-12\n"
+} -result {}
+
+# VALUE CHECKS
+
+test spice-4.1 {every expected value present passes} -body {
+    ::wobbit::spice::check_values {expect {p0_delay1 p0_slew1}} {p0_delay1 1e-11 p0_slew1 2e-11 p0_extra 3}
+} -result {}
+
+test spice-4.2 {missing expected value fails} -body {
+    ::wobbit::spice::check_values {expect {p0_delay1 p0_slew1 p0_delay2}} {p0_delay1 1e-11}
+} -returnCodes error -result {2 measurement(s) unset, first p0_slew1}
+
+test spice-4.3 {failing check command fails} -body {
+    set job [dict create expect p0_delay1 check [list apply {{limit values} {
+        if {[dict get $values p0_delay1] > $limit} {
+            error "p0_delay1 over $limit"
+        }
+    }} 1e-11]]
+    list [catch {::wobbit::spice::check_values $job {p0_delay1 5e-12}}] \
+        [catch {::wobbit::spice::check_values $job {p0_delay1 2e-11}} message] $message
+} -result {0 1 {p0_delay1 over 1e-11}}
+
+test spice-4.4 {values that are not a dict fail} -body {
+    ::wobbit::spice::check_values {expect p0_delay1} {p0_delay1 1e-11 p0_slew1}
+} -returnCodes error -result {values are not a dict}
+
+# INCLUDED FILES
+
+test spice-5.1 {lib section and include are followed} -body {
+    included ".lib \"models.lib\" tt\n.include \"cells.sp\"\n"
+} -result {{models.lib tt} {tt_params.sp {}} {models.lib shared} {shared_params.sp {}} {cells.sp {}}}
+
+test spice-5.2 {only the named section is followed} -body {
+    included ".LIB models.lib ss\n"
+} -result {{models.lib ss} {ss_params.sp {}} {models.lib shared} {shared_params.sp {}}}
+
+test spice-5.3 {missing file in the named section fails} -body {
+    included ".lib \"models.lib\" ff\n"
+} -returnCodes error -match glob -result {deck includes *missing_params.sp, which cannot be read}
+
+test spice-5.4 {section the library lacks fails} -body {
+    included ".lib \"models.lib\" nokit\n"
+} -returnCodes error -result {no section nokit in a model library}
+
+test spice-5.5 {missing included file fails} -body {
+    included "* deck\n.include \"nofile.sp\"\n"
+} -returnCodes error -match glob -result {deck includes *nofile.sp, which cannot be read}
+
+test spice-5.6 {comment and text lines are not followed} -body {
+    included "* .include \"nofile.sp\"\nR1 a b 1k\n.inc cells.sp\n"
+} -result {{cells.sp {}}}
+
+test spice-5.7 {a file included twice is listed once} -body {
+    included ".include cells.sp\n.include \"cells.sp\"\n"
+} -result {{cells.sp {}}}
+
+# CACHE KEY
+
+test spice-6.1 {key is stable and follows the deck text} -setup {
+    set folder [model_copy]
+} -body {
+    set deck ".include \"[file join $folder cells.sp]\"\n"
+    set first [::wobbit::spice::deck_key $deck]
+    list [string equal $first [::wobbit::spice::deck_key $deck]] \
+        [string equal $first [::wobbit::spice::deck_key "$deck.temp 26\n"]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0}
+
+test spice-6.2 {key follows an included file} -setup {
+    set folder [model_copy]
+} -body {
+    set path [file join $folder cells.sp]
+    set deck ".include \"$path\"\n"
+    set first [::wobbit::spice::deck_key $deck]
+    set original [text $path]
+    append_line $path "* changed"
+    set second [::wobbit::spice::deck_key $deck]
+    put $path $original
+    list [string equal $first $second] [string equal $first [::wobbit::spice::deck_key $deck]]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
+test spice-6.3 {key follows a file of the named section and not of another} -setup {
+    set folder [model_copy]
+} -body {
+    set deck ".lib \"[file join $folder models.lib]\" tt\n"
+    set first [::wobbit::spice::deck_key $deck]
+    append_line [file join $folder ss_params.sp] ".param wobbit_extra = 1"
+    set other [::wobbit::spice::deck_key $deck]
+    append_line [file join $folder shared_params.sp] ".param wobbit_extra = 1"
+    list [string equal $first $other] [string equal $first [::wobbit::spice::deck_key $deck]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0}
+
+test spice-6.4 {key of a deck with a missing file fails} -setup {
+    set folder [model_copy]
+} -body {
+    set deck ".include \"[file join $folder cells.sp]\"\n"
+    file delete [file join $folder cells.sp]
+    ::wobbit::spice::deck_key $deck
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*cells.sp, which cannot be read}
+
+}

@@ -1,0 +1,210 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::test
+
+lappend auto_path [file join $::wobbit_root wobbit]
+package require wobbit::unseen
+package require wobbit::grid
+
+namespace eval ::unseen_test {
+    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable loads {0.0005 0.00128066 0.00328018 0.00840158 0.0215191 0.0551173 0.141173}
+}
+
+proc ::unseen_test::relative {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-9 * abs($want) + 1e-30} {
+            return 0
+        }
+    }
+    return 1
+}
+::tcltest::customMatch relative ::unseen_test::relative
+
+# Interval of VALUES holding X strictly inside, or -1
+proc ::unseen_test::interval {values x} {
+    for {set index 0} {$index < [llength $values] - 1} {incr index} {
+        if {$x > [lindex $values $index] && $x < [lindex $values $index+1]} {
+            return $index
+        }
+    }
+    return -1
+}
+
+proc ::unseen_test::intervals {values points axis} {
+    lsort -integer -unique [lmap point $points {interval $values [lindex $point $axis]}]
+}
+
+proc ::unseen_test::counting {count} {
+    set numbers {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend numbers $index
+    }
+    return $numbers
+}
+
+# One table value of a comparison, with its ratio to the bound in a
+# library whose time unit is 1 ns
+proc ::unseen_test::entry {quantity direct error} {
+    dict create cell sky130_fd_sc_hd__inv_1 arc "A negative_unate" quantity $quantity \
+        slew 0.1 load 0.01 model [expr {$direct + $error}] direct $direct error $error \
+        ratio [expr {abs($error) / [::wobbit::unseen::bound $direct 1e-9]}]
+}
+
+proc ::unseen_test::capacitance {transition} {
+    dict create cell sky130_fd_sc_hd__inv_1 max_capacitance 0.14 transition $transition target 1.5 \
+        deviation [expr {($transition - 1.5) / 1.5}]
+}
+
+proc ::unseen_test::misses {entries transition} {
+    set comparison [dict create entries $entries max_capacitance [capacitance $transition]]
+    lindex [::wobbit::unseen::report_lines tt_025C_1v80 [list $comparison] 1e-9] 1
+}
+
+namespace eval ::unseen_test {
+
+# DRAWN POINTS
+
+test unseen-1.1 {at least twelve points} -body {
+    expr {[llength [::wobbit::unseen::draw $slews $loads 12 1]] >= 12}
+} -result 1
+
+test unseen-1.2 {every point strictly inside a grid interval} -body {
+    set outside {}
+    foreach point [::wobbit::unseen::draw $slews $loads 12 1] {
+        lassign $point slew load
+        if {[interval $slews $slew] < 0 || [interval $loads $load] < 0} {
+            lappend outside $point
+        }
+    }
+    set outside
+} -result {}
+
+test unseen-1.3 {every slew and load interval hit, the last included} -body {
+    set points [::wobbit::unseen::draw $slews $loads 12 1]
+    list [intervals $slews $points 0] [intervals $loads $points 1]
+} -result {{0 1 2 3 4 5} {0 1 2 3 4 5}}
+
+test unseen-1.4 {every interval hit for other seeds too} -body {
+    set short {}
+    foreach seed {2 3 7 1000 123456789} {
+        set points [::wobbit::unseen::draw $slews $loads 12 $seed]
+        if {[intervals $slews $points 0] ne {0 1 2 3 4 5} || [intervals $loads $points 1] ne {0 1 2 3 4 5}} {
+            lappend short $seed
+        }
+    }
+    set short
+} -result {}
+
+test unseen-1.5 {same seed gives the same points} -body {
+    string equal [::wobbit::unseen::draw $slews $loads 12 5] [::wobbit::unseen::draw $slews $loads 12 5]
+} -result 1
+
+test unseen-1.6 {another seed gives other points} -body {
+    string equal [::wobbit::unseen::draw $slews $loads 12 5] [::wobbit::unseen::draw $slews $loads 12 6]
+} -result 0
+
+test unseen-1.7 {fifteen slews get all fourteen intervals} -body {
+    set many [::wobbit::grid::geometric 0.01 1.5 15]
+    set points [::wobbit::unseen::draw $many $loads 12 1]
+    list [expr {[llength $points] >= 14}] [string equal [intervals $many $points 0] [counting 14]] \
+        [intervals $loads $points 1]
+} -result {1 1 {0 1 2 3 4 5}}
+
+test unseen-1.8 {fifteen loads get all fourteen intervals} -body {
+    set many [::wobbit::grid::geometric 0.0005 0.141173 15]
+    set points [::wobbit::unseen::draw {0.01 0.2 1.5} $many 12 3]
+    list [string equal [intervals $many $points 1] [counting 14]] [intervals {0.01 0.2 1.5} $points 0]
+} -result {1 {0 1}}
+
+test unseen-1.9 {axis of one point fails} -body {
+    ::wobbit::unseen::draw {1.5} $loads 12 1
+} -returnCodes error -result {a grid needs two points on each axis}
+
+# BOUND
+
+test unseen-2.1 {bound is 5 % above 40 ps} -body {
+    lmap value {0.1 0.041 -0.1 1.5} {::wobbit::unseen::bound $value 1e-9}
+} -match relative -result {0.005 0.00205 0.005 0.075}
+
+test unseen-2.2 {bound is 2 ps at and below 40 ps} -body {
+    lmap value {0.04 0.039 0.01 0} {::wobbit::unseen::bound $value 1e-9}
+} -match relative -result {0.002 0.002 0.002 0.002}
+
+test unseen-2.3 {bound in a picosecond library} -body {
+    lmap value {100 10} {::wobbit::unseen::bound $value 1e-12}
+} -match relative -result {5.0 2.0}
+
+test unseen-2.4 {value that is not a number fails} -body {
+    ::wobbit::unseen::bound 0.1x 1e-9
+} -returnCodes error -match glob -result *
+
+# MAX_CAPACITANCE CHECK
+
+test unseen-3.1 {deviation of 1.99 % passes and 2.01 % misses, both signs} -body {
+    lmap deviation {0.0199 0.0201 -0.0199 -0.0201} {
+        ::wobbit::unseen::capacitance_ok [dict create deviation $deviation]
+    }
+} -result {1 0 1 0}
+
+test unseen-3.2 {comparison without a deviation fails} -body {
+    ::wobbit::unseen::capacitance_ok {transition 1.5}
+} -returnCodes error -match glob -result *deviation*
+
+test unseen-3.3 {deviation that is not a number fails} -body {
+    ::wobbit::unseen::capacitance_ok {deviation abc}
+} -returnCodes error -match glob -result *
+
+# REPORT
+
+test unseen-4.1 {table value just over its bound is a miss} -body {
+    misses [list [entry cell_rise 0.1 0.00501] [entry cell_fall 0.02 0.001]] 1.5
+} -result 1
+
+test unseen-4.2 {table value just under its bound is not a miss} -body {
+    misses [list [entry cell_rise 0.1 -0.00499] [entry cell_fall 0.02 0.00199]] 1.5
+} -result 0
+
+test unseen-4.3 {2 ps bound below 40 ps} -body {
+    list [misses [list [entry rise_transition 0.03 0.00201]] 1.5] \
+        [misses [list [entry rise_transition 0.03 -0.00199]] 1.5]
+} -result {1 0}
+
+test unseen-4.4 {max_capacitance at twice its value misses} -body {
+    # A load twice too large roughly doubles the transition at it
+    set lines [::wobbit::unseen::report_lines tt_025C_1v80 \
+        [list [dict create entries [list [entry cell_rise 0.1 0.001]] max_capacitance [capacitance 3.0]]] 1e-9]
+    list [lindex $lines 1] [llength [lsearch -all [lindex $lines 0] "*max_capacitance 0.14 gives 3 against 1.5 (+100.00 %) MISS"]]
+} -result {1 1}
+
+test unseen-4.5 {max_capacitance at half its value misses} -body {
+    misses [list [entry cell_rise 0.1 0.001]] 0.75
+} -result 1
+
+test unseen-4.6 {max_capacitance within 2 % passes} -body {
+    list [misses [list [entry cell_rise 0.1 0.001]] 1.5299] [misses [list [entry cell_rise 0.1 0.001]] 1.4701]
+} -result {0 0}
+
+test unseen-4.7 {worst line names the worst value in both orders} -body {
+    set small [entry cell_rise 0.1 0.001]
+    set large [entry fall_transition 0.2 0.009]
+    lmap entries [list [list $small $large] [list $large $small]] {
+        set lines [lindex [::wobbit::unseen::report_lines tt_025C_1v80 \
+            [list [dict create entries $entries max_capacitance [capacitance 1.5]]] 1e-9] 0]
+        lindex [regexp -inline {(\S+) at slew} [lsearch -inline $lines "worst:*"]] 1
+    }
+} -result {fall_transition fall_transition}
+
+test unseen-4.8 {misses of every comparison add up} -body {
+    set first [dict create entries [list [entry cell_rise 0.1 0.006]] max_capacitance [capacitance 1.5]]
+    set second [dict create entries [list [entry cell_fall 0.1 0.006] [entry cell_rise 0.1 0.001]] max_capacitance [capacitance 1.6]]
+    lindex [::wobbit::unseen::report_lines tt_025C_1v80 [list $first $second] 1e-9] 1
+} -result 3
+
+test unseen-4.9 {report of no comparisons fails} -body {
+    ::wobbit::unseen::report_lines tt_025C_1v80 {} 1e-9
+} -returnCodes error -match glob -result *
+
+}
