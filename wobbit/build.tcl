@@ -58,13 +58,17 @@ proc ::wobbit::build::characterise {corner cells} {
     variable root
     lassign [kit $corner] kit facts
     set name wobbit__$corner
+    set requests {}
     foreach cell $cells {
         set cell_interface [::wobbit::char::interface $kit $cell]
         set grid [::wobbit::grid::read [::wobbit::grid::path $root $corner $cell]]
         puts "build: characterising $cell on a [llength [dict get $grid slew]] x [llength [dict get $grid load]] grid"
-        set measured [::wobbit::char::characterise $facts $cell_interface $grid [build_folder]]
+        lappend requests [list $cell_interface $grid]
+    }
+    foreach request $requests measured [::wobbit::char::characterise_many $facts $requests [build_folder]] {
+        set cell_interface [lindex $request 0]
         set library [::wobbit::char::library $facts $name [list $measured] [list $cell_interface]]
-        set path [cell_path $corner $cell]
+        set path [cell_path $corner [dict get $cell_interface name]]
         file mkdir [file dirname $path]
         ::wobbit::liberty::write_file $library $path
     }
@@ -99,12 +103,20 @@ proc ::wobbit::build::unseen {corner} {
     variable root
     lassign [kit $corner] kit facts
     set library [::wobbit::liberty::read [library_path $corner]]
-    set comparisons {}
+    set cases {}
+    set simulations {}
     foreach cell [gridded_cells $corner] {
         set cell_interface [::wobbit::char::interface $kit $cell]
         set grid [::wobbit::grid::read [::wobbit::grid::path $root $corner $cell]]
         set group [::wobbit::liberty::child $library cell $cell]
-        lappend comparisons [::wobbit::unseen::compare $facts $cell_interface $group $grid [build_folder]]
+        set plan [::wobbit::unseen::plan $cell_interface $group $grid]
+        lappend cases [list $cell_interface $group $plan]
+        lappend simulations [list $cell_interface [dict get $plan points] [lindex [dict get $grid load] end] unseen]
+    }
+    set comparisons {}
+    foreach case $cases results [::wobbit::char::simulate_many $facts $simulations [build_folder]] {
+        lassign $case cell_interface group plan
+        lappend comparisons [::wobbit::unseen::judge $facts $cell_interface $group $plan $results]
     }
     lassign [::wobbit::unseen::report_lines $corner $comparisons [dict get $facts time_unit]] lines misses
     set path [file join [build_folder] reports unseen_$corner.txt]

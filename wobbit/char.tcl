@@ -8,7 +8,7 @@ namespace eval ::wobbit::char {
 
 # CPU of the runs behind a result, for the build's report. A result from the
 # cache carries the CPU of the run that made it.
-proc ::wobbit::char::account {cell purpose transients values} {
+proc ::wobbit::char::account {cell purpose count values} {
     variable cpu
     set key [list $cell [regsub {\d+$} $purpose ""]]
     if {![dict exists $cpu $key]} {
@@ -16,7 +16,7 @@ proc ::wobbit::char::account {cell purpose transients values} {
     }
     dict with cpu $key {
         incr sessions
-        incr transients $transients
+        incr transients $count
         if {[dict exists $values _cpu_seconds]} {
             set seconds [expr {$seconds + [dict get $values _cpu_seconds]}]
         } else {
@@ -392,8 +392,8 @@ proc ::wobbit::char::same_numbers {got wanted} {
 
 # Points are dicts with state (an index into the cell's arc-states), slew and
 # load in library units. They are split into sessions of at most CHUNK points.
-# Returns a list of results in the order of the points.
-proc ::wobbit::char::simulate {facts cell_interface points max_load purpose build {chunk 160}} {
+# Returns the job list and how to read each job back.
+proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 160}} {
     set cell [dict get $cell_interface name]
     set short [string map {sky130_fd_sc_hd__ ""} $cell]
     set states [dict get $cell_interface states]
@@ -415,16 +415,39 @@ proc ::wobbit::char::simulate {facts cell_interface points max_load purpose buil
         lappend tagged $name $checked
         incr part
     }
-    set outputs [::wobbit::spice::run_jobs $jobs $build]
+    return [list $jobs [dict create cell $cell purpose $purpose tagged $tagged]]
+}
+
+proc ::wobbit::char::collect {facts reading outputs} {
     set results {}
-    foreach {name checked} $tagged {
+    foreach {name checked} [dict get $reading tagged] {
         set values [dict get $outputs $name]
-        account $cell $purpose [llength $checked] $values
+        account [dict get $reading cell] [dict get $reading purpose] [llength $checked] $values
         foreach point $checked {
             lappend results [point_result $facts $values $point]
         }
     }
     return $results
+}
+
+# Several point sets, of one cell or several, in one pool of workers.
+# Each request is {cell_interface points max_load purpose}. Returns one
+# result list per request.
+proc ::wobbit::char::simulate_many {facts requests build} {
+    set jobs {}
+    set readings {}
+    foreach request $requests {
+        lassign $request cell_interface points max_load purpose
+        lassign [prepare $facts $cell_interface $points $max_load $purpose] more reading
+        lappend jobs {*}$more
+        lappend readings $reading
+    }
+    set outputs [::wobbit::spice::run_jobs $jobs $build]
+    return [lmap reading $readings {collect $facts $reading $outputs}]
+}
+
+proc ::wobbit::char::simulate {facts cell_interface points max_load purpose build} {
+    return [lindex [simulate_many $facts [list [list $cell_interface $points $max_load $purpose]] $build] 0]
 }
 
 # TABLES
@@ -535,15 +558,31 @@ proc ::wobbit::char::max_capacitance {facts loads row_transitions} {
     }
 }
 
-# Measures one cell on its grid and returns its tables in library units.
+# Measures cells on their grids in one pool of workers. Each request is
+# {cell_interface grid}. Returns each cell's tables in library units.
+proc ::wobbit::char::characterise_many {facts requests build} {
+    set simulations {}
+    foreach request $requests {
+        lassign $request cell_interface grid
+        if {abs([lindex [dict get $grid slew] end] - [dict get $facts default_max_transition]) > 1e-9} {
+            error "the last slew index of [dict get $cell_interface name] is not default_max_transition"
+        }
+        lappend simulations [list $cell_interface [grid_points $cell_interface $grid] [lindex [dict get $grid load] end] grid]
+    }
+    set measured {}
+    foreach request $requests results [simulate_many $facts $simulations $build] {
+        lappend measured [tables $facts {*}$request $results]
+    }
+    return $measured
+}
+
 proc ::wobbit::char::characterise {facts cell_interface grid build} {
+    return [lindex [characterise_many $facts [list [list $cell_interface $grid]] $build] 0]
+}
+
+proc ::wobbit::char::tables {facts cell_interface grid results} {
     set slews [dict get $grid slew]
     set loads [dict get $grid load]
-    if {abs([lindex $slews end] - [dict get $facts default_max_transition]) > 1e-9} {
-        error "the last slew index of [dict get $cell_interface name] is not default_max_transition"
-    }
-    set points [grid_points $cell_interface $grid]
-    set results [simulate $facts $cell_interface $points [lindex $loads end] grid $build]
     set time [dict get $facts time_unit]
     set capacitance_unit [dict get $facts capacitance_unit]
 

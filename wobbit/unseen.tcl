@@ -86,9 +86,17 @@ proc ::wobbit::unseen::timing_table {cell_group related sense quantity} {
 # Returns a list of dicts, one per arc, point and quantity, with the error
 # as a share of its bound, and the max_capacitance comparison.
 proc ::wobbit::unseen::compare {facts cell_interface cell_group grid build} {
+    set plan [plan $cell_interface $cell_group $grid]
+    set results [::wobbit::char::simulate $facts $cell_interface [dict get $plan points] \
+        [lindex [dict get $grid load] end] unseen $build]
+    return [judge $facts $cell_interface $cell_group $plan $results]
+}
+
+# The points of one cell: drawn points for every member of each arc, then
+# one run per arc-state at max_capacitance and the largest slew.
+proc ::wobbit::unseen::plan {cell_interface cell_group grid} {
     variable per_state
     variable seed
-    set time [dict get $facts time_unit]
     set slews [dict get $grid slew]
     set loads [dict get $grid load]
 
@@ -116,7 +124,6 @@ proc ::wobbit::unseen::compare {facts cell_interface cell_group grid build} {
         }
     }
 
-    # One run per arc-state at max_capacitance and the largest slew
     set max_capacitance [::wobbit::liberty::attribute \
         [::wobbit::liberty::child $cell_group pin [dict get $cell_interface output]] max_capacitance]
     set limit_first [llength $points]
@@ -126,8 +133,14 @@ proc ::wobbit::unseen::compare {facts cell_interface cell_group grid build} {
         incr state
     }
 
-    set results [::wobbit::char::simulate $facts $cell_interface $points [lindex $loads end] unseen $build]
+    return [dict create points $points owners $owners limit_first $limit_first max_capacitance $max_capacitance]
+}
 
+proc ::wobbit::unseen::judge {facts cell_interface cell_group plan results} {
+    set time [dict get $facts time_unit]
+    set owners [dict get $plan owners]
+    set limit_first [dict get $plan limit_first]
+    set max_capacitance [dict get $plan max_capacitance]
     set grouped [dict create]
     foreach owner $owners result [lrange $results 0 [expr {$limit_first - 1}]] {
         dict lappend grouped $owner $result
