@@ -391,9 +391,13 @@ proc ::wobbit::char::same_numbers {got wanted} {
 # SIMULATION OF POINT SETS
 
 # Points are dicts with state (an index into the cell's arc-states), slew and
-# load in library units. They are split into sessions of at most CHUNK points.
-# Returns the job list and how to read each job back.
-proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 160}} {
+# load in library units. They are split into sessions of at most CHUNK points,
+# or run in one session when CHUNK is 0. Returns the job list and how to read
+# each job back.
+proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 0}} {
+    if {$chunk < 1} {
+        set chunk [expr {max(1, [llength $points])}]
+    }
     set cell [dict get $cell_interface name]
     set short [string map {sky130_fd_sc_hd__ ""} $cell]
     set states [dict get $cell_interface states]
@@ -431,14 +435,17 @@ proc ::wobbit::char::collect {facts reading outputs} {
 }
 
 # Several point sets, of one cell or several, in one pool of workers.
-# Each request is {cell_interface points max_load purpose}. Returns one
-# result list per request.
+# Each request is {cell_interface points max_load purpose ?chunk?}. Returns
+# one result list per request.
 proc ::wobbit::char::simulate_many {facts requests build} {
     set jobs {}
     set readings {}
     foreach request $requests {
-        lassign $request cell_interface points max_load purpose
-        lassign [prepare $facts $cell_interface $points $max_load $purpose] more reading
+        lassign $request cell_interface points max_load purpose chunk
+        if {$chunk eq ""} {
+            set chunk 0
+        }
+        lassign [prepare $facts $cell_interface $points $max_load $purpose $chunk] more reading
         lappend jobs {*}$more
         lappend readings $reading
     }
@@ -446,8 +453,8 @@ proc ::wobbit::char::simulate_many {facts requests build} {
     return [lmap reading $readings {collect $facts $reading $outputs}]
 }
 
-proc ::wobbit::char::simulate {facts cell_interface points max_load purpose build} {
-    return [lindex [simulate_many $facts [list [list $cell_interface $points $max_load $purpose]] $build] 0]
+proc ::wobbit::char::simulate {facts cell_interface points max_load purpose build {chunk 0}} {
+    return [lindex [simulate_many $facts [list [list $cell_interface $points $max_load $purpose $chunk]] $build] 0]
 }
 
 # TABLES

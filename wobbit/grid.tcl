@@ -10,6 +10,7 @@ namespace eval ::wobbit::grid {
     variable smallest_load 0.0005 ;# pF
     variable rounds 5
     variable searches 4
+    variable chunk 160            ;# points per session, so that a study round spreads over the cores
 }
 
 proc ::wobbit::grid::geometric {first last count} {
@@ -34,6 +35,7 @@ proc ::wobbit::grid::middle {a b} {
 # each later pass runs four loads around the estimate, at most SEARCHES passes.
 proc ::wobbit::grid::search_max_load {facts cell_interface build} {
     variable searches
+    variable chunk
     set slew [dict get $facts default_max_transition]
     set limit $slew
     set count [llength [dict get $cell_interface states]]
@@ -47,7 +49,7 @@ proc ::wobbit::grid::search_max_load {facts cell_interface build} {
                 lappend points [dict create state $state slew $slew load $load]
             }
         }
-        set results [::wobbit::char::simulate $facts $cell_interface $points $window_load search$pass $build]
+        set results [::wobbit::char::simulate $facts $cell_interface $points $window_load search$pass $build $chunk]
         set time [dict get $facts time_unit]
         foreach point $points result $results {
             set slowest [expr {max([dict get $result rise_transition], [dict get $result fall_transition]) / $time}]
@@ -224,6 +226,7 @@ proc ::wobbit::grid::splits {facts cell_interface grid measured} {
 }
 
 proc ::wobbit::grid::study {facts cell_interface build} {
+    variable chunk
     variable base_points
     variable most_points
     variable smallest_slew
@@ -249,7 +252,7 @@ proc ::wobbit::grid::study {facts cell_interface build} {
             set points [lmap point $missing {
                 dict create state [lindex $point 0] slew [lindex $point 1] load [lindex $point 2]
             }]
-            set results [::wobbit::char::simulate $facts $cell_interface $points $max_load study$round $build]
+            set results [::wobbit::char::simulate $facts $cell_interface $points $max_load study$round $build $chunk]
             foreach point $missing result $results {
                 dict set measured $point $result
             }

@@ -201,6 +201,8 @@ proc ::wobbit::spice::run_jobs {jobs build {workers 0}} {
         lappend pending $job
     }
 
+    # Longest sessions first, so that the last one does not start late
+    set pending [lsort -command ::wobbit::spice::longer $pending]
     set running 0
     while {[llength $pending] || $running} {
         while {[llength $pending] && $running < $workers} {
@@ -214,6 +216,10 @@ proc ::wobbit::spice::run_jobs {jobs build {workers 0}} {
         error "ngspice failed:\n[join $failures \n]"
     }
     return $results
+}
+
+proc ::wobbit::spice::longer {a b} {
+    return [expr {[llength [dict get $b expect]] - [llength [dict get $a expect]]}]
 }
 
 proc ::wobbit::spice::run_folder {job build} {

@@ -31,7 +31,7 @@ Other commands: `bin/wobbit char CELL...` characterises some cells and assembles
 
 - The kit's tt Liberty is read once. Its units, thresholds, slew derate, operating conditions and `default_max_transition` set every measurement point and are written unchanged into our header. Pins, functions, `pg_pin` groups and areas come from the kit's cell groups. No table, index or capacitance is taken from the kit.
 - Arcs and side states come from each cell's function by Boolean difference. An arc with several side states is written with the slowest state at each point.
-- One ngspice session per cell (split into sessions of at most 160 points) loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
+- One ngspice session per cell loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. The grid study cuts its larger point sets into sessions of at most 160 points to spread them over the cores. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
 - Pin capacitance is the charge delivered by the input source over a full swing, divided by the swing, at the geometric middle of the grid.
 - `max_capacitance` is the load at which the slower output transition reaches `default_max_transition` at the largest slew, read from the last slew row of the grid.
 - A run that fails, prints an error, or leaves a measurement unset stops the build, which keeps the deck and log under `build/runs/`. Successful runs are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes.
