@@ -1,6 +1,6 @@
 # Results at tt_025C_1v80
 
-The figures below come from `.ci/run` on a clean clone of commit f0d25e7, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. Commit 7891078 changed only `.ci/run` (step times and the check of signoff's last line), and its run gave the same figures. The clone had no `../shared` beside it, so signoff's lock check had nothing to compare there.
+The figures below come from `.ci/run` on a clean clone of commit 658970c, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. The earlier runs of commits f0d25e7 and 7891078, which cut each cell's grid into sessions of 160 points, gave the same unseen-point report, kit median and fault text. The clone had no `../shared` beside it, so signoff's lock check had nothing to compare there.
 
 ## Sign-off
 
@@ -79,17 +79,17 @@ User and system time of each ngspice session, model loading included (about 7 s 
 
 | cell | purpose | sessions | transients | CPU (s) | CPU per transient (s) |
 |---|---|---|---|---|---|
-| inv_1 | grid | 2 | 226 | 41.7 | 0.185 |
-| nand2_2 | grid | 3 | 452 | 175.1 | 0.387 |
-| inv_1 | unseen | 1 | 15 | 9.7 | 0.643 |
-| nand2_2 | unseen | 1 | 30 | 18.4 | 0.614 |
+| inv_1 | grid | 1 | 226 | 29.9 | 0.132 |
+| nand2_2 | grid | 1 | 452 | 152.2 | 0.337 |
+| inv_1 | unseen | 1 | 15 | 10.2 | 0.680 |
+| nand2_2 | unseen | 1 | 30 | 17.9 | 0.595 |
 
-The whole `.ci/run` took 3 min 59 s of wall time on two cores for commit f0d25e7 and 3 min 38 s for commit 7891078, whose run printed these step times:
+The whole `.ci/run` took 4 min 4 s of wall time on two cores, in these steps:
 
 | step | wall time (s) |
 |---|---|
-| build (characterisation, library, unseen points) | 156 |
-| tests (304 passed, 0 failed) | 18 |
-| signoff, with the fault run | 44 |
+| build (characterisation, library, unseen points) | 187 |
+| tests (304 passed, 0 failed) | 19 |
+| signoff, with the fault run | 37 |
 
-The build's last session runs alone on one core, because sessions are cut at 160 points and the largest cell's last session starts late.
+The nand2_2 session sets the build's critical path. Cutting it into sessions of 160 points, as the runs of f0d25e7 and 7891078 did, brought the build step down to 156 s, but the characteriser keeps one session per cell.
