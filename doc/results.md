@@ -1,6 +1,6 @@
 # Results at tt_025C_1v80
 
-The figures below come from `.ci/run` on a clean clone of commit 658970c, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. The earlier runs of commits f0d25e7 and 7891078, which cut each cell's grid into sessions of 160 points, gave the same unseen-point report, kit median and fault text. The clone had no `../shared` beside it, so signoff's lock check had nothing to compare there.
+The figures below come from `.ci/run` on a clean clone of commit 658970c, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. The earlier runs of commits f0d25e7 and 7891078, which cut each cell's grid into sessions of 160 points, gave the same unseen-point report, kit median and fault text. The clone had no copy of the locked files beside it, so signoff reported its lock check as not applicable in these runs.
 
 ## Sign-off
 
