@@ -13,6 +13,7 @@ namespace eval ::grid_test {
     # Values in seconds over slew x (ns) and load y (pF)
     variable bilinear {{x y} {expr {1e-11 + 5e-11 * $x + 3e-10 * $y + 4e-9 * $x * $y}}}
     variable slew_curved {{x y} {expr {1e-11 + 1e-9 * $x * $x + 3e-10 * $y}}}
+    variable load_curved {{x y} {expr {1e-11 + 5e-11 * $x + 1e-7 * $y * $y}}}
     # Zero on every grid line, so only the cell centres see it
     variable centre_only {{x y} {expr {2e-11 + 0.04 * ($x - 0.1) * ($x - 0.2) * ($x - 0.3)
         * ($y - 0.01) * ($y - 0.02) * ($y - 0.03)}}}
@@ -240,6 +241,10 @@ test grid-6.2 {slew curvature asks for both slew splits} -body {
 test grid-6.3 {slew curvature asks for no load split} -body {
     lsearch -all -inline -index 0 [splits $slew_curved] load
 } -result {}
+
+test grid-6.9 {load curvature asks for both load splits and no slew split} -body {
+    splits $load_curved
+} -result {{load 0} {load 1}}
 
 test grid-6.4 {curvature only at the centres splits both axes} -body {
     splits $centre_only

@@ -246,4 +246,92 @@ test spice-6.4 {key of a deck with a missing file fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*cells.sp, which cannot be read}
 
+# RUN JUDGEMENT
+
+# A run folder as ngspice and the shell's times leave it
+proc ::spice_test::run_folder {log times} {
+    set folder [temporary_folder]
+    put [file join $folder ngspice.log] $log
+    if {$times ne ""} {
+        put [file join $folder cpu.txt] $times
+    }
+    return $folder
+}
+
+test spice-7.1 {cpu seconds add user and system time of the children} -setup {
+    set folder [run_folder "" "0m0.010s 0m0.002s\n1m2.500s 0m0.250s\n"]
+} -body {
+    ::wobbit::spice::cpu_seconds [file join $folder cpu.txt]
+} -cleanup {
+    file delete -force $folder
+} -result 62.75
+
+test spice-7.2 {times with one line fail} -setup {
+    set folder [run_folder "" "0m0.010s 0m0.002s\n"]
+} -body {
+    ::wobbit::spice::cpu_seconds [file join $folder cpu.txt]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*two lines of times}
+
+test spice-7.3 {garbled time fails} -setup {
+    set folder [run_folder "" "0m0.010s 0m0.002s\n1m2.5 0m0.250s\n"]
+} -body {
+    ::wobbit::spice::cpu_seconds [file join $folder cpu.txt]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*'1m2.5' is not a time}
+
+test spice-7.4 {clean run gives its values and its CPU} -setup {
+    set folder [run_folder "delay = 1.5e-11 targ= 2e-10 trig= 1.85e-10\n" "0m0.0s 0m0.0s\n0m3.000s 0m1.000s\n"]
+} -body {
+    dict get [::wobbit::spice::judge {name x expect delay} $folder 0] _cpu_seconds
+} -cleanup {
+    file delete -force $folder
+} -result 4.0
+
+test spice-7.5 {run that exits non-zero fails} -setup {
+    set folder [run_folder "delay = 1.5e-11\n" "0m0.0s 0m0.0s\n0m3.000s 0m1.000s\n"]
+} -body {
+    ::wobbit::spice::judge {name x expect delay} $folder 1
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {ngspice exited with 1}
+
+test spice-7.6 {run without a log fails} -setup {
+    set folder [temporary_folder]
+} -body {
+    ::wobbit::spice::judge {name x expect delay} $folder 0
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {no ngspice.log}
+
+test spice-7.7 {run with garbled times fails the run and the pool still finishes} -setup {
+    set build [temporary_folder]
+    file mkdir [file join $build runs x] [file join $build cache]
+    put [file join $build runs x ngspice.log] "delay = 1.5e-11\n"
+    put [file join $build runs x cpu.txt] "garbled\n"
+    set ::wobbit::spice::running 1
+    set ::wobbit::spice::results [dict create]
+    set ::wobbit::spice::failures {}
+    set channel [open |true r]
+} -body {
+    while {$::wobbit::spice::running} {
+        ::wobbit::spice::finish $channel {name x expect delay key k} $build
+    }
+    list [llength $::wobbit::spice::failures] [dict size $::wobbit::spice::results] \
+        [glob -nocomplain -directory [file join $build cache] *]
+} -cleanup {
+    file delete -force $build
+} -result {1 0 {}}
+
+# SCHEDULING
+
+test spice-8.1 {longer sessions start first, in both orders} -body {
+    set short {name a expect {x y}}
+    set long {name b expect {x y z w}}
+    list [lmap job [lsort -command ::wobbit::spice::longer [list $short $long]] {dict get $job name}] \
+        [lmap job [lsort -command ::wobbit::spice::longer [list $long $short]] {dict get $job name}]
+} -result {{b a} {b a}}
+
 }

@@ -207,4 +207,52 @@ test unseen-4.9 {report of no comparisons fails} -body {
     ::wobbit::unseen::report_lines tt_025C_1v80 {} 1e-9
 } -returnCodes error -match glob -result *
 
+# JUDGEMENT
+
+# A cell with one arc whose four tables have corners that all differ
+proc ::unseen_test::judged_cell {} {
+    set timing [list [::wobbit::liberty::simple related_pin A 1] \
+        [::wobbit::liberty::simple timing_sense negative_unate]]
+    foreach quantity {cell_rise cell_fall rise_transition fall_transition} offset {0.0 0.1 0.2 0.3} {
+        set values [list [list [expr {0.02 + $offset}] [expr {0.05 + $offset}]] \
+            [list [expr {0.04 + $offset}] [expr {0.09 + $offset}]]]
+        lappend timing [::wobbit::liberty::table_group $quantity wobbit_test {0.1 0.3} {0.01 0.03} $values]
+    }
+    set pin [::wobbit::liberty::group pin Y [list [::wobbit::liberty::group timing {} $timing]]]
+    return [::wobbit::liberty::group cell sky130_fd_sc_hd__inv_1 [list $pin]]
+}
+
+# Direct results in seconds: the table centre plus ERRORS (ns) per quantity.
+# The ratios below are |error| / max(5 % of the direct value, 2 ps), worked out
+# for these numbers: 0.001 / 0.00255, 0.02 / 0.0065, 0, 0.003 / 0.01765.
+proc ::unseen_test::judged {errors transitions} {
+    set facts {time_unit 1e-9 default_max_transition 1.5}
+    set cell_interface {name sky130_fd_sc_hd__inv_1}
+    set plan [dict create points {p q r} owners {{{A negative_unate} 0.2 0.02}} limit_first 1 max_capacitance 0.14]
+    set result [dict create]
+    foreach quantity {cell_rise cell_fall rise_transition fall_transition} centre {0.05 0.15 0.25 0.35} error $errors {
+        dict set result $quantity [expr {($centre + $error) * 1e-9}]
+    }
+    set results [list $result]
+    foreach transition $transitions {
+        lappend results [dict create rise_transition [expr {$transition * 1e-9}] fall_transition 1e-10]
+    }
+    ::wobbit::unseen::judge $facts $cell_interface [judged_cell] $plan $results
+}
+
+test unseen-5.1 {each table is compared with its own quantity at the cell centre} -body {
+    lmap entry [dict get [judged {0.001 -0.02 0.0 0.003} {1.5 1.5}] entries] {
+        list [dict get $entry quantity] [format %.6f [dict get $entry ratio]]
+    }
+} -result {{cell_rise 0.392157} {cell_fall 3.076923} {rise_transition 0.000000} {fall_transition 0.169972}}
+
+test unseen-5.2 {max_capacitance takes the slower run, in both orders} -body {
+    list [format %.4f [dict get [judged {0 0 0 0} {1.2 1.53}] max_capacitance deviation]] \
+        [format %.4f [dict get [judged {0 0 0 0} {1.53 1.2}] max_capacitance deviation]]
+} -result {0.0200 0.0200}
+
+test unseen-5.3 {a result missing for a point fails} -body {
+    judged {0 0 0 0} {1.5}
+} -returnCodes error -match glob -result {2 results for 3 unseen points}
+
 }

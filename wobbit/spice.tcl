@@ -258,28 +258,40 @@ proc ::wobbit::spice::finish {channel job build} {
     }
     set folder [run_folder $job $build]
     set name [dict get $job name]
-    set log [file join $folder ngspice.log]
-    set text [expr {[file exists $log] ? [read_text $log] : ""}]
-    set problems [log_errors $text]
-    if {$status != 0} {
-        lappend problems "ngspice exited with $status"
-    }
-    if {![llength $problems]} {
-        set values [log_values $text]
-        dict set values _cpu_seconds [cpu_seconds [file join $folder cpu.txt]]
-        if {[catch {check_values $job $values} problem]} {
-            lappend problems $problem
-        }
-    }
-    if {[llength $problems]} {
-        lappend failures "$name: [join [lrange $problems 0 4] {; }] (deck and log kept in $folder)"
+
+    # Any error here must fail the run: raised inside this callback it would
+    # leave the pool waiting for ever.
+    if {[catch {
+        set values [judge $job $folder $status]
+        write_text [file join $build cache [dict get $job key].values] $values
+    } problem]} {
+        lappend failures "$name: $problem (deck and log kept in $folder)"
         puts "ngspice: FAILED $name"
     } else {
-        write_text [file join $build cache [dict get $job key].values] $values
         dict set results $name $values
         puts "ngspice: finished $name"
     }
     incr running -1
+}
+
+# The values of a finished run. Raises an error naming its first problems.
+proc ::wobbit::spice::judge {job folder status} {
+    set log [file join $folder ngspice.log]
+    if {![file exists $log]} {
+        error "no ngspice.log"
+    }
+    set text [read_text $log]
+    set problems [log_errors $text]
+    if {$status != 0} {
+        lappend problems "ngspice exited with $status"
+    }
+    if {[llength $problems]} {
+        error [join [lrange $problems 0 4] {; }]
+    }
+    set values [log_values $text]
+    dict set values _cpu_seconds [cpu_seconds [file join $folder cpu.txt]]
+    check_values $job $values
+    return $values
 }
 
 # User and system time of the shell's children, from the second line that

@@ -137,6 +137,9 @@ proc ::wobbit::unseen::plan {cell_interface cell_group grid} {
 }
 
 proc ::wobbit::unseen::judge {facts cell_interface cell_group plan results} {
+    if {[llength $results] != [llength [dict get $plan points]]} {
+        error "[llength $results] results for [llength [dict get $plan points]] unseen points"
+    }
     set time [dict get $facts time_unit]
     set owners [dict get $plan owners]
     set limit_first [dict get $plan limit_first]
