@@ -143,15 +143,8 @@ proc ::wobbit::grid::needed {grid count} {
 
 # Value of one quantity of an arc at a point: the slowest member arc-state
 proc ::wobbit::grid::arc_value {measured members quantity slew load} {
-    set edge [expr {[string match *rise* $quantity] ? "rise" : "fall"}]
-    set chosen ""
-    foreach member $members {
-        set result [dict get $measured [key $member $slew $load]]
-        if {$chosen eq "" || [dict get $result cell_$edge] > [dict get $chosen cell_$edge]} {
-            set chosen $result
-        }
-    }
-    return [dict get $chosen $quantity]
+    set results [lmap member $members {dict get $measured [key $member $slew $load]}]
+    return [dict get [::wobbit::char::slowest $results] $quantity]
 }
 
 # Tests every cell of the grid and returns the splits it asks for, each
