@@ -454,3 +454,174 @@ test liberty-8.6 {kit tt library survives write and parse unchanged} -body {
 }
 
 unset -nocomplain ::liberty_test::kit
+
+namespace eval ::liberty_test {
+    variable build [file join $::wobbit_root build tests liberty]
+    variable kit_folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+}
+
+proc ::liberty_test::syntax {} {
+    variable cases
+    return [::wobbit::liberty::read [file join $cases syntax.lib]]
+}
+
+proc ::liberty_test::write_case {name text} {
+    variable build
+    file mkdir $build
+    set path [file join $build $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Output of a second sta that reads FILE and names its cells. A clean read
+# prints the cell lines and nothing else.
+proc ::liberty_test::sta_read {file} {
+    set script [join [list [list read_liberty $file] \
+        {foreach cell [get_lib_cells */*] { puts "cell [get_name $cell]" }}] \n]
+    catch {exec sta -no_init -no_splash << $script 2>@1} output
+    return $output
+}
+
+# Library type, cell count and whether parse, write and parse give the same
+# dict. The copies are dropped before the next kit library is read.
+proc ::liberty_test::round_trip {file} {
+    set library [::wobbit::liberty::read $file]
+    set text [::wobbit::liberty::write $library]
+    set again [::wobbit::liberty::parse $text written]
+    set result [list [dict get $library type] [llength [children $library cell]] \
+        [string equal $library $again]]
+    unset library text again
+    return $result
+}
+
+namespace eval ::liberty_test {
+
+# BUS, BUNDLE AND POWER SYNTAX
+
+test liberty-9.1 {syntax library survives parse, write and parse unchanged} -body {
+    set library [::liberty_test::syntax]
+    list [name $library] [lmap cell [children $library cell] {name $cell}] \
+        [string equal $library [::wobbit::liberty::parse [::wobbit::liberty::write $library]]]
+} -result {wobbit_syntax_tt {wobbit_aoi21 wobbit_buf2} 1}
+
+test liberty-9.2 {writing the written syntax library gives the same text} -body {
+    set text [::wobbit::liberty::write [::liberty_test::syntax]]
+    string equal $text [::wobbit::liberty::write [::wobbit::liberty::parse $text]]
+} -result 1
+
+test liberty-9.3 {type group} -body {
+    set type [child [::liberty_test::syntax] type wobbit_bus2]
+    list [lmap statement [dict get $type body] {list [dict get $statement name] [dict get $statement value]}] \
+        [lindex [dict get $type body] end]
+} -result {{{base_type array} {data_type bit} {bit_width 2} {bit_from 1} {bit_to 0} {downto true}} {kind simple name downto value true quoted 0}}
+
+test liberty-9.4 {bus group with its member pins} -body {
+    set cell [child [::liberty_test::syntax] cell wobbit_buf2]
+    set bus [child $cell bus D]
+    list [lmap statement [dict get $cell body] {dict get $statement kind}] \
+        [attribute $bus bus_type] [attribute $bus direction] \
+        [lmap pin [children $bus pin] {dict get $pin args}] \
+        [attribute [child $bus pin {D[1]}] capacitance]
+} -result {{simple group group} wobbit_bus2 input {{{{D[0]} 0}} {{{D[1]} 0}}} 0.0019}
+
+test liberty-9.5 {bundle group with its members list and pins} -body {
+    set bundle [child [child [::liberty_test::syntax] cell wobbit_buf2] bundle Q]
+    set q1 [child $bundle pin Q1]
+    list [complex_args $bundle members] \
+        [lsearch -inline [dict get $bundle body] {kind complex name members *}] \
+        [attribute $bundle direction] [lmap pin [children $bundle pin] {name $pin}] \
+        [attribute $q1 function] [attribute [child $q1 timing ""] related_pin]
+} -result {{Q0 Q1} {kind complex name members args {{Q0 0} {Q1 0}}} output {Q0 Q1} {D[1]} {D[1]}}
+
+test liberty-9.6 {output internal power uses its template's indexes} -body {
+    set library [::liberty_test::syntax]
+    set power [child [child [child $library cell wobbit_aoi21] pin Y] internal_power ""]
+    list [dict get [child $library power_lut_template energy_2x2] type] \
+        [attribute $power related_pin] [attribute $power when] \
+        [table [lindex [children $power rise_power] 0] $library] \
+        [table [lindex [children $power fall_power] 0] $library]
+} -result {power_lut_template {A B} !C {index_1 {0.05 0.5} index_2 {0.001 0.1} values {{0.0102 0.0114} {0.0131 0.0145}}} {index_1 {0.05 0.5} index_2 {0.001 0.1} values {{0.0087 0.0093} {0.0108 0.0119}}}}
+
+test liberty-9.7 {input internal power with a 1-D template} -body {
+    set library [::liberty_test::syntax]
+    set power [child [child [child $library cell wobbit_aoi21] pin A] internal_power ""]
+    list [attribute $power when] [table [lindex [children $power rise_power] 0] $library] \
+        [table [lindex [children $power fall_power] 0] $library]
+} -result {!C {index_1 {0.05 0.2 0.5} index_2 {} values {{0.0031 0.0033 0.0036}}} {index_1 {0.05 0.2 0.5} index_2 {} values {{-0.0012 -0.0011 -0.0009}}}}
+
+test liberty-9.8 {function with operators, arcs from two pins and leakage condition} -body {
+    set cell [child [::liberty_test::syntax] cell wobbit_aoi21]
+    set y [child $cell pin Y]
+    set arcs {}
+    foreach timing [children $y timing] {
+        foreach name {related_pin timing_sense timing_type} {
+            lappend arcs [lsearch -inline [dict get $timing body] "kind simple name $name *"]
+        }
+    }
+    list [attribute $y function] [attribute [child $cell leakage_power ""] when] $arcs
+} -result {{!((A & B) | C)} {!A & !B & !C} {{kind simple name related_pin value {A B} quoted 1} {kind simple name timing_sense value negative_unate quoted 0} {kind simple name timing_type value combinational quoted 0} {kind simple name related_pin value C quoted 1} {kind simple name timing_sense value negative_unate quoted 1} {kind simple name timing_type value combinational quoted 1}}}
+
+test liberty-9.9 {line continuations outside values} -body {
+    set library [::liberty_test::syntax]
+    set cell [child $library cell wobbit_aoi21]
+    set timing [lindex [children [child $cell pin Y] timing] 0]
+    list [complex_args $library capacitive_load_unit] \
+        [attribute [child $cell pin A] capacitance] \
+        [::liberty_test::visible [lindex [complex_args [child $library lu_table_template delay_2x2] index_2] 0]] \
+        [table [lindex [children $timing cell_rise] 0] $library]
+} -result [list {1 pf} 0.0021 "0.001, \\\$\n                  0.1" \
+    {index_1 {0.05 0.5} index_2 {0.001 0.1} values {{0.052 0.81} {0.094 0.87}}}]
+
+test liberty-9.10 {statements without a semicolon, and a semicolon after a group} -body {
+    set library [::liberty_test::syntax]
+    set cell [child $library cell wobbit_aoi21]
+    set lines [split [::wobbit::liberty::write $library] \n]
+    list [attribute $library nom_voltage] \
+        [lsearch -inline -index 3 -all [dict get $library body] voltage_map] \
+        [lmap name {pg_type voltage_name} {attribute [child $cell pg_pin VGND] $name}] \
+        [lsearch -inline $lines {*nom_voltage*}] [lsearch -inline $lines {*voltage_map ("VGND"*}] \
+        [lsearch -inline $lines {*members*}] [lsearch -inline $lines {*downto*}]
+} -result {1.8 {{kind complex name voltage_map args {{VPWR 1} {1.8 0}}} {kind complex name voltage_map args {{VGND 1} {0 0}}}} {primary_ground VGND} {    nom_voltage : 1.8 ;} {    voltage_map ("VGND", 0) ;} {            members (Q0, Q1) ;} {        downto : true ;}}
+
+test liberty-9.11 {block comments leave no trace} -body {
+    set library [::liberty_test::syntax]
+    set text [::wobbit::liberty::write $library]
+    list [string first /* $text] [string first // $text] \
+        [llength [dict get $library body]] \
+        [llength [dict get [child $library cell wobbit_buf2] body]] \
+        [lindex [dict get [child [child $library cell wobbit_aoi21] pin Y] body] 2]
+} -result {-1 -1 29 3 {kind group type timing args {} body {{kind simple name related_pin value {A B} quoted 1} {kind simple name timing_sense value negative_unate quoted 0} {kind simple name timing_type value combinational quoted 0} {kind group type cell_rise args {{delay_2x2 1}} body {{kind complex name values args {{{0.052, 0.81} 1} {{0.094, 0.87} 1}}}}} {kind group type cell_fall args {{delay_2x2 1}} body {{kind complex name values args {{{0.031, 0.42} 1} {{0.066, 0.48} 1}}}}} {kind group type rise_transition args {{delay_2x2 1}} body {{kind complex name values args {{{0.041, 1.21} 1} {{0.083, 1.24} 1}}}}} {kind group type fall_transition args {{delay_2x2 1}} body {{kind complex name values args {{{0.022, 0.61} 1} {{0.057, 0.64} 1}}}}}}}}
+
+test liberty-9.12 {OpenSTA reads the syntax library with no error or warning} -body {
+    ::liberty_test::sta_read [file join $::liberty_test::cases syntax.lib]
+} -result "cell wobbit_aoi21\ncell wobbit_buf2"
+
+test liberty-9.13 {a // comment reads here, as in Yosys, and is a syntax error to OpenSTA 3.1.0} -body {
+    set text "library (x) \{\n  // note\n  time_unit : \"1ns\" ;\n\}\n"
+    set path [::liberty_test::write_case line_comment.lib $text]
+    list [attribute [::wobbit::liberty::read $path] time_unit] \
+        [regexp {Error: .*line 2, syntax error} [::liberty_test::sta_read $path]]
+} -result {1ns 1}
+
+test liberty-9.14 {OpenSTA reads our written copy of the syntax library with no error or warning} -body {
+    set path [::liberty_test::write_case syntax_written.lib [::wobbit::liberty::write [::liberty_test::syntax]]]
+    ::liberty_test::sta_read $path
+} -result "cell wobbit_aoi21\ncell wobbit_buf2"
+
+# OTHER CORNERS AND OUR OWN LIBRARY
+
+test liberty-10.1 {kit ss_100C_1v60 library survives parse, write and parse unchanged} -body {
+    ::liberty_test::round_trip [file join $::liberty_test::kit_folder sky130_fd_sc_hd__ss_100C_1v60.lib]
+} -result {library 428 1}
+
+test liberty-10.2 {kit ff_n40C_1v95 library survives parse, write and parse unchanged} -body {
+    ::liberty_test::round_trip [file join $::liberty_test::kit_folder sky130_fd_sc_hd__ff_n40C_1v95.lib]
+} -result {library 428 1}
+
+test liberty-10.3 {our own written library survives parse, write and parse unchanged} -body {
+    ::liberty_test::round_trip [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]
+} -result {library 2 1}
+
+}

@@ -72,24 +72,20 @@ proc ::wobbit::build::characterise {corner cells} {
         file mkdir [file dirname $path]
         ::wobbit::liberty::write_file $library $path
     }
-    return [assemble $corner $facts]
+    return [assemble $corner]
 }
 
-# Header from the kit facts, then every cell file's templates and cells
-proc ::wobbit::build::assemble {corner facts} {
-    set body [dict get $facts statements]
-    set cells {}
+# Every gridded cell's file, merged
+proc ::wobbit::build::assemble {corner} {
+    set paths {}
     foreach cell [gridded_cells $corner] {
         set path [cell_path $corner $cell]
         if {![file exists $path]} {
             error "cell $cell has a grid but no characterisation in $path"
         }
-        set part [::wobbit::liberty::read $path]
-        lappend body {*}[::wobbit::liberty::children $part lu_table_template]
-        lappend cells {*}[::wobbit::liberty::children $part cell]
+        lappend paths $path
     }
-    set library [::wobbit::liberty::group library [list wobbit__$corner] [concat $body $cells]]
-    dict unset library kind
+    set library [::wobbit::liberty::merge_files $paths]
     set path [library_path $corner]
     file mkdir [file dirname $path]
     ::wobbit::liberty::write_file $library $path

@@ -675,6 +675,264 @@ proc ::wobbit::liberty::table_group {type template index1 index2 values} {
     return [group $type [list $template] $body]
 }
 
+# OPERATIONS
+
+proc ::wobbit::liberty::IsCell {statement} {
+    return [expr {[dict get $statement kind] eq "group" && [dict get $statement type] eq "cell"}]
+}
+
+proc ::wobbit::liberty::IsTemplate {statement} {
+    return [expr {[dict get $statement kind] eq "group" && [string match *_template [dict get $statement type]]}]
+}
+
+proc ::wobbit::liberty::StatementLabel {statement} {
+    if {[dict get $statement kind] eq "group"} {
+        return [Label $statement]
+    }
+    return [dict get $statement name]
+}
+
+proc ::wobbit::liberty::CheckLibrary {library label} {
+    if {[catch {dict get $library type} type] || $type ne "library"
+            || [catch {dict get $library body} body] || [catch {llength $body}]} {
+        return -code error -level 2 -errorcode {WOBBIT LIBERTY MERGE} "$label is not a library group"
+    }
+}
+
+# Header and cells named in CELLS, in the library's order
+proc ::wobbit::liberty::subset {library cells} {
+    CheckLibrary $library library
+    set wanted [dict create]
+    foreach cell $cells {
+        dict set wanted $cell 0
+    }
+    set body {}
+    foreach statement [dict get $library body] {
+        if {[IsCell $statement]} {
+            set cell [name $statement]
+            if {![dict exists $wanted $cell]} {
+                continue
+            }
+            dict incr wanted $cell
+        }
+        lappend body $statement
+    }
+    dict for {cell count} $wanted {
+        if {!$count} {
+            Missing "[Label $library] has no cell \"$cell\""
+        }
+    }
+    dict set library body $body
+    return $library
+}
+
+# Header statements (neither cell nor template) are compared in order, the
+# attribute named in the message. Templates of one name must agree in every
+# variable and index, compared as numbers. A cell may come from one file only.
+proc ::wobbit::liberty::merge {libraries {labels {}}} {
+    if {![llength $libraries]} {
+        return -code error -errorcode {WOBBIT LIBERTY MERGE} "merge needs at least one library"
+    }
+    for {set number [llength $labels]} {$number < [llength $libraries]} {incr number} {
+        lappend labels "library [expr {$number + 1}]"
+    }
+    foreach library $libraries label $labels {
+        CheckLibrary $library $label
+    }
+
+    set first [lindex $libraries 0]
+    set first_label [lindex $labels 0]
+    set header {}
+    set kept {}
+    set templates [dict create]
+    foreach statement [dict get $first body] {
+        if {[IsCell $statement]} {
+            continue
+        }
+        lappend kept $statement
+        if {[IsTemplate $statement]} {
+            dict set templates [list [dict get $statement type] [name $statement]] [list $statement $first_label]
+        } else {
+            lappend header $statement
+        }
+    }
+
+    set added {}
+    set cells {}
+    set owners [dict create]
+    foreach library $libraries label $labels {
+        if {[dict get $library args] ne [dict get $first args]} {
+            MergeFail "$label is [Label $library], $first_label is [Label $first]"
+        }
+        set other_header {}
+        foreach statement [dict get $library body] {
+            if {![IsCell $statement] && ![IsTemplate $statement]} {
+                lappend other_header $statement
+            }
+        }
+        set difference [HeaderDifference $header $other_header]
+        if {$difference ne ""} {
+            MergeFail "the header of $label differs from that of $first_label in $difference"
+        }
+
+        foreach statement [dict get $library body] {
+            if {![IsTemplate $statement]} {
+                continue
+            }
+            set key [list [dict get $statement type] [name $statement]]
+            if {![dict exists $templates $key]} {
+                dict set templates $key [list $statement $label]
+                lappend added $statement
+                continue
+            }
+            lassign [dict get $templates $key] known known_label
+            set difference [TemplateDifference $known $statement]
+            if {$difference ne ""} {
+                MergeFail "[Label $statement] differs between $known_label and $label in $difference"
+            }
+        }
+
+        foreach statement [dict get $library body] {
+            if {![IsCell $statement]} {
+                continue
+            }
+            set cell [name $statement]
+            if {[dict exists $owners $cell]} {
+                MergeFail "cell \"$cell\" is in both [dict get $owners $cell] and $label"
+            }
+            dict set owners $cell $label
+            lappend cells $statement
+        }
+    }
+
+    dict set first body [concat $kept $added $cells]
+    return $first
+}
+
+proc ::wobbit::liberty::merge_files {paths} {
+    set libraries {}
+    foreach path $paths {
+        lappend libraries [read $path]
+    }
+    return [merge $libraries $paths]
+}
+
+proc ::wobbit::liberty::MergeFail {message} {
+    return -code error -level 2 -errorcode {WOBBIT LIBERTY MERGE} $message
+}
+
+proc ::wobbit::liberty::HeaderDifference {ours theirs} {
+    foreach mine $ours other $theirs {
+        if {$mine eq ""} {
+            return "[StatementLabel $other], which only the second has"
+        } elseif {$other eq ""} {
+            return "[StatementLabel $mine], which only the first has"
+        } elseif {![string equal $mine $other]} {
+            if {[StatementLabel $mine] ne [StatementLabel $other]} {
+                return "order: [StatementLabel $mine] against [StatementLabel $other]"
+            }
+            return "[StatementLabel $mine]: [StatementText $mine] against [StatementText $other]"
+        }
+    }
+    return ""
+}
+
+proc ::wobbit::liberty::StatementText {statement} {
+    switch -- [dict get $statement kind] {
+        simple {
+            return [dict get $statement value]
+        }
+        complex {
+            return "([ArgumentText [dict get $statement args]])"
+        }
+    }
+    return "a different group body"
+}
+
+proc ::wobbit::liberty::TemplateDifference {ours theirs} {
+    set mine [dict get $ours body]
+    set other [dict get $theirs body]
+    if {[llength $mine] != [llength $other]} {
+        return "its number of statements ([llength $mine] against [llength $other])"
+    }
+    foreach a $mine b $other {
+        set label [StatementLabel $a]
+        if {$label ne [StatementLabel $b] || [dict get $a kind] ne [dict get $b kind]} {
+            return "order: $label against [StatementLabel $b]"
+        }
+        if {[dict get $a kind] eq "complex" && [string match index_* $label]} {
+            set x [Doubles [join [lmap argument [dict get $a args] {lindex $argument 0}] ,] "$label of [Label $ours]"]
+            set y [Doubles [join [lmap argument [dict get $b args] {lindex $argument 0}] ,] "$label of [Label $theirs]"]
+            if {[llength $x] != [llength $y]} {
+                return "$label: [llength $x] points against [llength $y]"
+            }
+            foreach p $x q $y {
+                if {$p != $q} {
+                    return "$label: [StatementText $a] against [StatementText $b]"
+                }
+            }
+        } elseif {![string equal $a $b]} {
+            return "$label: [StatementText $a] against [StatementText $b]"
+        }
+    }
+    return ""
+}
+
+# Table group with its values times a factor or a same-shape table of
+# factors (times), or plus a shift or a same-shape table of shifts (plus).
+# The indexes are kept as they were written.
+proc ::wobbit::liberty::scale {group operation operand} {
+    if {$operation ni {times plus}} {
+        return -code error -errorcode {WOBBIT LIBERTY TABLE} "scale operation '$operation' is neither times nor plus"
+    }
+    set label [Label $group]
+    set body [dict get $group body]
+    set place -1
+    set index 0
+    foreach statement $body {
+        if {[dict get $statement kind] eq "complex" && [dict get $statement name] eq "values"} {
+            set place $index
+            break
+        }
+        incr index
+    }
+    if {$place < 0} {
+        Missing "$label has no values"
+    }
+    set rows {}
+    foreach argument [dict get [lindex $body $place] args] {
+        lappend rows [Doubles [lindex $argument 0] "values of $label"]
+    }
+
+    # A single number applies to every entry
+    if {[llength $operand] == 1 && [llength [lindex $operand 0]] == 1} {
+        set single [lindex $operand 0 0]
+        set operand [lmap row $rows {lrepeat [llength $row] $single}]
+    }
+    if {[llength $operand] != [llength $rows]} {
+        return -code error -errorcode {WOBBIT LIBERTY TABLE} \
+            "$label has [llength $rows] rows of values, the $operation table [llength $operand]"
+    }
+    set texts {}
+    foreach row $rows other $operand {
+        if {[llength $other] != [llength $row]} {
+            return -code error -errorcode {WOBBIT LIBERTY TABLE} \
+                "$label has rows of [llength $row] values, the $operation table a row of [llength $other]"
+        }
+        set entries {}
+        foreach value $row change $other {
+            if {![string is double -strict $change]} {
+                return -code error -errorcode {WOBBIT LIBERTY TABLE} "scale $operation '$change' is not a number"
+            }
+            set result [expr {$operation eq "times" ? $value * $change : $value + $change}]
+            lappend entries [number $result]
+        }
+        lappend texts [list [join $entries ", "] 1]
+    }
+    dict set group body [lreplace $body $place $place [list kind complex name values args $texts]]
+    return $group
+}
+
 # INTERPOLATION
 
 # Position of X on one axis as {lower fraction}, the way OpenSTA's table

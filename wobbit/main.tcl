@@ -17,12 +17,20 @@ proc wobbit_main {command arguments} {
             puts [join $lines \n]
             return [expr {$ok ? 0 : 1}]
         }
+        dcalc {
+            package require wobbit::dcalc
+            return [::wobbit::dcalc::main $arguments]
+        }
+        bench {
+            package require wobbit::bench
+            return [::wobbit::bench::main $arguments]
+        }
         build - grid - unseen - char {
             package require wobbit::build
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, pending, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, bench, pending, test)"
             return 2
         }
     }

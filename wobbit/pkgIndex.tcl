@@ -8,6 +8,8 @@ foreach {name file} {
     wobbit::report  report.tcl
     wobbit::build   build.tcl
     wobbit::pending pending.tcl
+    wobbit::dcalc   dcalc.tcl
+    wobbit::bench   bench.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }
