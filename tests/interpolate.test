@@ -72,9 +72,11 @@ proc ::interpolate_test::kit_lookup {slew load} {
     set channel [open $kit_file]
     set text [::read $channel]
     close $channel
+    set header [string first "\n    cell (" $text]
     set start [string first {cell ("sky130_fd_sc_hd__inv_1")} $text]
     set end [string first "\n    cell (" $text $start]
-    set library [::wobbit::liberty::parse "library (kit) \{\n[string range $text $start $end]\}\n"]
+    set library [::wobbit::liberty::parse \
+        "[string range $text 0 $header][string range $text $start $end]\}\n"]
     set timing [lindex [::wobbit::liberty::children [::wobbit::liberty::child \
         [::wobbit::liberty::child $library cell sky130_fd_sc_hd__inv_1] pin Y] timing] 0]
     set found {}
@@ -159,6 +161,7 @@ test interpolate-3.4 {scalar table} -body {
 
 test interpolate-3.5 {table read from Liberty} -body {
     set library [::wobbit::liberty::parse {library (x) {
+        lu_table_template (s) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; }
         t (s) { index_1 ("0.1, 0.3, 1.0") ; index_2 ("0.01, 0.02, 0.1") ;
             values ("1, 2, 5", "3, 4.5, 9", "8, 10, 20") ; }
     }}]

@@ -145,7 +145,7 @@ test liberty-2.3 {unquoted expression value} -body {
 } -result {{0.3 * VDD} -0.5}
 
 test liberty-2.4 {continuation inside a quoted values row} -body {
-    set library [::wobbit::liberty::parse "library (x) {\n t (s) {\n index_1 (\"1, 2, 3\") ;\n values (\"4, 5, \\\n 6\") ;\n }\n}"]
+    set library [::wobbit::liberty::parse "library (x) {\n lu_table_template (s) { variable_1 : time ; }\n t (s) {\n index_1 (\"1, 2, 3\") ;\n values (\"4, 5, \\\n 6\") ;\n }\n}"]
     set group [child $library t s]
     list [table $group] \
         [string equal $library [::wobbit::liberty::parse [::wobbit::liberty::write $library]]]
@@ -172,7 +172,7 @@ foreach {number file line} {
     6  truncated.lib            12
     7  empty.lib                1
     8  not_liberty.lib          3
-    9  bad_row.lib              11
+    9  bad_row.lib              17
     10 bad_row_count.lib        14
     11 unknown_token.lib        5
 } {
@@ -311,15 +311,15 @@ test liberty-6.1 {table of a timing group as doubles} -body {
 
 test liberty-6.2 {indexes missing from a table come from its template} -body {
     set library [::wobbit::liberty::parse {library (x) {
-        lu_table_template (t2) { variable_1 : a ; variable_2 : b ; index_1 ("1, 2") ; index_2 ("5, 6, 7") ; }
+        lu_table_template (t2) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; index_1 ("1, 2") ; index_2 ("5, 6, 7") ; }
         g () { cell_rise (t2) { index_1 ("0.5, 1.5") ; values ("1, 2, 3", "4, 5, 6") ; } }
     }}]
     table [lindex [children [child $library g ""] cell_rise] 0] $library
 } -result {index_1 {0.5 1.5} index_2 {5.0 6.0 7.0} values {{1.0 2.0 3.0} {4.0 5.0 6.0}}}
 
 test liberty-6.3 {table rejects a non-numeric entry} -body {
-    set library [::wobbit::liberty::parse {library (x) { t (s) { index_1 ("1, x") ; values ("1, 2") ; } }}]
-    catch {table [child $library t s]} message options
+    set group [group t s [list [complex index_1 {{1, x}}] [complex values {{1, 2}}]]]
+    catch {table $group} message options
     list [dict get $options -errorcode] $message
 } -result {{WOBBIT LIBERTY TABLE} {index_1 of t "s" holds 'x', not a number}}
 
@@ -327,8 +327,9 @@ test liberty-6.4 {table_group writes seven significant digits and reads back} -b
     set group [table_group cell_rise del_1_3_2 {0.01 0.123456789 1.5} {0.0005 0.18} \
         {{0.0210000001 -0.0} {1.23456789e-5 2} {100 123456789}}]
     set text [::wobbit::liberty::write $group]
-    set library [::wobbit::liberty::parse "library (x) \{\n$text\}\n"]
-    list [::liberty_test::visible $text] [table [lindex [children $library] 0]]
+    set template "lu_table_template (del_1_3_2) \{ variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; \}"
+    set library [::wobbit::liberty::parse "library (x) \{\n$template\n$text\}\n"]
+    list [::liberty_test::visible $text] [table [lindex [children $library cell_rise] 0]]
 } -result {{cell_rise ("del_1_3_2") {
     index_1 ("0.01, 0.1234568, 1.5") ;
     index_2 ("0.0005, 0.18") ;
@@ -440,16 +441,6 @@ test liberty-8.5 {kit table lookups land on the grid values} -body {
     }
     set misses
 } -result 0
-
-test liberty-8.6 {kit tt library survives write and parse unchanged} -body {
-    set start [clock microseconds]
-    set text [::wobbit::liberty::write $::liberty_test::kit]
-    set seconds [expr {([clock microseconds] - $start) / 1e6}]
-    puts [format "kit tt library: write %.2f s (%d bytes)" $seconds [string length $text]]
-    string equal $::liberty_test::kit [::wobbit::liberty::parse $text written]
-} -cleanup {
-    unset -nocomplain text
-} -result 1
 
 }
 
@@ -610,18 +601,170 @@ test liberty-9.14 {OpenSTA reads our written copy of the syntax library with no 
     ::liberty_test::sta_read $path
 } -result "cell wobbit_aoi21\ncell wobbit_buf2"
 
-# OTHER CORNERS AND OUR OWN LIBRARY
+# OUR OWN LIBRARY
 
-test liberty-10.1 {kit ss_100C_1v60 library survives parse, write and parse unchanged} -body {
-    ::liberty_test::round_trip [file join $::liberty_test::kit_folder sky130_fd_sc_hd__ss_100C_1v60.lib]
-} -result {library 428 1}
+# The kit's libraries at every corner round-trip in kit.test.
 
-test liberty-10.2 {kit ff_n40C_1v95 library survives parse, write and parse unchanged} -body {
-    ::liberty_test::round_trip [file join $::liberty_test::kit_folder sky130_fd_sc_hd__ff_n40C_1v95.lib]
-} -result {library 428 1}
-
-test liberty-10.3 {our own written library survives parse, write and parse unchanged} -body {
+test liberty-10.1 {our own written library survives parse, write and parse unchanged} -body {
     ::liberty_test::round_trip [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]
 } -result {library 2 1}
+
+# TABLE CHECKS
+
+proc ::liberty_test::with_table {table {templates ""}} {
+    if {$templates eq ""} {
+        set templates {lu_table_template (t) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; index_1 ("1, 2") ; index_2 ("1, 2") ; }}
+    }
+    return "library (x) \{\n  $templates\n  $table\n\}\n"
+}
+
+# Garbled tables fail on the line of the offending entry. OpenSTA 3.1.0 flags
+# each file with the warning given, on the line of the statement or group.
+foreach {number file line message sta} {
+    1 values_not_a_number.lib  46 "values row 2 of cell_fall \"del_1_3_2\" holds '0.62\}8000', not a number"
+        {Warning 1259: * line 45, cell_fall row has 3 columns but axis has 2.}
+    2 index_not_a_number.lib   39 "index_2 of cell_rise \"del_1_3_2\" holds '0.0005\{0', not a number"
+        {Warning 1173: * line 39, non-increasing table index values.}
+    3 index_not_increasing.lib 23 {index_1 of rise_power "power_inputs_1" does not increase, '1.5' follows '00100000'}
+        {Warning 1173: * line 23, non-increasing table index values.}
+    4 template_not_found.lib   26 {fall_power "power_input_1" names template 'power_input_1', which no template group before it defines}
+        {Warning 1253: * line 26, table template power_input_1 not found.}
+    5 unknown_variable.lib     13 {variable_1 of power_lut_template "power_inputs_1" is 'input_transitio_time', which is no Liberty table variable}
+        {Warning 1297: * line 12, axis type input_transitio_time not supported.}
+} {
+    test liberty-11.$number "$file fails on line $line, and OpenSTA flags it" -body {
+        set path [file join $::liberty_test::cases $file]
+        catch {::wobbit::liberty::read $path} message options
+        list [dict get $options -errorcode] [string equal $message "$path:$line: $message_expected"] \
+            [llength [lsearch -all -glob [split [::liberty_test::sta_read $path] \n] $sta]]
+    } -setup [list set message_expected $message] -result {{WOBBIT LIBERTY LINE} 1 1}
+}
+
+test liberty-11.6 {rows of exactly the indexes' length read, from the group's indexes or the template's} -body {
+    set library [::wobbit::liberty::read [file join $::liberty_test::cases tables.lib]]
+    set timing [child [child [child $library cell wobbit_inv] pin Y] timing ""]
+    list [table [lindex [children $timing cell_fall] 0] $library] [::liberty_test::sta_read \
+        [file join $::liberty_test::cases tables.lib]]
+} -result {{index_1 {1.0 2.0 3.0} index_2 {1.0 2.0} values {{0.014 0.58} {0.031 0.62} {0.036 1.15}}} {cell wobbit_inv}}
+
+test liberty-11.7 {an index whose last two points differ in the seventh digit reads} -body {
+    set path [file join $::liberty_test::cases index_close.lib]
+    set library [::wobbit::liberty::read $path]
+    set power [child [child [child $library cell wobbit_inv] pin A] internal_power ""]
+    list [dict get [table [lindex [children $power rise_power] 0]] index_1] [::liberty_test::sta_read $path]
+} -result {{0.01 0.1 0.1000001} {cell wobbit_inv}}
+
+test liberty-11.8 {entries in exponent form and with a bare decimal point read} -body {
+    set path [file join $::liberty_test::cases exponent.lib]
+    set library [::wobbit::liberty::read $path]
+    set timing [child [child [child $library cell wobbit_inv] pin Y] timing ""]
+    list [table [lindex [children $timing cell_rise] 0]] [::liberty_test::sta_read $path]
+} -result {{index_1 {0.01 0.1 1.5} index_2 {0.0015 0.18} values {{0.021 0.95} {0.045 0.99} {0.17 1.6}}} {cell wobbit_inv}}
+
+test liberty-11.9 {entries just past a number's form fail} -body {
+    set results {}
+    foreach entry {+1 inf nan 0x10 {1.4 1.43} \\1.5 0..0005 1e 1e999 1,, {}} {
+        set text [::liberty_test::with_table "g (t) \{ values (\"0.5, 0.6\", \"0.7, $entry\") ; \}"]
+        lappend results [lindex [::liberty_test::parse_error $text] 1]
+    }
+    join $results \n
+} -result {inline:3: values row 2 of g "t" holds '+1', not a number
+inline:3: values row 2 of g "t" holds 'inf', not a number
+inline:3: values row 2 of g "t" holds 'nan', not a number
+inline:3: values row 2 of g "t" holds '0x10', not a number
+inline:3: values row 2 of g "t" holds '1.4 1.43', not a number
+inline:3: values row 2 of g "t" holds '\1.5', not a number
+inline:3: values row 2 of g "t" holds '0..0005', not a number
+inline:3: values row 2 of g "t" holds '1e', not a number
+inline:3: values row 2 of g "t" holds '1e999', not a number
+inline:3: values row 2 of g "t" holds '', not a number
+inline:3: values row 2 of g "t" holds '', not a number}
+
+test liberty-11.10 {entries at the edge of a number's form read} -body {
+    set library [::wobbit::liberty::parse [::liberty_test::with_table {g (t) { values ("1., .5", " -0.5 ,1.5E+100") ; }}]]
+    table [child $library g t] $library
+} -result {index_1 {1.0 2.0} index_2 {1.0 2.0} values {{1.0 0.5} {-0.5 1.5e+100}}}
+
+test liberty-11.11 {an index that falls, repeats, repeats in single precision or overflows fails} -body {
+    set results {}
+    foreach index {{2, 1} {1, 1} {0.1000000000, 0.1000000001} {1, 2, 2.0} {1, 1e999}} {
+        set text [::liberty_test::with_table "g (t) \{ index_1 (\"$index\") ; values (\"0.5, 0.6\", \"0.7, 0.8\") ; \}"]
+        lappend results [lindex [::liberty_test::parse_error $text] 1]
+    }
+    join $results \n
+} -result {inline:3: index_1 of g "t" does not increase, '1' follows '2'
+inline:3: index_1 of g "t" does not increase, '1' follows '1'
+inline:3: index_1 of g "t" does not increase, '0.1000000001' follows '0.1000000000'
+inline:3: index_1 of g "t" does not increase, '2.0' follows '2'
+inline:3: index_1 of g "t" holds '1e999', not a number}
+
+test liberty-11.12 {every kind of template has its index and variables checked alike} -body {
+    set results {}
+    foreach template {
+        {lu_table_template (t) { variable_1 : input_net_transition ; index_1 ("1, x") ; }}
+        {power_lut_template (t) { variable_1 : input_transition_time ; index_1 ("2, 1") ; }}
+        {output_current_template (t) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; variable_3 : tim ; }}
+        {noise_lut_template (t) { variable_1 : input_noise_width ; variable_2 : output_net_length ; }}
+    } {
+        if {[catch {::wobbit::liberty::parse [::liberty_test::with_table "" $template] inline} message]} {
+            lappend results $message
+        } else {
+            lappend results "reads"
+        }
+    }
+    join $results \n
+} -result {inline:2: index_1 of lu_table_template "t" holds 'x', not a number
+inline:2: index_1 of power_lut_template "t" does not increase, '1' follows '2'
+inline:2: variable_3 of output_current_template "t" is 'tim', which is no Liberty table variable
+reads}
+
+test liberty-11.13 {a table naming a template of any kind reads, and one named after it or nowhere fails} -body {
+    set vector {vector (t) { index_1 ("0.01") ; index_2 ("0.02") ; index_3 ("0, 0.1, 0.2") ; values ("0, 0.5, 1") ; }}
+    set current {output_current_template (t) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; variable_3 : time ; }}
+    list [catch {::wobbit::liberty::parse [::liberty_test::with_table $vector $current]}] \
+        [lindex [::liberty_test::parse_error "library (x) \{\n  $vector\n  $current\n\}\n"] 1] \
+        [lindex [::liberty_test::parse_error [::liberty_test::with_table {g (u) { values ("1") ; }}]] 1]
+} -result {0 {inline:2: vector "t" names template 't', which no template group before it defines} {inline:3: g "u" names template 'u', which no template group before it defines}}
+
+test liberty-11.14 {axes follow the template's variables} -body {
+    set results {}
+    foreach table {
+        {g (t) { index_1 ("1, 2") ; values ("0.5, 0.6") ; }}
+        {g (t) { index_1 ("1, 2") ; index_2 ("1, 2") ; index_3 ("1, 2") ; values ("0.5, 0.6", "0.7, 0.8") ; }}
+        {g (t) { index_1 ("1, 2, 3") ; values ("0.5, 0.6", "0.7, 0.8", "0.9, 1.0") ; }}
+        {g () { values ("0.5") ; }}
+    } {
+        set templates {lu_table_template (t) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ; }}
+        lappend results [lindex [::liberty_test::parse_error [::liberty_test::with_table $table $templates]] 1]
+    }
+    join $results \n
+} -result {inline:3: g "t" has no index_2, and template 't' gives none
+inline:3: g "t" has index_3, but template 't' has 2 variables
+inline:3: g "t" has no index_2, and template 't' gives none
+inline:3: g holds values but names no template}
+
+test liberty-11.15 {a template without variables takes its axes from the indexes, and scalar has one value} -body {
+    set loose {lu_table_template (t) { index_1 ("1, 2") ; }}
+    list [table [child [::wobbit::liberty::parse [::liberty_test::with_table {g (t) { values ("0.5, 0.6") ; }} $loose]] g t] \
+            [::wobbit::liberty::parse [::liberty_test::with_table {g (t) { values ("0.5, 0.6") ; }} $loose]]] \
+        [table [child [::wobbit::liberty::parse [::liberty_test::with_table {g (scalar) { values ("0.5") ; }}]] g scalar]] \
+        [lindex [::liberty_test::parse_error [::liberty_test::with_table {g (scalar) { values ("0.5", "0.6") ; }}]] 1]
+} -result {{index_1 {1.0 2.0} index_2 {} values {{0.5 0.6}}} {index_1 {} index_2 {} values 0.5} {inline:3: values has 2 rows where the indexes call for 1}}
+
+test liberty-11.16 {a bad entry on a continued line of a quoted row gives that line} -body {
+    set text [::liberty_test::with_table "g (t) \{\n values (\"0.5, \\\n 0.6\", \"0.7, \\\n 0.8x\") ;\n\}"]
+    lindex [::liberty_test::parse_error $text] 1
+} -result {inline:6: values row 2 of g "t" holds '0.8x', not a number}
+
+test liberty-11.17 {a misspelt template group defines no template} -body {
+    lindex [::liberty_test::parse_error [::liberty_test::with_table {g (t) { values ("0.5") ; }} \
+        {lu_atble_template (t) { variable_1 : input_net_transition ; index_1 ("1") ; }}]] 1
+} -result {inline:3: g "t" names template 't', which no template group before it defines}
+
+test liberty-11.18 {a timing or power table without values fails, and another group without values reads} -body {
+    list [lindex [::liberty_test::parse_error [::liberty_test::with_table {cell_rise (t) { index_1 ("1, 2") ; lues ("0.5, 0.6", "0.7, 0.8") ; }}]] 1] \
+        [lindex [::liberty_test::parse_error [::liberty_test::with_table {rise_power (t) { }}]] 1] \
+        [catch {::wobbit::liberty::parse [::liberty_test::with_table {cell_risse (t) { index_1 ("1, 2") ; }}]}]
+} -result {{inline:3: cell_rise "t" holds no values} {inline:3: rise_power "t" holds no values} 0}
 
 }

@@ -234,7 +234,7 @@ test operations-3.5 {a scaled table reads back as the scaled doubles} -body {
     set library [::operations_test::small]
     set timing [lindex [children [child [child $library cell wobbit_inv] pin Y] timing] 0]
     set timing [set_child $timing [scale [lindex [children $timing cell_rise] 0] times 2]]
-    set text [::wobbit::liberty::write $timing]
+    set text [::wobbit::liberty::write [child $library lu_table_template del_1_3_2]][::wobbit::liberty::write $timing]
     set read [::wobbit::liberty::parse "library (x) \{\n$text\}\n"]
     dict get [table [lindex [children [lindex [children $read timing] 0] cell_rise] 0]] values
 } -result {{0.042 1.9} {0.09 1.98} {0.34 3.2}}

@@ -102,6 +102,46 @@ proc ::wobbit::bench::table {kit rows} {
     return $lines
 }
 
+# ROUND TRIP
+
+# Reads FILE, writes it to text and parses that text again. The result is
+# {file cells same seconds peak}: SAME is 1 when both dicts are string-equal,
+# SECONDS covers all three steps and PEAK is this process's peak memory in kB
+# after them.
+proc ::wobbit::bench::round_trip {file} {
+    set start [clock microseconds]
+    set library [::wobbit::liberty::read $file]
+    set text [::wobbit::liberty::write $library]
+    set again [::wobbit::liberty::parse $text "$file (written)"]
+    set same [string equal $library $again]
+    set cells [llength [::wobbit::liberty::children $library cell]]
+    set seconds [expr {([clock microseconds] - $start) / 1e6}]
+    unset library text again
+    return [list $file $cells $same $seconds [lindex [memory] 0]]
+}
+
+proc ::wobbit::bench::round_trip_main {files} {
+    if {![llength $files]} {
+        puts stderr "usage: bin/wobbit roundtrip FILE..."
+        return 2
+    }
+    set status 0
+    foreach file $files {
+        if {[catch {round_trip $file} result]} {
+            puts [list $file failed $result]
+            set status 1
+            continue
+        }
+        lassign $result file cells same seconds peak
+        puts [format "%s cells %d same %d seconds %.2f peak_mb %.0f" \
+            [list $file] $cells $same $seconds [expr {$peak / 1024.0}]]
+        if {!$same} {
+            set status 1
+        }
+    }
+    return $status
+}
+
 proc ::wobbit::bench::main {arguments} {
     variable root
     variable corner

@@ -6,18 +6,51 @@ namespace eval ::wobbit::liberty {
     # match nothing, so regexp -all skips them.
     variable token_pattern {"[^"\n]*(?:\\\r?\n[^"\n]*)*"|/\*(?:[^*]|\*+[^*/])*\*+/|//[^\n]*|(?:[^\s"(){}:;,\\/]|\[[0-9]+:[0-9]+\])+|\\[^\n\r]|[^\s\\]}
     variable operators {+ - * /}
+
+    # A table entry as OpenSTA 3.1.0 reads a float, which refuses a leading
+    # plus sign. Infinities, NaN and hexadecimal are refused as well.
+    variable number_pattern {-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable row_pattern "^\\s*${number_pattern}(?:\\s*,\\s*${number_pattern})*\\s*\$"
+
+    # Liberty's template groups of variables and index points. Others, such as
+    # poly_template and compact_lut_template, describe no values table.
+    variable template_types {
+        lu_table_template power_lut_template output_current_template
+        pg_current_template ocv_table_template iv_lut_template
+        noise_lut_template propagation_lut_template em_lut_template
+    }
+
+    # Table groups of timing, constraint and power, which must hold values
+    variable table_types {
+        cell_rise cell_fall rise_transition fall_transition
+        rise_constraint fall_constraint rise_power fall_power power
+    }
+
+    # Axis variables of Liberty's table templates
+    variable axis_variables {
+        input_net_transition input_transition_time related_pin_transition
+        constrained_pin_transition output_pin_transition connect_delay
+        total_output_net_capacitance equal_or_opposite_output_net_capacitance
+        related_out_total_output_net_capacitance output_net_length
+        output_net_wire_cap output_net_pin_cap related_out_output_net_length
+        related_out_output_net_wire_cap related_out_output_net_pin_cap
+        time normalized_voltage input_voltage output_voltage iv_output_voltage
+        input_noise_height input_noise_width path_depth path_distance
+    }
 }
 
 # ERRORS
 
-proc ::wobbit::liberty::Fail {source text index message} {
-    set line [TokenLine $text $index]
+# WITHIN is a character offset inside the token, for an entry of a quoted
+# table row that runs over several lines.
+proc ::wobbit::liberty::Fail {source text index message {within 0}} {
+    set line [TokenLine $text $index $within]
     return -code error -level 2 -errorcode {WOBBIT LIBERTY LINE} "$source:$line: $message"
 }
 
 # Line of token INDEX in the comment-free token list, or of the last token for
 # an index past the end. Only the error path comes here, so it tokenises again.
-proc ::wobbit::liberty::TokenLine {text index} {
+proc ::wobbit::liberty::TokenLine {text index {within 0}} {
     variable token_pattern
     set spans {}
     foreach span [regexp -all -inline -indices $token_pattern $text] {
@@ -31,7 +64,7 @@ proc ::wobbit::liberty::TokenLine {text index} {
     if {$index >= [llength $spans]} {
         set offset [lindex $spans end 1]
     } else {
-        set offset [lindex $spans $index 0]
+        set offset [expr {[lindex $spans $index 0] + $within}]
     }
     return [expr {[regexp -all \n [string range $text 0 $offset-1]] + 1}]
 }
@@ -51,6 +84,8 @@ proc ::wobbit::liberty::read {file} {
 proc ::wobbit::liberty::parse {text {source <string>}} {
     variable token_pattern
     variable operators
+    variable template_types
+    variable table_types
 
     set tokens [regexp -all -inline $token_pattern $text]
     if {[string first / $text] >= 0} {
@@ -65,6 +100,7 @@ proc ::wobbit::liberty::parse {text {source <string>}} {
     set depth 0
     set finished 0
     set templates {}
+    set checked_indexes {}
     set known {}
     array set types {}
     array set arguments {}
@@ -82,11 +118,15 @@ proc ::wobbit::liberty::parse {text {source <string>}} {
             }
             set group [list kind group type $types($depth) args $arguments($depth) body $bodies($depth)]
             unset bodies($depth)
-            if {[dict size $tables($depth)]} {
-                CheckTable $source $text $tables($depth) $arguments($depth) $templates
-                if {$depth == 2 && [string match *template $types($depth)]} {
-                    dict set templates [lindex $arguments($depth) 0 0] $tables($depth)
-                }
+            if {[dict exists $tables($depth) values]} {
+                CheckTable $source $text $tables($depth) $types($depth) $arguments($depth) \
+                    $templates $opened($depth)
+            } elseif {$types($depth) in $table_types} {
+                Fail $source $text $opened($depth) \
+                    "[TableLabel $types($depth) $arguments($depth)] holds no values"
+            }
+            if {$depth == 2 && $types($depth) in $template_types} {
+                dict set templates [lindex $arguments($depth) 0 0] $tables($depth)
             }
             incr depth -1
             if {$depth == 0} {
@@ -151,6 +191,11 @@ proc ::wobbit::liberty::parse {text {source <string>}} {
                     Fail $source $text $start "missing value for '$name'"
                 }
                 set statement [list kind simple name $name value $value quoted 0]
+            }
+            if {$depth == 2 && [string match {variable_[1-9]} $name]
+                    && $types(2) in $template_types} {
+                CheckVariable $source $text $i $name [dict get $statement value] $types(2) $arguments(2)
+                dict lappend tables(2) variables [string index $name end]
             }
             lappend bodies($depth) $statement
             if {[lindex $tokens $i+1] eq ";"} {
@@ -224,13 +269,15 @@ proc ::wobbit::liberty::parse {text {source <string>}} {
         lappend bodies($depth) [list kind complex name $name args $texts]
         switch -glob -- $name {
             index_[1-9] {
-                if {[llength $texts] == 1} {
-                    dict set tables($depth) $name [llength [split [lindex $texts 0 0] ,]]
-                } else {
-                    dict set tables($depth) $name [llength $texts]
+                # A kit library repeats a few index texts thousands of times
+                if {![dict exists $checked_indexes $texts]} {
+                    dict set checked_indexes $texts \
+                        [CheckIndex $source $text $texts $argument_start $name $types($depth) $arguments($depth)]
                 }
+                dict set tables($depth) $name [list [dict get $checked_indexes $texts] $start]
             }
             values {
+                CheckValues $source $text $texts $argument_start $types($depth) $arguments($depth)
                 dict set tables($depth) values [list $texts $argument_start]
             }
         }
@@ -248,30 +295,142 @@ proc ::wobbit::liberty::parse {text {source <string>}} {
     return $library
 }
 
-# Row count and row length of a values table against its own indexes, or the
-# template's where the group has none.
-proc ::wobbit::liberty::CheckTable {source text table arguments templates} {
-    if {![dict exists $table values]} {
-        return
+# TABLE CHECKS
+
+proc ::wobbit::liberty::TableLabel {type arguments} {
+    if {![llength $arguments]} {
+        return $type
     }
-    lassign [dict get $table values] rows start
+    return "$type \"[lindex $arguments 0 0]\""
+}
+
+# Entries of the arguments of an index or values statement as {entry token
+# within}, where WITHIN is the entry's first character inside its token. A
+# continuation inside a quoted row becomes a space and keeps its newline.
+proc ::wobbit::liberty::Entries {texts start} {
+    set entries {}
+    set token $start
+    foreach argument $texts {
+        set row [string map [list \\\r\n "  \n" \\\n " \n"] [lindex $argument 0]]
+        set within [lindex $argument 1]    ;# past the opening quote
+        foreach piece [split $row ,] {
+            set entry [string trim $piece]
+            set lead [expr {[string length $piece] - [string length [string trimleft $piece]]}]
+            lappend entries [list $entry $token [expr {$within + $lead}]]
+            incr within [expr {[string length $piece] + 1}]
+        }
+        incr token 2
+    }
+    return $entries
+}
+
+# An entry in the form of a number whose value a double holds
+proc ::wobbit::liberty::IsNumber {entry} {
+    variable number_pattern
+    return [expr {[regexp "^$number_pattern\$" $entry] && abs(double($entry)) < Inf}]
+}
+
+proc ::wobbit::liberty::CheckIndex {source text texts start name type arguments} {
+    set previous ""
+    set entries [Entries $texts $start]
+    foreach item $entries {
+        lassign $item entry token within
+        if {![IsNumber $entry]} {
+            Fail $source $text $token "$name of [TableLabel $type $arguments] holds '$entry', not a number" $within
+        }
+
+        # OpenSTA holds index points as single floats, where two points can be equal
+        binary scan [binary format f $entry] f point
+        if {$previous ne "" && $point <= $previous} {
+            Fail $source $text $token \
+                "$name of [TableLabel $type $arguments] does not increase, '$entry' follows '$previous_entry'" $within
+        }
+        set previous $point
+        set previous_entry $entry
+    }
+    return [llength $entries]
+}
+
+# One regexp clears a good row, unless an exponent of three digits could
+# overflow. Only such a row is taken apart to find the entry and its line.
+proc ::wobbit::liberty::CheckValues {source text texts start type arguments} {
+    variable row_pattern
+    set number 0
+    foreach argument $texts {
+        incr number
+        set row [string map [list \\\r\n "  \n" \\\n " \n"] [lindex $argument 0]]
+        if {[regexp $row_pattern $row] && ![regexp {[eE][-+]?0*[1-9][0-9][0-9]} $row]} {
+            continue
+        }
+        set row_token [expr {$start + 2 * ($number - 1)}]
+        foreach item [Entries [list $argument] $row_token] {
+            lassign $item entry token within
+            if {![IsNumber $entry]} {
+                Fail $source $text $token \
+                    "values row $number of [TableLabel $type $arguments] holds '$entry', not a number" $within
+            }
+        }
+        if {![regexp $row_pattern $row]} {
+            Fail $source $text $row_token "values row $number of [TableLabel $type $arguments] cannot be read"
+        }
+    }
+}
+
+proc ::wobbit::liberty::CheckVariable {source text token name value type arguments} {
+    variable axis_variables
+    if {$value ni $axis_variables} {
+        Fail $source $text $token \
+            "$name of [TableLabel $type $arguments] is '$value', which is no Liberty table variable"
+    }
+}
+
+# Template, axes, row count and row length of a table group. Each axis of the
+# template's variables takes the group's own index or else the template's.
+# A template without variables has as many axes as there are indexes, and
+# scalar has none and one value.
+proc ::wobbit::liberty::CheckTable {source text table type arguments templates start} {
+    lassign [dict get $table values] rows values_start
+    set label [TableLabel $type $arguments]
+    if {![llength $arguments]} {
+        Fail $source $text $start "$type holds values but names no template"
+    }
     set template [lindex $arguments 0 0]
+    if {[dict exists $templates $template]} {
+        set definition [dict get $templates $template]
+    } elseif {$template eq "scalar"} {
+        set definition {}
+    } else {
+        Fail $source $text $start "$label names template '$template', which no template group before it defines"
+    }
+
+    if {[dict exists $definition variables]} {
+        set axes [tcl::mathfunc::max {*}[dict get $definition variables]]
+        dict for {key value} $table {
+            if {[regexp {^index_([1-9])$} $key -> number] && $number > $axes} {
+                Fail $source $text [lindex $value 1] \
+                    "$label has $key, but template '$template' has $axes variables"
+            }
+        }
+    } else {
+        set axes 0
+        while {[dict exists $table index_[expr {$axes + 1}]]
+                || [dict exists $definition index_[expr {$axes + 1}]]} {
+            incr axes
+        }
+    }
     set sizes {}
-    for {set number 1} {$number <= 9} {incr number} {
+    for {set number 1} {$number <= $axes} {incr number} {
         if {[dict exists $table index_$number]} {
-            lappend sizes [dict get $table index_$number]
-        } elseif {[dict exists $templates $template index_$number]} {
-            lappend sizes [dict get $templates $template index_$number]
+            lappend sizes [lindex [dict get $table index_$number] 0]
+        } elseif {[dict exists $definition index_$number]} {
+            lappend sizes [lindex [dict get $definition index_$number] 0]
         } else {
-            break
+            Fail $source $text $start "$label has no index_$number, and template '$template' gives none"
         }
     }
 
     # The last index runs along a row, and every other index multiplies the rows
     if {![llength $sizes]} {
-        if {$template ne "scalar"} {
-            return
-        }
         set sizes 1
     }
     set expected_length [lindex $sizes end]
@@ -280,13 +439,13 @@ proc ::wobbit::liberty::CheckTable {source text table arguments templates} {
         set expected_rows [expr {$expected_rows * $size}]
     }
     if {[llength $rows] != $expected_rows} {
-        Fail $source $text $start "values has [llength $rows] rows where the indexes call for $expected_rows"
+        Fail $source $text $values_start "values has [llength $rows] rows where the indexes call for $expected_rows"
     }
     set number 0
     foreach row $rows {
         set length [llength [split [lindex $row 0] ,]]
         if {$length != $expected_length} {
-            Fail $source $text [expr {$start + 2 * $number}] \
+            Fail $source $text [expr {$values_start + 2 * $number}] \
                 "values row [expr {$number + 1}] has $length entries where the indexes call for $expected_length"
         }
         incr number
@@ -552,7 +711,7 @@ proc ::wobbit::liberty::Doubles {text what} {
     set result {}
     foreach entry [split [string map [list \\\n " " \\\r\n " "] $text] ,] {
         set entry [string trim $entry]
-        if {![string is double -strict $entry]} {
+        if {![IsNumber $entry]} {
             return -code error -level 2 -errorcode {WOBBIT LIBERTY TABLE} \
                 "$what holds '$entry', not a number"
         }
@@ -584,7 +743,7 @@ proc ::wobbit::liberty::table {group {library ""}} {
     if {$library ne "" && [llength [dict get $group args]]} {
         set template [name $group]
         foreach candidate [children $library] {
-            if {[string match *template [dict get $candidate type]] && [name $candidate] eq $template} {
+            if {[IsTemplate $candidate] && [name $candidate] eq $template} {
                 foreach axis {index_1 index_2 index_3} {
                     if {![dict exists $texts $axis]} {
                         catch {dict set texts $axis [complex_args $candidate $axis]}
@@ -682,7 +841,8 @@ proc ::wobbit::liberty::IsCell {statement} {
 }
 
 proc ::wobbit::liberty::IsTemplate {statement} {
-    return [expr {[dict get $statement kind] eq "group" && [string match *_template [dict get $statement type]]}]
+    variable template_types
+    return [expr {[dict get $statement kind] eq "group" && [dict get $statement type] in $template_types}]
 }
 
 proc ::wobbit::liberty::StatementLabel {statement} {

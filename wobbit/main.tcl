@@ -25,12 +25,16 @@ proc wobbit_main {command arguments} {
             package require wobbit::bench
             return [::wobbit::bench::main $arguments]
         }
+        roundtrip {
+            package require wobbit::bench
+            return [::wobbit::bench::round_trip_main $arguments]
+        }
         build - grid - unseen - char {
             package require wobbit::build
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, bench, pending, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, bench, roundtrip, pending, test)"
             return 2
         }
     }

@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_2` at tt_025C_1v80. Its Liberty reader and writer round-trip the kit's libraries unchanged, and take subsets of libraries, merge per-cell files and scale tables. The other four cells of the specification, the offset fit, the die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
+This release characterises `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_2` at tt_025C_1v80. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The other four cells of the specification, the offset fit, the die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`. `bin/wobbit pending` checks the pending list against the written library.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit pending` checks the pending list against the written library.
 
 ## Tools it needs
 
