@@ -2,7 +2,7 @@
 
 A library is read into one nested Tcl dict. Every group is a dict of `type`, `args` and `body`, and the body is the ordered list of its statements, each a simple attribute, a complex attribute or a group. Numbers are kept as the text that was read, so a parse, write and parse gives the identical dict, compared with `string equal` on the whole value. Comments are dropped, and so are line continuations outside quoted strings. Every table is checked as it is read (below). `table` returns a table's indexes and values as doubles, taking missing indexes from the template, and new tables are written with 7 significant digits. A file that cannot be read fails with its line and returns nothing.
 
-The figures below come from `.ci/run` on a clean clone of commit dd2089e, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, unless a section names another run. That run ended in `SIGNOFF PASS` with 417 tests passed and none failed. The table checks, the round trips at every corner and the mutation counts come from the run of commit COMMIT7 named in the closing section.
+The figures below come from `.ci/run` on a clean clone of commit dd2089e, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, unless a section names another run. That run ended in `SIGNOFF PASS` with 417 tests passed and none failed. The table checks, the round trips at every corner and the mutation counts come from the same kind of run on a clean clone of commit 04f9b09, which ended in `SIGNOFF PASS` with 437 tests passed and none failed.
 
 ## Round trips
 
@@ -69,7 +69,7 @@ Note that `report_dcalc` shows only the four table entries that each lookup uses
 
 Each of the committed cases in `tests/cases/liberty/` fails with its line: an unbalanced brace, a stray brace, an unterminated string, a missing colon, a missing value, a truncated file, an empty file, a file that is not Liberty, a `values` row of the wrong length, a wrong number of rows, an unknown token, and the five garbled tables of the section above.
 
-`tests/cases/liberty/mutations.txt` holds 300 byte mutations of `small.lib` (100 deletions, 100 duplications, 100 swaps, seed 20261), written by `mutations.tcl` beside it. A child `tclsh` parses each, so a crash shows as a missing result. Every mutation either parsed to a library that round-trips or failed with a line inside its text. With the table checks of commit COMMIT7:
+`tests/cases/liberty/mutations.txt` holds 300 byte mutations of `small.lib` (100 deletions, 100 duplications, 100 swaps, seed 20261), written by `mutations.tcl` beside it. A child `tclsh` parses each, so a crash shows as a missing result. Every mutation either parsed to a library that round-trips or failed with a line inside its text. With the table checks of commit 04f9b09:
 
 | kind | parsed and round-tripped | failed with a line | other outcome |
 |---|---|---|---|

@@ -93,3 +93,19 @@ The whole `.ci/run` took 4 min 4 s of wall time on two cores, in these steps:
 | signoff, with the fault run | 37 |
 
 The nand2_2 session sets the build's critical path. Cutting it into sessions of 160 points, as the runs of f0d25e7 and 7891078 did, brought the build step down to 156 s, but the characteriser keeps one session per cell.
+
+## Liberty reader on the kit's ccsnoise files
+
+The two ccsnoise libraries of the kit hold the same 428 cells as the plain ones with their noise and current-source models, and a round trip of either needs about 3.7 GB, so it runs outside CI. Each was run once at commit 04f9b09, on one core beside other work, with
+
+```
+/usr/bin/time -f "wall %e s user %U s sys %S s maxrss %M kB" taskset -c 6 \
+    bin/wobbit roundtrip $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/FILE
+```
+
+| file | size (bytes) | cells | parse, write, parse | wall (s) | CPU (s) | peak memory (MB) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | 71,256,886 | 428 | identical | 35.4 | 35.3 | 3,722 |
+| sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | 67,867,563 | 428 | identical | 29.2 | 29.2 | 3,541 |
+
+Both were read with every table check of the reader on. OpenSTA 3.1.0 read each file with no error or warning (`read_liberty` in a fresh `sta`, 1.7 to 1.9 s). The peak is the resident size that `bin/wobbit roundtrip` reads from `/proc/self/status` after the three steps, and `/usr/bin/time` gave 3,812 and 3,626 MB for the whole process.
