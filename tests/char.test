@@ -135,6 +135,26 @@ test char-2.6 {unknown pin fails in arc_states too} -body {
     ::wobbit::char::arc_states "(!A) | (!C)" {A B}
 } -returnCodes error -match glob -result {*names C*}
 
+test char-2.9 {an input that never affects the output fails} -body {
+    ::wobbit::char::arc_states "(!A) | (A & !A & B)" {A B}
+} -returnCodes error -result {function '(!A) | (A & !A & B)' never depends on input B, so B has no arc}
+
+test char-2.10 {a cell whose function ignores an input, or is garbled, fails in interface} -body {
+    set results {}
+    foreach function {(!A) (!A&&B) (!A&B} {
+        set pins [list [::wobbit::liberty::group pin A [list [::wobbit::liberty::simple direction input]]] \
+            [::wobbit::liberty::group pin B [list [::wobbit::liberty::simple direction input]]] \
+            [::wobbit::liberty::group pin Y [list [::wobbit::liberty::simple direction output] \
+                [::wobbit::liberty::simple function $function 1]]]]
+        set library [::wobbit::liberty::group library x [list [::wobbit::liberty::group cell wobbit_odd $pins]]]
+        catch {::wobbit::char::interface $library wobbit_odd} message
+        lappend results $message
+    }
+    join $results \n
+} -result {function '(!A)' never depends on input B, so B has no arc
+function '(!A&&B)' is not a well-formed expression
+function '(!A&B' is not a well-formed expression}
+
 test char-2.7 {a21oi arcs group the three B1 states} -body {
     set states [::wobbit::char::arc_states "(!A1&!B1) | (!A2&!B1)" {A1 A2 B1}]
     ::wobbit::char::arcs [dict create states $states]
@@ -163,6 +183,22 @@ test char-3.2 {slowest gives the same in the other order} -body {
     lmap name {cell_rise cell_fall rise_transition fall_transition} {dict get $chosen $name}
 } -result {3e-11 5e-11 3e-11 1e-11}
 
+# The three side states of a21oi_2 B1: the slowest rise is the second's, the
+# slowest fall the third's, and the first has the largest transitions.
+test char-3.6 {slowest of three side states gives the same in all six orders} -body {
+    set states {
+        {cell_rise 2.0e-11 cell_fall 3.0e-11 rise_transition 9e-11 fall_transition 9e-11}
+        {cell_rise 2.5e-11 cell_fall 2.0e-11 rise_transition 4e-11 fall_transition 5e-11}
+        {cell_rise 2.2e-11 cell_fall 3.5e-11 rise_transition 6e-11 fall_transition 7e-11}
+    }
+    set chosen {}
+    foreach order {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} {
+        set picked [::wobbit::char::slowest [lmap index $order {lindex $states $index}]]
+        lappend chosen [lmap name {cell_rise rise_transition cell_fall fall_transition} {dict get $picked $name}]
+    }
+    lsort -unique $chosen
+} -result {{2.5e-11 4e-11 3.5e-11 7e-11}}
+
 test char-3.3 {slowest of no results fails} -body {
     ::wobbit::char::slowest {}
 } -returnCodes error -result {no arc-state results}
@@ -182,6 +218,29 @@ test char-3.5 {slowest with a delay that is not a number fails} -body {
 } -returnCodes error -match glob -result *
 
 # MAX_CAPACITANCE
+
+test char-4.14 {the limiting row is the one that crosses lowest, in both orders} -body {
+    set near {0.3 0.9 2.1}
+    set far {0.2 0.4 0.6}
+    set past {1.6 1.8 2.0}
+    list [::wobbit::char::limiting_row {default_max_transition 1.5} {0.01 0.02 0.04} [list $near $far]] \
+        [::wobbit::char::limiting_row {default_max_transition 1.5} {0.01 0.02 0.04} [list $far $near]] \
+        [::wobbit::char::limiting_row {default_max_transition 1.5} {0.01 0.02 0.04} [list $near $past]] \
+        [::wobbit::char::limiting_row {default_max_transition 1.5} {0.01 0.02 0.04} [list {0.2 0.45 0.6} $far]]
+} -result {{0.3 0.9 2.1} {0.3 0.9 2.1} {1.6 1.8 2.0} {0.2 0.4 0.6}}
+
+test char-4.15 {the limiting row still goes through max_capacitance's own checks} -body {
+    set rows {{0.2 0.4 0.6} {0.3 0.5 1.0}}
+    ::wobbit::char::max_capacitance {default_max_transition 1.5} {0.01 0.02 0.04} \
+        [::wobbit::char::limiting_row {default_max_transition 1.5} {0.01 0.02 0.04} $rows]
+} -returnCodes error -match glob -result {*past the last grid load*}
+
+test char-4.16 {rows that do not match the loads, no rows, or a garbled transition fail} -body {
+    lmap rows {{{0.3 0.9}} {} {{0.3 x 2.1}}} {
+        catch {::wobbit::char::limiting_row {default_max_transition 1.5} {0.01 0.02 0.04} $rows} message
+        set message
+    }
+} -result {{a transition row does not match its 3 loads} {no transition rows to compare} {transition 'x' is not a number}}
 
 test char-4.1 {max_capacitance between the bracketing loads} -body {
     # 0.02 + (1.5 - 0.9) * (0.04 - 0.02) / (2.1 - 0.9)
@@ -414,5 +473,48 @@ test char-8.3 {input without an arc fails} -body {
     set cell_interface [dict create inputs {A B} states {{pin A side {B 1} sense negative_unate}}]
     ::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.1}}
 } -returnCodes error -result {input B has no arc}
+
+}
+
+namespace eval ::char_test {
+    variable kit_file [::wobbit::header::kit_library tt_025C_1v80]
+}
+
+# Runs the points of CELL_INTERFACE in one ngspice session with no check and
+# returns what point_result says of each, "ok" or its error.
+proc ::char_test::judged_run {facts cell_interface points name} {
+    set build [file join $::wobbit_root build tests char]
+    lassign [::wobbit::char::deck $facts $cell_interface $points 0.05e-12 $name] job checked
+    set outputs [::wobbit::spice::run_jobs [list $job] $build 1]
+    set outcomes {}
+    foreach point $checked {
+        if {[catch {::wobbit::char::point_result $facts [dict get $outputs $name] $point} message]} {
+            lappend outcomes [regsub {^p\d+: } $message ""]
+        } else {
+            lappend outcomes ok
+        }
+    }
+    return $outcomes
+}
+
+namespace eval ::char_test {
+
+# SENSES IN NGSPICE
+
+test char-8.1 {xnor2_1 has four arc-states, and a copy with the senses swapped fails its run} -body {
+    set kit [::wobbit::liberty::read $kit_file]
+    set facts [::wobbit::header::facts $kit]
+    set xnor [::wobbit::char::interface $kit sky130_fd_sc_hd__xnor2_1]
+    set states [dict get $xnor states]
+    set swapped [lmap state $states {
+        dict replace $state sense [expr {[dict get $state sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+    }]
+    set points {}
+    foreach state [concat $states $swapped] {
+        lappend points [dict create tag p[llength $points] state $state slew 0.1 load 0.005]
+    }
+    list [lmap state $states {::wobbit::char::state_text $state}] \
+        [::char_test::judged_run $facts $xnor $points xnor2_1_senses]
+} -match glob -result {{{A (negative_unate) with B=0} {A (positive_unate) with B=1} {B (negative_unate) with A=0} {B (positive_unate) with A=1}} {ok ok ok ok {output is at * V at the start of its window, not within 1 % of 0.0 V} {output is at * V at the start of its window, not within 1 % of 1.8 V} {output is at * V at the start of its window, not within 1 % of 0.0 V} {output is at * V at the start of its window, not within 1 % of 1.8 V}}}
 
 }

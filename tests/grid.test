@@ -136,6 +136,23 @@ test grid-2.7 {one point fails} -body {
     ::wobbit::grid::crossing {{0.01 1.2}} 1.5
 } -returnCodes error -result {a crossing needs two points}
 
+test grid-2.9 {lowest crossing is bracketed while another state crosses far beyond, both orders} -body {
+    set near {0.10 1.2 0.12 1.45 0.13 1.55 0.14 1.65}
+    set far {0.10 0.6 0.12 0.7 0.13 0.75 0.14 0.8}
+    concat [::wobbit::grid::lowest_crossing [dict create 0 $near 1 $far] 1.5] \
+        [::wobbit::grid::lowest_crossing [dict create 0 $far 1 $near] 1.5]
+} -match relative -result {0.125 1 0.125 1}
+
+test grid-2.10 {lowest crossing of a state that is past the limit at every load is not bracketed} -body {
+    set past {0.10 1.6 0.12 1.8}
+    set far {0.10 0.6 0.12 0.7}
+    ::wobbit::grid::lowest_crossing [dict create 0 $far 1 $past] 1.5
+} -match relative -result {0.09 0}
+
+test grid-2.11 {lowest crossing with no states fails} -body {
+    ::wobbit::grid::lowest_crossing {} 1.5
+} -returnCodes error -result {no states to search}
+
 test grid-2.8 {value that is not a number fails} -body {
     ::wobbit::grid::crossing {{0.01 0.5} {0.02 abc}} 1.5
 } -returnCodes error -match glob -result *

@@ -607,7 +607,7 @@ test liberty-9.14 {OpenSTA reads our written copy of the syntax library with no 
 
 test liberty-10.1 {our own written library survives parse, write and parse unchanged} -body {
     ::liberty_test::round_trip [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]
-} -result {library 2 1}
+} -result {library 6 1}
 
 # TABLE CHECKS
 

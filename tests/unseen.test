@@ -119,6 +119,31 @@ test unseen-1.8 {fifteen loads get all fourteen intervals} -body {
     list [string equal [intervals $many $points 1] [counting 14]] [intervals {0.01 0.2 1.5} $points 0]
 } -result {1 {0 1}}
 
+test unseen-1.10 {seeds 1 and 2147483647 give other points, and each the same points twice} -body {
+    list [string equal [::wobbit::unseen::draw $slews $loads 12 1] [::wobbit::unseen::draw $slews $loads 12 2147483647]] \
+        [string equal [::wobbit::unseen::draw $slews $loads 12 1] [::wobbit::unseen::draw $slews $loads 12 1]] \
+        [string equal [::wobbit::unseen::draw $slews $loads 12 2147483647] [::wobbit::unseen::draw $slews $loads 12 2147483647]]
+} -result {0 1 1}
+
+test unseen-1.11 {the first seeds and the last ones each give their own points} -body {
+    set draws {}
+    foreach seed {0 1 2 3 4294967293 4294967294 4294967295} {
+        lappend draws [::wobbit::unseen::draw $slews $loads 12 $seed]
+    }
+    llength [lsort -unique $draws]
+} -result 7
+
+test unseen-1.12 {a seed outside 0 to 4294967295 or not an integer fails} -body {
+    lmap seed {-1 4294967296 1.5 x {}} {
+        catch {::wobbit::unseen::draw $slews $loads 12 $seed}
+    }
+} -result {1 1 1 1 1}
+
+test unseen-1.13 {the generator gives the numbers of drand48 after srand48(0)} -body {
+    set state [::wobbit::unseen::first_state 0]
+    lmap count {1 2 3} {format %.9f [::wobbit::unseen::random state]}
+} -result {0.170828036 0.749901980 0.096371656}
+
 test unseen-1.9 {axis of one point fails} -body {
     ::wobbit::unseen::draw {1.5} $loads 12 1
 } -returnCodes error -result {a grid needs two points on each axis}
@@ -202,6 +227,21 @@ test unseen-4.8 {misses of every comparison add up} -body {
     set second [dict create entries [list [entry cell_fall 0.1 0.006] [entry cell_rise 0.1 0.001]] max_capacitance [capacitance 1.6]]
     lindex [::wobbit::unseen::report_lines tt_025C_1v80 [list $first $second] 1e-9] 1
 } -result 3
+
+test unseen-4.10 {two cells get a histogram each beside the one of all values} -body {
+    set other [dict replace [entry cell_fall 0.1 0.006] cell sky130_fd_sc_hd__nand2_2]
+    set first [dict create entries [list [entry cell_rise 0.1 0.0012] [entry cell_fall 0.1 0.0017]] max_capacitance [capacitance 1.5]]
+    set second [dict create entries [list $other] max_capacitance [capacitance 1.5]]
+    set lines [lindex [::wobbit::unseen::report_lines tt_025C_1v80 [list $first $second] 1e-9] 0]
+    set result {}
+    foreach title {{all values} sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2} {
+        set start [lsearch -exact $lines "error / bound, $title"]
+        lappend result [lmap line [lrange $lines $start+1 $start+11] {
+            lindex [regexp -inline {^  .{9} +(\d+)} $line] 1
+        }]
+    }
+    set result
+} -result {{0 0 1 1 0 0 0 0 0 0 1} {0 0 1 1 0 0 0 0 0 0 0} {0 0 0 0 0 0 0 0 0 0 1}}
 
 test unseen-4.9 {report of no comparisons fails} -body {
     ::wobbit::unseen::report_lines tt_025C_1v80 {} 1e-9

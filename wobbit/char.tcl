@@ -82,6 +82,11 @@ proc ::wobbit::char::function_expr {function pins} {
         }
         incr position
     }
+
+    # Operators without operands or unbalanced parentheses only show when expr parses it
+    if {[catch {evaluate $expression [dict create {*}[concat {*}[lmap pin $pins {list $pin 0}]]]}]} {
+        error "function '$function' is not a well-formed expression"
+    }
     return $expression
 }
 
@@ -113,6 +118,11 @@ proc ::wobbit::char::arc_states {function inputs} {
     }
     if {![llength $states]} {
         error "function '$function' has no arc"
+    }
+    foreach pin $inputs {
+        if {[lsearch -exact -index 1 $states $pin] < 0} {
+            error "function '$function' never depends on input $pin, so $pin has no arc"
+        }
     }
     return $states
 }
@@ -565,6 +575,42 @@ proc ::wobbit::char::max_capacitance {facts loads row_transitions} {
     }
 }
 
+# Of several last-slew rows of transitions, the one that reaches
+# default_max_transition at the lowest load: the first load where it does,
+# interpolated, or else extrapolated from the last two loads. The other
+# states may reach it far beyond the grid, as the positive-unate states of
+# xnor2_1 do, and only the limiting row goes on to max_capacitance.
+proc ::wobbit::char::limiting_row {facts loads rows} {
+    set limit [dict get $facts default_max_transition]
+    if {![llength $rows]} {
+        error "no transition rows to compare"
+    }
+    set lowest ""
+    foreach row $rows {
+        if {[llength $row] != [llength $loads] || [llength $loads] < 2} {
+            error "a transition row does not match its [llength $loads] loads"
+        }
+        set index [llength $loads]
+        for {set column 0} {$column < [llength $loads]} {incr column} {
+            if {![is_number [lindex $row $column]]} {
+                error "transition '[lindex $row $column]' is not a number"
+            }
+            if {[lindex $row $column] >= $limit} {
+                set index $column
+                break
+            }
+        }
+        set index [expr {min(max($index, 1), [llength $loads] - 1)}]
+        lassign [lrange $loads $index-1 $index] c0 c1
+        lassign [lrange $row $index-1 $index] t0 t1
+        set estimate [expr {$t1 > $t0 ? $c0 + ($limit - $t0) * ($c1 - $c0) / ($t1 - $t0) : Inf}]
+        if {$lowest eq "" || $estimate < [lindex $lowest 0]} {
+            set lowest [list $estimate $row]
+        }
+    }
+    return [lindex $lowest 1]
+}
+
 # Measures cells on their grids in one pool of workers. Each request is
 # {cell_interface grid}. Returns each cell's tables in library units.
 proc ::wobbit::char::characterise_many {facts requests build} {
@@ -628,9 +674,10 @@ proc ::wobbit::char::tables {facts cell_interface grid results} {
                 set result [lindex $results [expr {$first + $column}]]
                 lappend transitions [expr {max([dict get $result rise_transition], [dict get $result fall_transition]) / $time}]
             }
-            lappend limits [max_capacitance $facts $loads $transitions]
+            lappend limits $transitions
         }
     }
+    set max_capacitance [max_capacitance $facts $loads [limiting_row $facts $loads $limits]]
 
     set capacitances [dict create]
     set offset [expr {[llength [dict get $cell_interface states]] * $per_state}]
@@ -640,7 +687,7 @@ proc ::wobbit::char::tables {facts cell_interface grid results} {
             fall [expr {[dict get $result fall_capacitance] / $capacitance_unit}]]
     }
     return [dict create cell [dict get $cell_interface name] grid $grid tables $tables \
-        capacitance $capacitances max_capacitance [tcl::mathfunc::min {*}$limits]]
+        capacitance $capacitances max_capacitance $max_capacitance]
 }
 
 # LIBERTY

@@ -55,17 +55,7 @@ proc ::wobbit::grid::search_max_load {facts cell_interface build} {
             set slowest [expr {max([dict get $result rise_transition], [dict get $result fall_transition]) / $time}]
             dict set seen [dict get $point state] [dict get $point load] $slowest
         }
-        set estimates {}
-        set bracketed 1
-        for {set state 0} {$state < $count} {incr state} {
-            set curve [lsort -real -index 0 [lmap {load value} [dict get $seen $state] {list $load $value}]]
-            lassign [crossing $curve $limit] estimate inside
-            lappend estimates $estimate
-            if {!$inside} {
-                set bracketed 0
-            }
-        }
-        set estimate [tcl::mathfunc::min {*}$estimates]
+        lassign [lowest_crossing $seen $limit] estimate bracketed
         puts "grid: [dict get $cell_interface name] max_capacitance estimate after pass $pass: $estimate pF"
         if {$bracketed && $pass > 0} {
             return [format %.6g $estimate]
@@ -74,6 +64,25 @@ proc ::wobbit::grid::search_max_load {facts cell_interface build} {
         set window_load [expr {$estimate * 0.6}]
     }
     error "max_capacitance search of [dict get $cell_interface name] did not converge in $searches passes"
+}
+
+# The lowest load at which any state's transition reaches LIMIT, from SEEN
+# (state to load to transition), and whether two measured loads of that
+# state bracket it. The other states may cross far beyond it, as the B1
+# states of a21oi_2 do beyond A1 and A2, and need no bracket.
+proc ::wobbit::grid::lowest_crossing {seen limit} {
+    if {![dict size $seen]} {
+        error "no states to search"
+    }
+    set lowest ""
+    dict for {state curve} $seen {
+        set curve [lsort -real -index 0 [lmap {load value} $curve {list $load $value}]]
+        lassign [crossing $curve $limit] estimate inside
+        if {$lowest eq "" || $estimate < [lindex $lowest 0]} {
+            set lowest [list $estimate $inside]
+        }
+    }
+    return $lowest
 }
 
 # Where a rising curve of {load value} pairs reaches LIMIT: linear between

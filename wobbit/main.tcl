@@ -29,12 +29,20 @@ proc wobbit_main {command arguments} {
             package require wobbit::bench
             return [::wobbit::bench::round_trip_main $arguments]
         }
+        reference {
+            if {[llength $arguments]} {
+                puts stderr "usage: bin/wobbit reference"
+                return 2
+            }
+            package require wobbit::reference
+            return [::wobbit::reference::main]
+        }
         build - grid - unseen - char {
             package require wobbit::build
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, bench, roundtrip, pending, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, bench, roundtrip, reference, pending, test)"
             return 2
         }
     }

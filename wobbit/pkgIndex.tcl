@@ -10,6 +10,7 @@ foreach {name file} {
     wobbit::pending pending.tcl
     wobbit::dcalc   dcalc.tcl
     wobbit::bench   bench.tcl
+    wobbit::reference reference.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -9,11 +9,20 @@ namespace eval ::wobbit::unseen {
     variable seed 1
 }
 
-# Park-Miller generator, so that the points are the same on every machine
+# The 48-bit generator of drand48, so that the points are the same on every
+# machine. Its state holds a 32-bit seed whole, where a 31-bit generator folds
+# seeds such as 1 and 2147483647 onto one state.
 proc ::wobbit::unseen::random {stateName} {
     upvar 1 $stateName state
-    set state [expr {($state * 48271) % 2147483647}]
-    return [expr {double($state) / 2147483647.0}]
+    set state [expr {(0x5DEECE66D * $state + 0xB) & 0xFFFFFFFFFFFF}]
+    return [expr {double($state) / 281474976710656.0}]
+}
+
+proc ::wobbit::unseen::first_state {seed} {
+    if {![string is entier -strict $seed] || $seed < 0 || $seed > 0xFFFFFFFF} {
+        error "seed '$seed' is not an integer from 0 to 4294967295"
+    }
+    return [expr {($seed << 16) | 0x330E}]
 }
 
 proc ::wobbit::unseen::shuffle {count stateName} {
@@ -40,7 +49,7 @@ proc ::wobbit::unseen::draw {slews loads count seed} {
         error "a grid needs two points on each axis"
     }
     set total [expr {max($count, $slew_intervals, $load_intervals)}]
-    set state [expr {$seed % 2147483646 + 1}]
+    set state [first_state $seed]
     set slew_order {}
     set load_order {}
     while {[llength $slew_order] < $total} {
@@ -189,6 +198,15 @@ proc ::wobbit::unseen::report_lines {corner comparisons time_unit} {
     set lines [list "Unseen-point check at $corner: [llength $entries] table values against direct ngspice runs" \
         "bound: 5 % of the direct value or 2 ps, whichever is larger" ""]
     lappend lines {*}[::wobbit::report::histogram [lmap entry $entries {dict get $entry ratio}] "error / bound, all values"] ""
+    set cells [dict create]
+    foreach entry $entries {
+        dict lappend cells [dict get $entry cell] [dict get $entry ratio]
+    }
+    if {[dict size $cells] > 1} {
+        dict for {cell ratios} $cells {
+            lappend lines {*}[::wobbit::report::histogram $ratios "error / bound, $cell"] ""
+        }
+    }
     lappend lines [format "%-26s %-22s %-16s %6s %9s %9s %9s %9s %7s" cell arc quantity count "worst" "slew" "load" "error_ps" "error_%"]
     set groups [dict create]
     foreach entry $entries {

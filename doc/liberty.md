@@ -10,7 +10,7 @@ The figures below come from `.ci/run` on a clean clone of commit dd2089e, run as
 |---|---|---|---|
 | the kit's 16 plain libraries, every corner | 428 each | identical | kit-1.3 |
 | the kit's 2 ccsnoise libraries | 428 each | identical | run outside CI (`doc/results.md`) |
-| `samples/wobbit__tt_025C_1v80.lib` | 2 | identical | liberty-10.1 |
+| `samples/wobbit__tt_025C_1v80.lib` | 6 | identical | liberty-10.1 |
 | `tests/cases/liberty/syntax.lib` | 2 | identical | liberty-9.1 |
 
 Each kit file holds 428 cell groups, which is the count our reader and OpenSTA both find. OpenSTA 3.1.0 reads each of the 16 plain files with no error or warning (kit-1.2). `bin/wobbit roundtrip FILE...` runs the round trip on any files, and kit.test runs it in two children, one a core. `syntax.lib` carries what the small case lacks: a bus type, a `bus` with member pins, a `bundle` with `members`, `power_lut_template` groups used by `internal_power` with `when`, an arc related to two pins and continuations outside `values`. OpenSTA 3.1.0 reads it and our written copy of it with no error or warning.
@@ -46,7 +46,7 @@ The checks are stricter than OpenSTA in a few places, where OpenSTA 3.1.0 reads 
 | `merge_files paths` | `merge` on files, naming them in messages | a missing or garbled file |
 | `scale group times\|plus operand` | values times a factor or a same-shape table of factors, or plus a shift or a same-shape table of shifts, indexes kept | a table one row or one column off, a factor that is not a number, a result that is not finite |
 
-The characteriser writes each cell to its own file under `build/char/`, and `bin/wobbit build` merges them into the library. The merged library of inv_1 and nand2_2 is byte for byte the committed sample, which the assembly before the merge also wrote.
+The characteriser writes each cell to its own file under `build/char/`, and `bin/wobbit build` merges them into the library. The merged library is byte for byte the committed sample (signoff's rebuilt check). With inv_1 and nand2_2 alone, the assembly before the merge wrote the same bytes.
 
 ## report_dcalc on the six-cell chain
 
