@@ -40,7 +40,7 @@ namespace eval ::reference_test {
 
 # RELATIVE ERROR AND FIGURES
 
-# Errors by hand: +10, -25, +12.5, -5, +30 and, on a negative kit value, +15 %.
+# Expected errors: +10, -25, +12.5, -5, +30 and, on a negative kit value, +15 %.
 # Sizes in order 5 10 12.5 15 25 30 give the median (12.5 + 15) / 2 and the
 # signed sum 37.5 gives the mean 37.5 / 6.
 test reference-1.1 {hand-worked errors, median, mean and worst} -body {

@@ -1,6 +1,6 @@
 # Results at tt_025C_1v80
 
-The figures below come from `.ci/run` on a clean clone of commit 658970c, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. The earlier runs of commits f0d25e7 and 7891078, which cut each cell's grid into sessions of 160 points, gave the same unseen-point report, kit median and fault text. The clone had no copy of the locked files beside it, so signoff reported its lock check as not applicable in these runs.
+The figures below come from `.ci/run` on a clean clone of commit 91946a4, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. The clone had no copy of the locked files beside it, so signoff reported its lock check as not applicable there. `signoff run` in the working tree of the same commit passed the lock check as well.
 
 ## Sign-off
 
@@ -8,91 +8,116 @@ The figures below come from `.ci/run` on a clean clone of commit 658970c, run as
 
 | check | result |
 |---|---|
-| rebuilt | `samples/wobbit__tt_025C_1v80.lib` equals the rebuilt library |
-| liberty | 10 of 10 items, no complaint from OpenSTA, Yosys read the file |
-| logic | 2 of 2 cells |
-| arcs | 27 of 27 items, at one grid point and one point between grid points per table, and pin capacitance |
-| reference | `kit_median_error_tt_plain_pct` = 6.4992, the median of 2700 entries, inv_1 furthest at 11.2 % |
-| faults | `delay_at_20_80` caught by arcs: inv_1 A to Y fall delay at 650.7 ps and 1.281 fF gives 306 ps in the table against 24.93 ps in ngspice |
+| rebuilt | `samples/wobbit__tt_025C_1v80.lib` equals the rebuilt library of six cells |
+| liberty | 22 of 22 items, no complaint from OpenSTA, Yosys read the file |
+| logic | 6 of 6 cells |
+| arcs | 124 of 124 items, at one grid point and one point between grid points per table, and pin capacitance |
+| reference | `kit_median_error_tt_plain_pct` = 9.31, the median of 11940 entries, against the bound of 25 % for plain netlists |
+| faults | `delay_at_20_80` caught by arcs |
 
-signoff compares capacitance only roughly (a factor of 1.35). It measured inv_1 A at 2.054 to 2.057 fF against our 2.056 fF. A tighter bound of our own is not set yet and stands on the pending list.
+signoff compares capacitance only roughly (a factor of 1.35), and a tighter bound of our own is not set yet. It stands on the pending list.
+
+## Our tables against the kit's
+
+`bin/wobbit reference` reads signoff's csv of every table entry beside the kit's and gives the error 100 (ours − kit) / |kit| in percent. The kit's tables come from extracted netlists and ours from the plain ones, so ours are faster at 83 % of the entries. Medians of the size of the error:
+
+| cell | all tables | cell_rise | cell_fall | rise_transition | fall_transition | entries |
+|---|---|---|---|---|---|---|
+| inv_1 | 11.2 | 20.5 | 12.2 | 9.3 | 6.4 | 900 |
+| nand2_2 | 5.6 | 4.3 | 8.0 | 5.2 | 6.9 | 1800 |
+| nor3_1 | 9.8 | 7.7 | 13.1 | 9.7 | 10.8 | 2520 |
+| a21oi_2 | 6.5 | 9.5 | 5.8 | 8.1 | 4.2 | 2520 |
+| xnor2_1 | 12.9 | 14.4 | 14.0 | 11.0 | 9.3 | 3360 |
+| clkinv_8 | 16.9 | 15.2 | 15.2 | 18.7 | 17.6 | 840 |
+| all | 9.3 | | | | | 11940 |
+
+Signed error of all 11940 entries (an error on a bin edge counts in the bin nearer zero):
+
+| error (%) | below −50 | −50 to −25 | −25 to −10 | −10 to −5 | −5 to 0 | 0 to 5 | 5 to 10 | 10 to 25 | 25 to 50 | above 50 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| entries | 110 | 899 | 4109 | 2382 | 2396 | 1001 | 550 | 382 | 111 | 0 |
+
+The 110 entries below −50 % lie in `cell_fall` at the largest slews and smallest loads, where both delays are near zero or negative (a21oi_2 B1 at −11.2 ps against the kit's 0.18 ps is the largest share). clkinv_8 is faster than the kit at every entry, by 17 % at the median, the largest median of the six. `build/reports/reference_tt.txt` holds the histogram of each cell.
 
 ## Unseen points
 
-`bin/wobbit build` compares every table with direct ngspice runs at 14 points per arc-state drawn off the grid with seed 1, with every slew and load interval hit, the last ones included. The bound is 5 % of the direct value or 2 ps, whichever is larger. All 168 table values:
+`bin/wobbit build` compares every table with direct ngspice runs at 14 points per arc-state, drawn off the grid with seed 1 and the generator of drand48, with every slew and load interval hit, the last ones included. An arc with several side states (a21oi_2 B1) is run at each of its states' points in every state and compared with the slowest. The bound is 5 % of the direct value or 2 ps, whichever is larger. All 896 table values, as a share of the bound:
 
-| error / bound | values |
-|---|---|
-| 0.0 to 0.1 | 140 |
-| 0.1 to 0.2 | 21 |
-| 0.2 to 0.3 | 5 |
-| 0.3 to 0.4 | 2 |
-| 0.4 to 1.0 | 0 |
-| over 1.0 | 0 |
+| cell | values | 0 to 0.1 | 0.1 to 0.2 | 0.2 to 0.3 | 0.3 to 0.4 | 0.4 to 0.5 | over 0.5 | worst | worst at |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 56 | 42 | 12 | 1 | 0 | 1 | 0 | 0.497 | cell_fall, 1.205 ns, 1.92 fF |
+| nand2_2 | 112 | 90 | 20 | 2 | 0 | 0 | 0 | 0.227 | B rise_transition, 1.123 ns, 141 fF |
+| nor3_1 | 168 | 140 | 25 | 3 | 0 | 0 | 0 | 0.224 | A cell_fall, 0.163 ns, 1.17 fF |
+| a21oi_2 | 280 | 236 | 39 | 5 | 0 | 0 | 0 | 0.270 | B1 cell_fall, 1.459 ns, 7.00 fF |
+| xnor2_1 | 224 | 210 | 13 | 1 | 0 | 0 | 0 | 0.235 | B negative_unate cell_fall, 1.201 ns, 7.33 fF |
+| clkinv_8 | 56 | 35 | 17 | 4 | 0 | 0 | 0 | 0.250 | cell_fall, 0.786 ns, 9.19 fF |
+| all | 896 | 753 | 126 | 16 | 0 | 1 | 0 | 0.497 | |
 
-Worst value per table (slew in ns, load in pF):
-
-| cell | arc | table | worst / bound | slew | load | error (ps) |
-|---|---|---|---|---|---|---|
-| inv_1 | A | cell_rise | 0.099 | 0.6211 | 0.01845 | −2.11 |
-| inv_1 | A | cell_fall | 0.232 | 1.174 | 0.000712 | −0.46 |
-| inv_1 | A | rise_transition | 0.158 | 0.06317 | 0.003097 | 0.32 |
-| inv_1 | A | fall_transition | 0.276 | 0.1448 | 0.02624 | 1.63 |
-| nand2_2 | A | cell_rise | 0.109 | 0.6211 | 0.02882 | −2.12 |
-| nand2_2 | A | cell_fall | 0.315 | 1.174 | 0.001008 | −0.63 |
-| nand2_2 | A | rise_transition | 0.196 | 0.06317 | 0.005345 | 0.39 |
-| nand2_2 | A | fall_transition | 0.229 | 0.1448 | 0.04295 | 1.86 |
-| nand2_2 | B | cell_rise | 0.113 | 0.1791 | 0.001788 | −0.55 |
-| nand2_2 | B | cell_fall | 0.304 | 1.393 | 0.001016 | −0.61 |
-| nand2_2 | B | rise_transition | 0.091 | 0.9658 | 0.02706 | −1.38 |
-| nand2_2 | B | fall_transition | 0.091 | 0.1131 | 0.01382 | 0.28 |
-
-The worst point is nand2_2 A cell_fall at 1.174 ns and 1.008 fF, where the table gives −5.77 ps against −5.14 ps. Delays near zero at large slew and small load are negative on the plain netlist, so the 2 ps term of the bound decides there.
+The worst value is inv_1 `cell_fall` at 1.205 ns and 1.922 fF, where the table gives 14.92 ps against 15.91 ps. Delays near zero at large slew and small load are where the 2 ps term of the bound decides. `build/reports/unseen_tt_025C_1v80.txt` gives the worst point of each arc and table.
 
 ## max_capacitance
 
-`max_capacitance` is read from the largest-slew row of the grid. A direct run at that load and at 1.5 ns gives the slower output transition shown below, which must lie within 2 % of `default_max_transition`.
+`max_capacitance` is read from the largest-slew row of the grid, for the arc-state whose slower output transition reaches `default_max_transition` at the lowest load. A direct run of every arc-state at that load and at 1.5 ns gives the slower transition below, which must lie within 2 % of 1.5 ns.
 
-| cell | max_capacitance (pF) | slower transition (ns) | deviation |
-|---|---|---|---|
-| inv_1 | 0.1412 | 1.5 | +0.00 % |
-| nand2_2 | 0.28052 | 1.5 | +0.00 % |
+| cell | max_capacitance (pF) | kit's value (pF) | slower transition (ns) | deviation |
+|---|---|---|---|---|
+| inv_1 | 0.1412 | 0.181284 | 1.5 | +0.00 % |
+| nand2_2 | 0.28052 | 0.295725 | 1.5 | +0.00 % |
+| nor3_1 | 0.045944 | 0.052195 | 1.5 | +0.00 % |
+| a21oi_2 | 0.13925 | 0.128184 | 1.5 | −0.00 % |
+| xnor2_1 | 0.069483 | 0.06959 | 1.5 | +0.00 % |
+| clkinv_8 | 1.6958 | 1.38154 | 1.5 | +0.00 % |
+
+The kit's values are shown only for comparison, and none of them is used.
+
+## Side states and senses
+
+- The B1 arc of a21oi_2 takes the slowest of A1A2 = 00, 01 and 10 at each point, separately for each output edge, with the transition of the state that gave the delay. In this run the state A1A2 = 10 was the slowest for both edges at all 225 grid points. test sidestate-1.2 runs each of the three states alone at 0.467 ns and 3.27 fF, where they differ by 3.7 % in `cell_fall` and 23 % in `cell_rise`, and the library's four entries there equal the slowest run to 7 digits.
+- xnor2_1 has four arc-states, one of each sense per pin, and the library has one timing group for each. A copy of the four with the senses swapped fails every one of its points at the window's first rail check in ngspice (char-8.1).
+
+## clkinv_8 at its largest load and slew
+
+At 1.5 ns and 1.695 pF, the corner of its grid, the output of clkinv_8 reads 1.8 V at the start of the window, 0.11 µV in the middle and 1.799998 V at the end. Its 20 to 80 % transitions end 7.5 ns before the middle sample and 7.4 ns before the end sample, so the window of the deck holds the slowest point of the grid with room to spare. The slew and load indexes of every cell start at 10 ps and 0.5 fF.
 
 ## Grid study
 
-`bin/wobbit grid inv_1 nand2_2` ran with the grid study code of commit f0d25e7 before that commit was made. Its log is at the top of each grid file.
+`bin/wobbit grid CELL` ran once for each cell, outside CI, and its log is at the top of each grid file. inv_1 and nand2_2 were studied with the code of commit f0d25e7, and the other four with that of 91946a4 (nor3_1 and clkinv_8 with the earlier rule of the max_capacitance search, which gives the same result for them).
 
 | cell | round | grid | tests over 2 % or 0.8 ps | worst, as a share of that bound |
 |---|---|---|---|---|
-| inv_1 | 0 | 7 × 7 | 155 of 720 | 7.61 |
-| inv_1 | 1 | 12 × 13 | 33 of 2640 | 2.30 |
 | inv_1 | 2 | 15 × 15 | 12 of 3920 | 1.41 |
-| nand2_2 | 0 | 7 × 7 | 258 of 1440 | 6.36 |
-| nand2_2 | 1 | 12 × 12 | 43 of 4840 | 1.93 |
 | nand2_2 | 2 | 15 × 15 | 0 of 7840 | 0.92 |
+| nor3_1 | 2 | 14 × 15 | 2 of 10920 | 1.09 |
+| a21oi_2 | 2 | 15 × 15 | 2 of 11760 | 1.06 |
+| xnor2_1 | 2 | 14 × 15 | 0 of 14560 | 0.64 |
+| clkinv_8 | 2 | 15 × 15 | 15 of 3920 | 1.27 |
 
-inv_1 stopped at 15 points on each axis with 12 tests above the study's margin. The worst of them is 1.41 × 40 % = 56 % of the arc bound, and the unseen-point check above passes.
+Four studies stopped at 15 points on an axis with tests still above their margin. Each stands on the pending list as `miss:grid:CELL` with its count and worst share. This is a figure of the study and no accuracy gate, because the unseen-point check above is the gate and passes.
 
 ## CPU
 
-User and system time of each ngspice session, model loading included (about 7 s a session):
+User and system time of each ngspice session of the CI build, model loading included (about 7 s a session). A transient covers both output edges of one point, and the grid counts hold one capacitance point per input.
 
-| cell | purpose | sessions | transients | CPU (s) | CPU per transient (s) |
-|---|---|---|---|---|---|
-| inv_1 | grid | 1 | 226 | 29.9 | 0.132 |
-| nand2_2 | grid | 1 | 452 | 152.2 | 0.337 |
-| inv_1 | unseen | 1 | 15 | 10.2 | 0.680 |
-| nand2_2 | unseen | 1 | 30 | 17.9 | 0.595 |
+| cell | grid transients | grid CPU (s) | CPU per transient (s) | unseen transients | unseen CPU (s) | CPU per transient (s) |
+|---|---|---|---|---|---|---|
+| inv_1 | 226 | 20.1 | 0.089 | 15 | 5.2 | 0.348 |
+| nand2_2 | 452 | 90.5 | 0.200 | 30 | 10.9 | 0.364 |
+| nor3_1 | 633 | 117.7 | 0.186 | 45 | 12.7 | 0.282 |
+| a21oi_2 | 1128 | 341.6 | 0.303 | 159 | 50.0 | 0.315 |
+| xnor2_1 | 842 | 219.9 | 0.261 | 60 | 20.8 | 0.347 |
+| clkinv_8 | 226 | 86.3 | 0.382 | 15 | 10.3 | 0.687 |
+| all | 3507 | 876.1 | | 324 | 109.9 | |
 
-The whole `.ci/run` took 4 min 4 s of wall time on two cores, in these steps:
+The timed steps of `.ci/run` took 697 s of wall time on two cores with an empty HOME:
 
 | step | wall time (s) |
 |---|---|
-| build (characterisation, library, unseen points) | 187 |
-| tests (304 passed, 0 failed) | 19 |
-| signoff, with the fault run | 37 |
+| build (characterisation of six cells, library, unseen points) | 566 |
+| tests (482 passed, 0 failed) | 102 |
+| signoff, with the fault run | 29 |
+| reference report and pending check (timed again afterwards in the same clone) | 0.5 |
 
-The nand2_2 session sets the build's critical path. Cutting it into sessions of 160 points, as the runs of f0d25e7 and 7891078 did, brought the build step down to 156 s, but the characteriser keeps one session per cell.
+The a21oi_2 session (342 s of CPU) sets the build's critical path, while the other core runs the other five cells (535 s). The build stays inside its budget of 20 minutes, so no session was cut.
 
 ## Liberty reader on the kit's ccsnoise files
 
