@@ -28,7 +28,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - high
      - ``write_path_spice`` in OpenSTA 3.1.0 stops on the kit's cell netlist, and with empty subcircuits writes a deck without the cells and without the port's ``set_load``.
      - Port-only stubs for OpenSTA, the kit netlist included in the deck, and a real load at the end of the chain that both sides see.
-     - Not built yet. Planned: a test that every bulk and supply pin is connected and that the deck's load equals STA's, and the path correlation run (``plan:sta:path_correlation``).
+     - Built. ``wobbit/paths.tcl`` gives OpenSTA port-only stubs, puts the kit's netlist and models into each deck and ends the chain in a capacitor of STA's ``set_load``. The deck check refuses a bulk or supply pin without its source (paths-2.2, paths-2.3) and an end load other than STA's (paths-2.4), and ``bin/wobbit paths`` in CI holds 18 paths to 10 %.
    * - R4
      - high
      - A ngspice error in one cell's session led to the cell being left out with a ``present`` row, and signoff then reported SIGNOFF OPEN with exit 0.

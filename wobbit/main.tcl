@@ -37,12 +37,24 @@ proc wobbit_main {command arguments} {
             package require wobbit::reference
             return [::wobbit::reference::main]
         }
+        paths {
+            package require wobbit::paths
+            return [::wobbit::paths::main $arguments]
+        }
+        map {
+            if {[llength $arguments]} {
+                puts stderr "usage: bin/wobbit map"
+                return 2
+            }
+            package require wobbit::mapping
+            return [::wobbit::mapping::main]
+        }
         build - grid - unseen - char {
             package require wobbit::build
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, bench, roundtrip, reference, pending, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, test)"
             return 2
         }
     }

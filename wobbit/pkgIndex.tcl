@@ -11,6 +11,8 @@ foreach {name file} {
     wobbit::dcalc   dcalc.tcl
     wobbit::bench   bench.tcl
     wobbit::reference reference.tcl
+    wobbit::paths     paths.tcl
+    wobbit::mapping   mapping.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }
