@@ -119,6 +119,45 @@ The timed steps of `.ci/run` took 697 s of wall time on two cores with an empty 
 
 The a21oi_2 session (342 s of CPU) sets the build's critical path, while the other core runs the other five cells (535 s). The build stays inside its budget of 20 minutes, so no session was cut.
 
+## Timed paths
+
+The figures of this section and the next come from `.ci/run` on a clean clone of commit 53b3042, run as above. That run ended in `SIGNOFF PASS` with 511 tests passed and none failed. Its steps took 613 s (build), 68 s (paths), 1 s (mapping), 167 s (tests) and 47 s (signoff), with two helpers running ngspice on the machine's other cores, so the build and tests were slower than in the run of 91946a4.
+
+`bin/wobbit paths` times the six-cell chain of `sta/chain.v` (inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8, each a ring stage with its side inputs tied) in OpenSTA and writes the worst rise and the worst fall path with `write_path_spice`. Each deck gets the kit's netlist and models, a capacitor of the end load that OpenSTA used, and a transient of its own. The path delay is measured from `in` to `out` at 50 % of the supply, as the library's thresholds say. The input slews are the smallest, middle and largest index of inv_1 (0.01, 0.2823 and 1.5 ns), and the end loads are 1, 10 and 50 fF, so there are 18 paths. The decks of the kit's library are the same circuits, so the same 18 ngspice runs serve both comparisons. Error of OpenSTA's arrival against ngspice, in percent:
+
+| edge | slew (ns) | 1 fF, ours | 10 fF, ours | 50 fF, ours | 1 fF, kit | 10 fF, kit | 50 fF, kit |
+|---|---|---|---|---|---|---|---|
+| rise | 0.01 | +4.62 | +4.33 | +2.99 | +37.79 | +35.21 | +30.58 |
+| rise | 0.2823 | +6.64 | +6.29 | +4.93 | +37.33 | +35.15 | +31.13 |
+| rise | 1.5 | +9.12 | +8.69 | +7.18 | +51.42 | +48.76 | +43.68 |
+| fall | 0.01 | −3.96 | −3.38 | −1.88 | +15.99 | +15.47 | +15.38 |
+| fall | 0.2823 | −2.94 | −2.46 | −1.21 | +13.00 | +12.65 | +12.78 |
+| fall | 1.5 | −2.45 | −2.11 | −1.15 | +3.39 | +3.37 | +4.02 |
+
+| \|error\| / 10 % | 0 to 0.2 | 0.2 to 0.4 | 0.4 to 0.6 | 0.6 to 0.8 | 0.8 to 1.0 | over 1.0 |
+|---|---|---|---|---|---|---|
+| our library | 3 | 7 | 3 | 3 | 2 | 0 |
+| the kit's library | 0 | 2 | 1 | 0 | 0 | 15 |
+
+Every path on our library lies within the 10 % bound, and the worst is the rise path at 1.5 ns and 1 fF (+9.12 %, 0.4509 against 0.4132 ns). OpenSTA is slower than ngspice on every rise path and faster on every fall path. The kit's library, made from extracted netlists, is 3 to 51 % slower than our plain-netlist SPICE, which gates nothing and shows the size of the parasitics that our tables leave out.
+
+One path was also taken apart (paths-3.1, 3.2). The `report_dcalc` delays of the six stages at 0.2823 ns and 10 fF add up to OpenSTA's arrival. inv_1 alone, driving a capacitor of the 4.11 fF that OpenSTA gives its output, takes 70.5 ps in ngspice against 70.3 ps in its `cell_fall` table. In the chain it takes 61.1 ps, because nand2_2's input, not a capacitor, is its load. A single pin capacitance cannot model that load, and this is one source of the path errors above.
+
+## Mapping
+
+`bin/wobbit map` maps `tests/cases/mapping/compare4.v`, a four-bit magnitude comparator, with Yosys (`synth -flatten`, `abc -liberty` with the classic mapper) on every written library. The netlist holds only cells of that library:
+
+| cell | instances |
+|---|---|
+| inv_1 | 12 |
+| nand2_2 | 14 |
+| nor3_1 | 5 |
+| a21oi_2 | 1 |
+| xnor2_1 | 1 |
+| clkinv_8 | 0 |
+
+Yosys proves the netlist equivalent to the RTL for all three outputs (`equiv_make`, `equiv_simple`, `equiv_induct`, `equiv_status -assert`). A copy with a nand2 swapped for a nor3, with an inverter removed, or with an output renamed fails the proof (mapping-2.2 to 2.4). OpenSTA reads the netlist with our library and `report_checks` prints no warning. The worst path is 0.461 ns from `a[1]` to `gt`.
+
 ## Liberty reader on the kit's ccsnoise files
 
 The two ccsnoise libraries of the kit hold the same 428 cells as the plain ones with their noise and current-source models, and a round trip of either needs about 3.7 GB, so it runs outside CI. Each was run once at commit 04f9b09, on one core beside other work, with
