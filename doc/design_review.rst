@@ -18,12 +18,12 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - high
      - A scaler that multiplies tables by a factor cannot map inv_1 cell_fall at 1.5 ns and 0.5 fF (−63 ps nominal, −44 ps at ΔVtp = +60 mV). At (0.65 ns, 2 fF) the scaled entry was 7.6 ps off against a 2.3 ps bound, so the clean scaler failed and the sign-flip fault had nothing to turn.
      - Fit and add the change in time units on a 4 × 4 sub-grid of base points 1, 3, 5 and 7, so that the table's corners are measured.
-     - Not built yet. Planned: die library check at unseen points in every interval, at the five offsets, passing on clean code (``plan:scale:die_library``).
+     - The sensitivities are built as changes in ps on that sub-grid (``bin/wobbit sens``, checked at two unseen offsets). The scaler is not built yet. Planned: die library check at unseen points in every interval, at the five offsets, passing on clean code (``plan:scale:die_library``).
    * - R2
      - high
      - An offset fit on periods composed from cell sensitivities returned ΔVtn 6.6 mV low at the die (+21.3, −18.7) mV, because the NAND and NOR rings give a condition number near 8 and the composed nand2_2 slopes were 10 % high.
      - Quadratic period model per ring flavour from direct ring ``delvto`` runs. The composed model stays as a prediction held to 2 %, misses listed.
-     - Not built yet. Planned: offset recovery over the 100 planted dies and the composed-against-direct slope comparison (``plan:fit:offset_recovery``, ``plan:fit:composed_sensitivity``).
+     - The period models are built (``bin/wobbit rings``) and reproduce direct runs at two unseen offsets within 4e-4 of the period, which fails CI when missed. The composed slopes of ΔVtp miss the 2 % by 10 % (NAND) and 16 % (NOR) and stand as ``miss:fit:composed_sensitivity``. Not built yet: offset recovery over the 100 planted dies (``plan:fit:offset_recovery``).
    * - R3
      - high
      - ``write_path_spice`` in OpenSTA 3.1.0 stops on the kit's cell netlist, and with empty subcircuits writes a deck without the cells and without the port's ``set_load``.

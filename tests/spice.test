@@ -335,3 +335,31 @@ test spice-8.1 {longer sessions start first, in both orders} -body {
 } -result {{b a} {b a}}
 
 }
+
+namespace eval ::spice_test {
+
+# WORKERS
+
+test spice-9.1 {the pool counts the cores of the affinity mask whatever OMP_NUM_THREADS says} -body {
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set with [::wobbit::spice::cores]
+    unset ::env(OMP_NUM_THREADS)
+    set without [::wobbit::spice::cores]
+    array set ::env $saved
+    list [expr {$with == $without}] [expr {$without == [exec env -u OMP_NUM_THREADS nproc]}]
+} -result {1 1}
+
+test spice-9.2 {a run leaves OMP_NUM_THREADS of this process as it was} -body {
+    set saved [array get ::env OMP_NUM_THREADS]
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    set build [file join $::wobbit_root build tests spice_workers]
+    file delete -force $build
+    catch {::wobbit::spice::run_jobs [list [dict create name workers deck "* empty\n.end\n" expect {}]] $build}
+    set after [info exists ::env(OMP_NUM_THREADS)]
+    array set ::env $saved
+    file delete -force $build
+    set after
+} -result 0
+
+}

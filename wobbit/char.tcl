@@ -45,6 +45,53 @@ proc ::wobbit::char::subckt_ports {netlist cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
+# The MOSFETs of a cell's subcircuit as {instance model side}, side n or p.
+# Each instance is a subcircuit of the kit's models around one BSIM4 device.
+proc ::wobbit::char::devices {netlist cell} {
+    variable device_lists
+    set key [list $netlist $cell]
+    if {[info exists device_lists] && [dict exists $device_lists $key]} {
+        return [dict get $device_lists $key]
+    }
+    set channel [open $netlist r]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase {^(x\S+)\s+(.*)$} $line -> instance rest]} {
+            set words [regexp -all -inline {\S+} $rest]
+            set first [lsearch -glob $words *=*]
+            set model [lindex $words [expr {$first < 0 ? "end" : $first - 1}]]
+            switch -glob -- $model {
+                sky130_fd_pr__nfet_* { set side n }
+                sky130_fd_pr__pfet_* { set side p }
+                default {
+                    error "cell $cell instance $instance is a $model, which is no MOSFET of the kit"
+                }
+            }
+            lappend found [list [string tolower $instance] $model $side]
+        }
+    }
+    if {!$inside} {
+        error "cell $cell has no subcircuit in $netlist"
+    }
+    if {![llength $found]} {
+        error "cell $cell has no MOSFET in $netlist"
+    }
+    dict set device_lists $key $found
+    return $found
+}
+
+# The delvto instance parameter of a device of the cell under test
+proc ::wobbit::char::delvto_name {instance model} {
+    return "@m.xdut.$instance.m$model\[delvto\]"
+}
+
 # FUNCTIONS AND ARC-STATES
 
 # A Liberty function string as a Tcl expression over the variables of its pins
@@ -228,6 +275,14 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
     # input wave ("Timestep too small") at some points, and 0.999 ps does not.
     set step [expr {0.999 * min(min($rise, $fall) / 20.0, 1e-12)}]
 
+    # Offset runs set their own step and window after the second edge
+    if {[dict exists $point step]} {
+        set step [dict get $point step]
+    }
+    if {[dict exists $point tail]} {
+        set stop [expr {$t4 + [dict get $point tail]}]
+    }
+
     set alters {}
     foreach pin [dict get $cell_interface inputs] {
         set source v[string tolower $pin]
@@ -241,6 +296,29 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
         lappend alters "alter @$source\[pwl\] = \[ $wave \]" \
             "let ${tag}_$source = @$source\[pwl\]" \
             "echo readback ${tag}_$source \$&${tag}_$source"
+
+        # Offset points drop each read-back vector after its echo, because
+        # ngspice keeps them in its constant plot and every later let slows
+        # down with their number (a quarter of the CPU of a21oi_2's session).
+        if {[dict exists $point offset]} {
+            lappend alters "unlet ${tag}_$source"
+        }
+    }
+
+    # Threshold offsets in mV on top of the kit's delvto, read into base_<instance>
+    set shifts [dict create]
+    if {[dict exists $point offset]} {
+        lassign [dict get $point offset] offset_n offset_p
+        foreach device [devices [kit_netlist] [dict get $cell_interface name]] {
+            lassign $device instance model side
+            set shift [expr {($side eq "n" ? $offset_n : $offset_p) / 1000.0}]
+            dict set shifts $instance $shift
+            set sign [expr {$shift < 0 ? "-" : "+"}]
+            lappend alters "alter [delvto_name $instance $model] = base_$instance $sign [number [expr {abs($shift)}]]" \
+                "let ${tag}_$instance = [delvto_name $instance $model]" \
+                "echo readback ${tag}_$instance \$&${tag}_$instance" \
+                "unlet ${tag}_$instance"
+        }
     }
 
     # Output edges: the first follows the rising input, the second the falling one
@@ -270,6 +348,9 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
     }
     set text [::wobbit::spice::render [::wobbit::spice::template arc_point.sp] $values]
     dict set point expected [dict create edges $edges load [number $load] waves [readbacks $alters]]
+    if {[dict exists $point offset]} {
+        dict set point expected delvto $shifts
+    }
     return [list $text $point]
 }
 
@@ -299,6 +380,22 @@ proc ::wobbit::char::deck {facts cell_interface points max_load name} {
     set blocks {}
     set expect {}
     set checked {}
+
+    # Offset points add to the kit's delvto, so the session reads it before its first alter
+    set offsets 0
+    foreach point $points {
+        incr offsets [dict exists $point offset]
+    }
+    if {$offsets} {
+        set lines [list "* delvto of the kit"]
+        foreach device [devices [kit_netlist] $cell] {
+            lassign $device instance model
+            lappend lines "let base_$instance = [delvto_name $instance $model]" \
+                "echo readback base_$instance \$&base_$instance"
+        }
+        lappend blocks [join $lines \n]
+    }
+
     foreach point $points {
         lassign [point_text $facts $cell_interface $point $max_load] text point
         lappend blocks $text
@@ -338,6 +435,15 @@ proc ::wobbit::char::point_result {facts values point} {
         set got [readback_values $values ${tag}_$source]
         if {![same_numbers $got $wave]} {
             error "$tag: source $source reads back as '$got', not '$wave'"
+        }
+    }
+    if {[dict exists $expected delvto]} {
+        dict for {instance shift} [dict get $expected delvto] {
+            set base [readback_values $values base_$instance]
+            set got [readback_values $values ${tag}_$instance]
+            if {![is_number $base] || ![is_number $got] || abs($got - ($base + $shift)) > 1e-9} {
+                error "$tag: delvto of $instance reads back as '$got', not $shift V on the kit's '$base'"
+            }
         }
     }
 
@@ -401,9 +507,10 @@ proc ::wobbit::char::same_numbers {got wanted} {
 # SIMULATION OF POINT SETS
 
 # Points are dicts with state (an index into the cell's arc-states), slew and
-# load in library units. They are split into sessions of at most CHUNK points,
-# or run in one session when CHUNK is 0. Returns the job list and how to read
-# each job back.
+# load in library units. Offset runs add offset {dVtn dVtp} in mV, and their
+# own maximum step and window after the second edge (tail) in seconds. Points
+# are split into sessions of at most CHUNK points, or run in one session when
+# CHUNK is 0. Returns the job list and how to read each job back.
 proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 0}} {
     if {$chunk < 1} {
         set chunk [expr {max(1, [llength $points])}]
@@ -419,7 +526,13 @@ proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chun
         set index $first
         foreach point [lrange $points $first [expr {$first + $chunk - 1}]] {
             set state [lindex $states [dict get $point state]]
-            lappend group [dict create tag p$index state $state slew [dict get $point slew] load [dict get $point load]]
+            set entry [dict create tag p$index state $state slew [dict get $point slew] load [dict get $point load]]
+            foreach key {offset step tail} {
+                if {[dict exists $point $key]} {
+                    dict set entry $key [dict get $point $key]
+                }
+            }
+            lappend group $entry
             incr index
         }
         set name [format %s_%s_%s_%02d $short [dict get $facts corner] $purpose $part]

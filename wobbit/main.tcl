@@ -49,12 +49,20 @@ proc wobbit_main {command arguments} {
             package require wobbit::mapping
             return [::wobbit::mapping::main]
         }
+        rings {
+            package require wobbit::rings
+            return [::wobbit::rings::main $arguments]
+        }
+        sens {
+            package require wobbit::sens
+            return [::wobbit::sens::main $arguments]
+        }
         build - grid - unseen - char {
             package require wobbit::build
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, sens, test)"
             return 2
         }
     }

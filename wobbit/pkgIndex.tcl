@@ -12,7 +12,10 @@ foreach {name file} {
     wobbit::bench   bench.tcl
     wobbit::reference reference.tcl
     wobbit::paths     paths.tcl
+    wobbit::fit       fit.tcl
+    wobbit::sens      sens.tcl
     wobbit::mapping   mapping.tcl
+    wobbit::rings     rings.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

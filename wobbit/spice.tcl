@@ -147,8 +147,10 @@ proc ::wobbit::spice::log_values {text} {
 
 # RUNS
 
+# nproc counts the cores of this process's affinity mask, but it also obeys
+# OMP_NUM_THREADS, which must not limit the pool, so that is left out.
 proc ::wobbit::spice::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
@@ -233,8 +235,7 @@ proc ::wobbit::spice::start {job build} {
     file mkdir $folder
     write_text [file join $folder deck.sp] [dict get $job deck]
     write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-    set ::env(OMP_NUM_THREADS) 1
-    set command [list | sh -c {cd "$1" || exit 1; ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > cpu.txt; exit $status} sh $folder]
+    set command [list | sh -c {cd "$1" || exit 1; OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > cpu.txt; exit $status} sh $folder]
     set channel [open $command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::wobbit::spice::finish $channel $job $build]

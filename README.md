@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The threshold sensitivities, the offset fit, the die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
+This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs. The offset fit over planted dies, the die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chain of `sta/chain.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chain of `sta/chain.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change, and `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
 
 ## Tools it needs
 
@@ -25,7 +25,7 @@ Other commands: `bin/wobbit char CELL...` characterises some cells and merges ev
 | the sky130A kit in `$PDK_ROOT` | cell netlists, `libs.tech/combined` models, the tt Liberty header and cell interfaces |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the path correlation, the mapping, the tests and signoff, checks `signoff/pending`, and prints it.
+`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the path correlation, the mapping, the sensitivities, the rings, the tests and signoff, checks `signoff/pending`, and prints it.
 
 ## Method
 
@@ -39,6 +39,7 @@ Other commands: `bin/wobbit char CELL...` characterises some cells and merges ev
 - A run that fails, prints an error, or leaves a measurement unset stops the build, which keeps the deck and log under `build/runs/`. Successful runs are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes.
 - Timed paths: OpenSTA 3.1.0 cannot read the kit's cell netlist in `write_path_spice`, so it is given port-only stubs, and each written deck is checked and then given the kit's netlist and models, a capacitor of STA's end load, our own transient and the path delay at the library's thresholds. Its 0.1 mOhm net links become 1 Ohm, because ngspice 45 stops on them with "Timestep too small".
 - Mapping: Yosys's default ABC script crashes on a library without a buffer cell, so `abc -liberty` runs with the classic `map` mapper. The proof reads the library's cells with their functions and runs `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`.
+- Threshold offsets are added to the `delvto` that the kit's subcircuits already set on every transistor of the cell or ring. Each session reads the kit's values once, alters each to the sum and reads it back. A positive ΔVtp lowers |Vtp|. Each change is fitted in ps, not as a ratio, by a quadratic with a cross term at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV, and checked at (−45, +20) and (+25, −50) mV. The offset runs of the sensitivities use a step of 1/30 of the faster output edge (never finer than the characterisation's) and a shorter last window, which agree with the characterisation's rules to 0.04 of the arc bound.
 - The grids are refined once by the grid study and committed. A table cell is split where its centre or an edge midpoint misses bilinear interpolation by more than 2 % or 0.8 ps, up to 15 points per axis.
 
 Results and their runs are in `doc/results.md`, and the reader and writer's in `doc/liberty.md`. The design review is kept in `doc/design_review.rst`.
