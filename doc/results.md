@@ -158,6 +158,77 @@ One path was also taken apart (paths-3.1, 3.2). The `report_dcalc` delays of the
 
 Yosys proves the netlist equivalent to the RTL for all three outputs (`equiv_make`, `equiv_simple`, `equiv_induct`, `equiv_status -assert`). A copy with a nand2 swapped for a nor3, with an inverter removed, or with an output renamed fails the proof (mapping-2.2 to 2.4). OpenSTA reads the netlist with our library and `report_checks` prints no warning. The worst path is 0.461 ns from `a[1]` to `gt`.
 
+## Threshold sensitivities
+
+The figures of this section and the next come from `.ci/run` on a clean clone of commit 313c491, run as above with nothing else on the machine. That run ended in `SIGNOFF PASS` with 549 tests passed and none failed. Its steps took 692 s (build), 64 s (paths), 1 s (mapping), 169 s (sensitivities), 120 s (rings), 142 s (tests) and 38 s (signoff). The two new steps add 289 s, inside their budget of 10 minutes. The ngspice CPU of the same build was 20 to 80 % higher per transient than in the run of 91946a4, from the machine and not the decks.
+
+`bin/wobbit sens` adds ΔVtn and ΔVtp to the `delvto` that the kit's subcircuits set on every transistor of the cell (−14 mV on inv_1's PMOS at tt). Each session reads the kit's values once, alters each to the sum and reads it back, and a read-back other than the sum fails the point. Every one of the 16 arc-states is measured at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV and at the two check offsets (−45, +20) and (+25, −50) mV, on the 4 × 4 sub-grid of base points 1, 3, 5 and 7 of each axis, in one ngspice session per cell. That is 3072 transients. At each sub-grid point a quadratic in ΔVtn and ΔVtp with a cross term is fitted to the change in ps of each of the four quantities, 1024 fits in all.
+
+A positive ΔVtp speeds the pull-up and a positive ΔVtn slows the pull-down. For inv_1 at 0.0531 ns and 3.28 fF, `cell_rise` goes from 58.23 to 56.27 ps at (0, +30) mV, and `cell_fall` from 34.62 to 36.26 ps at (+30, 0) mV (sens-2.1).
+
+| fit residual (ps) | below 0.001 | 0.001 to 0.01 | 0.01 to 0.1 | 0.1 to 1 | 1 or more |
+|---|---|---|---|---|---|
+| values (of 9216) | 3461 | 2819 | 2343 | 593 | 0 |
+
+The worst residual is −0.568 ps, nor3_1 C `rise_transition` at 1.5 ns and 45.9 fF at (0, −30) mV. At the check offsets, the fitted change against the direct change is within a tenth of the arc bound (5 % of the direct value or 2 ps) at 2047 of the 2048 values, and the worst is a21oi_2 B1 (A1A2 = 10) `cell_fall` at 1.5 ns and 0.5 fF at (+25, −50) mV: 14.276 ps fitted against 14.566 ps, 0.123 of its bound. This is a figure of the method. The die library, which the scaler will write, is where the bound will gate.
+
+The offset runs take a maximum step of 1/30 of the faster output edge, never finer than the characterisation's, and a shorter window after the second edge. Over all 11264 direct changes they agree with runs under the characterisation's own rules to 0.04 of the bound (0.41 ps at worst). A shorter first window was tried and left out, because it moved a21oi_2's A1 and A2 delays by up to 1 ps.
+
+CPU of the offset sessions in that run, model loading included:
+
+| cell | transients | CPU (s) | CPU per transient (s) |
+|---|---|---|---|
+| inv_1 | 192 | 9.4 | 0.049 |
+| nand2_2 | 384 | 34.1 | 0.089 |
+| nor3_1 | 576 | 41.5 | 0.072 |
+| a21oi_2 | 960 | 118.8 | 0.124 |
+| xnor2_1 | 768 | 79.7 | 0.104 |
+| clkinv_8 | 192 | 36.2 | 0.188 |
+
+## Rings
+
+`bin/wobbit rings` builds a five-stage ring of each of the six cells, every stage wired as an inverter with its side inputs tied to the first side state of the driven pin, and starts it from a `.ic` on alternate nodes. The period is the mean of 10 periods at Vdd/2 on the output of stage 1 after 3 periods of settling, from crossings that ngspice interpolates between its points. A ring that stops, or whose periods spread by more than 0.1 %, fails its run, and a ring of four stages fails so (rings-2.4). A short scout run sets each ring's maximum step to 1/1500 of its period and its window to 16 periods, with gear and reltol 1e-5.
+
+| ring | stage | ties | period (ps) |
+|---|---|---|---|
+| inv_1 | A | | 264.29 |
+| nand2_2 | A | B=1 | 353.20 |
+| nor3_1 | A | B=0, C=0 | 870.82 |
+| a21oi_2 | A1 | A2=1, B1=0 | 645.95 |
+| xnor2_1 | A | B=0 | 1042.05 |
+| clkinv_8 | A | | 283.12 |
+
+Halving the maximum step moves the NAND and NOR periods by 1.1e-5 of the period, a tenth of the bound below, and the command fails if it moves them by more than 4e-5.
+
+The NAND (nand2_2) and NOR (nor3_1) rings are the fit's flavours. Each runs at the ten offsets of the sensitivities and the two check offsets in one ngspice session, with `delvto` read, altered and read back on every transistor of every stage. A quadratic with a cross term is fitted to the change of the period in ps:
+
+| flavour | T (ps) | ΔVtn (ps/mV) | ΔVtp (ps/mV) | ΔVtn² (ps/mV²) | ΔVtp² (ps/mV²) | ΔVtn ΔVtp (ps/mV²) |
+|---|---|---|---|---|---|---|
+| NAND | 353.199 | +0.3032 | −0.2852 | +3.12e-4 | +4.59e-4 | −1.43e-4 |
+| NOR | 870.822 | +0.6015 | −0.9300 | +4.15e-4 | +1.75e-3 | −2.91e-4 |
+
+All 20 residuals of the two fits lie below half of 4e-4 of the period.
+
+At the offsets it never saw, each model must reproduce the direct period within 4e-4 of the period, or the command fails:
+
+| offset (mV) | NAND direct (ps) | NAND model (ps) | error / T | NOR direct (ps) | NOR model (ps) | error / T |
+|---|---|---|---|---|---|---|
+| (−45, +20) | 334.840 | 334.792 | −1.44e-4 | 827.099 | 826.956 | −1.73e-4 |
+| (+25, −50) | 376.553 | 376.562 | +2.25e-5 | 937.318 | 937.364 | +4.93e-5 |
+
+Both models pass. The composed model follows each stage's transition change into the next stage's delay, with the cell sensitivities interpolated to the ring's mean stage slews and the library's pin capacitance as the load:
+
+| flavour | slope | composed (ps/mV) | fitted (ps/mV) | apart |
+|---|---|---|---|---|
+| NAND | ΔVtn | +0.2986 | +0.3032 | 1.5 % |
+| NAND | ΔVtp | −0.3146 | −0.2852 | 10.3 % |
+| NOR | ΔVtn | +0.6054 | +0.6015 | 0.6 % |
+| NOR | ΔVtp | −1.0782 | −0.9300 | 15.9 % |
+
+The ΔVtn slopes agree within 2 %, and the ΔVtp slopes do not, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list. The offset fit, which is not built yet, is to rest on the direct period models.
+
+Each ring session spends most of its CPU loading the models: 4.1 to 16.7 s per ring transient in that run, with 12 transients in each of the NAND and NOR sessions.
+
 ## Liberty reader on the kit's ccsnoise files
 
 The two ccsnoise libraries of the kit hold the same 428 cells as the plain ones with their noise and current-source models, and a round trip of either needs about 3.7 GB, so it runs outside CI. Each was run once at commit 04f9b09, on one core beside other work, with
