@@ -23,8 +23,6 @@ namespace eval ::wobbit::rings {
     variable steps 1500         ;# estimated period over the maximum step
     variable window 16          ;# transient length in estimated periods
     variable scout {step 2e-12 stop 6e-9 settle 1 periods 2 spread 0.01}
-    variable models {sky130_fd_pr__nfet_01v8 n sky130_fd_pr__pfet_01v8_hvt p}
-    variable netlists [dict create]    ;# path to text
 }
 
 proc ::wobbit::rings::short {cell} {
@@ -109,45 +107,13 @@ proc ::wobbit::rings::start_text {facts count} {
     return [join $levels { }]
 }
 
-# Transistors of a cell's subcircuit as {name polarity}, polarity n or p
-proc ::wobbit::rings::transistors {netlist cell} {
-    variable models
-    variable netlists
-    if {![dict exists $netlists $netlist]} {
-        dict set netlists $netlist [::wobbit::spice::read_text $netlist]
-    }
-    set found {}
-    set inside 0
-    foreach line [split [dict get $netlists $netlist] \n] {
-        if {!$inside} {
-            set inside [regexp -nocase "^\\.subckt\\s+$cell\\s" $line]
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            return $found
-        }
-        if {[regexp {^\s*(\*|$)} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set model [lindex [lsearch -all -inline -not $words *=*] end]
-        if {![string match -nocase x* [lindex $words 0]] || ![dict exists $models $model]} {
-            error "$cell holds '$line', which is not a transistor of [join [dict keys $models] { or }]"
-        }
-        lappend found [list [lindex $words 0] $model]
-    }
-    error "cell $cell has no complete subcircuit in $netlist"
-}
-
 # Every transistor of every stage as {vector instance polarity}
 proc ::wobbit::rings::instances {cell count} {
-    variable models
     set found {}
     for {set stage 1} {$stage <= $count} {incr stage} {
-        foreach transistor [transistors [::wobbit::char::kit_netlist] $cell] {
-            lassign $transistor name model
-            set name [string tolower $name]
-            lappend found [list s${stage}_$name "@m.xs$stage.$name.m$model\[delvto\]" [dict get $models $model]]
+        foreach device [::wobbit::char::devices [::wobbit::char::kit_netlist] $cell] {
+            lassign $device name model side
+            lappend found [list s${stage}_$name "@m.xs$stage.$name.m$model\[delvto\]" $side]
         }
     }
     return $found
