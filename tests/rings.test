@@ -223,3 +223,45 @@ test rings-4.2 {a sensitivity line with a field missing fails with its line numb
 } -result {FILE line 34: 11 fields, not 12}
 
 }
+
+namespace eval ::rings_test {
+
+# JUDGEMENTS AT THEIR LIMITS
+
+# A NAND model whose prediction at (-45, 20) mV is 333.7 ps exactly, with
+# direct periods that put the model 3.99e-4 and 4.01e-4 of T off, both signs
+proc ::rings_test::judged {share} {
+    set model [dict create nominal 353.2e-12 coefficients {0.3 -0.3 0 0 0} \
+        direct [dict create {-45 20} [expr {333.7e-12 / (1.0 + $share)}]]]
+    lassign [::wobbit::rings::model_error $model {-45 20} 4e-4] direct predicted error pass
+    return [list [format %.3e $error] $pass]
+}
+
+test rings-5.1 {a period model just inside 4e-4 of T passes and just past it fails, both signs} -body {
+    lmap share {3.99e-4 4.01e-4 -3.99e-4 -4.01e-4} {::rings_test::judged $share}
+} -result {{3.990e-04 1} {4.010e-04 0} {-3.990e-04 1} {-4.010e-04 0}}
+
+test rings-5.2 {a check offset without its direct run, or with a garbled one, fails} -body {
+    set model [dict create nominal 353.2e-12 coefficients {0.3 -0.3 0 0 0} direct [dict create {25 -50} x]]
+    lmap offset {{-45 20} {25 -50}} {
+        catch {::wobbit::rings::model_error $model $offset 4e-4} message
+        set message
+    }
+} -result {{no direct ring run at offset (-45 20) mV} {the direct period at offset (25 -50) mV is 'x'}}
+
+test rings-5.3 {the step study passes just inside 4e-5 of T and fails just past, in both directions} -body {
+    lmap fine {353.014e-12 353.0142e-12 352.986e-12 352.9858e-12} {
+        lindex [::wobbit::rings::step_change 353.0e-12 $fine 4e-5] 1
+    }
+} -result {1 0 1 0}
+
+test rings-5.4 {composed slopes agree just inside 2 % and miss just past, both signs and both axes} -body {
+    lmap {value fitted} {0.30597 0.3 0.30603 0.3 -0.29403 -0.3 -0.29397 -0.3 -0.9185 -0.9 0.2 0} {
+        if {[catch {lindex [::wobbit::rings::slope_difference $value $fitted 0.02] 1} result]} {
+            set result error
+        }
+        set result
+    }
+} -result {1 0 1 0 0 error}
+
+}

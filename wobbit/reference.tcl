@@ -133,21 +133,17 @@ proc ::wobbit::reference::histogram {values title} {
         lset bins $bin [expr {[lindex $bins $bin] + 1}]
     }
 
-    set widest [tcl::mathfunc::max {*}$bins]
-    set lines [list $title]
+    set labels {}
     for {set bin 0} {$bin < [llength $bins]} {incr bin} {
         if {$bin == 0} {
-            set label "below [lindex $edges 0]"
+            lappend labels "below [lindex $edges 0]"
         } elseif {$bin == [llength $edges]} {
-            set label "above [lindex $edges end]"
+            lappend labels "above [lindex $edges end]"
         } else {
-            set label "[lindex $edges $bin-1] to [lindex $edges $bin]"
+            lappend labels "[lindex $edges $bin-1] to [lindex $edges $bin]"
         }
-        set count [lindex $bins $bin]
-        set bar [string repeat # [expr {int(ceil(40.0 * $count / $widest))}]]
-        lappend lines [format "  %-11s %6d %s" $label $count $bar]
     }
-    return $lines
+    return [::wobbit::report::bars $title $labels $bins "  %-11s %6d %s"]
 }
 
 # REPORT

@@ -14,13 +14,21 @@ proc ::wobbit::report::histogram {ratios {title "error / bound"}} {
         set bin [expr {$ratio > 1.0 ? 10 : min(9, int(floor($ratio * 10.0)))}]
         lset bins $bin [expr {[lindex $bins $bin] + 1}]
     }
-    set widest [tcl::mathfunc::max {*}$bins]
-    set lines [list $title]
+    set labels {}
     for {set bin 0} {$bin < 11} {incr bin} {
-        set label [expr {$bin == 10 ? "  > 1.0  " : [format "%.1f - %.1f" [expr {$bin / 10.0}] [expr {($bin + 1) / 10.0}]]}]
-        set count [lindex $bins $bin]
+        lappend labels [expr {$bin == 10 ? "  > 1.0  " : [format "%.1f - %.1f" [expr {$bin / 10.0}] [expr {($bin + 1) / 10.0}]]}]
+    }
+    return [bars $title $labels $bins "  %s %5d %s"]
+}
+
+# Lines of a text histogram: the title, then each label and count with a bar
+# of up to 40 marks, by FORMAT
+proc ::wobbit::report::bars {title labels counts format} {
+    set widest [tcl::mathfunc::max 0 {*}$counts]
+    set lines [list $title]
+    foreach label $labels count $counts {
         set bar [string repeat # [expr {$widest ? int(ceil(40.0 * $count / $widest)) : 0}]]
-        lappend lines [format "  %s %5d %s" $label $count $bar]
+        lappend lines [format $format $label $count $bar]
     }
     return $lines
 }

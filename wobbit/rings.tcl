@@ -470,6 +470,44 @@ proc ::wobbit::rings::measure {facts interfaces build} {
 }
 
 # Period model of one flavour from its session's runs
+# JUDGEMENTS
+
+# Change of the period between two maximum steps, as a share of the coarser
+# run's period, and whether it lies within RESOLUTION
+proc ::wobbit::rings::step_change {coarse fine resolution} {
+    foreach value [list $coarse $fine] {
+        if {![::wobbit::char::is_number $value] || $value <= 0} {
+            error "step study: '$value' is not a period"
+        }
+    }
+    set change [expr {abs($fine - $coarse) / $coarse}]
+    return [list $change [expr {$change <= $resolution}]]
+}
+
+# The direct period at OFFSET, the model's, their difference as a share of
+# the direct period, and whether it lies within TOLERANCE
+proc ::wobbit::rings::model_error {model offset tolerance} {
+    if {![dict exists $model direct $offset]} {
+        error "no direct ring run at offset ($offset) mV"
+    }
+    set direct [dict get $model direct $offset]
+    if {![::wobbit::char::is_number $direct] || $direct <= 0} {
+        error "the direct period at offset ($offset) mV is '$direct'"
+    }
+    set predicted [expr {[dict get $model nominal] + [::wobbit::fit::evaluate [dict get $model coefficients] {*}$offset] * 1e-12}]
+    set error [expr {($predicted - $direct) / $direct}]
+    return [list $direct $predicted $error [expr {abs($error) <= $tolerance}]]
+}
+
+# A composed slope against the fitted one, as a share of the fitted one
+proc ::wobbit::rings::slope_difference {value fitted agreement} {
+    if {![::wobbit::char::is_number $value] || ![::wobbit::char::is_number $fitted] || $fitted == 0} {
+        error "slopes '$value' and '$fitted' cannot be compared"
+    }
+    set difference [expr {($value - $fitted) / abs($fitted)}]
+    return [list $difference [expr {abs($difference) <= $agreement}]]
+}
+
 proc ::wobbit::rings::model {cell runs} {
     set nominal [dict get $runs r0 period]
     set changes [dict create]
@@ -507,9 +545,9 @@ proc ::wobbit::rings::composed_lines {facts interfaces models measured sens libr
         set points [stage_points $facts [dict get $measured $cell offsets r0 transitions] $stages $capacitance]
         set composed [compose $entries [dict get $cell_interface name] $pin [side_text $state] $delays $points]
         foreach label {dVtn dVtp} value $composed fitted [lrange [dict get $model coefficients] 0 1] {
-            set difference [expr {($value - $fitted) / abs($fitted)}]
+            lassign [slope_difference $value $fitted $agreement] difference agree
             lappend lines [format "%-7s %-6s %+12.4f %+12.4f %+11.2f%%  %s" $flavour $label $value $fitted \
-                [expr {100 * $difference}] [expr {abs($difference) <= $agreement ? "agree" : "miss"}]]
+                [expr {100 * $difference}] [expr {$agree ? "agree" : "miss"}]]
         }
         set rise 0.0
         set fall 0.0
@@ -575,14 +613,14 @@ proc ::wobbit::rings::main {arguments} {
     foreach {flavour cell} $flavours {
         set coarse [dict get $measured $cell offsets r0 period]
         set fine [dict get $measured $cell step r0 period]
-        set change [expr {abs($fine - $coarse) / $coarse}]
-        if {$change > $resolution} {
+        lassign [step_change $coarse $fine $resolution] change pass
+        if {!$pass} {
             set failed 1
         }
         lappend lines [format "%-9s %9.4f %13.5f %9.4f %13.5f %12.2e%s" $cell \
             [expr {[dict get $sessions $cell offsets plan step] / $ps}] [expr {$coarse / $ps}] \
             [expr {[dict get $sessions $cell step plan step] / $ps}] [expr {$fine / $ps}] $change \
-            [expr {$change > $resolution ? "  MISS" : ""}]]
+            [expr {$pass ? "" : "  MISS"}]]
     }
     lappend lines ""
 
@@ -610,10 +648,7 @@ proc ::wobbit::rings::main {arguments} {
         [format "%-7s %12s %13s %13s %11s  %s" flavour "offset mV" "direct ps" "model ps" "error / T" result]
     dict for {flavour model} $models {
         foreach offset $::wobbit::fit::checks {
-            set direct [dict get $model direct $offset]
-            set predicted [expr {[dict get $model nominal] + [::wobbit::fit::evaluate [dict get $model coefficients] {*}$offset] * $ps}]
-            set error [expr {($predicted - $direct) / $direct}]
-            set pass [expr {abs($error) <= $tolerance}]
+            lassign [model_error $model $offset $tolerance] direct predicted error pass
             if {!$pass} {
                 set failed 1
             }

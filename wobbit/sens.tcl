@@ -229,21 +229,17 @@ proc ::wobbit::sens::ps_histogram {values title} {
         }
         lset bins $bin [expr {[lindex $bins $bin] + 1}]
     }
-    set widest [tcl::mathfunc::max {*}$bins]
-    set lines [list $title]
+    set labels {}
     for {set bin 0} {$bin < [llength $bins]} {incr bin} {
         if {$bin == 0} {
-            set label "< [lindex $edges 0]"
+            lappend labels "< [lindex $edges 0]"
         } elseif {$bin == [llength $edges]} {
-            set label ">= [lindex $edges end]"
+            lappend labels ">= [lindex $edges end]"
         } else {
-            set label "[lindex $edges $bin-1] - [lindex $edges $bin]"
+            lappend labels "[lindex $edges $bin-1] - [lindex $edges $bin]"
         }
-        set count [lindex $bins $bin]
-        set bar [string repeat # [expr {$widest ? int(ceil(40.0 * $count / $widest)) : 0}]]
-        lappend lines [format "  %-13s %6d %s" $label $count $bar]
     }
-    return $lines
+    return [::wobbit::report::bars $title $labels $bins "  %-13s %6d %s"]
 }
 
 proc ::wobbit::sens::report_lines {corner entries wall} {
