@@ -11,6 +11,4 @@ meas tran @TAG@_slew2 trig v(@OUTPUT@) val=@FROM2@ @EDGE2@=1 targ v(@OUTPUT@) va
 meas tran @TAG@_start find v(@OUTPUT@) at=@T1@
 meas tran @TAG@_middle find v(@OUTPUT@) at=@T3@
 meas tran @TAG@_end find v(@OUTPUT@) at=@TEND@
-meas tran @TAG@_charge1 integ i(v@INPUT@) from=@T1@ to=@T3@
-meas tran @TAG@_charge2 integ i(v@INPUT@) from=@T3@ to=@TEND@
 destroy all

@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan, the sign-off command's help and the machine's facts. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. Where the part is not built yet, the row names the planned test, and the part stands on ``signoff/pending``.
 
+A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so only T3 stands so far.
+
 A second reading of the plan against the specification added two cases (S1, S2) on the random telegraph noise study. They were not simulated, because that part is not built yet. Their rules are written into the pending rows of that part.
 
 .. list-table::
@@ -69,3 +71,8 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - Dwell times set in periods give the loaded ring a trap about 4.6 times slower than the unloaded one (8 periods are 2.1 ns unloaded and 9.8 ns at the heavy load), so absolute jitter and MTIE at the heavy load grow by about 2 from the trap alone and the load study changes two things at once.
      - Fix τc and τe in seconds from the unloaded period, and use the same values and trap sequence for every load. Report windows in seconds as well as periods.
      - Not built yet (release 2). The rule is in the row ``plan:rtn:window_load_study``.
+   * - T3
+     - high
+     - The capacitance definition was to be chosen by the timed paths, on tables that still carry the window error of stacked arcs, so the choice would cancel an error that a later repair removes (the fall paths include nor3_1 A's ``cell_rise``, 7 % short).
+     - Choose by a figure that uses no table: each driving stage of the chain in ngspice into the real next stage and into a capacitor of each candidate's value, both edges, each from its DC state. Our own capacitance bound uses the same figure.
+     - ``bin/wobbit capacitance`` in CI, with ``tests/stages.test`` (bound, worst stage and winner in both orders) and ``tests/pincap.test`` (candidates, second simulation of the reference driver). The delay-only figure chose the reference-driver value, whose library missed the path gate (−10.17 %) and the ring prediction (−10.68 % on nand2_2), because that capacitor hands on transitions up to 29 % short. The figure therefore also judges the transition, which chooses the full-swing value, and its delay misses stand in ``signoff/pending``.

@@ -63,12 +63,11 @@ proc ::char_test::values {point} {
     }
     return [dict merge $values {
         p3_delay1 3e-11 p3_slew1 4e-11 p3_delay2 5e-11 p3_slew2 6e-11
-        p3_charge1 -3.6e-15 p3_charge2 5.4e-15
     }]
 }
 
 proc ::char_test::result_list {result} {
-    lmap name {cell_rise cell_fall rise_transition fall_transition rise_capacitance fall_capacitance} {
+    lmap name {cell_rise cell_fall rise_transition fall_transition} {
         dict get $result $name
     }
 }
@@ -344,14 +343,14 @@ test char-5.7 {window at half of max_load} -body {
 
 test char-6.1 {negative-unate point result} -body {
     lassign [point $falling_state] text point
-    # Transitions are divided by the derate 0.5 and charges by 1.8 V
+    # Transitions are divided by the derate 0.5
     result_list [::wobbit::char::point_result $facts [values $point] $point]
-} -match relative -result {5e-11 3e-11 1.2e-10 8e-11 2e-15 3e-15}
+} -match relative -result {5e-11 3e-11 1.2e-10 8e-11}
 
 test char-6.2 {positive-unate point result} -body {
     lassign [point $rising_state] text point
     result_list [::wobbit::char::point_result $facts [values $point] $point]
-} -match relative -result {3e-11 5e-11 8e-11 1.2e-10 2e-15 3e-15}
+} -match relative -result {3e-11 5e-11 8e-11 1.2e-10}
 
 test char-6.3 {derate of 1 leaves the transitions as measured} -body {
     lassign [point $falling_state] text point
@@ -401,7 +400,7 @@ test char-6.11 {output at the end within 1 % of its rail} -body {
 test char-6.12 {every missing measurement fails} -body {
     lassign [point $falling_state] text point
     set passed {}
-    foreach name {delay1 slew1 delay2 slew2 start middle end charge1 charge2} {
+    foreach name {delay1 slew1 delay2 slew2 start middle end} {
         set values [dict remove [values $point] p3_$name]
         if {![catch {::wobbit::char::point_result $facts $values $point}]} {
             lappend passed $name
@@ -412,7 +411,7 @@ test char-6.12 {every missing measurement fails} -body {
 
 test char-6.13 {every measurement that is not a number fails} -body {
     set passed {}
-    foreach name {delay1 slew1 delay2 slew2 start middle end charge1 charge2} {
+    foreach name {delay1 slew1 delay2 slew2 start middle end} {
         if {[outcome p3_$name abc] eq "ok" || [outcome p3_$name {}] eq "ok"} {
             lappend passed $name
         }
@@ -455,24 +454,31 @@ test char-7.4 {a word or NaN is never the same number} -body {
 
 # GRID POINTS
 
-test char-8.1 {grid points of every state, then one capacitance point per input} -body {
+test char-8.1 {grid points of every state, and no more} -body {
     set states [::wobbit::char::arc_states "(!A1&!B1) | (!A2&!B1)" {A1 A2 B1}]
     set cell_interface [dict create inputs {A1 A2 B1} states $states]
     set points [::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.01 0.1}}]
-    list [llength $points] [lrange $points 0 3] \
-        [lmap point [lrange $points 30 end] {dict get $point state}]
-} -result {33 {{state 0 slew 0.01 load 0.001} {state 0 slew 0.01 load 0.01} {state 0 slew 0.01 load 0.1} {state 0 slew 1.5 load 0.001}} {0 1 2}}
+    list [llength $points] [lrange $points 0 3] [lindex $points end]
+} -result {30 {{state 0 slew 0.01 load 0.001} {state 0 slew 0.01 load 0.01} {state 0 slew 0.01 load 0.1} {state 0 slew 1.5 load 0.001}} {state 4 slew 1.5 load 0.1}}
 
-test char-8.2 {capacitance points sit at the geometric middle of the grid} -body {
-    set cell_interface [dict create inputs {A B} states [::wobbit::char::arc_states "(!A) | (!B)" {A B}]]
-    set point [lindex [::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.1}}] end]
-    list [dict get $point state] [dict get $point slew] [dict get $point load]
-} -match relative -result {1 0.12247448713915891 0.01}
+# The definition is set for each test and put back afterwards
+proc ::char_test::chosen {definition candidates} {
+    set kept $::wobbit::char::capacitance_definition
+    set ::wobbit::char::capacitance_definition $definition
+    set failed [catch {::wobbit::char::chosen_capacitance $candidates} result]
+    set ::wobbit::char::capacitance_definition $kept
+    return [list $failed $result]
+}
 
-test char-8.3 {input without an arc fails} -body {
-    set cell_interface [dict create inputs {A B} states {{pin A side {B 1} sense negative_unate}}]
-    ::wobbit::char::grid_points $cell_interface {slew {0.01 1.5} load {0.001 0.1}}
-} -returnCodes error -result {input B has no arc}
+test char-8.2 {the chosen definition gives both edges of every pin} -body {
+    set candidates {A {full_swing {rise 4 fall 4.1} reference_driver {rise 3.7 fall 3.2}}
+                    B {full_swing {rise 3 fall 3.1} reference_driver {rise 2.8 fall 2.4}}}
+    list [chosen reference_driver $candidates] [chosen full_swing $candidates]
+} -result {{0 {A {rise 3.7 fall 3.2} B {rise 2.8 fall 2.4}}} {0 {A {rise 4 fall 4.1} B {rise 3 fall 3.1}}}}
+
+test char-8.3 {a pin without the chosen definition fails} -body {
+    chosen reference_driver {A {full_swing {rise 4 fall 4.1}}}
+} -result {1 {pin A has no reference_driver capacitance}}
 
 }
 

@@ -11,6 +11,7 @@ namespace eval ::paths_test {
     variable folder [file join $::wobbit_root build tests paths]
     variable slew 0.282311                 ;# inv_1's middle slew index
     variable load 0.01
+    variable cases [file join $::wobbit_root tests cases paths]
 }
 
 proc ::paths_test::facts {} {
@@ -37,9 +38,9 @@ proc ::paths_test::written {} {
             [::wobbit::paths::stubs [::wobbit::char::kit_netlist] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
                 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__clkinv_8}]
         ::wobbit::spice::write_text [file join $folder models.sp] "* replaced\n"
-        set arrivals [::wobbit::paths::run_sta $library $folder [list $slew] [list $load]]
+        set paths [::wobbit::paths::run_sta $library $folder [list $slew] [list $load]]
         set written [list [::wobbit::spice::read_text [file join $folder path_0_0_rise_1.sp]] \
-            [dict get $arrivals {rise 0 0}]]
+            [dict get $paths {rise 0 0} arrival]]
     }
     return $written
 }
@@ -47,6 +48,47 @@ proc ::paths_test::written {} {
 proc ::paths_test::prepared {} {
     variable load
     return [lindex [::wobbit::paths::prepare [lindex [written] 0] [facts] $load] 0]
+}
+
+# A fixed input without its leading lines of # notes
+proc ::paths_test::case {name} {
+    variable cases
+    set lines [split [::wobbit::spice::read_text [file join $cases $name]] \n]
+    while {[string match "#*" [lindex $lines 0]]} {
+        set lines [lrange $lines 1 end]
+    }
+    return [join $lines \n]
+}
+
+# The fixed rise deck of tests/cases/paths prepared with FACTS
+proc ::paths_test::fixed {facts} {
+    return [::wobbit::paths::prepare [case path_0_0_rise_1.sp] $facts 0.01]
+}
+
+# What prepare says of the fixed rise deck after MAP, "ok" or its error
+proc ::paths_test::reshaped {map} {
+    if {[catch {::wobbit::paths::prepare [string map $map [case path_0_0_rise_1.sp]] [facts] 0.01} message]} {
+        return $message
+    }
+    return ok
+}
+
+# The stage errors of the fixed rise path, with the sta output and the
+# ngspice values of tests/cases/paths after the maps, or the error
+proc ::paths_test::fixed_stages {sta_map values_map} {
+    catch {
+        set stages [lindex [fixed [facts]] 3]
+        set paths [::wobbit::paths::arrivals [string map $sta_map [case sta_0_0.txt]] 2]
+        set values [::wobbit::spice::log_values [string map $values_map [case ngspice_0_0_rise.log]]]
+        ::wobbit::paths::stage_errors $stages [dict get $paths {rise 0 0} points] $values 1e-9
+    } result
+    return $result
+}
+
+# A stage error as stage_errors gives it, for the report tests
+proc ::paths_test::stage {instance cell edge sta direct} {
+    return [dict create instance $instance cell sky130_fd_sc_hd__$cell edge $edge sta $sta direct $direct \
+        difference [expr {($sta - $direct) * 1000.0}] error [expr {100.0 * ($sta - $direct) / abs($direct)}]]
 }
 
 # What check_deck says of DECK, "ok" or its error
@@ -103,9 +145,12 @@ test paths-1.1 {stubs carry the kit's port order and nothing else} -body {
     ::wobbit::paths::stubs [::wobbit::char::kit_netlist] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a21oi_2}
 } -result ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n\n.subckt sky130_fd_sc_hd__a21oi_2 A1 A2 B1 VGND VNB VPB VPWR Y\n.ends\n"
 
-test paths-1.2 {arrivals are read by edge, slew and load} -body {
-    ::wobbit::paths::arrivals "arrival rise 0 1 0.4309\n\narrival fall 0 1 0.8441\n" 2
-} -result {{rise 0 1} 0.4309 {fall 0 1} 0.8441}
+test paths-1.2 {arrivals and the pins of each path are read by edge, slew and load} -body {
+    ::wobbit::paths::arrivals [join {
+        "arrival rise 0 1 0.4309" "pin rise 0 1 in ^ 0.000000" "pin rise 0 1 out ^ 0.4309" ""
+        "arrival fall 0 1 0.8441" "pin fall 0 1 out v 0.8441"
+    } \n]\n 2
+} -result {{rise 0 1} {arrival 0.4309 points {{in rise 0.000000} {out rise 0.4309}}} {fall 0 1} {arrival 0.8441 points {{out fall 0.8441}}}}
 
 test paths-1.3 {a warning, a garbled arrival or a missing arrival fails} -body {
     lmap output {
@@ -117,6 +162,27 @@ test paths-1.3 {a warning, a garbled arrival or a missing arrival fails} -body {
         set message
     }
 } -result {{sta printed 'Warning 366: port not found'} {sta printed 'arrival rise 0 0 x'} {sta gave 1 arrivals, not 2}}
+
+test paths-1.4 {a garbled pin, a path without pins or arrival, or a last pin off the arrival fails} -body {
+    lmap {output count} {
+        "arrival rise 0 0 0.43\npin rise 0 0 in ^ 0.0\npin rise 0 0 out ^ 0.4x" 1
+        "arrival rise 0 0 0.43\npin rise 0 0 out * 0.43" 1
+        "arrival rise 0 0 0.43\narrival fall 0 0 0.8\npin fall 0 0 out v 0.8" 2
+        "arrival rise 0 0 0.43\npin rise 0 0 out ^ 0.43\npin fall 0 0 out v 0.8" 1
+        "arrival rise 0 0 0.43\npin rise 0 0 out ^ 0.42" 1
+        "arrival rise 0 0 0.43\narrival rise 0 0 0.43\npin rise 0 0 out ^ 0.43" 1
+    } {
+        catch {::wobbit::paths::arrivals $output $count} message
+        set message
+    }
+} -result {{sta printed 'pin rise 0 0 out ^ 0.4x'} {sta printed 'pin rise 0 0 out * 0.43'} {sta gave no pins of the path rise 0 0} {sta gave pins but no arrival of the path fall 0 0} {the path rise 0 0 reaches its last pin at 0.42, not at its arrival 0.43} {sta printed a second arrival for the path rise 0 0}}
+
+test paths-1.5 {the fixed sta output gives both paths with every pin and its edge} -body {
+    set paths [::wobbit::paths::arrivals [::paths_test::case sta_0_0.txt] 2]
+    list [dict keys $paths] [dict get $paths {rise 0 0} arrival] \
+        [lmap point [dict get $paths {rise 0 0} points] {join [lrange $point 0 1] :}] \
+        [lindex [dict get $paths {fall 0 0} points] 2]
+} -result {{{rise 0 0} {fall 0 0}} 0.360895 {in:rise u1/A:rise u1/Y:fall u2/A:fall u2/Y:rise u3/A:rise u3/Y:fall u4/A1:fall u4/Y:rise u5/A:rise u5/Y:fall u6/A:fall u6/Y:rise out:rise} {u1/Y rise 0.045930}}
 
 # PATH DECKS
 
@@ -170,6 +236,30 @@ test paths-2.7 {a run that leaves the output measurement unset fails} -body {
     set message
 } -match glob -result {ngspice failed:*path_cut:*}
 
+# Output thresholds of 60 % rising and 40 % falling, so that each crossing
+# shows its edge: 1.08 V on a rise and 0.72 V on a fall at 1.8 V
+test paths-2.8 {every stage input and out is measured at the output threshold of its own edge} -body {
+    set facts [dict merge [::paths_test::facts] {output_threshold_pct_rise 60 output_threshold_pct_fall 40}]
+    lassign [::paths_test::fixed $facts] deck in_edge out_edge stages measures
+    list $in_edge $out_edge \
+        [lmap stage $stages {format "%s %s %s>%s %s>%s" [dict get $stage instance] [dict get $stage cell] \
+            [dict get $stage pin] [dict get $stage next] [dict get $stage input_edge] [dict get $stage edge]}] \
+        [lsearch -all -inline -glob [split $deck \n] "meas tran cross_*"] [lrange $measures 0 2]
+} -result {rise rise {{u1 sky130_fd_sc_hd__inv_1 u1/A>u2/A rise>fall} {u2 sky130_fd_sc_hd__nand2_2 u2/A>u3/A fall>rise} {u3 sky130_fd_sc_hd__nor3_1 u3/A>u4/A1 rise>fall} {u4 sky130_fd_sc_hd__a21oi_2 u4/A1>u5/A fall>rise} {u5 sky130_fd_sc_hd__xnor2_1 u5/A>u6/A rise>fall} {u6 sky130_fd_sc_hd__clkinv_8 u6/A>out fall>rise}} {{meas tran cross_in when v(in)=1.08 rise=1} {meas tran cross_u1_a when v(u1/A)=1.08 rise=1} {meas tran cross_u2_a when v(u2/A)=0.72 fall=1} {meas tran cross_u3_a when v(u3/A)=1.08 rise=1} {meas tran cross_u4_a1 when v(u4/A1)=0.72 fall=1} {meas tran cross_u5_a when v(u5/A)=1.08 rise=1} {meas tran cross_u6_a when v(u6/A)=0.72 fall=1} {meas tran cross_out when v(out)=1.08 rise=1}} {path_delay stage1_delay cross_in}}
+
+test paths-2.9 {a deck whose stages are missing, out of order, broken or not inverting fails} -body {
+    list [::paths_test::reshaped {} ] \
+        [::paths_test::reshaped {"xstage4 u3/A u3/Y u4/A1 stage4\n" {}}] \
+        [::paths_test::reshaped {"xstage3 u2/A u2/Y u3/A stage3\nxstage4 u3/A u3/Y u4/A1 stage4"
+            "xstage4 u3/A u3/Y u4/A1 stage4\nxstage3 u2/A u2/Y u3/A stage3"}] \
+        [::paths_test::reshaped {"xstage5 u4/A1 u4/Y" "xstage5 u4/A2 u4/Y"}] \
+        [::paths_test::reshaped {"xstage1 in u1/A stage1" "xstage1 in u0/Y u1/A stage1"}] \
+        [::paths_test::reshaped {"xstage7 u6/A u6/Y out stage7" "xstage7 u6/A u6/Y u7/A stage7"}] \
+        [::paths_test::reshaped {"xu3 u3/A" "xu3b u3/A u3/B u3/C u3/VGND u3/VNB u3/VPB u3/VPWR u3/Y sky130_fd_sc_hd__nor3_1\nxu3 u3/A"}] \
+        [::paths_test::reshaped {"xu5 u5/A u5/B" "xu5 u5/B u5/A"}] \
+        [::paths_test::reshaped {"* Path from in ^ to out ^" "* Path from in ^ to out v"}]
+} -result {ok {the path deck's stage 4 is 'xstage5 u4/A1 u4/Y u5/A stage5'} {the path deck's stage 3 is 'xstage4 u3/A u3/Y u4/A1 stage4'} {the path deck's xstage5 starts at u4/A2, not at u4/A1} {the path deck's xstage1 is not a stub from in: 'xstage1 in u0/Y u1/A stage1'} {the path deck's last stage ends at u7/A, not at out} {the path deck's stage4 does not hold exactly one kit cell} {sky130_fd_sc_hd__xnor2_1 in the path deck's stage6 does not have u5/A on its port A} {the path deck's 6 inverting stages turn in rise into rise at out, not fall}}
+
 # ONE PATH STAGE BY STAGE
 
 test paths-3.1 {the report_dcalc delays along the rise path add up to OpenSTA's arrival} -body {
@@ -208,13 +298,87 @@ test paths-3.2 {the first stage alone in ngspice agrees with inv_1's cell_fall a
 test paths-4.1 {errors against ngspice, just inside and just past 10 %, both signs} -body {
     set arrivals [dict create {rise 0 0} 1.0999 {rise 0 1} 1.1001 {fall 0 0} 0.9001 {fall 0 1} 0.8999]
     set delays [dict create {rise 0 0} 1e-9 {rise 0 1} 1e-9 {fall 0 0} 1e-9 {fall 0 1} 1e-9]
-    lmap entry [::wobbit::paths::compare $arrivals $delays {time_unit 1e-9} {0.1} {0.01 0.05}] {
-        format "%s %.4g %.2f %d" [dict get $entry edge] [dict get $entry load] [dict get $entry error] [expr {[dict get $entry ratio] > 1.0}]
+    set stages [dict map {key arrival} $arrivals {list [::paths_test::stage u1 inv_1 fall $arrival 1.0]}]
+    lmap entry [::wobbit::paths::compare $arrivals $delays $stages {time_unit 1e-9} {0.1} {0.01 0.05}] {
+        format "%s %.4g %.2f %d %s" [dict get $entry edge] [dict get $entry load] [dict get $entry error] \
+            [expr {[dict get $entry ratio] > 1.0}] [dict get $entry largest]
     }
-} -result {{rise 0.01 9.99 0} {rise 0.05 10.01 1} {fall 0.01 -9.99 0} {fall 0.05 -10.01 1}}
+} -result {{rise 0.01 9.99 0 u1} {rise 0.05 10.01 1 u1} {fall 0.01 -9.99 0 u1} {fall 0.05 -10.01 1 u1}}
 
-test paths-4.2 {a path without its ngspice delay fails} -body {
-    ::wobbit::paths::compare [dict create {rise 0 0} 0.4] {} {time_unit 1e-9} {0.1} {0.01}
-} -returnCodes error -match glob -result *
+test paths-4.2 {a path without its ngspice delay or its stages fails} -body {
+    set stages [dict create {rise 0 0} [list [::paths_test::stage u1 inv_1 fall 0.4 0.39]]]
+    list [catch {::wobbit::paths::compare [dict create {rise 0 0} 0.4] {} $stages {time_unit 1e-9} {0.1} {0.01}}] \
+        [catch {::wobbit::paths::compare [dict create {rise 0 0} 0.4] {{rise 0 0} 4e-10} {} {time_unit 1e-9} {0.1} {0.01}}]
+} -result {1 1}
+
+# Each stage from the arrivals of sta_0_0.txt (ns) and the crossings of
+# ngspice_0_0_rise.log (ps), for example u1 from u1/A to u2/A:
+#   STA      0.022643 - 0.000000 = 22.643 ps
+#   ngspice  27.33859 - 8.336876 = 19.002 ps, so +3.641 ps and +19.16 %
+# and u5 from u5/A to u6/A:
+#   STA      0.300977 - 0.160300 = 140.677 ps
+#   ngspice  292.0669 - 171.9081 = 120.159 ps, so +20.518 ps and +17.08 %
+test paths-4.3 {stage errors of the fixed rise path agree with a hand calculation} -body {
+    lmap stage [::paths_test::fixed_stages {} {}] {
+        format "%s %s %.3f %.3f %+.3f %+.2f" [dict get $stage instance] [dict get $stage edge] \
+            [expr {[dict get $stage sta] * 1000}] [expr {[dict get $stage direct] * 1000}] \
+            [dict get $stage difference] [dict get $stage error]
+    }
+} -result {{u1 fall 22.643 19.002 +3.641 +19.16} {u2 rise 28.096 29.702 -1.606 -5.41} {u3 fall 32.149 32.662 -0.513 -1.57} {u4 rise 77.412 82.205 -4.793 -5.83} {u5 fall 140.677 120.159 +20.518 +17.08} {u6 rise 59.918 62.012 -2.094 -3.38}}
+
+test paths-4.4 {the largest stage error is picked by its size, whichever comes first} -body {
+    set small [dict create instance u1 difference 3.0]
+    set large [dict create instance u5 difference -7.5]
+    set larger [dict create instance u2 difference 8.25]
+    list [::wobbit::paths::largest [list $small $large]] [::wobbit::paths::largest [list $large $small]] \
+        [::wobbit::paths::largest [list $larger $large $small]] [::wobbit::paths::largest [list $small $large $larger]]
+} -result {u5 u5 u2 u2}
+
+test paths-4.5 {a missing or garbled crossing or arrival, a swapped edge or order fails} -body {
+    set paths [::wobbit::paths::arrivals [::paths_test::case sta_0_0.txt] 2]
+    set stages [lindex [::paths_test::fixed [::paths_test::facts]] 3]
+    set values [::wobbit::spice::log_values [::paths_test::case ngspice_0_0_rise.log]]
+    list [::paths_test::fixed_stages {} {"cross_u3_a          =  5.704099e-11" ""}] \
+        [::paths_test::fixed_stages {} {"cross_out           =  3.540788e-10" "cross_out           =  x"}] \
+        [::paths_test::fixed_stages {"pin rise 0 0 u4/A1 v 0.082888\n" ""} {}] \
+        [::paths_test::fixed_stages {"pin rise 0 0 u4/A1 v 0.082888" "pin rise 0 0 u4/A1 v 0.08x"} {}] \
+        [catch {::wobbit::paths::stage_errors $stages [dict get $paths {fall 0 0} points] $values 1e-9} message] $message \
+        [catch {::wobbit::paths::stage_errors $stages [lreverse [dict get $paths {rise 0 0} points]] $values 1e-9} message] $message
+} -result {{ngspice gave no crossing at u3/A (cross_u3_a)} {ngspice gave no crossing at out (cross_out)} {sta gave no arrival at u4/A1} {sta printed 'pin rise 0 0 u4/A1 v 0.08x'} 1 {sta has a fall at u1/A where the deck has a rise} 1 {sta reaches u2/A before u1/A}}
+
+
+# Rise path: u1 +2 ps (+7.14 %), u2 +3 ps (+4.17 %), so u2 carries it.
+# Fall path: u1 +10 ps (+33.33 %), u2 -9 ps (-13.85 %), so u1 carries it.
+test paths-4.6 {the report names the largest stage of each path and ranges every stage's error} -body {
+    set stages [dict create \
+        {rise 0 0} [list [::paths_test::stage u1 inv_1 fall 0.030 0.028] [::paths_test::stage u2 nand2_2 rise 0.075 0.072]] \
+        {fall 0 0} [list [::paths_test::stage u1 inv_1 rise 0.040 0.030] [::paths_test::stage u2 nand2_2 fall 0.056 0.065]]]
+    set entries [::wobbit::paths::compare {{rise 0 0} 0.105 {fall 0 0} 0.096} {{rise 0 0} 1e-10 {fall 0 0} 1e-10} \
+        $stages {time_unit 1e-9} {0.1} {0.01}]
+    set lines [::wobbit::paths::table_lines "two paths" $entries]
+    lrange $lines [lsearch -glob $lines "  rise *"] end
+} -result [list \
+    "  rise       0.1     0.01      0.10500      0.10000     +5.00  u2 nand2_2, +3.00 ps" \
+    "      u1    inv_1      fall    0.03000      0.02800     +2.00     +7.14" \
+    "      u2    nand2_2    rise    0.07500      0.07200     +3.00     +4.17" \
+    "  fall       0.1     0.01      0.09600      0.10000     -4.00  u1 inv_1, +10.00 ps" \
+    "      u1    inv_1      rise    0.04000      0.03000    +10.00    +33.33" \
+    "      u2    nand2_2    fall    0.05600      0.06500     -9.00    -13.85" \
+    "" \
+    "  worst: rise at 0.1 ns and 0.01 pF, +5.00 %" \
+    "" \
+    "  stage errors over the 2 paths" \
+    "  stage cell                  error ps             error %  largest on" \
+    "  u1    inv_1         +2.00 to  +10.00    +7.14 to  +33.33  1 of 2" \
+    "  u2    nand2_2       -9.00 to   +3.00   -13.85 to   +4.17  1 of 2"]
+
+test paths-4.7 {a path whose stages differ from the first path's fails the report} -body {
+    set stages [dict create \
+        {rise 0 0} [list [::paths_test::stage u1 inv_1 fall 0.030 0.028] [::paths_test::stage u2 nand2_2 rise 0.075 0.072]] \
+        {fall 0 0} [list [::paths_test::stage u2 nand2_2 fall 0.056 0.065] [::paths_test::stage u1 inv_1 rise 0.040 0.030]]]
+    set entries [::wobbit::paths::compare {{rise 0 0} 0.105 {fall 0 0} 0.096} {{rise 0 0} 1e-10 {fall 0 0} 1e-10} \
+        $stages {time_unit 1e-9} {0.1} {0.01}]
+    ::wobbit::paths::table_lines "two paths" $entries
+} -returnCodes error -result {a path has the stages '{u2 sky130_fd_sc_hd__nand2_2} {u1 sky130_fd_sc_hd__inv_1}', not those of the first path '{u1 sky130_fd_sc_hd__inv_1} {u2 sky130_fd_sc_hd__nand2_2}'}
 
 }

@@ -90,6 +90,21 @@ proc ::rings_test::near {expected actual} {
 }
 ::tcltest::customMatch near ::rings_test::near
 
+# Slews and periods of the fixed point, which stops once a step moves the
+# slews by less than 1e-6 of their value, so its answer is as close as that
+proc ::rings_test::settled {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > 1e-6 * abs($want)} {
+            return 0
+        }
+    }
+    return 1
+}
+::tcltest::customMatch settled ::rings_test::settled
+
 # A made-up sensitivity file of nand2_2 A with B=1 on a 2 x 2 sub-grid.
 # cell_fall A = 0.10 + 0.5 (slew - 0.02) + 10 (load - 0.002), cell_rise
 # B = -0.20 - (slew - 0.02), every other coefficient constant. The B pin
@@ -122,6 +137,80 @@ proc ::rings_test::delays {} {
     return [dict create \
         cell_rise [dict create index_1 $slews index_2 $loads values $rise] \
         cell_fall [dict create index_1 $slews index_2 $loads values $fall]]
+}
+
+# A made-up sensitivity file of nand2_2 A with B=1 whose dVtn coefficients
+# grow with the load, each at its own rate: cell_fall 0.10 + 10 (load -
+# 0.002), cell_rise 0.03 + 5 (load - 0.002), fall_transition 0.09 + 20 (load
+# - 0.002), rise_transition 0.05 + 40 (load - 0.002). The dVtp coefficients
+# are constant.
+proc ::rings_test::edge_sens_file {} {
+    close [file tempfile path .sens]
+    set lines {}
+    foreach slew {0.02 0.06} {
+        foreach load {0.002 0.006} {
+            set above [expr {$load - 0.002}]
+            foreach {quantity a b} [list cell_fall [expr {0.10 + 10.0 * $above}] -0.02 \
+                    cell_rise [expr {0.03 + 5.0 * $above}] -0.2 \
+                    fall_transition [expr {0.09 + 20.0 * $above}] -0.01 \
+                    rise_transition [expr {0.05 + 40.0 * $above}] -0.08] {
+                lappend lines "sky130_fd_sc_hd__nand2_2 A negative_unate B=1 $quantity $slew $load $a $b 0 0 0"
+            }
+        }
+    }
+    ::wobbit::spice::write_text $path [join $lines \n]\n
+    return $path
+}
+
+# Library delay tables whose slope along the slew grows with the load:
+# cell_rise 0.4 + 100 load, cell_fall 0.25 + 50 load
+proc ::rings_test::edge_delays {} {
+    set slews {0.01 0.04 0.1}
+    set loads {0.001 0.011}
+    set rise [lmap slew $slews {lmap load $loads {expr {0.01 + 0.4 * $slew + 3.0 * $load + 100.0 * $slew * $load}}}]
+    set fall [lmap slew $slews {lmap load $loads {expr {0.02 + 0.25 * $slew + 2.0 * $load + 50.0 * $slew * $load}}}]
+    return [dict create \
+        cell_rise [dict create index_1 $slews index_2 $loads values $rise] \
+        cell_fall [dict create index_1 $slews index_2 $loads values $fall]]
+}
+
+# Stage tables on slews 0.02 and 0.22 ns and loads 0.002 and 0.012 pF, four
+# different corners each, bilinear between them
+proc ::rings_test::hand_tables {} {
+    set corners {
+        fall_transition {{0.030 0.130} {0.090 0.230}}
+        rise_transition {{0.040 0.240} {0.120 0.360}}
+        cell_rise       {{0.050 0.150} {0.110 0.250}}
+        cell_fall       {{0.020 0.070} {0.060 0.140}}
+    }
+    set tables [dict create]
+    dict for {quantity values} $corners {
+        dict set tables $quantity [dict create index_1 {0.02 0.22} index_2 {0.002 0.012} values $values]
+    }
+    return $tables
+}
+
+# Transition tables straight along the slew, for the failing cases. The
+# slews 1/32 and 1/4 ns are exact in binary, so a cycle between them stays
+# inside the index.
+proc ::rings_test::line_tables {fall_offset fall_slope rise_slope} {
+    set slews {0.03125 0.25}
+    set tables [hand_tables]
+    foreach {quantity offset slope} [list fall_transition $fall_offset $fall_slope rise_transition 0.0 $rise_slope] {
+        set values [lmap slew $slews {expr {$offset + $slope * $slew}}]
+        dict set tables $quantity [dict create index_1 $slews index_2 {0.002 0.012} \
+            values [lmap value $values {list $value $value}]]
+    }
+    return $tables
+}
+
+# The written sample library, read once
+proc ::rings_test::sample {} {
+    variable sample
+    if {![info exists sample]} {
+        set sample [::wobbit::liberty::read [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]]
+    }
+    return $sample
 }
 
 namespace eval ::rings_test {
@@ -208,7 +297,7 @@ test rings-4.1 {slopes composed from a made-up sensitivity file against a hand c
     set path [sens_file]
     set entries [::wobbit::rings::read_sens $path]
     file delete $path
-    set stages {{0.03 0.05 0.004} {0.05 0.03 0.004} {0.03 0.03 0.004}}
+    set stages {{0.03 0.05 0.004 0.004} {0.05 0.03 0.004 0.004} {0.03 0.03 0.004 0.004}}
     ::wobbit::rings::compose $entries sky130_fd_sc_hd__nand2_2 A B=1 [delays] $stages
 } -match near -result {0.6255 -0.79}
 
@@ -221,6 +310,34 @@ test rings-4.2 {a sensitivity line with a field missing fails with its line numb
     file delete $path
     string map [list $path FILE] $message
 } -result {FILE line 34: 11 fields, not 12}
+
+test rings-4.3 {each stage term is taken at the load of the edge its output makes} -body {
+    # Rising load 0.005, falling load 0.003, every stage input rising 0.03 and falling 0.05.
+    # dVtn per stage: cell_fall 0.11 + cell_rise 0.045 + 0.9 x fall transition 0.11
+    #   + 0.4 x rise transition 0.17 = 0.322
+    # dVtp per stage: -0.02 - 0.2 + 0.9 x -0.01 + 0.4 x -0.08 = -0.261
+    set path [edge_sens_file]
+    set entries [::wobbit::rings::read_sens $path]
+    file delete $path
+    set stages [lrepeat 3 {0.03 0.05 0.005 0.003}]
+    ::wobbit::rings::compose $entries sky130_fd_sc_hd__nand2_2 A B=1 [edge_delays] $stages
+} -match near -result {0.966 -0.783}
+
+test rings-4.4 {the loads of 4.3 swapped give another hand value, so 4.3 catches a swap} -body {
+    # dVtn per stage: 0.13 + 0.035 + 0.7 x 0.15 + 0.5 x 0.09 = 0.315
+    # dVtp per stage: -0.02 - 0.2 + 0.7 x -0.01 + 0.5 x -0.08 = -0.267
+    set path [edge_sens_file]
+    set entries [::wobbit::rings::read_sens $path]
+    file delete $path
+    set stages [lrepeat 3 {0.03 0.05 0.003 0.005}]
+    ::wobbit::rings::compose $entries sky130_fd_sc_hd__nand2_2 A B=1 [edge_delays] $stages
+} -match near -result {0.945 -0.801}
+
+test rings-4.5 {stage points carry the rising and the falling load} -body {
+    set units [dict create time_unit 1e-9 slew_derate_from_library 0.5]
+    set transitions [dict create s1 {rise 20e-12 fall 10e-12} s2 {rise 30e-12 fall 40e-12} s3 {rise 50e-12 fall 60e-12}]
+    concat {*}[::wobbit::rings::stage_points $units $transitions 3 0.0041 0.0039]
+} -match near -result {0.1 0.12 0.0041 0.0039 0.04 0.02 0.0041 0.0039 0.06 0.08 0.0041 0.0039}
 
 }
 
@@ -263,5 +380,155 @@ test rings-5.4 {composed slopes agree just inside 2 % and miss just past, both s
         set result
     }
 } -result {1 0 1 0 0 error}
+
+}
+
+namespace eval ::rings_test {
+
+# PERIOD FROM A LIBRARY
+
+test rings-6.1 {stage slews and period of hand-built tables against a hand calculation} -body {
+    # At the rising load 0.007 and the falling load 0.004, with x = rise - 0.02 and y = fall - 0.02:
+    #   fall_transition 0.050 + 0.34 x, rise_transition 0.140 + 0.5 y,
+    #   cell_rise 0.100 + 0.4 y, cell_fall 0.030 + 0.23 x
+    # so y = 0.030 + 0.34 x and x = 0.135 + 0.17 x: rise 379/2075, fall 437/4150, and
+    # period 5 (0.130 + 0.4 y + 0.23 x) = 16727/16600
+    set prediction [::wobbit::rings::predict [hand_tables] 0.007 0.004 5]
+    list [dict get $prediction rise] [dict get $prediction fall] [dict get $prediction period]
+} -match settled -result [list [expr {379.0 / 2075}] [expr {437.0 / 4150}] [expr {16727.0 / 16600}]]
+
+test rings-6.2 {swapped loads or swapped rise and fall tables miss the hand value of 6.1} -body {
+    set tables [hand_tables]
+    set swapped_transitions [dict create rise_transition [dict get $tables fall_transition] \
+        fall_transition [dict get $tables rise_transition] \
+        cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall]]
+    set swapped_delays [dict create rise_transition [dict get $tables rise_transition] \
+        fall_transition [dict get $tables fall_transition] \
+        cell_rise [dict get $tables cell_fall] cell_fall [dict get $tables cell_rise]]
+    set hand [expr {16727.0 / 16600}]
+    lmap {variant rise_load fall_load} [list $tables 0.004 0.007 $swapped_transitions 0.007 0.004 \
+            $swapped_delays 0.007 0.004 $tables 0.007 0.004] {
+        settled $hand [dict get [::wobbit::rings::predict $variant $rise_load $fall_load 5] period]
+    }
+} -result {0 0 0 1}
+
+test rings-6.3 {stage slews that swap back and forth never settle and fail} -body {
+    # fall_transition 0.28125 - slew and rise_transition equal to its slew cycle between 1/32 and 1/4
+    ::wobbit::rings::stage_slews [line_tables 0.28125 -1.0 1.0] 0.005 0.005
+} -returnCodes error -result {stage slews do not settle in 100 iterations (rise 0.03125 and fall 0.03125 at the last)}
+
+test rings-6.4 {stage slews that grow past the table, or a load outside it, fail} -body {
+    set messages {}
+    foreach {tables rise_load fall_load} [list [line_tables 0.0 1.0 2.0] 0.005 0.005 [hand_tables] 0.013 0.004] {
+        catch {::wobbit::rings::stage_slews $tables $rise_load $fall_load} message
+        lappend messages $message
+    }
+    set messages
+} -result {{fall_transition: slew 0.5 lies outside the index from 0.03125 to 0.25} {rise_transition: load 0.013 lies outside the index from 0.002 to 0.012}}
+
+test rings-6.5 {a garbled table fails the prediction} -body {
+    set tables [hand_tables]
+    dict set tables rise_transition values {{0.040 0.240} {x 0.360}}
+    ::wobbit::rings::predict $tables 0.007 0.004 5
+} -returnCodes error -result {table holds 'x', not a number}
+
+test rings-6.6 {a predicted period just inside 10 % of T passes and just past it fails, both signs} -body {
+    lmap share {0.0999 0.1001 -0.0999 -0.1001} {
+        lassign [::wobbit::rings::period_error [expr {353.2e-12 * (1.0 + $share)}] 353.2e-12 0.10] error pass
+        list [format %.4f $error] $pass
+    }
+} -result {{0.0999 1} {0.1001 0} {-0.0999 1} {-0.1001 0}}
+
+test rings-6.7 {a period that is not a number or not positive cannot be judged} -body {
+    lmap {predicted measured} {x 353.2e-12 353.2e-12 0 NaN 353.2e-12} {
+        catch {::wobbit::rings::period_error $predicted $measured 0.10} message
+        set message
+    }
+} -result {{periods 'x' and '353.2e-12' cannot be compared} {periods '353.2e-12' and '0' cannot be compared} {periods 'NaN' and '353.2e-12' cannot be compared}}
+
+test rings-6.8 {a stage pin without rise_capacitance fails its ring, with no fallback on capacitance} -body {
+    lassign [kit] kit facts
+    set written [sample]
+    set cell [::wobbit::liberty::child $written cell sky130_fd_sc_hd__inv_1]
+    set pin [::wobbit::liberty::remove_attribute [::wobbit::liberty::child $cell pin A] rise_capacitance]
+    set cell [::wobbit::liberty::set_child $cell $pin]
+    set written [::wobbit::liberty::set_child $written $cell]
+    set interfaces [dict create inv_1 [::wobbit::char::interface $kit sky130_fd_sc_hd__inv_1]]
+    set measured [dict create inv_1 {nominal {r0 {period 264.29e-12 offset {}}}}]
+    lassign [::wobbit::rings::prediction_lines $facts $interfaces $measured $written] lines failed
+    list [lsearch -inline -glob $lines "inv_1 *"] [::wobbit::liberty::attribute [::wobbit::liberty::child $cell pin A] capacitance] $failed
+} -result {{inv_1 FAILED: sky130_fd_sc_hd__inv_1: pin "A" has no attribute rise_capacitance} 0.002056422 1}
+
+test rings-6.9 {a timing table whose template puts the load first fails} -body {
+    set written [sample]
+    set template [::wobbit::liberty::child $written lu_table_template wobbit_inv_1]
+    set template [::wobbit::liberty::set_attribute $template variable_1 total_output_net_capacitance]
+    set template [::wobbit::liberty::set_attribute $template variable_2 input_net_transition]
+    set written [::wobbit::liberty::set_child $written $template]
+    catch {::wobbit::rings::stage_tables $written [::wobbit::liberty::child $written cell sky130_fd_sc_hd__inv_1] A} message
+    set message
+} -result {sky130_fd_sc_hd__inv_1 A cell_rise: template wobbit_inv_1 has variable_1 'total_output_net_capacitance', not input_net_transition}
+
+# LIBRARY PART AND COMMAND
+
+test rings-7.1 {a missing library fails the library part instead of leaving it out} -body {
+    lassign [kit] kit facts
+    lassign [::wobbit::rings::library_lines $facts {} {} {} /nonexistent/x.sens /nonexistent/x.lib] lines failed
+    list [lindex $lines end] $failed
+} -result {{FAILED: the library /nonexistent/x.lib does not exist, so no period is predicted and no slope composed} 1}
+
+test rings-7.2 {a missing sensitivity file fails the composed slopes} -body {
+    lassign [kit] kit facts
+    lassign [::wobbit::rings::library_lines $facts {} {} {} /nonexistent/x.sens \
+        [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]] lines failed
+    list [lindex $lines end] $failed
+} -result {{FAILED: the sensitivity file /nonexistent/x.sens does not exist (bin/wobbit sens writes it)} 1}
+
+test rings-7.3 {a library in other units than the ring runs' is refused} -body {
+    lassign [kit] kit facts
+    set text [::wobbit::spice::read_text [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]]
+    close [file tempfile path .lib]
+    ::wobbit::spice::write_text $path [string map {{time_unit : "1ns"} {time_unit : "1ps"}} $text]
+    lassign [::wobbit::rings::library_lines $facts {} {} {} /nonexistent/x.sens $path] lines failed
+    file delete $path
+    list [lindex $lines end] $failed
+} -result {{FAILED: the library's header differs from the one the rings were run with: time_unit 1e-12, not 1e-9} 1}
+
+test rings-7.4 {a library of another corner is refused} -body {
+    lassign [kit] kit facts
+    set text [::wobbit::spice::read_text [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]]
+    close [file tempfile path .lib]
+    ::wobbit::spice::write_text $path [string map {tt_025C_1v80 ff_n40C_1v80 {temperature : 25.000000000} {temperature : -40.000000000}} $text]
+    lassign [::wobbit::rings::library_lines $facts {} {} {} /nonexistent/x.sens $path] lines failed
+    file delete $path
+    list [lindex $lines end] $failed
+} -result {{FAILED: the library's header differs from the one the rings were run with: corner ff_n40C_1v80, not tt_025C_1v80, temperature -40.0, not 25.0} 1}
+
+test rings-7.5 {no ring to predict and no model to compose against fail rather than pass empty} -body {
+    lassign [kit] kit facts
+    set path [sens_file]
+    lassign [::wobbit::rings::library_lines $facts {} {} {} $path \
+        [file join $::wobbit_root samples wobbit__tt_025C_1v80.lib]] lines failed
+    file delete $path
+    list [lsearch -all -inline -glob $lines FAILED*] $failed
+} -result {{{FAILED: no ring was predicted} {FAILED: no period model to compose the slopes of}} 1}
+
+test rings-7.6 {the command takes --library FILE and gives its report the file's root name} -body {
+    list [::wobbit::rings::options {} /b] [::wobbit::rings::options {--library /c/half_swing.lib} /b]
+} -result {{/b/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib /b/reports/rings_tt_025C_1v80.txt} {/c/half_swing.lib /b/reports/rings_tt_025C_1v80_half_swing.txt}}
+
+test rings-7.7 {any other argument is a usage error before any run} -body {
+    lmap arguments {--library {--library a.lib b} {--lib a.lib} extra {--library .lib} "--library \{"} {
+        ::wobbit::rings::main $arguments
+    }
+} -result {2 2 2 2 2 2} -errorOutput [string repeat "usage: bin/wobbit rings ?--library FILE?\n" 6]
+
+# The ring runs come from the cache of the rings step, so this takes seconds
+test rings-7.8 {the whole command exits 1 when its library is missing, and says why} -body {
+    set missing [file join $::wobbit_root build tests rings no_such_library.lib]
+    set code [::wobbit::rings::main [list --library $missing]]
+    set report [::wobbit::spice::read_text [file join $::wobbit_root build reports rings_tt_025C_1v80_no_such_library.txt]]
+    list $code [regexp {FAILED: the library \S+no_such_library.lib does not exist} $report]
+} -result {1 1} -output {*rings: FAILED, a period from the library misses or a library check could not run*} -match glob
 
 }

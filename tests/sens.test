@@ -14,12 +14,14 @@ namespace eval ::sens_test {
     variable load 0.00328018
     variable max_load 0.141173
 
-    # SHA-256 of characterisation decks rendered by the code before offsets
-    # existed, with $PDK_ROOT written as PDK_ROOT, on the grid below
+    # SHA-256 of characterisation decks without offsets, with $PDK_ROOT
+    # written as PDK_ROOT, on the grid below. They were recorded again when
+    # the pin capacitance left the grid sessions for sessions of its own and
+    # the charge measurements left every point.
     variable grid {slew {0.01 0.0531329 1.5} load {0.0005 0.00328018 0.141173}}
     variable deck_hashes {
-        sky130_fd_sc_hd__inv_1 d9bae48f824816820544a70d0f083c32d6257e814d5cdc4d8219a49f302597b3
-        sky130_fd_sc_hd__a21oi_2 297af8b54fea8d125aac48bc09fa7038227f5336070c3f90222c2ded97044ef5
+        sky130_fd_sc_hd__inv_1 118e87bf3d1a0def7372d29cde0c0b511f777f012cbe30a6df621cb0a0173008
+        sky130_fd_sc_hd__a21oi_2 b6bde3b48348a34404825470409aaca78d6d39d152c724adbcc8526078749392
     }
 }
 
@@ -50,8 +52,7 @@ proc ::sens_test::values {point} {
     }
     set vdd [dict get $facts voltage]
     return [dict merge $values [dict create ${tag}_start $vdd ${tag}_middle 0.0 ${tag}_end $vdd \
-        ${tag}_delay1 3e-11 ${tag}_slew1 2e-11 ${tag}_delay2 5e-11 ${tag}_slew2 4e-11 \
-        ${tag}_charge1 -2e-15 ${tag}_charge2 2e-15]]
+        ${tag}_delay1 3e-11 ${tag}_slew1 2e-11 ${tag}_delay2 5e-11 ${tag}_slew2 4e-11]]
 }
 
 # Results of a made-up cell at one sub-grid point: each quantity follows a
@@ -205,7 +206,7 @@ test sens-3.3 {a measurement that is not a number fails the point, the fit and t
 
 # CHARACTERISATION DECKS
 
-test sens-4.1 {characterisation decks without offsets are byte-identical to those before offsets existed} -body {
+test sens-4.1 {characterisation decks without offsets are byte-identical to the recorded ones} -body {
     set differing {}
     dict for {cell hash} $deck_hashes {
         set cell_interface [::wobbit::char::interface $kit $cell]
@@ -229,7 +230,7 @@ test sens-4.2 {an offset point renders the deck of the same point without one, p
     set shifted_text [dict get [lindex $shifted_jobs 0] deck]
     list [expr {$plain_text eq $shifted_text}] [expr {[without_offsets $shifted_text] eq $plain_text}] \
         [llength [regexp -all -inline -line {^alter @m\.} $shifted_text]]
-} -result {0 1 576}
+} -result {0 1 540}
 
 # SUB-GRID
 

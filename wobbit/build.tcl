@@ -1,6 +1,7 @@
 package require wobbit::liberty
 package require wobbit::header
 package require wobbit::char
+package require wobbit::pincap
 package require wobbit::grid
 package require wobbit::unseen
 package require wobbit::report
@@ -65,12 +66,18 @@ proc ::wobbit::build::characterise {corner cells} {
         puts "build: characterising $cell on a [llength [dict get $grid slew]] x [llength [dict get $grid load]] grid"
         lappend requests [list $cell_interface $grid]
     }
-    foreach request $requests measured [::wobbit::char::characterise_many $facts $requests [build_folder]] {
+    set reference [full_name $::wobbit::pincap::reference]
+    set reference [list [::wobbit::char::interface $kit $reference] \
+        [::wobbit::grid::read [::wobbit::grid::path $root $corner $reference]]]
+    foreach request $requests measured [::wobbit::char::characterise_many $facts $requests $reference [build_folder]] {
         set cell_interface [lindex $request 0]
+        set cell [dict get $cell_interface name]
         set library [::wobbit::char::library $facts $name [list $measured] [list $cell_interface]]
-        set path [cell_path $corner [dict get $cell_interface name]]
+        set path [cell_path $corner $cell]
         file mkdir [file dirname $path]
         ::wobbit::liberty::write_file $library $path
+        ::wobbit::spice::write_text [::wobbit::pincap::candidate_path [build_folder] $corner $cell] \
+            [::wobbit::pincap::candidate_text $cell $corner [dict get $measured candidates]]
     }
     return [assemble $corner]
 }
@@ -126,13 +133,13 @@ proc ::wobbit::build::unseen {corner} {
 
 proc ::wobbit::build::cpu_report {corner} {
     set lines [list "ngspice CPU at $corner (user and system time of each session, model loading included)" \
-        [format "%-26s %-8s %8s %10s %10s %14s" cell purpose sessions transients "CPU s" "CPU s/point"]]
+        [format "%-26s %-16s %8s %10s %10s %14s" cell purpose sessions transients "CPU s" "CPU s/point"]]
     dict for {key entry} $::wobbit::char::cpu {
         lassign $key cell purpose
         dict with entry {
             set per [expr {$transients ? $seconds / $transients : 0.0}]
             set note [expr {$unknown ? " ($unknown sessions from an older cache entry without CPU)" : ""}]
-            lappend lines [format "%-26s %-8s %8d %10d %10.1f %14.3f%s" $cell $purpose $sessions $transients $seconds $per $note]
+            lappend lines [format "%-26s %-16s %8d %10d %10.1f %14.3f%s" $cell $purpose $sessions $transients $seconds $per $note]
         }
     }
     set path [file join [build_folder] reports cpu_$corner.txt]

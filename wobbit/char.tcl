@@ -4,6 +4,7 @@ package require wobbit::spice
 
 namespace eval ::wobbit::char {
     variable cpu [dict create]    ;# cell and purpose to sessions, transients and CPU seconds
+    variable capacitance_definition full_swing   ;# of ::wobbit::pincap::definitions
 }
 
 # CPU of the runs behind a result, for the build's report. A result from the
@@ -365,7 +366,7 @@ proc ::wobbit::char::readbacks {alters} {
 }
 
 proc ::wobbit::char::point_names {tag} {
-    return [lmap name {delay1 slew1 delay2 slew2 start middle end charge1 charge2} {string cat $tag _ $name}]
+    return [lmap name {delay1 slew1 delay2 slew2 start middle end} {string cat $tag _ $name}]
 }
 
 # One deck for a list of points of one cell. Returns the job for the runner
@@ -463,11 +464,7 @@ proc ::wobbit::char::point_result {facts values point} {
     set derate [dict get $facts slew_derate_from_library]
     dict set result ${first}_transition [expr {[dict get $values ${tag}_slew1] / $derate}]
     dict set result ${second}_transition [expr {[dict get $values ${tag}_slew2] / $derate}]
-    set charge_rise [expr {abs([dict get $values ${tag}_charge1])}]
-    set charge_fall [expr {abs([dict get $values ${tag}_charge2])}]
-    dict set result rise_capacitance [expr {$charge_rise / $vdd}]
-    dict set result fall_capacitance [expr {$charge_fall / $vdd}]
-    foreach name {cell_rise cell_fall rise_transition fall_transition rise_capacitance fall_capacitance} {
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
         if {![is_number [dict get $result $name]]} {
             error "$tag: $name is not a number"
         }
@@ -623,8 +620,7 @@ proc ::wobbit::char::geometric_middle {values} {
     return [expr {sqrt([lindex $values 0] * [lindex $values end])}]
 }
 
-# Grid points of every arc-state, then one capacitance point per input pin
-# at its first arc-state.
+# Grid points of every arc-state
 proc ::wobbit::char::grid_points {cell_interface grid} {
     set points {}
     set count [llength [dict get $cell_interface states]]
@@ -634,21 +630,6 @@ proc ::wobbit::char::grid_points {cell_interface grid} {
                 lappend points [dict create state $state slew $slew load $load]
             }
         }
-    }
-    set slew [geometric_middle [dict get $grid slew]]
-    set load [geometric_middle [dict get $grid load]]
-    foreach pin [dict get $cell_interface inputs] {
-        set state 0
-        foreach entry [dict get $cell_interface states] {
-            if {[dict get $entry pin] eq $pin} {
-                break
-            }
-            incr state
-        }
-        if {$state == $count} {
-            error "input $pin has no arc"
-        }
-        lappend points [dict create state $state slew $slew load $load]
     }
     return $points
 }
@@ -724,29 +705,55 @@ proc ::wobbit::char::limiting_row {facts loads rows} {
     return [lindex $lowest 1]
 }
 
-# Measures cells on their grids in one pool of workers. Each request is
-# {cell_interface grid}. Returns each cell's tables in library units.
-proc ::wobbit::char::characterise_many {facts requests build} {
-    set simulations {}
+# Measures cells on their grids, and the pin capacitance of every input by
+# each candidate definition, in one pool of workers. Each request is
+# {cell_interface grid}, and REFERENCE the same of the reference driver of
+# the capacitance. Returns each cell's tables in library units.
+proc ::wobbit::char::characterise_many {facts requests reference build} {
+    package require wobbit::pincap
+    set jobs {}
+    set readings {}
     foreach request $requests {
         lassign $request cell_interface grid
         if {abs([lindex [dict get $grid slew] end] - [dict get $facts default_max_transition]) > 1e-9} {
             error "the last slew index of [dict get $cell_interface name] is not default_max_transition"
         }
-        lappend simulations [list $cell_interface [grid_points $cell_interface $grid] [lindex [dict get $grid load] end] grid]
+        lassign [prepare $facts $cell_interface [grid_points $cell_interface $grid] \
+            [lindex [dict get $grid load] end] grid] more reading
+        lappend jobs {*}$more
+        lappend readings $reading
     }
+    lassign [::wobbit::pincap::prepare $facts $requests $reference] more capacitance_reading
+    lappend jobs {*}$more
+
+    set outputs [::wobbit::spice::run_jobs $jobs $build]
+    set candidates [::wobbit::pincap::collect $facts $capacitance_reading $outputs]
     set measured {}
-    foreach request $requests results [simulate_many $facts $simulations $build] {
-        lappend measured [tables $facts {*}$request $results]
+    foreach request $requests reading $readings {
+        set cell [dict get [lindex $request 0] name]
+        lappend measured [tables $facts {*}$request [collect $facts $reading $outputs] [dict get $candidates $cell]]
     }
     return $measured
 }
 
-proc ::wobbit::char::characterise {facts cell_interface grid build} {
-    return [lindex [characterise_many $facts [list [list $cell_interface $grid]] $build] 0]
+proc ::wobbit::char::characterise {facts cell_interface grid reference build} {
+    return [lindex [characterise_many $facts [list [list $cell_interface $grid]] $reference $build] 0]
 }
 
-proc ::wobbit::char::tables {facts cell_interface grid results} {
+# The rise and fall capacitance of every input by the chosen definition
+proc ::wobbit::char::chosen_capacitance {candidates} {
+    variable capacitance_definition
+    set chosen [dict create]
+    dict for {pin entries} $candidates {
+        if {![dict exists $entries $capacitance_definition]} {
+            error "pin $pin has no $capacitance_definition capacitance"
+        }
+        dict set chosen $pin [dict get $entries $capacitance_definition]
+    }
+    return $chosen
+}
+
+proc ::wobbit::char::tables {facts cell_interface grid results candidates} {
     set slews [dict get $grid slew]
     set loads [dict get $grid load]
     set time [dict get $facts time_unit]
@@ -792,15 +799,13 @@ proc ::wobbit::char::tables {facts cell_interface grid results} {
     }
     set max_capacitance [max_capacitance $facts $loads [limiting_row $facts $loads $limits]]
 
-    set capacitances [dict create]
-    set offset [expr {[llength [dict get $cell_interface states]] * $per_state}]
-    foreach pin [dict get $cell_interface inputs] result [lrange $results $offset end] {
-        dict set capacitances $pin [dict create \
-            rise [expr {[dict get $result rise_capacitance] / $capacitance_unit}] \
-            fall [expr {[dict get $result fall_capacitance] / $capacitance_unit}]]
+    foreach pin [dict get $cell_interface inputs] {
+        if {![dict exists $candidates $pin]} {
+            error "input $pin of [dict get $cell_interface name] has no capacitance"
+        }
     }
     return [dict create cell [dict get $cell_interface name] grid $grid tables $tables \
-        capacitance $capacitances max_capacitance $max_capacitance]
+        capacitance [chosen_capacitance $candidates] candidates $candidates max_capacitance $max_capacitance]
 }
 
 # LIBERTY
@@ -838,6 +843,16 @@ proc ::wobbit::char::cell_group {cell_interface measured} {
     return [::wobbit::liberty::group cell [list $cell] $body]
 }
 
+# An input's capacitance attributes from {rise R fall F}. The capacitance
+# that a tool without the edge values takes is their mean.
+proc ::wobbit::char::capacitance_attributes {edges} {
+    set number ::wobbit::liberty::number
+    set rise [dict get $edges rise]
+    set fall [dict get $edges fall]
+    return [dict create capacitance [$number [expr {($rise + $fall) / 2.0}]] \
+        rise_capacitance [$number $rise] fall_capacitance [$number $fall]]
+}
+
 proc ::wobbit::char::pin_group {cell_interface measured pin kept} {
     set name [::wobbit::liberty::name $pin]
     set number ::wobbit::liberty::number
@@ -848,11 +863,9 @@ proc ::wobbit::char::pin_group {cell_interface measured pin kept} {
         }
     }
     if {$name in [dict get $cell_interface inputs]} {
-        set rise [dict get $measured capacitance $name rise]
-        set fall [dict get $measured capacitance $name fall]
-        lappend body [::wobbit::liberty::simple capacitance [$number [expr {($rise + $fall) / 2.0}]]] \
-            [::wobbit::liberty::simple rise_capacitance [$number $rise]] \
-            [::wobbit::liberty::simple fall_capacitance [$number $fall]]
+        dict for {attribute value} [capacitance_attributes [dict get $measured capacitance $name]] {
+            lappend body [::wobbit::liberty::simple $attribute $value]
+        }
         return [::wobbit::liberty::group pin [list $name] $body]
     }
 

@@ -57,12 +57,16 @@ proc wobbit_main {command arguments} {
             package require wobbit::sens
             return [::wobbit::sens::main $arguments]
         }
+        capacitance {
+            package require wobbit::stages
+            return [::wobbit::stages::main $arguments]
+        }
         build - grid - unseen - char {
             package require wobbit::build
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, sens, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, sens, capacitance, test)"
             return 2
         }
     }

@@ -26,7 +26,8 @@ proc ::wobbit::paths::stubs {netlist cells} {
 }
 
 # The sta script that times the chain on LIBRARY at every slew and load,
-# prints each worst arrival at the output and writes its path deck.
+# prints each worst path's arrival at out and at every pin on the way, and
+# writes its path deck.
 proc ::wobbit::paths::sta_script {library folder slews loads} {
     variable root
     set lines [list \
@@ -36,6 +37,13 @@ proc ::wobbit::paths::sta_script {library folder slews loads} {
         {create_clock -name virtual -period 100} \
         {set_input_delay 0 -clock virtual [get_ports in]} \
         {set_output_delay 0 -clock virtual [get_ports out]}]
+    set report {set ends [find_timing_paths -@EDGE@_to [get_ports out] -path_delay max]
+if {[llength $ends] != 1} { puts "paths: [llength $ends] paths"; exit 1 }
+set points [get_property [lindex $ends 0] points]
+puts "arrival @KEY@ [get_property [lindex $points end] arrival]"
+foreach point $points {
+    puts "pin @KEY@ [get_property [get_property $point pin] full_name] [$point edge] [get_property $point arrival]"
+}}
     set slew_index 0
     foreach slew $slews {
         set load_index 0
@@ -43,11 +51,7 @@ proc ::wobbit::paths::sta_script {library folder slews loads} {
             lappend lines "set_input_transition $slew \[get_ports in\]" "set_load $load \[get_ports out\]"
             foreach edge {rise fall} {
                 set name [file join $folder path_${slew_index}_${load_index}_$edge]
-                lappend lines \
-                    "set ends \[find_timing_paths -${edge}_to \[get_ports out\] -path_delay max\]" \
-                    "if {\[llength \$ends\] != 1} { puts \"paths: [llength \$ends] paths\"; exit 1 }" \
-                    "set last \[lindex \[get_property \[lindex \$ends 0\] points\] end\]" \
-                    "puts \"arrival $edge $slew_index $load_index \[get_property \$last arrival\]\"" \
+                lappend lines [string map [list @EDGE@ $edge @KEY@ "$edge $slew_index $load_index"] $report] \
                     [list write_path_spice -path_args [list -${edge}_to out -path_delay max] \
                         -spice_file $name -lib_subckt_file [file join $folder stubs.sp] \
                         -model_file [file join $folder models.sp] -power VPWR -ground VGND -simulator ngspice]
@@ -59,17 +63,29 @@ proc ::wobbit::paths::sta_script {library folder slews loads} {
     return [join $lines \n]
 }
 
-# Arrivals in library time units by {edge slew_index load_index}. Any line
-# that is neither an arrival nor empty fails the run, warnings included.
+# The paths that sta printed, by {edge slew_index load_index}, each with its
+# arrival at out and its points {pin edge arrival} in path order, in library
+# time units. Any other line that is not empty fails the run, warnings
+# included.
 proc ::wobbit::paths::arrivals {output count} {
     set found [dict create]
+    set points [dict create]
     foreach line [split $output \n] {
         if {[string trim $line] eq ""} {
             continue
         }
         if {[regexp {^arrival (rise|fall) (\d+) (\d+) (\S+)$} $line -> edge slew load value]
                 && [::wobbit::char::is_number $value]} {
-            dict set found [list $edge $slew $load] $value
+            set key [list $edge $slew $load]
+            if {[dict exists $found $key]} {
+                error "sta printed a second arrival for the path $key"
+            }
+            dict set found $key $value
+            continue
+        }
+        if {[regexp {^pin (rise|fall) (\d+) (\d+) (\S+) ([v^]) (\S+)$} $line -> edge slew load pin transition value]
+                && [::wobbit::char::is_number $value]} {
+            dict lappend points [list $edge $slew $load] [list $pin [dict get {^ rise v fall} $transition] $value]
             continue
         }
         error "sta printed '$line'"
@@ -77,7 +93,24 @@ proc ::wobbit::paths::arrivals {output count} {
     if {[dict size $found] != $count} {
         error "sta gave [dict size $found] arrivals, not $count"
     }
-    return $found
+
+    set paths [dict create]
+    dict for {key arrival} $found {
+        if {![dict exists $points $key]} {
+            error "sta gave no pins of the path $key"
+        }
+        set last [lindex [dict get $points $key] end 2]
+        if {$last != $arrival} {
+            error "the path $key reaches its last pin at $last, not at its arrival $arrival"
+        }
+        dict set paths $key [dict create arrival $arrival points [dict get $points $key]]
+    }
+    foreach key [dict keys $points] {
+        if {![dict exists $found $key]} {
+            error "sta gave pins but no arrival of the path $key"
+        }
+    }
+    return $paths
 }
 
 proc ::wobbit::paths::run_sta {library folder slews loads} {
@@ -94,7 +127,8 @@ proc ::wobbit::paths::run_sta {library folder slews loads} {
 
 # write_path_spice's deck made ready for ngspice: the kit's models and cell
 # netlist in place of the stubs, the end load as a capacitor, and our own
-# transient and measurements. Returns the deck and its edges.
+# transient and measurements. Returns the deck, its edges, its stages (see
+# chain_stages) and the names of the values that every run must print.
 proc ::wobbit::paths::prepare {text facts load} {
     variable net_ohms
     set lines [split [string trimright $text \n] \n]
@@ -169,9 +203,119 @@ proc ::wobbit::paths::prepare {text facts load} {
         "" .control "set num_threads=1" \
         "tran [$number $step] [$number $stop] 0 [$number $step]" \
         "meas tran path_delay trig v(in) val=[$number $in_level] $in_edge=1 targ v(out) val=[$number $out_level] $out_edge=1" \
-        "meas tran stage1_delay trig v(in) val=[$number $in_level] $in_edge=1 targ v(u1/Y) val=[$number [expr {$vdd / 2.0}]] cross=1" \
-        .endc .end
-    return [list [join $kept \n]\n $in_edge $out_edge]
+        "meas tran stage1_delay trig v(in) val=[$number $in_level] $in_edge=1 targ v(u1/Y) val=[$number [expr {$vdd / 2.0}]] cross=1"
+
+    # Crossings at in and at every stage input and the output
+    set stages [chain_stages $lines $in_edge $out_edge]
+    set crossings [list in $in_edge]
+    foreach stage $stages {
+        lappend crossings [dict get $stage pin] [dict get $stage input_edge]
+    }
+    lappend crossings [dict get [lindex $stages end] next] $out_edge
+    set measures {path_delay stage1_delay}
+    foreach {node edge} $crossings {
+        set name [crossing $node]
+        if {$name in $measures} {
+            error "the path deck's nodes give the measurement $name twice"
+        }
+        lappend measures $name
+        set level [expr {[dict get $facts output_threshold_pct_$edge] * $vdd / 100.0}]
+        lappend kept "meas tran $name when v($node)=[$number $level] $edge=1"
+    }
+    lappend kept .endc .end
+    return [list [join $kept \n]\n $in_edge $out_edge $stages $measures]
+}
+
+# The measurement of the time at which NODE crosses its threshold
+proc ::wobbit::paths::crossing {node} {
+    return cross_[string tolower [regsub -all {[^A-Za-z0-9]} $node _]]
+}
+
+# The cells of a path deck in path order, from its top-level stage instances.
+# The first stage is the stub from in, and every later one holds a kit cell
+# and the stub to the next input pin:
+#   xstage1 in u1/A stage1
+#   xstage2 u1/A u1/Y u2/A stage2
+# Each stage is a dict of instance, cell, pin (its input), next (the next
+# input pin or out), input_edge and edge (its output's). Every stage of the
+# chain is an inverting ring stage, so the edge turns at every cell, and the
+# turns must end on the edge of the deck's title. OpenSTA's edges are checked
+# against these in stage_errors.
+proc ::wobbit::paths::chain_stages {lines in_edge out_edge} {
+    set scope top
+    set instances {}
+    set cells [dict create]
+    foreach line $lines {
+        if {[regexp {^\.subckt (\S+)} $line -> scope]} {
+            continue
+        }
+        if {$line eq ".ends"} {
+            set scope top
+            continue
+        }
+        if {$scope eq "top" && [regexp {^xstage} $line]} {
+            lappend instances [regexp -all -inline {\S+} $line]
+        } elseif {$scope ne "top" && [regexp {^x\S+ (.*) (sky130_fd_sc_hd__\S+)$} $line -> nodes cell]} {
+            dict lappend cells $scope [list $cell [regexp -all -inline {\S+} $nodes]]
+        }
+    }
+    if {[llength $instances] < 2} {
+        error "the path deck has [llength $instances] stage instances, not a stub and cells"
+    }
+
+    set number 1
+    set stages {}
+    set edge $in_edge
+    set previous in
+    foreach instance $instances {
+        set name [lindex $instance 0]
+        set subckt [lindex $instance end]
+        set nodes [lrange $instance 1 end-1]
+        if {$name ne "xstage$number" || $subckt ne "stage$number"} {
+            error "the path deck's stage $number is '[join $instance]'"
+        }
+        if {[lindex $nodes 0] ne $previous} {
+            error "the path deck's $name starts at [lindex $nodes 0], not at $previous"
+        }
+        if {$number == 1} {
+            if {[llength $nodes] != 2 || [dict exists $cells $subckt]} {
+                error "the path deck's $name is not a stub from in: '[join $instance]'"
+            }
+            set previous [lindex $nodes 1]
+            incr number
+            continue
+        }
+
+        lassign $nodes pin output next
+        if {[llength $nodes] != 3 || ![regexp {^([^/]+)/[^/]+$} $pin -> cell_instance]
+                || ![string match $cell_instance/* $output]} {
+            error "the path deck's $name is not a cell and a stub: '[join $instance]'"
+        }
+        if {![dict exists $cells $subckt] || [llength [dict get $cells $subckt]] != 1} {
+            error "the path deck's $subckt does not hold exactly one kit cell"
+        }
+        lassign [lindex [dict get $cells $subckt] 0] cell cell_nodes
+        set ports [::wobbit::char::subckt_ports [::wobbit::char::kit_netlist] $cell]
+        foreach node [list $pin $output] {
+            set port [lindex [split $node /] end]
+            set at [lindex $cell_nodes [lsearch -exact $ports $port]]
+            if {[llength $cell_nodes] != [llength $ports] || $port ni $ports || $at ne $node} {
+                error "$cell in the path deck's $subckt does not have $node on its port $port"
+            }
+        }
+        set input_edge $edge
+        set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        lappend stages [dict create instance $cell_instance cell $cell pin $pin next $next input_edge $input_edge edge $edge]
+        set previous $next
+        incr number
+    }
+    if {$previous ne "out"} {
+        error "the path deck's last stage ends at $previous, not at out"
+    }
+    if {$edge ne $out_edge} {
+        error "the path deck's [llength $stages] inverting stages turn in $in_edge into $edge at out, not $out_edge"
+    }
+    return $stages
 }
 
 # Refuses a deck before any simulation: every supply and bulk pin of every
@@ -241,7 +385,68 @@ proc ::wobbit::paths::check_deck {text facts load} {
 
 # COMPARISON
 
-proc ::wobbit::paths::compare {arrivals delays facts slews loads} {
+# Each cell's delay on one path from OpenSTA's POINTS and the ngspice VALUES,
+# with its error in ps and in percent. A stage runs from the crossing at its
+# input pin to the crossing at the next input pin, so its ngspice delay
+# includes the 1 Ohm stub between them (see prepare). The error in percent is
+# taken of the delay's size, because a cell driven by a slow ramp can switch
+# before its input crosses and have a negative delay.
+proc ::wobbit::paths::stage_errors {stages points values time} {
+    set arrivals [dict create]
+    set index 0
+    foreach point $points {
+        lassign $point pin edge arrival
+        if {[dict exists $arrivals $pin]} {
+            error "sta gave the pin $pin twice on one path"
+        }
+        dict set arrivals $pin [list $index $edge $arrival]
+        incr index
+    }
+
+    set found {}
+    foreach stage $stages {
+        set ends {}
+        foreach node [list [dict get $stage pin] [dict get $stage next]] \
+                edge [list [dict get $stage input_edge] [dict get $stage edge]] {
+            if {![dict exists $arrivals $node]} {
+                error "sta gave no arrival at $node"
+            }
+            lassign [dict get $arrivals $node] position sta_edge arrival
+            if {$sta_edge ne $edge} {
+                error "sta has a $sta_edge at $node where the deck has a $edge"
+            }
+            set name [crossing $node]
+            if {![dict exists $values $name] || ![::wobbit::char::is_number [dict get $values $name]]} {
+                error "ngspice gave no crossing at $node ($name)"
+            }
+            lappend ends $position $arrival [dict get $values $name]
+        }
+        lassign $ends from_position from_arrival from_time to_position to_arrival to_time
+        if {$to_position <= $from_position} {
+            error "sta reaches [dict get $stage next] before [dict get $stage pin]"
+        }
+        set sta [expr {$to_arrival - $from_arrival}]
+        set direct [expr {($to_time - $from_time) / $time}]
+        if {$direct == 0} {
+            error "ngspice has [dict get $stage pin] and [dict get $stage next] cross at the same time"
+        }
+        lappend found [dict create instance [dict get $stage instance] cell [dict get $stage cell] \
+            edge [dict get $stage edge] sta $sta direct $direct \
+            difference [expr {($sta - $direct) * $time / 1e-12}] error [expr {100.0 * ($sta - $direct) / abs($direct)}]]
+    }
+    return $found
+}
+
+# The instance of the stage with the largest error in ps, of either sign
+proc ::wobbit::paths::largest {stages} {
+    set sized [lmap stage $stages {dict set stage size [expr {abs([dict get $stage difference])}]}]
+    return [dict get [::wobbit::report::worst $sized size] instance]
+}
+
+# Entries of the paths in ARRIVALS against ngspice's DELAYS in seconds, each
+# with the stage errors that STAGES holds for it and the stage that carries
+# the most
+proc ::wobbit::paths::compare {arrivals delays stages facts slews loads} {
     variable bound_pct
     set time [dict get $facts time_unit]
     set entries {}
@@ -249,22 +454,76 @@ proc ::wobbit::paths::compare {arrivals delays facts slews loads} {
         lassign $key edge slew_index load_index
         set direct [expr {[dict get $delays $key] / $time}]
         set error [expr {100.0 * ($arrival - $direct) / $direct}]
+        set path_stages [dict get $stages $key]
         lappend entries [dict create edge $edge slew [lindex $slews $slew_index] load [lindex $loads $load_index] \
-            sta $arrival direct $direct error $error ratio [expr {abs($error) / $bound_pct}]]
+            sta $arrival direct $direct error $error ratio [expr {abs($error) / $bound_pct}] \
+            stages $path_stages largest [largest $path_stages]]
     }
     return $entries
 }
 
+proc ::wobbit::paths::short {cell} {
+    return [regsub {^sky130_fd_sc_hd__} $cell {}]
+}
+
 proc ::wobbit::paths::table_lines {title entries} {
     set lines [::wobbit::report::histogram [lmap entry $entries {dict get $entry ratio}] "$title, |error| / 10 %"]
-    lappend lines "" [format "  %-5s %8s %8s %12s %12s %9s" edge slew load "STA (ns)" "ngspice (ns)" "error %"]
+    lappend lines "" [format "  %-5s %8s %8s %12s %12s %9s  %s" edge slew load "STA (ns)" "ngspice (ns)" "error %" "largest stage error"] \
+        [format "      %-5s %-10s %-4s %10s %12s %9s %9s" stage cell edge "STA (ns)" "ngspice (ns)" "error ps" "error %"]
     foreach entry [lsort -command ::wobbit::paths::order $entries] {
-        lappend lines [format "  %-5s %8.4g %8.4g %12.5f %12.5f %+9.2f" [dict get $entry edge] [dict get $entry slew] \
-            [dict get $entry load] [dict get $entry sta] [dict get $entry direct] [dict get $entry error]]
+        set largest [dict get $entry largest]
+        set carrier [lmap stage [dict get $entry stages] {
+            expr {[dict get $stage instance] eq $largest ? $stage : [continue]}
+        }]
+        set carrier [lindex $carrier 0]
+        lappend lines [format "  %-5s %8.4g %8.4g %12.5f %12.5f %+9.2f  %s %s, %+.2f ps" [dict get $entry edge] [dict get $entry slew] \
+            [dict get $entry load] [dict get $entry sta] [dict get $entry direct] [dict get $entry error] \
+            $largest [short [dict get $carrier cell]] [dict get $carrier difference]]
+        foreach stage [dict get $entry stages] {
+            lappend lines [format "      %-5s %-10s %-4s %10.5f %12.5f %+9.2f %+9.2f" [dict get $stage instance] \
+                [short [dict get $stage cell]] [dict get $stage edge] [dict get $stage sta] [dict get $stage direct] \
+                [dict get $stage difference] [dict get $stage error]]
+        }
     }
     set worst [::wobbit::report::worst $entries ratio]
     lappend lines "" [format "  worst: %s at %.4g ns and %.4g pF, %+.2f %%" [dict get $worst edge] \
         [dict get $worst slew] [dict get $worst load] [dict get $worst error]]
+    lappend lines "" {*}[stage_summary $entries]
+    return $lines
+}
+
+# Range of each stage's error over all paths, and on how many paths it
+# carries the largest one
+proc ::wobbit::paths::stage_summary {entries} {
+    set chain [lmap stage [dict get [lindex $entries 0] stages] {list [dict get $stage instance] [dict get $stage cell]}]
+    set differences [dict create]
+    set errors [dict create]
+    set counts [dict create]
+    foreach link $chain {
+        dict set counts [lindex $link 0] 0
+    }
+    foreach entry $entries {
+        set found [lmap stage [dict get $entry stages] {list [dict get $stage instance] [dict get $stage cell]}]
+        if {$found ne $chain} {
+            error "a path has the stages '$found', not those of the first path '$chain'"
+        }
+        foreach stage [dict get $entry stages] {
+            dict lappend differences [dict get $stage instance] [dict get $stage difference]
+            dict lappend errors [dict get $stage instance] [dict get $stage error]
+        }
+        dict incr counts [dict get $entry largest]
+    }
+
+    set lines [list "  stage errors over the [llength $entries] paths" \
+        [format "  %-5s %-10s %19s %19s  %s" stage cell "error ps" "error %" "largest on"]]
+    foreach link $chain {
+        lassign $link instance cell
+        set values [dict get $differences $instance]
+        set shares [dict get $errors $instance]
+        lappend lines [format "  %-5s %-10s %+8.2f to %+7.2f %+8.2f to %+7.2f  %d of %d" $instance [short $cell] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] \
+            [tcl::mathfunc::min {*}$shares] [tcl::mathfunc::max {*}$shares] [dict get $counts $instance] [llength $entries]]
+    }
     return $lines
 }
 
@@ -281,16 +540,17 @@ proc ::wobbit::paths::order {a b} {
 
 # RUN
 
-# The chain's 18 paths on our library and, for reference, on the kit's.
-# Returns the report lines and the number of our paths past the bound.
-proc ::wobbit::paths::run {library kit_library facts build} {
+# The chain's 18 paths on our library and, for reference, on the kit's, with
+# the STA files in build/NAME. Returns the report lines, the number of our
+# paths past the bound and our entries.
+proc ::wobbit::paths::run {library kit_library facts build {name paths}} {
     variable loads
     set inverter [::wobbit::liberty::child [::wobbit::liberty::read $library] lu_table_template wobbit_inv_1]
     set index [::wobbit::liberty::complex_args $inverter index_1]
     set points [lmap point [split [lindex $index 0] ,] {string trim $point}]
     set slews [list [lindex $points 0] [lindex $points [expr {([llength $points] - 1) / 2}]] [lindex $points end]]
 
-    set folder [file join $build paths]
+    set folder [file join $build $name]
     set cells [list sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nor3_1 \
         sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__clkinv_8]
     set results [dict create]
@@ -302,24 +562,25 @@ proc ::wobbit::paths::run {library kit_library facts build} {
         file mkdir $sta_folder
         ::wobbit::spice::write_text [file join $sta_folder stubs.sp] [stubs [::wobbit::char::kit_netlist] $cells]
         ::wobbit::spice::write_text [file join $sta_folder models.sp] "* replaced in every path deck\n"
-        set arrivals [run_sta $path $sta_folder $slews $loads]
-        dict set results $label arrivals $arrivals
-        dict for {key arrival} $arrivals {
+        set paths [run_sta $path $sta_folder $slews $loads]
+        dict set results $label paths $paths
+        foreach key [dict keys $paths] {
             lassign $key edge slew_index load_index
             set file [file join $sta_folder path_${slew_index}_${load_index}_${edge}_1.sp]
             if {![file exists $file]} {
                 error "write_path_spice wrote no $file"
             }
             set load [lindex $loads $load_index]
-            lassign [prepare [::wobbit::spice::read_text $file] $facts $load] deck
+            lassign [prepare [::wobbit::spice::read_text $file] $facts $load] deck - - stages measures
             check_deck $deck $facts $load
+            dict set results $label stages $key $stages
 
             # The kit's decks are the same circuits as ours and run once
-            set name [format path_%s_%s_%s_%s $label $slew_index $load_index $edge]
+            set job_name [format path_%s_%s_%s_%s $label $slew_index $load_index $edge]
             set key_text [::sha2::sha256 -hex $deck]
             if {![dict exists $names $key_text]} {
-                dict set names $key_text $name
-                lappend jobs [dict create name $name deck $deck expect {path_delay stage1_delay}]
+                dict set names $key_text $job_name
+                lappend jobs [dict create name $job_name deck $deck expect $measures]
             }
             dict set results $label decks $key [dict get $names $key_text]
         }
@@ -328,21 +589,31 @@ proc ::wobbit::paths::run {library kit_library facts build} {
 
     set lines [list "Six-cell chain at [dict get $facts corner]: OpenSTA arrival at out against ngspice on write_path_spice decks" \
         "paths: worst rise and worst fall at slews $slews ns and loads $loads pF" \
-        "bound: 10 % of the ngspice path delay, measured from in to out at the library's thresholds" ""]
+        "bound: 10 % of the ngspice path delay, measured from in to out at the library's thresholds" \
+        "stages: each cell from the crossing at its input pin to the crossing at the next input pin, the 1 Ohm stub included," \
+        "        at the output threshold of each edge, and the largest stage error is the largest in ps of either sign" ""]
+    set time [dict get $facts time_unit]
     set misses 0
     foreach label {ours kit} title {"our library" "the kit's library, for reference only"} {
+        set arrivals [dict create]
         set delays [dict create]
+        set stages [dict create]
         dict for {key name} [dict get $results $label decks] {
-            dict set delays $key [dict get $outputs $name path_delay]
+            set path [dict get $results $label paths $key]
+            set values [dict get $outputs $name]
+            dict set arrivals $key [dict get $path arrival]
+            dict set delays $key [dict get $values path_delay]
+            dict set stages $key [stage_errors [dict get $results $label stages $key] [dict get $path points] $values $time]
         }
-        set entries [compare [dict get $results $label arrivals] $delays $facts $slews $loads]
+        set entries [compare $arrivals $delays $stages $facts $slews $loads]
         lappend lines {*}[table_lines $title $entries] ""
         if {$label eq "ours"} {
             set misses [llength [lmap entry $entries {expr {[dict get $entry ratio] > 1.0 ? 1 : [continue]}}]]
+            set ours $entries
         }
     }
     lappend lines "misses: $misses of our paths past 10 %"
-    return [list $lines $misses]
+    return [list $lines $misses $ours]
 }
 
 proc ::wobbit::paths::main {arguments} {

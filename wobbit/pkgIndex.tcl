@@ -16,6 +16,8 @@ foreach {name file} {
     wobbit::sens      sens.tcl
     wobbit::mapping   mapping.tcl
     wobbit::rings     rings.tcl
+    wobbit::pincap    pincap.tcl
+    wobbit::stages    stages.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -4,7 +4,6 @@ package require wobbit::spice
 package require wobbit::char
 package require wobbit::fit
 package require wobbit::report
-package require wobbit::unseen
 package require wobbit::build
 
 namespace eval ::wobbit::rings {
@@ -20,6 +19,9 @@ namespace eval ::wobbit::rings {
     variable tolerance 4e-4     ;# period model against a direct run, share of T
     variable resolution 4e-5    ;# step study, share of T
     variable agreement 0.02     ;# composed slopes against the fitted ones
+    variable accuracy 0.10      ;# period from the library against the ring run, share of T
+    variable iterations 100     ;# stage slew iterations before giving up
+    variable settled 1e-6       ;# stage slew change that ends them, share of the slew
     variable steps 1500         ;# estimated period over the maximum step
     variable window 16          ;# transient length in estimated periods
     variable scout {step 2e-12 stop 6e-9 settle 1 periods 2 spread 0.01}
@@ -353,10 +355,11 @@ proc ::wobbit::rings::slew_slope {table slew load} {
 }
 
 # Period slopes in ps/mV on dVtn and dVtp from the sensitivities of the
-# stage's arc-state. STAGES holds each stage's input transitions and output
-# load {rise fall load} in library units, DELAYS the library's cell_rise and
-# cell_fall tables of the arc. A stage's transition change moves the next
-# stage's delay along the slew axis of its table.
+# stage's arc-state. STAGES holds each stage's input transitions and the
+# loads of its rising and falling output {rise fall rise_load fall_load} in
+# library units, DELAYS the library's cell_rise and cell_fall tables of the
+# arc. A stage's transition change moves the next stage's delay along the
+# slew axis of its table.
 proc ::wobbit::rings::compose {entries cell pin side delays stages} {
     set count [llength $stages]
     set slopes {}
@@ -366,17 +369,17 @@ proc ::wobbit::rings::compose {entries cell pin side delays stages} {
         }
         set total 0.0
         for {set index 0} {$index < $count} {incr index} {
-            lassign [lindex $stages $index] rise fall load
-            lassign [lindex $stages [expr {($index + 1) % $count}]] next_rise next_fall next_load
+            lassign [lindex $stages $index] rise fall rise_load fall_load
+            lassign [lindex $stages [expr {($index + 1) % $count}]] next_rise next_fall next_rise_load next_fall_load
 
             # Rising input gives the falling output, which the next stage sees falling
             set total [expr {$total
-                + [::wobbit::liberty::interpolate $coefficient(cell_fall) $rise $load]
-                + [::wobbit::liberty::interpolate $coefficient(cell_rise) $fall $load]
-                + [slew_slope [dict get $delays cell_rise] $next_fall $next_load]
-                  * [::wobbit::liberty::interpolate $coefficient(fall_transition) $rise $load]
-                + [slew_slope [dict get $delays cell_fall] $next_rise $next_load]
-                  * [::wobbit::liberty::interpolate $coefficient(rise_transition) $fall $load]}]
+                + [::wobbit::liberty::interpolate $coefficient(cell_fall) $rise $fall_load]
+                + [::wobbit::liberty::interpolate $coefficient(cell_rise) $fall $rise_load]
+                + [slew_slope [dict get $delays cell_rise] $next_fall $next_rise_load]
+                  * [::wobbit::liberty::interpolate $coefficient(fall_transition) $rise $fall_load]
+                + [slew_slope [dict get $delays cell_fall] $next_rise $next_fall_load]
+                  * [::wobbit::liberty::interpolate $coefficient(rise_transition) $fall $rise_load]}]
         }
         lappend slopes $total
     }
@@ -384,19 +387,203 @@ proc ::wobbit::rings::compose {entries cell pin side delays stages} {
 }
 
 # Stage inputs of a measured ring in library units: stage K is driven by
-# node s(K-1) and loaded by the next stage's input pin
-proc ::wobbit::rings::stage_points {facts transitions count capacitance} {
+# node s(K-1) and loaded by the next stage's input pin, whose capacitance
+# differs between the edges
+proc ::wobbit::rings::stage_points {facts transitions count rise_load fall_load} {
     set scale [expr {[dict get $facts time_unit] * [dict get $facts slew_derate_from_library]}]
     set stages {}
     for {set stage 1} {$stage <= $count} {incr stage} {
         set node s[expr {$stage == 1 ? $count : $stage - 1}]
         lappend stages [list [expr {[dict get $transitions $node rise] / $scale}] \
-            [expr {[dict get $transitions $node fall] / $scale}] $capacitance]
+            [expr {[dict get $transitions $node fall] / $scale}] $rise_load $fall_load]
     }
     return $stages
 }
 
-# COMMAND
+# PERIOD FROM A LIBRARY
+
+# Rise and fall capacitance of the pin that every stage drives. There is no
+# fallback on capacitance, because a ring loads each edge with its own value.
+proc ::wobbit::rings::edge_loads {cell_group pin} {
+    set cell [::wobbit::liberty::name $cell_group]
+    if {[catch {::wobbit::liberty::child $cell_group pin $pin} pin_group]} {
+        error "$cell: $pin_group"
+    }
+    set loads {}
+    foreach name {rise_capacitance fall_capacitance} {
+        if {[catch {::wobbit::liberty::attribute $pin_group $name} value]} {
+            error "$cell: $value"
+        }
+        if {![::wobbit::char::is_number $value] || $value <= 0} {
+            error "$cell pin $pin: $name '$value' is not a positive number"
+        }
+        lappend loads [expr {double($value)}]
+    }
+    return $loads
+}
+
+# The four tables of the negative-unate timing group of PIN. Their templates
+# must put the slew on the first axis and the load on the second, which is
+# the order that lookup assumes.
+proc ::wobbit::rings::stage_tables {written cell_group pin} {
+    set cell [::wobbit::liberty::name $cell_group]
+    set found {}
+    foreach output [::wobbit::liberty::children $cell_group pin] {
+        foreach timing [::wobbit::liberty::children $output timing] {
+            if {[string trim [::wobbit::liberty::attribute $timing related_pin ""] \"] eq $pin
+                    && [::wobbit::liberty::attribute $timing timing_sense ""] eq "negative_unate"} {
+                lappend found $timing
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell has [llength $found] negative_unate timing groups from $pin, not one"
+    }
+    set timing [lindex $found 0]
+
+    set tables [dict create]
+    foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+        set groups [::wobbit::liberty::children $timing $quantity]
+        if {[llength $groups] != 1} {
+            error "$cell $pin: [llength $groups] $quantity tables, not one"
+        }
+        set group [lindex $groups 0]
+        set template [::wobbit::liberty::name $group]
+        if {[catch {::wobbit::liberty::child $written lu_table_template $template} shape]} {
+            error "$cell $pin $quantity: $shape"
+        }
+        foreach variable {variable_1 variable_2} wanted {input_net_transition total_output_net_capacitance} {
+            set given [::wobbit::liberty::attribute $shape $variable ""]
+            if {$given ne $wanted} {
+                error "$cell $pin $quantity: template $template has $variable '$given', not $wanted"
+            }
+        }
+        dict set tables $quantity [::wobbit::liberty::table $group $written]
+    }
+    return $tables
+}
+
+# One table lookup. A slew or load outside the table's index fails instead
+# of being extrapolated, because the grid study and the unseen-point check
+# only vouch for the table inside it.
+proc ::wobbit::rings::lookup {tables quantity slew load} {
+    set table [dict get $tables $quantity]
+    set value [::wobbit::liberty::interpolate $table $slew $load]
+    foreach axis {index_1 index_2} point [list $slew $load] what {slew load} {
+        set points [expr {[dict exists $table $axis] ? [dict get $table $axis] : {}}]
+        if {[llength $points] < 2} {
+            error "$quantity has no $what index"
+        }
+        set low [tcl::mathfunc::min {*}$points]
+        set high [tcl::mathfunc::max {*}$points]
+        if {$point < $low || $point > $high} {
+            error [format "%s: %s %.6g lies outside the index from %.6g to %.6g" $quantity $what $point $low $high]
+        }
+    }
+    if {![::wobbit::char::is_number $value]} {
+        error "$quantity at slew $slew and load $load is '$value'"
+    }
+    return $value
+}
+
+# Input slews {rise fall iterations} of a ring of identical inverting stages:
+# the fixed point of fall = fall_transition(rise, fall load) and rise =
+# rise_transition(fall, rise load), iterated from the smallest slew of the
+# fall_transition index until both move by less than SETTLED of their value
+proc ::wobbit::rings::stage_slews {tables rise_load fall_load} {
+    variable iterations
+    variable settled
+    set rise [tcl::mathfunc::min {*}[dict get $tables fall_transition index_1]]
+    set fall ""
+    for {set count 1} {$count <= $iterations} {incr count} {
+        set next_fall [lookup $tables fall_transition $rise $fall_load]
+        set next_rise [lookup $tables rise_transition $next_fall $rise_load]
+        if {$next_fall <= 0 || $next_rise <= 0} {
+            error [format "a stage transition is not positive (rise %.6g, fall %.6g)" $next_rise $next_fall]
+        }
+        if {$fall ne "" && abs($next_rise - $rise) < $settled * $next_rise
+                && abs($next_fall - $fall) < $settled * $next_fall} {
+            return [list $next_rise $next_fall $count]
+        }
+        set rise $next_rise
+        set fall $next_fall
+    }
+    error [format "stage slews do not settle in %d iterations (rise %.6g and fall %.6g at the last)" \
+        $iterations $rise $fall]
+}
+
+# Period of a ring of COUNT identical stages from its tables and loads, in
+# library time units, with the stage slews that it settles at
+proc ::wobbit::rings::predict {tables rise_load fall_load count} {
+    lassign [stage_slews $tables $rise_load $fall_load] rise fall iterations
+    set period [expr {$count * ([lookup $tables cell_rise $fall $rise_load]
+                                + [lookup $tables cell_fall $rise $fall_load])}]
+    return [dict create period $period rise $rise fall $fall iterations $iterations]
+}
+
+# The period of a ring at the kit's thresholds from what measure returns
+proc ::wobbit::rings::nominal_period {measured cell} {
+    foreach kind {offsets nominal} {
+        if {[dict exists $measured $cell $kind r0]} {
+            set run [dict get $measured $cell $kind r0]
+            if {[dict get $run offset] ni {{} {0 0}}} {
+                error "the first $kind run of the $cell ring is at ([dict get $run offset]) mV, not (0, 0)"
+            }
+            return [dict get $run period]
+        }
+    }
+    error "no run of the $cell ring at the kit's thresholds"
+}
+
+# Ring periods predicted from the library against the ring runs. Returns
+# the lines and whether a ring missed or could not be predicted.
+proc ::wobbit::rings::prediction_lines {facts interfaces measured written} {
+    variable stages
+    variable accuracy
+    set ps [expr {[dict get $facts time_unit] / 1e-12}]
+    set ff [expr {[dict get $facts capacitance_unit] / 1e-15}]
+    set lines [list "Ring periods from the library's tables at the stage slews that reproduce themselves (bound [format %g [expr {100 * $accuracy}]] % of T)" \
+        [format "%-9s %11s %11s %8s %10s %10s %9s %9s %5s  %s" ring "run ps" "library ps" "error" \
+            "rise ps" "fall ps" "rise fF" "fall fF" iter result]]
+    set ratios {}
+    set failed 0
+    dict for {cell cell_interface} $interfaces {
+        set state [stage_state $cell_interface]
+        set pin [dict get $state pin]
+        if {[catch {
+            set run [nominal_period $measured $cell]
+            set group [::wobbit::liberty::child $written cell [dict get $cell_interface name]]
+            lassign [edge_loads $group $pin] rise_load fall_load
+            set prediction [predict [stage_tables $written $group $pin] $rise_load $fall_load $stages]
+            set predicted [expr {[dict get $prediction period] * [dict get $facts time_unit]}]
+            lassign [period_error $predicted $run $accuracy] error pass
+        } message]} {
+            lappend lines "$cell FAILED: $message"
+            set failed 1
+            continue
+        }
+        if {!$pass} {
+            set failed 1
+        }
+        lappend ratios [expr {abs($error) / $accuracy}]
+        lappend lines [format "%-9s %11.3f %11.3f %+7.2f%% %10.3f %10.3f %9.4f %9.4f %5d  %s" $cell \
+            [expr {$run / 1e-12}] [expr {$predicted / 1e-12}] [expr {100 * $error}] \
+            [expr {[dict get $prediction rise] * $ps}] [expr {[dict get $prediction fall] * $ps}] \
+            [expr {$rise_load * $ff}] [expr {$fall_load * $ff}] [dict get $prediction iterations] \
+            [expr {$pass ? "pass" : "MISS"}]]
+    }
+    lappend lines "rise and fall are the stage input slews in the library's measure, and each load is the\
+ stage pin's capacitance for the edge that the pin makes"
+    if {[llength $ratios]} {
+        lappend lines "" {*}[::wobbit::report::histogram $ratios "|error| / 10 % of T, every ring predicted"]
+    } else {
+        lappend lines "FAILED: no ring was predicted"
+        set failed 1
+    }
+    return [list $lines $failed]
+}
+
+# RING RUNS
 
 # Step and window from the scout's period, kept to three digits so that a
 # change in the scout's last digits leaves the decks and their cache alone
@@ -469,7 +656,6 @@ proc ::wobbit::rings::measure {facts interfaces build} {
     return [list $sessions $measured]
 }
 
-# Period model of one flavour from its session's runs
 # JUDGEMENTS
 
 # Change of the period between two maximum steps, as a share of the coarser
@@ -508,6 +694,19 @@ proc ::wobbit::rings::slope_difference {value fitted agreement} {
     return [list $difference [expr {abs($difference) <= $agreement}]]
 }
 
+# A period predicted from a library against the ring run, as a share of the
+# ring's period, and whether it lies within BOUND
+proc ::wobbit::rings::period_error {predicted measured bound} {
+    foreach value [list $predicted $measured] {
+        if {![::wobbit::char::is_number $value] || $value <= 0} {
+            error "periods '$predicted' and '$measured' cannot be compared"
+        }
+    }
+    set error [expr {($predicted - $measured) / $measured}]
+    return [list $error [expr {abs($error) <= $bound}]]
+}
+
+# Period model of one flavour from its session's runs
 proc ::wobbit::rings::model {cell runs} {
     set nominal [dict get $runs r0 period]
     set changes [dict create]
@@ -523,12 +722,20 @@ proc ::wobbit::rings::model {cell runs} {
         residuals [::wobbit::fit::residuals $coefficients $changes]]
 }
 
+# FLAVOUR -> period model of every flavour
+proc ::wobbit::rings::fitted_models {measured} {
+    variable flavours
+    set models [dict create]
+    foreach {flavour cell} $flavours {
+        dict set models $flavour [model $cell [dict get $measured $cell offsets]]
+    }
+    return $models
+}
+
 # Composed slopes of each flavour against its fitted A and B
-proc ::wobbit::rings::composed_lines {facts interfaces models measured sens library} {
+proc ::wobbit::rings::composed_lines {facts interfaces models measured entries written} {
     variable stages
     variable agreement
-    set entries [read_sens $sens]
-    set written [::wobbit::liberty::read $library]
     set lines [list [format "%-7s %-6s %12s %12s %12s  %s" flavour slope composed fitted difference result]]
     set notes {}
     dict for {flavour model} $models {
@@ -537,12 +744,10 @@ proc ::wobbit::rings::composed_lines {facts interfaces models measured sens libr
         set state [stage_state $cell_interface]
         set pin [dict get $state pin]
         set group [::wobbit::liberty::child $written cell [dict get $cell_interface name]]
-        set capacitance [::wobbit::liberty::attribute [::wobbit::liberty::child $group pin $pin] capacitance]
-        set delays [dict create]
-        foreach quantity {cell_rise cell_fall} {
-            dict set delays $quantity [::wobbit::unseen::timing_table $group $pin negative_unate $quantity]
-        }
-        set points [stage_points $facts [dict get $measured $cell offsets r0 transitions] $stages $capacitance]
+        lassign [edge_loads $group $pin] rise_load fall_load
+        set tables [stage_tables $written $group $pin]
+        set delays [dict create cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall]]
+        set points [stage_points $facts [dict get $measured $cell offsets r0 transitions] $stages $rise_load $fall_load]
         set composed [compose $entries [dict get $cell_interface name] $pin [side_text $state] $delays $points]
         foreach label {dVtn dVtp} value $composed fitted [lrange [dict get $model coefficients] 0 1] {
             lassign [slope_difference $value $fitted $agreement] difference agree
@@ -555,11 +760,100 @@ proc ::wobbit::rings::composed_lines {facts interfaces models measured sens libr
             set rise [expr {$rise + [lindex $point 0] / [llength $points]}]
             set fall [expr {$fall + [lindex $point 1] / [llength $points]}]
         }
-        lappend notes [format "%s stages: input rise %.2f ps and fall %.2f ps (mean of the stages), load %.3f fF" \
-            $flavour [expr {$rise * [dict get $facts time_unit] / 1e-12}] [expr {$fall * [dict get $facts time_unit] / 1e-12}] \
-            [expr {$capacitance * [dict get $facts capacitance_unit] / 1e-15}]]
+        set ps [expr {[dict get $facts time_unit] / 1e-12}]
+        set ff [expr {[dict get $facts capacitance_unit] / 1e-15}]
+        lappend notes [format "%s stages: input rise %.2f ps and fall %.2f ps (mean of the stages), load %.4f fF rising and %.4f fF falling" \
+            $flavour [expr {$rise * $ps}] [expr {$fall * $ps}] [expr {$rise_load * $ff}] [expr {$fall_load * $ff}]]
     }
     return [concat $lines $notes [list "a miss is listed in signoff/pending as miss:fit:composed_sensitivity"]]
+}
+
+# LIBRARY PART
+
+# The header facts that the ring runs were measured and scaled with, which a
+# library must share for its tables to be compared with them
+proc ::wobbit::rings::header_difference {facts library_facts} {
+    set differences {}
+    if {[dict get $library_facts corner] ne [dict get $facts corner]} {
+        lappend differences "corner [dict get $library_facts corner], not [dict get $facts corner]"
+    }
+    foreach name {
+        voltage temperature time_unit capacitance_unit slew_derate_from_library
+        input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    } {
+        set ours [dict get $facts $name]
+        set theirs [dict get $library_facts $name]
+        if {abs($theirs - $ours) > 1e-9 * abs($ours)} {
+            lappend differences "$name $theirs, not $ours"
+        }
+    }
+    return $differences
+}
+
+# Everything of the report that reads LIBRARY: the periods predicted from it
+# and the composed slopes, which also read SENS. Returns the lines and
+# whether any of it failed or could not run.
+proc ::wobbit::rings::library_lines {facts interfaces models measured sens library} {
+    variable agreement
+    set lines [list "Library $library" ""]
+    if {![file exists $library]} {
+        lappend lines "FAILED: the library $library does not exist, so no period is predicted and no slope composed"
+        return [list $lines 1]
+    }
+    if {[catch {
+        set written [::wobbit::liberty::read $library]
+        set differences [header_difference $facts [::wobbit::header::facts $written]]
+    } message]} {
+        lappend lines "FAILED: $library cannot be used: $message"
+        return [list $lines 1]
+    }
+    if {[llength $differences]} {
+        lappend lines "FAILED: the library's header differs from the one the rings were run with: [join $differences {, }]"
+        return [list $lines 1]
+    }
+
+    # PREDICTED PERIODS
+    lassign [prediction_lines $facts $interfaces $measured $written] predicted failed
+    lappend lines {*}$predicted ""
+
+    # COMPOSED SENSITIVITY
+    lappend lines "Period slopes composed from the cell sensitivities against the fitted A and B (bound [expr {100 * $agreement}] %)"
+    if {![file exists $sens]} {
+        lappend lines "FAILED: the sensitivity file $sens does not exist (bin/wobbit sens writes it)"
+        set failed 1
+    } elseif {![dict size $models]} {
+        lappend lines "FAILED: no period model to compose the slopes of"
+        set failed 1
+    } elseif {[catch {composed_lines $facts $interfaces $models $measured [read_sens $sens] $written} composed]} {
+        lappend lines "FAILED: $composed"
+        set failed 1
+    } else {
+        lappend lines {*}$composed
+    }
+    return [list $lines $failed]
+}
+
+# COMMAND
+
+# The library and the report path from the command's arguments. A library
+# named by --library gets a report of its own beside the default one.
+proc ::wobbit::rings::options {arguments build} {
+    variable corner
+    set usage "usage: bin/wobbit rings ?--library FILE?"
+    if {[catch {llength $arguments} count]} {
+        error $usage
+    }
+    if {$count == 0} {
+        return [list [file join $build lib $corner wobbit__$corner.lib] [file join $build reports rings_$corner.txt]]
+    }
+    lassign $arguments option path
+    set stem [file rootname [file tail $path]]
+    if {$count != 2 || $option ne "--library" || $stem eq ""} {
+        error $usage
+    }
+    return [list [file normalize $path] [file join $build reports rings_${corner}_$stem.txt]]
 }
 
 proc ::wobbit::rings::main {arguments} {
@@ -571,18 +865,18 @@ proc ::wobbit::rings::main {arguments} {
     variable stages
     variable tolerance
     variable resolution
-    variable agreement
     variable steps
     variable window
     variable settle
     variable periods
 
-    if {[llength $arguments]} {
-        puts stderr "usage: bin/wobbit rings"
+    set build [file join $root build]
+    if {[catch {options $arguments $build} chosen]} {
+        puts stderr $chosen
         return 2
     }
+    lassign $chosen library path
     set began [clock milliseconds]
-    set build [file join $root build]
     lassign [::wobbit::build::kit $corner] kit facts
     set interfaces [dict create]
     foreach cell $cells {
@@ -627,11 +921,10 @@ proc ::wobbit::rings::main {arguments} {
     # PERIOD MODELS
     lappend lines "Period models: change of T in ps from the (0, 0) run, quadratic in dVtn and dVtp in mV" \
         [format "%-7s %-8s %11s %9s %9s %10s %10s %10s   %s" flavour ring "T ps" "A ps/mV" "B ps/mV" C D E "planning T, A, B"]
-    set models [dict create]
+    set models [fitted_models $measured]
     set ratios {}
-    foreach {flavour cell} $flavours {
-        set model [model $cell [dict get $measured $cell offsets]]
-        dict set models $flavour $model
+    dict for {flavour model} $models {
+        set cell [dict get $model cell]
         set bound [expr {$tolerance * [dict get $model nominal] / $ps}]
         foreach residual [dict get $model residuals] {
             lappend ratios [expr {abs($residual) / $bound}]
@@ -658,24 +951,23 @@ proc ::wobbit::rings::main {arguments} {
     }
     lappend lines ""
 
-    # COMPOSED SENSITIVITY
+    # LIBRARY
     set sens [file join $build sens $corner.sens]
-    set library [file join $build lib $corner wobbit__$corner.lib]
-    lappend lines "Period slopes composed from the cell sensitivities against the fitted A and B (bound [expr {100 * $agreement}] %)"
-    if {![file exists $sens]} {
-        lappend lines "not run: $sens does not exist"
-    } elseif {![file exists $library]} {
-        lappend lines "not run: $library does not exist"
-    } else {
-        lappend lines {*}[composed_lines $facts $interfaces $models $measured $sens $library]
-    }
+    lassign [library_lines $facts $interfaces $models $measured $sens $library] more library_failed
+    lappend lines {*}$more
 
-    set path [file join $build reports rings_$corner.txt]
     ::wobbit::report::write $path $lines
     puts [join $lines \n]
     puts "rings: wrote $path in [format %.0f [expr {([clock milliseconds] - $began) / 1000.0}]] s"
+    set reasons {}
     if {$failed} {
-        puts "rings: FAILED, a period model or the step study is outside its bound"
+        lappend reasons "a period model or the step study is outside its bound"
+    }
+    if {$library_failed} {
+        lappend reasons "a period from the library misses or a library check could not run"
+    }
+    if {[llength $reasons]} {
+        puts "rings: FAILED, [join $reasons {, and }]"
         return 1
     }
     return 0

@@ -1,0 +1,5 @@
+* @TAG@: @LABEL@
+@ALTERS@
+tran @STEP@ @STOP@ 0 @STEP@
+@MEASURES@
+destroy all
