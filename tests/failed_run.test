@@ -1,6 +1,9 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::test
 
+lappend auto_path [file join $::wobbit_root wobbit]
+package require wobbit::spice
+
 namespace eval ::failed_run_test {
     variable copy ""
     variable outcome ""
@@ -68,14 +71,28 @@ proc ::failed_run_test::run_folders {} {
     glob -nocomplain -types d -directory [file join $copy build runs] *
 }
 
+# The run folders whose deck holds the planted line. The pin capacitance
+# sessions of the same command do not use the arc deck and run clean.
+proc ::failed_run_test::failed_folders {} {
+    variable planted
+    set found {}
+    foreach folder [run_folders] {
+        set deck [file join $folder deck.sp]
+        if {[file exists $deck] && [string first "\n$planted\n" [::wobbit::spice::read_text $deck]] >= 0} {
+            lappend found $folder
+        }
+    }
+    return $found
+}
+
 namespace eval ::failed_run_test {
 
 test failed_run-1.1 {planted ngspice failure fails the build} -body {
     dict get [run] status
 } -match regexp -result {^[1-9][0-9]*$}
 
-test failed_run-1.2 {one run folder, named in the message} -body {
-    set folders [run_folders]
+test failed_run-1.2 {one failed run folder, named in the message} -body {
+    set folders [failed_folders]
     set output [dict get [run] output]
     list [llength $folders] [string match "*ngspice failed*[file tail [lindex $folders 0]]*" $output] \
         [string match "*deck and log kept in [lindex $folders 0]*" $output]
@@ -86,7 +103,7 @@ test failed_run-1.3 {message gives the ngspice error} -body {
 } -result 1
 
 test failed_run-1.4 {run folder keeps the deck with the planted line and the log} -body {
-    set folder [lindex [run_folders] 0]
+    set folder [lindex [failed_folders] 0]
     set channel [open [file join $folder deck.sp] r]
     set deck [read $channel]
     close $channel
@@ -94,10 +111,11 @@ test failed_run-1.4 {run folder keeps the deck with the planted line and the log
 } -result {1 1}
 
 test failed_run-1.5 {nothing is cached for the failed run} -body {
-    run
+    set key [::wobbit::spice::deck_key [::wobbit::spice::read_text [file join [lindex [failed_folders] 0] deck.sp]]]
     set cache [file join $copy build cache]
-    list [file isdirectory $cache] [glob -nocomplain -directory $cache *]
-} -result {1 {}}
+    list [file isdirectory $cache] [file exists [file join $cache $key.values]] \
+        [expr {[llength [glob -nocomplain -directory $cache *]] < [llength [run_folders]]}]
+} -result {1 0 1}
 
 test failed_run-1.6 {no cell library is written} -body {
     run

@@ -314,6 +314,8 @@ proc ::pincap_test::second_simulation {} {
         foreach point [dict get $capacitor $edge] {
             lassign $point load delay
             lappend errors [expr {($delay - $direct) / $direct}]
+            puts [format "pincap: inv_1 output %s, %.3f ps into nand2_2 A, %.3f ps into %.4f fF (%+.2f %%)" \
+                $edge [expr {$direct / 1e-12}] [expr {$delay / 1e-12}] [expr {$load / 1e-15}] [expr {100.0 * [lindex $errors end]}]]
         }
     }
     # rise at the rise value, rise at the fall value, fall at the rise value, fall at the fall value

@@ -187,7 +187,7 @@ proc ::stages_test::command {definition pending} {
 }
 
 # A deck of the chain from u1 to its end with one edge at u1's input, written
-# here by hand rather than by the session code
+# out in this file rather than rendered by the session code
 proc ::stages_test::direct_deck {edge step stop} {
     lassign [kit] kit facts
     set ramp [::wobbit::header::full_ramp $facts 0.282311e-9 $edge]

@@ -15,7 +15,7 @@ The figures below come from `.ci/run` on a clean clone of commit 91946a4, run as
 | reference | `kit_median_error_tt_plain_pct` = 9.31, the median of 11940 entries, against the bound of 25 % for plain netlists |
 | faults | `delay_at_20_80` caught by arcs |
 
-signoff compares capacitance only roughly (a factor of 1.35), and a tighter bound of our own is not set yet. It stands on the pending list.
+signoff compares capacitance only roughly (a factor of 1.35). Our own bound on it came with commit b5d6d47 and is reported under Pin capacitance below.
 
 ## Our tables against the kit's
 
@@ -216,18 +216,126 @@ At the offsets it never saw, each model must reproduce the direct period within 
 | (−45, +20) | 334.840 | 334.792 | −1.44e-4 | 827.099 | 826.956 | −1.73e-4 |
 | (+25, −50) | 376.553 | 376.562 | +2.25e-5 | 937.318 | 937.364 | +4.93e-5 |
 
-Both models pass. The composed model follows each stage's transition change into the next stage's delay, with the cell sensitivities interpolated to the ring's mean stage slews and the library's pin capacitance as the load:
+Both models pass. The composed model follows each stage's transition change into the next stage's delay, with the cell sensitivities interpolated to the ring's mean stage slews. In the run of 313c491 its load was the pin's single capacitance. Since b5d6d47 each edge takes the pin's capacitance for that edge, which moved the slopes in the fourth digit only, because the written rise and fall values differ by less than 1 %:
 
-| flavour | slope | composed (ps/mV) | fitted (ps/mV) | apart |
-|---|---|---|---|---|
-| NAND | ΔVtn | +0.2986 | +0.3032 | 1.5 % |
-| NAND | ΔVtp | −0.3146 | −0.2852 | 10.3 % |
-| NOR | ΔVtn | +0.6054 | +0.6015 | 0.6 % |
-| NOR | ΔVtp | −1.0782 | −0.9300 | 15.9 % |
+| flavour | slope | composed at 313c491 (ps/mV) | composed at b5d6d47 (ps/mV) | fitted (ps/mV) | apart at b5d6d47 |
+|---|---|---|---|---|---|
+| NAND | ΔVtn | +0.2986 | +0.2986 | +0.3032 | 1.5 % |
+| NAND | ΔVtp | −0.3146 | −0.3146 | −0.2852 | 10.3 % |
+| NOR | ΔVtn | +0.6054 | +0.6056 | +0.6015 | 0.7 % |
+| NOR | ΔVtp | −1.0782 | −1.0792 | −0.9300 | 16.0 % |
 
-The ΔVtn slopes agree within 2 %, and the ΔVtp slopes do not, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list. The offset fit, which is not built yet, is to rest on the direct period models.
+The ΔVtn slopes agree within 2 %, and the ΔVtp slopes do not, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list.
+
+### Periods from the library
+
+Since b5d6d47 `bin/wobbit rings` also predicts each ring's period from the written library: five stages of `cell_rise` plus `cell_fall` of the driven pin, at the input slews that reproduce themselves through the transition tables (found by iteration, never extrapolated), with the pin's own `rise_capacitance` and `fall_capacitance` as the loads. The bound is the specification's 10 % of the ring's period, and a miss fails the command. From `.ci/run` on a clean clone of b5d6d47:
+
+| ring | ring run (ps) | from the library (ps) | error | input rise (ps) | input fall (ps) |
+|---|---|---|---|---|---|
+| inv_1 | 264.29 | 265.44 | +0.44 % | 27.65 | 12.93 |
+| nand2_2 | 353.20 | 345.70 | −2.12 % | 30.31 | 22.26 |
+| nor3_1 | 870.82 | 903.85 | +3.79 % | 111.02 | 34.49 |
+| a21oi_2 | 645.95 | 655.97 | +1.55 % | 64.73 | 31.97 |
+| xnor2_1 | 1042.05 | 1053.15 | +1.07 % | 118.77 | 47.04 |
+| clkinv_8 | 283.12 | 276.17 | −2.46 % | 20.29 | 19.11 |
+
+Every prediction lies within 0.4 of the bound. The stage slews the tables settle at are close to the rings' own mean stage transitions (30.31 and 22.26 ps against 30.37 and 23.46 ps measured in the NAND ring). The offset fit, which is not built yet, is to rest on the direct period models.
 
 Each ring session spends most of its CPU loading the models: 4.1 to 16.7 s per ring transient in that run, with 12 transients in each of the NAND and NOR sessions.
+
+## Pin capacitance
+
+The figures of this section come from `.ci/run` on a clean clone of commit b5d6d47, run as above, and from `bin/wobbit capacitance --libraries` in that clone afterwards.
+
+Every input is measured per edge, each edge in a transient of its own from the DC state before it, at the geometric middle of its cell's grid (0.1225 ns and the middle load) with the other inputs in the pin's first side state. Each cell's inputs run in one session, which holds for every input the cell on an ideal ramp source and the cell on the reference driver. We measure three definitions:
+
+| definition | rise or fall capacitance |
+|---|---|
+| `full_swing` | charge that the ramp source delivers over the whole window, over the supply |
+| `half_swing` | charge up to the input's 50 % crossing, over the swing up to it |
+| `reference_driver` | the capacitor into which inv_1, driven by a ramp at 0.1225 ns, has the same 50 % delay as into the pin, interpolated on a ladder of 129 capacitors from 0.25 to 64 fF (16 to an octave) |
+
+| pin | `full_swing` rise / fall (fF) | `half_swing` rise / fall (fF) | `reference_driver` rise / fall (fF) |
+|---|---|---|---|
+| inv_1 A | 2.057 / 2.056 | 1.919 / 1.636 | 1.893 / 1.628 |
+| nand2_2 A | 4.113 / 4.113 | 3.790 / 3.250 | 3.735 / 3.211 |
+| nand2_2 B | 4.044 / 3.997 | 3.881 / 3.271 | 3.774 / 3.257 |
+| nor3_1 A | 2.022 / 2.035 | 1.907 / 1.618 | 1.875 / 1.608 |
+| nor3_1 B | 2.026 / 2.037 | 1.881 / 1.603 | 1.823 / 1.578 |
+| nor3_1 C | 2.057 / 2.056 | 1.861 / 1.613 | 1.796 / 1.586 |
+| a21oi_2 A1 | 4.048 / 4.072 | 3.776 / 3.229 | 3.717 / 3.193 |
+| a21oi_2 A2 | 3.979 / 3.957 | 3.879 / 3.247 | 3.764 / 3.233 |
+| a21oi_2 B1 | 4.113 / 4.113 | 3.809 / 3.252 | 3.719 / 3.218 |
+| xnor2_1 A | 3.813 / 3.774 | 3.838 / 3.277 | 3.761 / 3.249 |
+| xnor2_1 B | 3.435 / 3.456 | 3.690 / 2.744 | 3.607 / 2.709 |
+| clkinv_8 A | 17.984 / 17.978 | 18.561 / 13.053 | 18.833 / 13.057 |
+
+The charge measurements give a plain 2 fF capacitor its value on both edges to 0.05 % (pincap-7.1). As a second simulation, inv_1 into a capacitor of nand2_2 A's `reference_driver` value takes 93.139 ps (output rising, 3.7353 fF) and 47.326 ps (falling, 3.2114 fF) against 93.135 and 47.325 ps into the pin, while the other edge's value is 5.1 % and 7.6 % off (pincap-8.1 and 8.2, printed by the tests of the commit after b5d6d47).
+
+### Choice of the definition
+
+`bin/wobbit capacitance` runs every driving stage of the chain in ngspice twice, into the real next stage with the rest of the chain and a 10 fF end load behind it, and into a capacitor of the receiving pin's value for the edge that the pin makes. The driver's input is a ramp at the middle point of its slew index (0.2823 ns) from the DC state, and no delay table enters. Errors of the delay and of the 20 to 80 % transition at the driver's output, capacitor against real pin:
+
+| stage | driver into pin | pin edge | delay into the pin (ps) | `full_swing` | `half_swing` | `reference_driver` | transition into the pin (ps) | `full_swing` | `half_swing` | `reference_driver` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | inv_1 into nand2_2 A | fall | 61.13 | +15.4 % | +0.5 % | −0.2 % | 66.35 | −0.8 % | −9.0 % | −9.3 % |
+| 1 | inv_1 into nand2_2 A | rise | 148.95 | +2.9 % | −0.0 % | −0.6 % | 95.73 | −4.9 % | −7.8 % | −8.3 % |
+| 2 | nand2_2 into nor3_1 A | fall | 42.89 | +10.2 % | +0.0 % | −0.2 % | 50.98 | +1.2 % | −4.3 % | −4.4 % |
+| 2 | nand2_2 into nor3_1 A | rise | 103.38 | +1.5 % | +0.2 % | −0.1 % | 59.83 | +1.9 % | +0.5 % | +0.1 % |
+| 3 | nor3_1 into a21oi_2 A1 | fall | 88.25 | +7.8 % | −0.1 % | −0.5 % | 70.86 | +1.3 % | −5.3 % | −5.6 % |
+| 3 | nor3_1 into a21oi_2 A1 | rise | 263.32 | +2.1 % | −0.3 % | −0.8 % | 194.36 | −7.6 % | −11.8 % | −12.7 % |
+| 4 | a21oi_2 into xnor2_1 A | fall | 82.81 | +4.0 % | −0.1 % | −0.3 % | 65.34 | −0.7 % | −4.5 % | −4.7 % |
+| 4 | a21oi_2 into xnor2_1 A | rise | 168.29 | +0.1 % | +0.2 % | −0.2 % | 84.12 | −0.8 % | −0.5 % | −1.4 % |
+| 5 | xnor2_1 into clkinv_8 A | fall | 175.19 | +16.7 % | −0.2 % | −0.1 % | 178.36 | −12.5 % | −29.3 % | −29.3 % |
+| 5 | xnor2_1 into clkinv_8 A | rise | 467.63 | −5.5 % | −3.6 % | −2.7 % | 439.72 | −5.9 % | −3.2 % | −1.9 % |
+
+By the delay alone `reference_driver` would win, every stage within 2.7 %. Its capacitor, however, hands the next stage a transition up to 29 % short, because the receiving cell's Miller charge flows mostly after the 50 % crossing, and a capacitor of the delay-matched value leaves that charge out. NLDM takes the driver's delay and the transition that the next stage sees from the same capacitance, so the figure judges both against the same 5 % or 2 ps, and the candidate whose worst stage in either lies least far out is written. That is `full_swing` at 3.35 of the bound (a delay, +16.7 %), against 5.85 for `reference_driver` and 5.86 for `half_swing` (both the transition into clkinv_8 A). `capacitance` is written as the mean of the two edges.
+
+The copies of the library below show what the delay-matched values would do downstream, and they are why the transition is judged.
+
+| definition | worst timed path | rise paths | fall paths | ring periods from the library | NAND ΔVtn, ΔVtp apart | NOR ΔVtn, ΔVtp apart |
+|---|---|---|---|---|---|---|
+| `full_swing` (written) | +9.17 % (rise, 1.5 ns, 1 fF) | +3.04 to +9.17 % | −3.92 to −1.12 % | −2.46 to +3.79 % | 1.5 %, 10.3 % | 0.7 %, 16.0 % |
+| `half_swing` | −9.81 % (rise, 0.01 ns, 50 fF) | −9.81 to −5.83 % | −5.13 to −2.18 % | −10.84 % (clkinv_8, a miss) to −0.29 %, inv_1 not predicted | 8.5 %, 5.1 % | 0.1 %, 11.0 % |
+| `reference_driver` | −10.17 % (rise, 0.01 ns, 50 fF), a miss | −10.17 to −6.30 % | −4.94 to −1.98 % | −10.68 % (nand2_2, a miss) to −0.93 %, inv_1 not predicted | 8.8 %, 4.2 % | 0.1 %, 10.0 % |
+
+With either smaller value the paths and rings turn fast by up to 10 %, past the specification's 10 % on one path and on two rings. The inv_1 ring is not predicted with them, because its stage slews settle below the tables' first slew index (9.3 ps against 10 ps), and no table is extrapolated. The composed ΔVtp slopes come closer to the rings' own with the smaller values, and NAND's ΔVtn moves away.
+
+### Our bound
+
+Our own bound holds the delay of every stage into the written value to 5 % of the delay into the pin or 2 ps, whichever is larger. The `full_swing` values miss it on five of the ten stage edges, all with the receiving pin falling but one: nand2_2 A (+15.4 %, 3.08 of the bound), nor3_1 A (+10.2 %), a21oi_2 A1 (+7.8 %) and clkinv_8 A (+16.7 % falling, −5.5 % rising). Each stands in `signoff/pending` as `miss:char:capacitance:CELL` with its figure. The command fails when a missing stage has no row, when a row stands over stages that pass, and when the written values are not those of the chosen definition to 7 digits.
+
+### Which stage carries the path error
+
+`bin/wobbit paths` now measures each stage of every path in ngspice and takes OpenSTA's arrival at every pin. On the written library the worst path is the rise path at 1.5 ns and 1 fF, +9.17 %, against +9.12 % in the run of 53b3042 before this change. The 5 % that we aimed at is not reached. Stage errors over the 18 paths:
+
+| stage | cell | error (ps) | error | largest on |
+|---|---|---|---|---|
+| u1 | inv_1 | +1.91 to +20.69 | +0.48 to +49.36 % | 3 of 18 paths |
+| u2 | nand2_2 | −1.61 to +3.49 | −5.41 to +10.10 % | 0 |
+| u3 | nor3_1 | −2.83 to +3.27 | −1.62 to +8.12 % | 0 |
+| u4 | a21oi_2 | −4.79 to +2.14 | −5.83 to +3.03 % | 0 |
+| u5 | xnor2_1 | −37.64 to +20.52 | −9.69 to +17.08 % | 15 of 18 paths |
+| u6 | clkinv_8 | −5.30 to +4.93 | −4.93 to +23.77 % | 0 |
+
+xnor2_1 carries the error on 15 paths. Its falling output into clkinv_8's 18 fF is 20.5 ps slow in OpenSTA, the stage that misses our bound by most. Its rising output is up to 37.6 ps fast, by an amount that shrinks as the end load grows, which we have not traced. inv_1 carries the error on the three paths at 1.5 ns, where its falling output into nand2_2 A is up to 20.7 ps slow. Both slow stages are the `full_swing` value overstating the load for the driver's delay, which one capacitance per edge cannot avoid while it also has to give the next stage its transition.
+
+### CPU
+
+The capacitance sessions in the CI build of b5d6d47 (model loading included):
+
+| session | transients | CPU (s) |
+|---|---|---|
+| reference driver, 129 capacitors and both edges | 258 | 21.9 |
+| inv_1 | 2 | 8.1 |
+| nand2_2 | 4 | 9.3 |
+| nor3_1 | 6 | 12.7 |
+| a21oi_2 | 6 | 14.2 |
+| xnor2_1 | 4 | 10.9 |
+| clkinv_8 | 2 | 8.7 |
+
+The stage sessions of `bin/wobbit capacitance` took 25.1 s (the real chain) and 7.3 to 7.7 s for each candidate. That CI run was on the slower of the two machines of this kind that we have seen, so its grid sessions took 831.7 s of CPU for a21oi_2 against 341.6 s in the run of 91946a4. Its steps took 1224 s (build), 37 s (capacitance), 91 s (paths), 1 s (mapping), 354 s (sensitivities), 226 s (rings), 329 s (tests, 643 passed and 2 failed) and 67 s (signoff), about 39 minutes in all, which is more than the 30 minutes we hold CI to. The two failed tests were failed_run-1.2 and 1.5, which still counted one run folder and an empty cache for a char command that now also runs the capacitance sessions, and they were mended in the commit after b5d6d47. `signoff run` ended in `SIGNOFF PASS wobbit: 6 passed`, and its rough comparison of pin capacitance passed among the 124 arcs items.
 
 ## Liberty reader on the kit's ccsnoise files
 
