@@ -362,4 +362,31 @@ test spice-9.2 {a run leaves OMP_NUM_THREADS of this process as it was} -body {
     set after
 } -result 0
 
+# TEXT TABLES
+
+variable tables [file join $::wobbit_root build tests spice_tables]
+file mkdir $tables
+
+test spice-9.1 {table rows keep their line numbers and pass over comments and blank lines} -body {
+    ::wobbit::spice::table_rows [file join $cases table.txt] 2
+} -returnCodes error -result "[file join $cases table.txt] line 3: 3 fields, not 2"
+
+test spice-9.2 {a row one field short or one field long fails with its line} -body {
+    set path [file join $cases table.txt]
+    catch {::wobbit::spice::table_rows $path 3} short
+    set channel [open [file join $tables table_long.txt] w]
+    puts $channel "a 1 2\nb 1 2 3"
+    close $channel
+    catch {::wobbit::spice::table_rows [file join $tables table_long.txt] 3} long
+    list [string map [list $path TABLE] $short] [string map [list $tables BUILD] $long]
+} -result {{TABLE line 4: 2 fields, not 3} {BUILD/table_long.txt line 2: 4 fields, not 3}}
+
+test spice-9.3 {rows of the right count, and a missing file fails} -body {
+    set channel [open [file join $tables table_good.txt] w]
+    puts $channel "# note\n\na 1 2\n  b 3 4"
+    close $channel
+    list [::wobbit::spice::table_rows [file join $tables table_good.txt] 3] \
+        [catch {::wobbit::spice::table_rows [file join $tables no_such_table.txt] 3}]
+} -result {{{3 {a 1 2}} {4 {b 3 4}}} 1}
+
 }

@@ -488,16 +488,8 @@ proc ::wobbit::pincap::read_candidates {path} {
         error "capacitance candidates $path are missing"
     }
     set found [dict create]
-    set number 0
-    foreach line [split [::wobbit::spice::read_text $path] \n] {
-        incr number
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "$path line $number: [llength $fields] fields, not 4"
-        }
+    foreach row [::wobbit::spice::table_rows $path 4] {
+        lassign $row number fields
         lassign $fields pin definition rise fall
         if {$definition ni $definitions} {
             error "$path line $number: '$definition' is not one of $definitions"

@@ -290,16 +290,8 @@ proc ::wobbit::rings::results {description values} {
 # ::wobbit::fit in ps/mV and ps/mV2.
 proc ::wobbit::rings::read_sens {path} {
     set entries {}
-    set number 0
-    foreach line [split [::wobbit::spice::read_text $path] \n] {
-        incr number
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 12} {
-            error "$path line $number: [llength $fields] fields, not 12"
-        }
+    foreach row [::wobbit::spice::table_rows $path 12] {
+        lassign $row number fields
         foreach value [lrange $fields 5 end] {
             if {![::wobbit::char::is_number $value]} {
                 error "$path line $number: '$value' is not a number"

@@ -169,6 +169,25 @@ proc ::wobbit::spice::read_text {path} {
     return $text
 }
 
+# Rows of a text table as {line fields}, each row COUNT fields separated by
+# white space. Blank lines and lines starting with # are passed over.
+proc ::wobbit::spice::table_rows {path count} {
+    set rows {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$path line $number: [llength $fields] fields, not $count"
+        }
+        lappend rows [list $number $fields]
+    }
+    return $rows
+}
+
 # Runs a list of jobs, each a dict with name, deck, expect (the value names
 # every run must print) and optionally check (a command given the values,
 # which raises an error when they are unusable), at most WORKERS at once. Returns a dict of

@@ -308,7 +308,7 @@ Our own bound holds the delay of every stage into the written value to 5 % of th
 
 ### Which stage carries the path error
 
-`bin/wobbit paths` now measures each stage of every path in ngspice and takes OpenSTA's arrival at every pin. On the written library the worst path is the rise path at 1.5 ns and 1 fF, +9.17 %, against +9.12 % in the run of 53b3042 before this change. The 5 % that we aimed at is not reached. Stage errors over the 18 paths:
+`bin/wobbit paths` now measures each stage of every path in ngspice and takes OpenSTA's arrival at every pin. On the written library the worst path is the rise path at 1.5 ns and 1 fF, +9.17 %, against +9.12 % in the run of 53b3042 before this change. The 5 % that we aimed at is not reached, and it stands as `miss:paths:five_percent_aim`. Stage errors over the 18 paths:
 
 | stage | cell | error (ps) | error | largest on |
 |---|---|---|---|---|
@@ -335,7 +335,7 @@ The capacitance sessions in the CI build of b5d6d47 (model loading included):
 | xnor2_1 | 4 | 10.9 |
 | clkinv_8 | 2 | 8.7 |
 
-The stage sessions of `bin/wobbit capacitance` took 25.1 s (the real chain) and 7.3 to 7.7 s for each candidate. That CI run was on the slower of the two machines of this kind that we have seen, so its grid sessions took 831.7 s of CPU for a21oi_2 against 341.6 s in the run of 91946a4. Its steps took 1224 s (build), 37 s (capacitance), 91 s (paths), 1 s (mapping), 354 s (sensitivities), 226 s (rings), 329 s (tests, 643 passed and 2 failed) and 67 s (signoff), about 39 minutes in all, which is more than the 30 minutes we hold CI to. The two failed tests were failed_run-1.2 and 1.5, which still counted one run folder and an empty cache for a char command that now also runs the capacitance sessions, and they were mended in the commit after b5d6d47. `signoff run` ended in `SIGNOFF PASS wobbit: 6 passed`, and its rough comparison of pin capacitance passed among the 124 arcs items.
+The stage sessions of `bin/wobbit capacitance` took 25.1 s (the real chain) and 7.3 to 7.7 s for each candidate. That CI run was on the slower of the two machines of this kind that we have seen, so its grid sessions took 831.7 s of CPU for a21oi_2 against 341.6 s in the run of 91946a4. Its steps took 1224 s (build), 37 s (capacitance), 91 s (paths), 1 s (mapping), 354 s (sensitivities), 226 s (rings), 329 s (tests, 643 passed and 2 failed) and 67 s (signoff), about 39 minutes in all, which is more than the 30 minutes we hold CI to (`miss:ci:wall_time`). The two failed tests were failed_run-1.2 and 1.5, which still counted one run folder and an empty cache for a char command that now also runs the capacitance sessions, and they were mended in the commit after b5d6d47. `signoff run` ended in `SIGNOFF PASS wobbit: 6 passed`, and its rough comparison of pin capacitance passed among the 124 arcs items.
 
 ## Liberty reader on the kit's ccsnoise files
 
