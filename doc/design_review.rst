@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan, the sign-off command's help and the machine's facts. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. Where the part is not built yet, the row names the planned test, and the part stands on ``signoff/pending``.
 
-A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so only T3 stands so far.
+A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T2, T3 and T5 stand so far.
 
 A second reading of the plan against the specification added two cases (S1, S2) on the random telegraph noise study. They were not simulated, because that part is not built yet. Their rules are written into the pending rows of that part.
 
@@ -25,7 +25,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - high
      - An offset fit on periods composed from cell sensitivities returned ΔVtn 6.6 mV low at the die (+21.3, −18.7) mV, because the NAND and NOR rings give a condition number near 8 and the composed nand2_2 slopes were 10 % high.
      - Quadratic period model per ring flavour from direct ring ``delvto`` runs. The composed model stays as a prediction held to 2 %, misses listed.
-     - The period models are built (``bin/wobbit rings``) and reproduce direct runs at two unseen offsets within 4e-4 of the period, which fails CI when missed. The composed slopes of ΔVtp miss the 2 % by 10 % (NAND) and 16 % (NOR) and stand as ``miss:fit:composed_sensitivity``. Not built yet: offset recovery over the 100 planted dies (``plan:fit:offset_recovery``).
+     - The period models are built (``bin/wobbit rings``) and reproduce direct runs at two unseen offsets within 4e-4 of the period, which fails CI when missed. The composed slopes of ΔVtp miss the 2 % by 10 % (NAND) and 16 % (NOR) and stand as ``miss:fit:composed_sensitivity``. The recovery is covered by ``bin/wobbit offsets``, which fits the planted dies through the period models and fails CI when a die lies more than 2 mV from its planted offsets on either axis (36 dies in CI, all 100 with ``--all``), with ``tests/fit.test`` and ``tests/offsets.test``. The fit reports the condition number of every die.
    * - R3
      - high
      - ``write_path_spice`` in OpenSTA 3.1.0 stops on the kit's cell netlist, and with empty subcircuits writes a deck without the cells and without the port's ``set_load``.
@@ -50,7 +50,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - medium
      - A planted grid shifted by +1.3 mV runs from −18.7 to +21.3 mV and never plants the (−20, −20) corner of the specified range.
      - Plant ±1.3, ±6.3, ±11.3, ±16.3 and ±21.3 mV on each axis (100 dies).
-     - Not built yet. Planned: the planted-die list in ``tests/cases`` (``plan:fit:offset_recovery``).
+     - ``tests/cases/dies/planted.txt`` and the script that writes it. offsets-1.1 checks that the 100 dies and the 36 of CI reach ±21.3 mV on both axes, offsets-1.2 that no die lies at an offset of the period models' runs, and offsets-1.3 that the committed list is the one the script writes.
    * - R8
      - medium
      - A σ from 100 samples has a 7.1 % standard error, so an exact formula misses the 15 % bound for about one seed in 25.
@@ -71,8 +71,18 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - Dwell times set in periods give the loaded ring a trap about 4.6 times slower than the unloaded one (8 periods are 2.1 ns unloaded and 9.8 ns at the heavy load), so absolute jitter and MTIE at the heavy load grow by about 2 from the trap alone and the load study changes two things at once.
      - Fix τc and τe in seconds from the unloaded period, and use the same values and trap sequence for every load. Report windows in seconds as well as periods.
      - Not built yet (release 2). The rule is in the row ``plan:rtn:window_load_study``.
+   * - T2
+     - high
+     - 100 planted dies of both flavours take about 12 minutes on two cores at 7 to 8 s of CPU per ring transient, which takes the CI total past its limit.
+     - CI runs the 36 dies at ±1.3, ±11.3 and ±21.3 mV, and all 100 run outside CI with a note naming the run. The step is held to 5 minutes. The rings measure 4 periods after 2 of settling in a window of 8 periods instead of 10 after 3 in 16, for the dies and the period models alike, which halves the CPU of a ring transient.
+     - ``bin/wobbit offsets`` in CI, and its wall time and CPU per ring transient in ``doc/results.md``. ``bin/wobbit rings`` runs the NAND and NOR rings with the long window on every run and fails when the period moves by more than 1e-5 of T (rings-5.5 and 5.6 test that judgement).
    * - T3
      - high
      - The capacitance definition was to be chosen by the timed paths, on tables that still carry the window error of stacked arcs, so the choice would cancel an error that a later repair removes (the fall paths include nor3_1 A's ``cell_rise``, 7 % short).
      - Choose by a figure that uses no table: each driving stage of the chain in ngspice into the real next stage and into a capacitor of each candidate's value, both edges, each from its DC state. Our own capacitance bound uses the same figure.
      - ``bin/wobbit capacitance`` in CI, with ``tests/stages.test`` (bound, worst stage and winner in both orders) and ``tests/pincap.test`` (candidates, second simulation of the reference driver). The delay-only figure chose the reference-driver value, whose library missed the path gate (−10.17 %) and the ring prediction (−10.68 % on nand2_2), because that capacitor hands on transitions up to 29 % short. The figure therefore also judges the transition, which chooses the full-swing value, and its delay misses stand in ``signoff/pending``.
+   * - T5
+     - low
+     - A test that the first Gauss-Newton step equals the Cramer solve holds only from zero, because the fit starts from the linear solve. The re-run of a die at its fitted offsets was held to 2e-4 of T, tighter than the 4e-4 that the period models are held to (1.73e-4 measured at an unseen offset).
+     - Compare the starting point with Cramer's rule, and hold the re-run to 4e-4 of T.
+     - fit-3.1 computes Cramer's rule from the models' linear slopes at the planted die (+21.3, −11.3) mV and compares it with the linear solve. ``bin/wobbit offsets`` runs the rings of the worst-recovered die again at its fitted offsets and fails when either period differs from the die's own by more than 4e-4 of T (offsets-5.1 and 5.2 for the judgement).

@@ -65,6 +65,13 @@ test pending-2.2 {plan rows and a missing library entry are not gates} -body {
     } {gated $key}
 } -result {open open open open}
 
+test pending-2.4 {offset recovery rows are gates, its plan row and other fit rows are not} -body {
+    lmap key {
+        miss:fit:offset_recovery miss:fit:offset_recovery:die017 wobbit:offsets miss:offsets:ci
+        plan:fit:offset_recovery miss:fit:composed_sensitivity miss:fit:offset_precision
+    } {gated $key}
+} -result {gate gate gate gate open open open}
+
 test pending-2.3 {gate rows keep their line} -body {
     ::wobbit::pending::gate_rows [::wobbit::pending::rows "plan:fit:rings   later\nwobbit:unseen   misses\n"]
 } -result {{wobbit:unseen misses 2}}

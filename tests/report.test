@@ -113,3 +113,27 @@ test report-3.1 {report file holds the lines} -setup {
 } -result "first\nsecond\n"
 
 }
+
+namespace eval ::report_test {
+
+# SIGNED HISTOGRAM
+
+test report-3.1 {a value on an edge counts in the bin nearer zero on both sides, and zero in the bin above it} -body {
+    set edges {-2 -1 0 1 2}
+    lmap value {-2.0001 -2 -1.9999 -1 0 0.0001 1 1.0001 2 2.0001} {
+        ::wobbit::report::signed_bin $value $edges
+    }
+} -result {0 1 1 2 3 3 3 4 4 5}
+
+test report-3.2 {labels of decimal edges line up and the outer bins hold the misses} -body {
+    ::wobbit::report::signed {-2.5 -0.15 0.05 0.05 3} {-2 -0.2 -0.1 0 0.1 2} "dVtn error in mV"
+} -result {{dVtn error in mV} {  below -2          1 ####################} {  -2 to -0.2        0 } {  -0.2 to -0.1      1 ####################} {  -0.1 to 0         0 } {  0 to 0.1          2 ########################################} {  0.1 to 2          0 } {  above 2           1 ####################}}
+
+test report-3.3 {a value that is not a number, or no value, fails} -body {
+    lmap values {{0.1 x} {0.1 NaN} {}} {
+        catch {::wobbit::report::signed $values {-1 0 1}} message
+        set message
+    }
+} -result {{histogram value 'x' is not a number} {histogram value 'NaN' is not a number} {histogram of no values}}
+
+}

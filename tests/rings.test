@@ -532,3 +532,23 @@ test rings-7.8 {the whole command exits 1 when its library is missing, and says 
 } -result {1 1} -output {*rings: FAILED, a period from the library misses or a library check could not run*} -match glob
 
 }
+
+namespace eval ::rings_test {
+
+test rings-5.5 {the window study passes just inside 1e-5 of T and fails just past, in both directions} -body {
+    lmap short {353.00352e-12 353.00354e-12 352.99648e-12 352.99646e-12} {
+        lindex [::wobbit::rings::step_change 353.0e-12 $short 1e-5 "window study"] 1
+    }
+} -result {1 0 1 0}
+
+test rings-5.6 {a window study without a period names itself} -body {
+    ::wobbit::rings::step_change 353.0e-12 {} 1e-5 "window study"
+} -returnCodes error -result {window study: '' is not a period}
+
+test rings-5.7 {the short plan keeps the step and the long one differs only in its lengths} -body {
+    set short [::wobbit::rings::plan_for 353.2e-12]
+    set long [::wobbit::rings::plan_for 353.2e-12 1.0 $::wobbit::rings::long]
+    list $short $long
+} -result {{step 2.3533333333333336e-13 stop 2.824e-9 settle 2 periods 4 spread 1e-3} {step 2.3533333333333336e-13 stop 5.648e-9 settle 3 periods 10 spread 1e-3}}
+
+}

@@ -53,6 +53,14 @@ proc wobbit_main {command arguments} {
             package require wobbit::rings
             return [::wobbit::rings::main $arguments]
         }
+        offsets {
+            package require wobbit::offsets
+            return [::wobbit::offsets::main $arguments]
+        }
+        fit {
+            package require wobbit::offsets
+            return [::wobbit::offsets::fit_main $arguments]
+        }
         sens {
             package require wobbit::sens
             return [::wobbit::sens::main $arguments]
@@ -66,7 +74,7 @@ proc wobbit_main {command arguments} {
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, sens, capacitance, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, test)"
             return 2
         }
     }

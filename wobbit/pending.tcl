@@ -7,6 +7,7 @@ namespace eval ::wobbit::pending {
         wobbit:reference wobbit:reference:* wobbit-*:reference wobbit-*:reference:*
         *:arcs:* *:reference:*
         wobbit:unseen* wobbit:paths* wobbit:ring_period* wobbit:offsets* wobbit:die_unseen*
+        *:offsets *:offsets:* *:fit:offset_recovery *:fit:offset_recovery:*
     }
 }
 

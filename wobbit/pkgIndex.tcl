@@ -18,6 +18,7 @@ foreach {name file} {
     wobbit::rings     rings.tcl
     wobbit::pincap    pincap.tcl
     wobbit::stages    stages.tcl
+    wobbit::offsets   offsets.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -108,42 +108,9 @@ proc ::wobbit::reference::group {rows key} {
 
 # An error on an edge counts in the bin nearer zero, so the 0 to 5 bin holds
 # every error from 0 to 5 % inclusive and -5 falls in the -5 to 0 bin.
-proc ::wobbit::reference::bin {value} {
-    variable edges
-    set bin 0
-    foreach edge $edges {
-        if {$value > $edge || ($value == $edge && $edge <= 0)} {
-            incr bin
-        }
-    }
-    return $bin
-}
-
 proc ::wobbit::reference::histogram {values title} {
     variable edges
-    if {![llength $values]} {
-        error "histogram of no values"
-    }
-    set bins [lrepeat [expr {[llength $edges] + 1}] 0]
-    foreach value $values {
-        if {![string is double -strict $value] || $value != $value} {
-            error "histogram value '$value' is not a number"
-        }
-        set bin [bin $value]
-        lset bins $bin [expr {[lindex $bins $bin] + 1}]
-    }
-
-    set labels {}
-    for {set bin 0} {$bin < [llength $bins]} {incr bin} {
-        if {$bin == 0} {
-            lappend labels "below [lindex $edges 0]"
-        } elseif {$bin == [llength $edges]} {
-            lappend labels "above [lindex $edges end]"
-        } else {
-            lappend labels "[lindex $edges $bin-1] to [lindex $edges $bin]"
-        }
-    }
-    return [::wobbit::report::bars $title $labels $bins "  %-11s %6d %s"]
+    return [::wobbit::report::signed $values $edges $title]
 }
 
 # REPORT

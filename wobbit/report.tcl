@@ -21,6 +21,45 @@ proc ::wobbit::report::histogram {ratios {title "error / bound"}} {
     return [bars $title $labels $bins "  %s %5d %s"]
 }
 
+# Signed values in the bins between EDGES, with one bin below the first edge
+# and one above the last. A value on an edge counts in the bin nearer zero.
+proc ::wobbit::report::signed {values edges {title "error"}} {
+    if {![llength $values]} {
+        error "histogram of no values"
+    }
+    set bins [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "histogram value '$value' is not a number"
+        }
+        set bin [signed_bin $value $edges]
+        lset bins $bin [expr {[lindex $bins $bin] + 1}]
+    }
+
+    set labels {}
+    for {set bin 0} {$bin < [llength $bins]} {incr bin} {
+        if {$bin == 0} {
+            lappend labels "below [lindex $edges 0]"
+        } elseif {$bin == [llength $edges]} {
+            lappend labels "above [lindex $edges end]"
+        } else {
+            lappend labels "[lindex $edges $bin-1] to [lindex $edges $bin]"
+        }
+    }
+    set width [tcl::mathfunc::max 11 {*}[lmap label $labels {string length $label}]]
+    return [bars $title $labels $bins "  %-${width}s %6d %s"]
+}
+
+proc ::wobbit::report::signed_bin {value edges} {
+    set bin 0
+    foreach edge $edges {
+        if {$value > $edge || ($value == $edge && $edge <= 0)} {
+            incr bin
+        }
+    }
+    return $bin
+}
+
 # Lines of a text histogram: the title, then each label and count with a bar
 # of up to 40 marks, by FORMAT
 proc ::wobbit::report::bars {title labels counts format} {

@@ -13,17 +13,19 @@ namespace eval ::wobbit::rings {
     variable flavours {NAND nand2_2 NOR nor3_1}
     variable planning {NAND {353.3 0.302 -0.284} NOR {870.8 0.601 -0.923}}   ;# T ps, A and B ps/mV
     variable stages 5
-    variable settle 3           ;# periods left out at the start
-    variable periods 10         ;# periods averaged
+    variable settle 2           ;# periods left out at the start
+    variable periods 4          ;# periods averaged
     variable spread 1e-3        ;# (max - min) / T of the averaged periods
     variable tolerance 4e-4     ;# period model against a direct run, share of T
     variable resolution 4e-5    ;# step study, share of T
+    variable long {settle 3 periods 10 window 16}   ;# window study reference
+    variable shortening 1e-5    ;# window study, share of T
     variable agreement 0.02     ;# composed slopes against the fitted ones
     variable accuracy 0.10      ;# period from the library against the ring run, share of T
     variable iterations 100     ;# stage slew iterations before giving up
     variable settled 1e-6       ;# stage slew change that ends them, share of the slew
     variable steps 1500         ;# estimated period over the maximum step
-    variable window 16          ;# transient length in estimated periods
+    variable window 8           ;# transient length in estimated periods
     variable scout {step 2e-12 stop 6e-9 settle 1 periods 2 spread 0.01}
 }
 
@@ -578,16 +580,19 @@ proc ::wobbit::rings::prediction_lines {facts interfaces measured written} {
 # RING RUNS
 
 # Step and window from the scout's period, kept to three digits so that a
-# change in the scout's last digits leaves the decks and their cache alone
-proc ::wobbit::rings::plan_for {estimate {fraction 1.0}} {
+# change in the scout's last digits leaves the decks and their cache alone.
+# LENGTHS may give other settle, periods and window counts.
+proc ::wobbit::rings::plan_for {estimate {fraction 1.0} {lengths ""}} {
     variable steps
     variable window
     variable settle
     variable periods
     variable spread
+    set lengths [dict merge [dict create settle $settle periods $periods window $window] $lengths]
     set estimate [format %.3g $estimate]
-    return [dict create step [expr {$estimate / $steps * $fraction}] stop [expr {$window * $estimate}] \
-        settle $settle periods $periods spread $spread]
+    return [dict create step [expr {$estimate / $steps * $fraction}] \
+        stop [expr {[dict get $lengths window] * $estimate}] \
+        settle [dict get $lengths settle] periods [dict get $lengths periods] spread $spread]
 }
 
 proc ::wobbit::rings::cpu_per_transient {values transients} {
@@ -597,14 +602,15 @@ proc ::wobbit::rings::cpu_per_transient {values transients} {
     return [format %.2f [expr {[dict get $values _cpu_seconds] / $transients}]]
 }
 
-# Scout runs, then the flavour sessions, their step study and one nominal
-# run of every other ring. Returns the sessions and what each measured.
+# Scout runs, then the flavour sessions, their step and window studies and
+# one nominal run of every other ring. Returns the sessions and what each measured.
 proc ::wobbit::rings::measure {facts interfaces build} {
     variable corner
     variable cells
     variable flavours
     variable stages
     variable scout
+    variable long
 
     # SCOUT RUNS
     set jobs {}
@@ -626,7 +632,8 @@ proc ::wobbit::rings::measure {facts interfaces build} {
         set cell_interface [dict get $interfaces $cell]
         set prefix ring_${cell}_$corner
         if {$cell in [dict values $flavours]} {
-            set runs [list offsets [list [plan_for $estimate] $offsets $stages 1] step [list [plan_for $estimate 0.5] {}]]
+            set runs [list offsets [list [plan_for $estimate] $offsets $stages 1] step [list [plan_for $estimate 0.5] {}] \
+                window [list [plan_for $estimate 1.0 $long] {}]]
         } else {
             set runs [list nominal [list [plan_for $estimate] {}]]
         }
@@ -650,12 +657,12 @@ proc ::wobbit::rings::measure {facts interfaces build} {
 
 # JUDGEMENTS
 
-# Change of the period between two maximum steps, as a share of the coarser
-# run's period, and whether it lies within RESOLUTION
-proc ::wobbit::rings::step_change {coarse fine resolution} {
+# Change of the period between two maximum steps, or two windows, as a share
+# of the first run's period, and whether it lies within RESOLUTION
+proc ::wobbit::rings::step_change {coarse fine resolution {study "step study"}} {
     foreach value [list $coarse $fine] {
         if {![::wobbit::char::is_number $value] || $value <= 0} {
-            error "step study: '$value' is not a period"
+            error "$study: '$value' is not a period"
         }
     }
     set change [expr {abs($fine - $coarse) / $coarse}]
@@ -861,6 +868,8 @@ proc ::wobbit::rings::main {arguments} {
     variable window
     variable settle
     variable periods
+    variable long
+    variable shortening
 
     set build [file join $root build]
     if {[catch {options $arguments $build} chosen]} {
@@ -910,6 +919,22 @@ proc ::wobbit::rings::main {arguments} {
     }
     lappend lines ""
 
+    # WINDOW STUDY
+    lappend lines "Window study, nominal period after [dict get $long settle] periods of settling over\
+ [dict get $long periods] periods in [dict get $long window] (bound [::wobbit::char::number $shortening] of T)" \
+        [format "%-9s %13s %13s %12s" ring "short ps" "long ps" "change / T"]
+    foreach {flavour cell} $flavours {
+        set short [dict get $measured $cell offsets r0 period]
+        set reference [dict get $measured $cell window r0 period]
+        lassign [step_change $reference $short $shortening "window study"] change pass
+        if {!$pass} {
+            set failed 1
+        }
+        lappend lines [format "%-9s %13.5f %13.5f %12.2e%s" $cell [expr {$short / $ps}] [expr {$reference / $ps}] \
+            $change [expr {$pass ? "" : "  MISS"}]]
+    }
+    lappend lines ""
+
     # PERIOD MODELS
     lappend lines "Period models: change of T in ps from the (0, 0) run, quadratic in dVtn and dVtp in mV" \
         [format "%-7s %-8s %11s %9s %9s %10s %10s %10s   %s" flavour ring "T ps" "A ps/mV" "B ps/mV" C D E "planning T, A, B"]
@@ -943,6 +968,24 @@ proc ::wobbit::rings::main {arguments} {
     }
     lappend lines ""
 
+    # MODEL FILE
+    set models_path [file join $build rings models_$corner.txt]
+    file delete $models_path
+    if {$failed} {
+        lappend lines "No model file is written, because a period model, the step study or the window study is outside its bound" ""
+    } else {
+        set written [dict create]
+        set plans [dict create]
+        dict for {flavour model} $models {
+            set cell [dict get $model cell]
+            dict set written $flavour [dict create cell $cell period [expr {[dict get $model nominal] / $ps}] \
+                coefficients [dict get $model coefficients]]
+            dict set plans $flavour [dict get $sessions $cell offsets plan]
+        }
+        ::wobbit::fit::write_models $models_path $corner $written $plans
+        lappend lines "Period models written to $models_path" ""
+    }
+
     # LIBRARY
     set sens [file join $build sens $corner.sens]
     lassign [library_lines $facts $interfaces $models $measured $sens $library] more library_failed
@@ -953,7 +996,7 @@ proc ::wobbit::rings::main {arguments} {
     puts "rings: wrote $path in [format %.0f [expr {([clock milliseconds] - $began) / 1000.0}]] s"
     set reasons {}
     if {$failed} {
-        lappend reasons "a period model or the step study is outside its bound"
+        lappend reasons "a period model, the step study or the window study is outside its bound"
     }
     if {$library_failed} {
         lappend reasons "a period from the library misses or a library check could not run"

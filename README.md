@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is measured per edge by three definitions, and the written one is chosen by how well its capacitor stands in for the real pin at every stage of the chain. The offset fit over planted dies, the die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
+This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is measured per edge by three definitions, and the written one is chosen by how well its capacitor stands in for the real pin at every stage of the chain. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. The die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,7 +13,26 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt and the pin capacitance of every input, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chain of `sta/chain.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. `bin/wobbit capacitance` drives every stage of the chain into the real next stage and into a capacitor of each candidate capacitance, reports the delay and transition errors, checks that the written definition is the one chosen and holds the written values to our own bound, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times the chain's paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chain of `sta/chain.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` drives every stage of the chain into the real next stage and into a capacitor of each candidate capacitance, reports the delay and transition errors, checks that the written definition is the one chosen and holds the written values to our own bound, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times the chain's paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
+
+## From measured periods to offsets
+
+A shuttle team that has measured the period of a NAND ring and of a NOR ring on each die gets each die's ΔVtn and ΔVtp as follows. The rings must be the ones that the models describe: five stages of `sky130_fd_sc_hd__nand2_2` driven on A with B tied to VPWR, and five stages of `sky130_fd_sc_hd__nor3_1` driven on A with B and C tied to VGND, at tt, 25 C and 1.8 V.
+
+1. After `bin/wobbit build` and `bin/wobbit sens`, `bin/wobbit rings` writes the period models once.
+2. The periods go into a csv with the header `die,nand_ps,nor_ps`, one die a line. Lines starting with `#` are passed over.
+
+   ```
+   # wafer 1, 25 C, 1.80 V
+   die,nand_ps,nor_ps
+   w1-d07,360.125,880.5
+   w1-d08,351.9,866.25
+   ```
+3. `bin/wobbit fit periods.csv` prints each die's offsets, its Gauss-Newton iterations and the condition number of the fit, and writes them to `build/fit/periods-offsets.csv` (`die,dvtn_mv,dvtp_mv,iterations,condition`).
+
+A garbled file (text where a number belongs, a missing or extra column, a die named twice, no header, an empty file) fails with its file and line and writes nothing. So does a die whose periods no offsets within ±60 mV explain, because the models were fitted there and are never extrapolated. The report also gives how far each offset moves when one period is 0.1 % too long at the nominal die. That is 2 to 3 mV on each axis (the figures and their run are under Offset fit in `doc/results.md`), so the periods must be known to a few hundredths of a percent for the fit to reach 1 mV.
+
+The models come from rings of the kit's transistor netlists without layout parasitics. Wiring capacitance on silicon lengthens both periods, and the fit reads that as a threshold shift, so a die's offsets are only as good as the match between the measured rings and the simulated ones.
 
 ## Tools it needs
 
@@ -25,7 +44,7 @@ Other commands: `bin/wobbit char CELL...` characterises some cells and merges ev
 | the sky130A kit in `$PDK_ROOT` | cell netlists, `libs.tech/combined` models, the tt Liberty header and cell interfaces |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the mapping, the sensitivities, the rings, the tests and signoff, checks `signoff/pending`, and prints it.
+`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the mapping, the sensitivities, the rings, the planted dies, the tests and signoff, checks `signoff/pending`, and prints it.
 
 ## Method
 
@@ -36,6 +55,8 @@ Other commands: `bin/wobbit char CELL...` characterises some cells and merges ev
 - Pin capacitance is written per edge as `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. Each edge is measured from the DC state before it, at the geometric middle of the grid, with the other inputs in the pin's first side state. Three definitions are measured: the charge that an ideal ramp source delivers over the full swing, divided by the swing (`full_swing`), the charge up to the input's 50 % crossing divided by the swing up to it (`half_swing`), and the capacitor into which a reference driver (inv_1, driven by a ramp at the geometric middle of its slew grid) has the same 50 % delay as into the pin (`reference_driver`, interpolated on a ladder of 129 capacitors from 0.25 to 64 fF).
 - The written definition is chosen without any delay table. Each driving stage of the chain is run in ngspice into the real next stage (with the rest of the chain behind it) and into a capacitor of each candidate's value, from the DC state, with a ramp at the middle point of the driver's slew index and an end load of 10 fF. A capacitor stands in for the pin only if it gives the driver's delay and also the transition that the driver hands on, because NLDM takes both from one value, so the candidate whose worst stage in either lies least far out is written. Our own bound holds the delay of every stage into the written value to 5 % or 2 ps, and a miss stands in `signoff/pending` as `miss:char:capacitance:CELL`.
 - A ring's period is predicted as five stages of rise plus fall delay from the driven pin's tables, at the input slews that reproduce themselves through the transition tables and with the pin's own capacitance for each edge as the load. The prediction must lie within 10 % of the ring's measured period, and no table is extrapolated.
+- A ring starts from alternate levels on its stage outputs, and its period is the mean of 4 periods at Vdd/2 on the output of stage 1 after 2 periods of settling, over a window of 8 periods of a short scout run with a maximum step of 1/1500 of that period. The rings command checks both choices on the NAND and NOR rings each time. Halving the step must move the period by less than 4e-5 of it, and 10 periods after 3 of settling in a window of 16 must give the same period within 1e-5 of it.
+- The offset fit is Gauss-Newton on both period models, with each residual taken relative to its measured period, started from the linear solve of the models' slopes. It stops when a step is below 1e-3 mV and refuses a die that takes more than 20 steps, a solution outside ±60 mV on either axis, and a period that is not a positive finite number. The synthetic dies are measured exactly as the models' offsets are, in ngspice sessions of the same rings and plan, each die's offsets added to the kit's `delvto` of every transistor and read back.
 - `max_capacitance` is the load at which the slower output transition reaches `default_max_transition` at the largest slew, read from the last slew row of the grid for the arc-state that reaches it first. The other arc-states may reach it far beyond the grid, as xnor2_1's positive-unate ones do.
 - Each cell is written to its own file, and the library is the merge of those files. The merge refuses files whose headers differ in any attribute, templates of one name whose variables or indexes differ, and a cell that two files hold.
 - A run that fails, prints an error, or leaves a measurement unset stops the build, which keeps the deck and log under `build/runs/`. Successful runs are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes.
