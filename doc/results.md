@@ -187,25 +187,29 @@ CPU of the offset sessions in that run, model loading included:
 
 ## Rings
 
-`bin/wobbit rings` builds a five-stage ring of each of the six cells, every stage wired as an inverter with its side inputs tied to the first side state of the driven pin, and starts it from a `.ic` on alternate nodes. The period is the mean of 10 periods at Vdd/2 on the output of stage 1 after 3 periods of settling, from crossings that ngspice interpolates between its points. A ring that stops, or whose periods spread by more than 0.1 %, fails its run, and a ring of four stages fails so (rings-2.4). A short scout run sets each ring's maximum step to 1/1500 of its period and its window to 16 periods, with gear and reltol 1e-5.
+`bin/wobbit rings` builds a five-stage ring of each of the six cells, every stage wired as an inverter with its side inputs tied to the first side state of the driven pin, and starts it from a `.ic` on alternate nodes. The period is the mean of 4 periods at Vdd/2 on the output of stage 1 after 2 periods of settling, from crossings that ngspice interpolates between its points. A ring that stops, or whose periods spread by more than 0.1 %, fails its run, and a ring of four stages fails so (rings-2.4). A short scout run sets each ring's maximum step to 1/1500 of its period and its window to 8 periods, with gear and reltol 1e-5. Before commit 0487a1c the rings measured 10 periods after 3 in a window of 16, and the figures of this section come from `.ci/run` on a clean clone of 0487a1c unless a run is named.
 
 | ring | stage | ties | period (ps) |
 |---|---|---|---|
-| inv_1 | A | | 264.29 |
-| nand2_2 | A | B=1 | 353.20 |
-| nor3_1 | A | B=0, C=0 | 870.82 |
-| a21oi_2 | A1 | A2=1, B1=0 | 645.95 |
-| xnor2_1 | A | B=0 | 1042.05 |
-| clkinv_8 | A | | 283.12 |
+| inv_1 | A | | 264.2872 |
+| nand2_2 | A | B=1 | 353.1990 |
+| nor3_1 | A | B=0, C=0 | 870.8215 |
+| a21oi_2 | A1 | A2=1, B1=0 | 645.9490 |
+| xnor2_1 | A | B=0 | 1042.0457 |
+| clkinv_8 | A | | 283.1220 |
 
-Halving the maximum step moves the NAND and NOR periods by 1.1e-5 of the period, a tenth of the bound below, and the command fails if it moves them by more than 4e-5.
+Halving the maximum step moves the NAND and NOR periods by 1.06e-5 and 1.09e-5 of the period, and the command fails if it moves them by more than 4e-5. The command also runs both rings at the kit's thresholds with 10 periods after 3 in a window of 16, and fails if the short window's period differs by more than 1e-5 of the period. It differed by 2.8e-7 (NAND, 353.19900 against 353.19910 ps) and by less than the last digit of `meas` (NOR).
+
+Before the window was shortened, a study outside CI ran both rings at (0, 0), (+21.3, −21.3), (−21.3, +21.3), (+60, 0) and (0, −60) mV with 1 or 2 periods of settling and 3 to 8 periods averaged, each in a window just long enough for its crossings. No period moved by more than 6.3e-7 of the period against 10 periods after 3 in 16, which is the resolution of the seven digits that `meas` prints. Its script was not committed. Halving the window halves the CPU of a ring transient, because the step is unchanged.
 
 The NAND (nand2_2) and NOR (nor3_1) rings are the fit's flavours. Each runs at the ten offsets of the sensitivities and the two check offsets in one ngspice session, with `delvto` read, altered and read back on every transistor of every stage. A quadratic with a cross term is fitted to the change of the period in ps:
 
 | flavour | T (ps) | ΔVtn (ps/mV) | ΔVtp (ps/mV) | ΔVtn² (ps/mV²) | ΔVtp² (ps/mV²) | ΔVtn ΔVtp (ps/mV²) |
 |---|---|---|---|---|---|---|
-| NAND | 353.199 | +0.3032 | −0.2852 | +3.12e-4 | +4.59e-4 | −1.43e-4 |
-| NOR | 870.822 | +0.6015 | −0.9300 | +4.15e-4 | +1.75e-3 | −2.91e-4 |
+| NAND | 353.1990 | +0.3032 | −0.2852 | +3.120e-4 | +4.585e-4 | −1.426e-4 |
+| NOR | 870.8215 | +0.6015 | −0.9300 | +4.145e-4 | +1.753e-3 | −2.913e-4 |
+
+The coefficients agree with those of the longer window (run of 313c491) in every digit shown there. Both models go to `build/rings/models_tt_025C_1v80.txt` with the ring plan they were fitted with, and the offset fit reads them from there.
 
 All 20 residuals of the two fits lie below half of 4e-4 of the period.
 
@@ -213,8 +217,8 @@ At the offsets it never saw, each model must reproduce the direct period within 
 
 | offset (mV) | NAND direct (ps) | NAND model (ps) | error / T | NOR direct (ps) | NOR model (ps) | error / T |
 |---|---|---|---|---|---|---|
-| (−45, +20) | 334.840 | 334.792 | −1.44e-4 | 827.099 | 826.956 | −1.73e-4 |
-| (+25, −50) | 376.553 | 376.562 | +2.25e-5 | 937.318 | 937.364 | +4.93e-5 |
+| (−45, +20) | 334.8397 | 334.7916 | −1.44e-4 | 827.0990 | 826.9555 | −1.74e-4 |
+| (+25, −50) | 376.5533 | 376.5616 | +2.22e-5 | 937.3177 | 937.3643 | +4.97e-5 |
 
 Both models pass. The composed model follows each stage's transition change into the next stage's delay, with the cell sensitivities interpolated to the ring's mean stage slews. In the run of 313c491 its load was the pin's single capacitance. Since b5d6d47 each edge takes the pin's capacitance for that edge, which moved the slopes in the fourth digit only, because the written rise and fall values differ by less than 1 %:
 
@@ -225,7 +229,7 @@ Both models pass. The composed model follows each stage's transition change into
 | NOR | ΔVtn | +0.6054 | +0.6056 | +0.6015 | 0.7 % |
 | NOR | ΔVtp | −1.0782 | −1.0792 | −0.9300 | 16.0 % |
 
-The ΔVtn slopes agree within 2 %, and the ΔVtp slopes do not, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list.
+The ΔVtn slopes agree within 2 %, and the ΔVtp slopes do not, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list. The run of 0487a1c gave the same composed and fitted slopes, with the NOR ΔVtn slopes 0.67 % apart.
 
 ### Periods from the library
 
@@ -242,7 +246,46 @@ Since b5d6d47 `bin/wobbit rings` also predicts each ring's period from the writt
 
 Every prediction lies within 0.4 of the bound. The stage slews the tables settle at are close to the rings' own mean stage transitions (30.31 and 22.26 ps against 30.37 and 23.46 ps measured in the NAND ring). The offset fit, which is not built yet, is to rest on the direct period models.
 
-Each ring session spends most of its CPU loading the models: 4.1 to 16.7 s per ring transient in that run, with 12 transients in each of the NAND and NOR sessions.
+In the run of b5d6d47 a ring session took 4.1 to 16.7 s of CPU per ring transient, model loading included, with 12 transients in each of the NAND and NOR sessions. In the run of 0487a1c, with half the window, it took 5.4 (NOR) and 6.8 s (NAND) in those sessions and 12.1 to 22.7 s in the one-transient sessions of the other rings, where the loading of the models (6 to 9 s) dominates. That CI run's timings lie above those of a run in the working tree the same day (NAND 5.67 and NOR 4.18 s), so they vary by about a third between runs.
+
+## Offset fit
+
+`bin/wobbit offsets` runs the NAND and NOR rings of the planted dies in `tests/cases/dies/planted.txt`, each die's ΔVtn and ΔVtp added to the kit's `delvto` of every transistor of every stage and read back, in the sessions and with the plan of the period models. Each flavour's dies run in two sessions, one a worker. The periods go to `build/fit/planted_tt_025C_1v80.csv`, and the fit reads them from there exactly as `bin/wobbit fit` reads a user's file. CI runs the 36 dies at every pair of ±1.3, ±11.3 and ±21.3 mV. The 100 dies at every pair of ±1.3, ±6.3, ±11.3, ±16.3 and ±21.3 mV ran with `bin/wobbit offsets --all` in the clean clone of 0487a1c after its `.ci/run`. Every die of both sets was recovered within 0.3 mV of its planted offsets on both axes, against the specification's 2 mV.
+
+Signed errors (fitted minus planted):
+
+| error (mV) | ΔVtn, 36 dies of CI | ΔVtp, 36 dies of CI | ΔVtn, 100 dies | ΔVtp, 100 dies |
+|---|---|---|---|---|
+| below −2 | 0 | 0 | 0 | 0 |
+| −2 to −0.5 | 0 | 0 | 0 | 0 |
+| −0.5 to −0.2 | 1 | 4 | 3 | 11 |
+| −0.2 to −0.1 | 5 | 6 | 14 | 19 |
+| −0.1 to 0 | 10 | 8 | 29 | 19 |
+| 0 to 0.1 | 13 | 8 | 38 | 22 |
+| 0.1 to 0.2 | 7 | 7 | 16 | 23 |
+| 0.2 to 0.5 | 0 | 3 | 0 | 6 |
+| 0.5 to 2 | 0 | 0 | 0 | 0 |
+| above 2 | 0 | 0 | 0 | 0 |
+
+The worst die on both axes, in both sets, is die100 at (+21.3, +21.3) mV, fitted at (+21.069, +21.007) mV, −0.231 mV off on ΔVtn and −0.293 mV on ΔVtp. The errors are not random. They grow along the diagonal, positive at (−21.3, −21.3) (+0.177 and +0.235 mV) and negative at (+21.3, +21.3). That fits an error of the quadratic period models, which were fitted on the axes and at (+60, +60) mV only. Near die100 the NOR model is 1.27e-4 of T off (the re-run below), and a period error of 1e-4 of T moves an offset by about 0.3 mV through the fit. The condition number of the relative Jacobian lies between 7.98 and 8.60 over all dies, and Gauss-Newton took 2 or 3 steps from the linear solve.
+
+As a second simulation, the rings of the worst die ran again at its fitted offsets. Both periods must agree with the die's own within 4e-4 of the period, the bound that the period models are held to:
+
+| ring | die100 (ps) | re-run at the fitted offsets (ps) | error / T |
+|---|---|---|---|
+| NAND | 353.8738 | 353.8800 | +1.77e-5 |
+| NOR | 864.7880 | 864.8978 | +1.27e-4 |
+
+How far each offset moves when one measured period is 0.1 % too long, at the nominal die, is the precision that a user's periods need:
+
+| period 0.1 % too long | ΔVtn moves (mV) | ΔVtp moves (mV) |
+|---|---|---|
+| NAND | +2.966 | +1.928 |
+| NOR | −2.251 | −2.381 |
+
+The offsets step took 215 s of wall time on two cores in that run, against its limit of 5 minutes, and a run in the working tree the same day took 155 s. Its four die sessions took 6.2 to 6.35 s (NAND) and 4.5 s (NOR) of CPU per ring transient, model loading included, and the two re-runs of one transient each 14.1 and 11.2 s. `bin/wobbit offsets --all` took 451 s on the same two cores, at 5.1 to 5.2 s (NAND) and 3.4 to 3.5 s (NOR) of CPU per ring transient, and its histogram, worst die, condition numbers and re-run came out as above.
+
+The whole `.ci/run` of 0487a1c took 2500 s, about 42 minutes: build 1220 s, capacitance 45 s, paths 93 s, mapping 1 s, sensitivities 321 s, rings 195 s, offsets 215 s, tests 351 s (694 passed, 0 failed) and signoff 59 s. It ended in `SIGNOFF PASS wobbit: 6 passed`, and the pending check passed with 21 rows. That is over the 30 minutes we hold CI to, and stands as `miss:ci:wall_time`.
 
 ## Pin capacitance
 
