@@ -195,6 +195,14 @@ test fit-3.11 {models that do not separate the axes are refused} -body {
     failure {::wobbit::fit::offsets {NAND {period 400.0 coefficients {0.4 -0.2 0 0 0}} NOR {period 800.0 coefficients {0.8 -0.4 0 0 0}}} {NAND 401 NOR 802}}
 } -result {the period models do not separate dVtn from dVtp}
 
+test fit-3.12 {a fit that needs exactly its iteration limit converges, and one step fewer refuses it} -body {
+    set models [models]
+    set periods [periods_at $models 21.3 -21.3]
+    set steps [dict get [::wobbit::fit::offsets $models $periods] iterations]
+    list $steps [dict get [::wobbit::fit::offsets $models $periods $steps] iterations] \
+        [catch {::wobbit::fit::offsets $models $periods [expr {$steps - 1}]}]
+} -result {3 3 1}
+
 # RECOVERY
 
 test fit-4.1 {a die just inside 2 mV passes and just past fails, each axis and sign} -body {

@@ -121,7 +121,6 @@ proc ::wobbit::fit::residuals {coefficients changes {wanted ""}} {
     }]
 }
 
-
 # PERIOD MODELS
 
 # Period in ps of a model {cell period coefficients ...} at (N, P) mV, where
