@@ -203,6 +203,15 @@ test fit-3.12 {a fit that needs exactly its iteration limit converges, and one s
         [catch {::wobbit::fit::offsets $models $periods [expr {$steps - 1}]}]
 } -result {3 3 1}
 
+test fit-3.13 {a step just under the stopping size ends the fit, and one just over it does not} -body {
+    set models [models]
+    set periods [periods_at $models 21.3 -21.3]
+    set second [lindex [dict get [::wobbit::fit::offsets $models $periods] steps] 1]
+    list [expr {$second >= 1e-3}] \
+        [dict get [::wobbit::fit::offsets $models $periods 20 [expr {$second * 1.001}]] iterations] \
+        [dict get [::wobbit::fit::offsets $models $periods 20 [expr {$second * 0.999}]] iterations]
+} -result {1 2 3}
+
 # RECOVERY
 
 test fit-4.1 {a die just inside 2 mV passes and just past fails, each axis and sign} -body {

@@ -389,4 +389,10 @@ test spice-9.3 {rows of the right count, and a missing file fails} -body {
         [catch {::wobbit::spice::table_rows [file join $tables no_such_table.txt] 3}]
 } -result {{{3 {a 1 2}} {4 {b 3 4}}} 1}
 
+test spice-9.4 {plain decimals are numbers, and Inf, NaN, hexadecimal, overflow and fragments are not} -body {
+    lmap value {1 -1.5 +2 .5 3. 1e-3 1.5E+02 1e308 1e309 Inf NaN 0x10 1e 1.2.3 {} { 1} 1,5} {
+        ::wobbit::spice::is_decimal $value
+    }
+} -result {1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0}
+
 }

@@ -11,7 +11,6 @@ namespace eval ::wobbit::fit {
     variable range 60                     ;# mV, offsets the period models were fitted over
     variable header die,nand_ps,nor_ps
     variable model_fields {flavour cell corner step_s stop_s settle periods period_ps A B C D E}
-    variable decimal {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 # The five terms of the quadratic at one offset
@@ -218,28 +217,34 @@ proc ::wobbit::fit::linear_start {models periods} {
 
 # dVtn and dVtp in mV that explain the measured PERIODS {flavour ps ...}
 # through MODELS, by Gauss-Newton from the linear solve. Returns a dict of
-# dvtn, dvtp, iterations, condition (of the relative Jacobian at the
-# solution) and start. A solution outside the models' range, no convergence
-# and a period that is not a positive number raise an error.
-proc ::wobbit::fit::offsets {models periods {limit ""}} {
+# dvtn, dvtp, iterations, steps (the size of each step in mV), condition
+# (of the relative Jacobian at the solution) and start. A solution outside
+# the models' range, no convergence and a period that is not a positive
+# number raise an error.
+proc ::wobbit::fit::offsets {models periods {limit ""} {small ""}} {
     variable iterations
     variable tolerance
     variable range
     if {$limit eq ""} {
         set limit $iterations
     }
+    if {$small eq ""} {
+        set small $tolerance
+    }
     set start [linear_start $models $periods]
     lassign $start n p
     set converged 0
+    set steps {}
     for {set count 1} {$count <= $limit} {incr count} {
         lassign [relative_system $models $periods $n $p] rows residuals
         lassign [least_squares $rows [lmap residual $residuals {expr {-$residual}}]] step_n step_p
         set n [expr {$n + $step_n}]
         set p [expr {$p + $step_p}]
+        lappend steps [expr {max(abs($step_n), abs($step_p))}]
         if {!(abs($n) < Inf && abs($p) < Inf)} {
             error "the iterations run away from the linear solve ([format {%.4f, %.4f} {*}$start]) mV"
         }
-        if {max(abs($step_n), abs($step_p)) < $tolerance} {
+        if {[lindex $steps end] < $small} {
             set converged 1
             break
         }
@@ -253,7 +258,7 @@ proc ::wobbit::fit::offsets {models periods {limit ""}} {
             $n $p $range]
     }
     lassign [relative_system $models $periods $n $p] rows
-    return [dict create dvtn $n dvtp $p iterations $count condition [condition $rows] start $start]
+    return [dict create dvtn $n dvtp $p iterations $count steps $steps condition [condition $rows] start $start]
 }
 
 # How far dVtn and dVtp move when one measured period is SHARE too long, at
@@ -273,7 +278,7 @@ proc ::wobbit::fit::period_error_moves {models {share 1e-3}} {
 # BOUND
 proc ::wobbit::fit::recovery {planted fitted bound} {
     foreach pair [list $planted $fitted] {
-        if {[llength $pair] != 2 || ![is_decimal [lindex $pair 0]] || ![is_decimal [lindex $pair 1]]} {
+        if {[llength $pair] != 2 || ![::wobbit::spice::is_decimal [lindex $pair 0]] || ![::wobbit::spice::is_decimal [lindex $pair 1]]} {
             error "offsets '$planted' and '$fitted' cannot be compared"
         }
     }
@@ -328,7 +333,7 @@ proc ::wobbit::fit::read_models {path corner} {
             error "$path line $number: corner $given, not $corner"
         }
         foreach name [lrange $model_fields 3 end] value [lrange $fields 3 end] {
-            if {![is_decimal $value]} {
+            if {![::wobbit::spice::is_decimal $value]} {
                 error "$path line $number: $name '$value' is not a number"
             }
         }
@@ -350,13 +355,6 @@ proc ::wobbit::fit::read_models {path corner} {
         }
     }
     return [dict create {*}[concat {*}[lmap flavour $flavours {list $flavour [dict get $models $flavour]}]]]
-}
-
-# A plain decimal number. Tcl also takes Inf, NaN and hexadecimal as
-# doubles, so the form is matched first.
-proc ::wobbit::fit::is_decimal {value} {
-    variable decimal
-    return [expr {[regexp $decimal $value] && abs(double($value)) < Inf}]
 }
 
 # PERIODS FILE
@@ -402,7 +400,7 @@ proc ::wobbit::fit::read_periods {path} {
             error "$path line $number: die $die is given twice, first on line [dict get $lines $die]"
         }
         foreach name {nand_ps nor_ps} value [list $nand $nor] {
-            if {![is_decimal $value]} {
+            if {![::wobbit::spice::is_decimal $value]} {
                 error "$path line $number: $name '$value' is not a number"
             }
         }

@@ -35,7 +35,7 @@ proc ::wobbit::offsets::read_dies {path subset} {
         }
         dict set seen $die $number
         foreach value [list $n $p] {
-            if {![::wobbit::fit::is_decimal $value]} {
+            if {![::wobbit::spice::is_decimal $value]} {
                 error "$path line $number: '$value' is not an offset in mV"
             }
         }
@@ -291,7 +291,11 @@ proc ::wobbit::offsets::main {arguments} {
         "Periods of the planted dies of subset $subset from bin/wobbit offsets, written by that command"
 
     # FIT
-    set fitted [fit_dies $models $csv]
+    if {[catch {fit_dies $models $csv} fitted]} {
+        puts "offsets: FAILED, the fit refuses planted dies"
+        puts $fitted
+        return 1
+    }
     write_offsets [file join $build fit planted_$corner$suffix-offsets.csv] $fitted
     set entries [recoveries $dies $fitted $bound]
     set failed [expr {[llength [lsearch -all -exact [lmap entry $entries {dict get $entry pass}] 0]] > 0}]

@@ -1,10 +1,10 @@
+package require wobbit::spice
 package require wobbit::report
 
 namespace eval ::wobbit::reference {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable header cell,arc,timing_type,table,index,own_ps,kit_ps
     variable edges {-50 -25 -10 -5 0 5 10 25 50}   ;# histogram bin edges in %
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 # READING
@@ -13,7 +13,6 @@ namespace eval ::wobbit::reference {
 # its size (magnitude) and its line. SOURCE names the file in messages.
 proc ::wobbit::reference::parse {text source} {
     variable header
-    variable number
     set text [string map {\r\n \n} $text]
     regsub {\n$} $text {} text
     if {$text eq ""} {
@@ -39,8 +38,7 @@ proc ::wobbit::reference::parse {text source} {
             }
         }
         foreach {name value} [list own_ps $own kit_ps $kit] {
-            # Tcl takes Inf, NaN and hexadecimal as doubles, so match plain decimals first.
-            if {![regexp $number $value] || !(abs(double($value)) < Inf)} {
+            if {![::wobbit::spice::is_decimal $value]} {
                 error "$source line $line_number: $name '$value' is not a finite number"
             }
         }

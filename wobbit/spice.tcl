@@ -169,6 +169,13 @@ proc ::wobbit::spice::read_text {path} {
     return $text
 }
 
+# A plain decimal number in a text file. Tcl also takes Inf, NaN and
+# hexadecimal as doubles, so the form is matched first.
+proc ::wobbit::spice::is_decimal {value} {
+    return [expr {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
+                  && abs(double($value)) < Inf}]
+}
+
 # Rows of a text table as {line fields}, each row COUNT fields separated by
 # white space. Blank lines and lines starting with # are passed over.
 proc ::wobbit::spice::table_rows {path count} {
