@@ -19,6 +19,7 @@ foreach {name file} {
     wobbit::pincap    pincap.tcl
     wobbit::stages    stages.tcl
     wobbit::offsets   offsets.tcl
+    wobbit::chain     chain.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

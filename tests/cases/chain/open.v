@@ -1,0 +1,9 @@
+// Pin B of s2 has no net.
+module small (a, z);
+  input a;
+  output z;
+  wire x;
+
+  sky130_fd_sc_hd__inv_1 s1 (.A(a), .Y(x));
+  sky130_fd_sc_hd__nand2_2 s2 (.A(x), .Y(z));
+endmodule
