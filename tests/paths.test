@@ -12,15 +12,27 @@ namespace eval ::paths_test {
     variable slew 0.282311                 ;# inv_1's middle slew index
     variable load 0.01
     variable cases [file join $::wobbit_root tests cases paths]
+    variable kit_library [::wobbit::header::kit_library $corner]
 }
 
 proc ::paths_test::facts {} {
-    variable corner
+    variable kit_library
     variable facts
     if {![info exists facts]} {
-        set facts [lindex [::wobbit::build::kit $corner] 1]
+        set facts [::wobbit::header::facts [::wobbit::paths::kit $kit_library]]
     }
     return $facts
+}
+
+# The chain of sta/NAME.v as the reader returns it
+proc ::paths_test::chain {name} {
+    variable kit_library
+    variable chains
+    if {![info exists chains] || ![dict exists $chains $name]} {
+        dict set chains $name [::wobbit::chain::read_netlist [file join $::wobbit_root sta $name.v] \
+            [::wobbit::paths::kit $kit_library]]
+    }
+    return [dict get $chains $name]
 }
 
 # The rise path deck of our library at the middle slew and 10 fF, and its
@@ -35,10 +47,10 @@ proc ::paths_test::written {} {
         file delete -force $folder
         file mkdir $folder
         ::wobbit::spice::write_text [file join $folder stubs.sp] \
-            [::wobbit::paths::stubs [::wobbit::char::kit_netlist] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
-                sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__clkinv_8}]
+            [::wobbit::paths::stubs [::wobbit::char::kit_netlist] [::wobbit::paths::chain_cells [chain chain]]]
         ::wobbit::spice::write_text [file join $folder models.sp] "* replaced\n"
-        set paths [::wobbit::paths::run_sta $library $folder [list $slew] [list $load]]
+        set paths [::wobbit::paths::run_sta $library $folder [list $slew] [list $load] \
+            [file join $::wobbit_root sta chain.v] [chain chain]]
         set written [list [::wobbit::spice::read_text [file join $folder path_0_0_rise_1.sp]] \
             [dict get $paths {rise 0 0} arrival]]
     }
@@ -47,7 +59,7 @@ proc ::paths_test::written {} {
 
 proc ::paths_test::prepared {} {
     variable load
-    return [lindex [::wobbit::paths::prepare [lindex [written] 0] [facts] $load] 0]
+    return [lindex [::wobbit::paths::prepare [lindex [written] 0] [facts] $load [chain chain]] 0]
 }
 
 # A fixed input without its leading lines of # notes
@@ -62,12 +74,22 @@ proc ::paths_test::case {name} {
 
 # The fixed rise deck of tests/cases/paths prepared with FACTS
 proc ::paths_test::fixed {facts} {
-    return [::wobbit::paths::prepare [case path_0_0_rise_1.sp] $facts 0.01]
+    return [::wobbit::paths::prepare [case path_0_0_rise_1.sp] $facts 0.01 [chain chain]]
 }
 
 # What prepare says of the fixed rise deck after MAP, "ok" or its error
 proc ::paths_test::reshaped {map} {
-    if {[catch {::wobbit::paths::prepare [string map $map [case path_0_0_rise_1.sp]] [facts] 0.01} message]} {
+    if {[catch {::wobbit::paths::prepare [string map $map [case path_0_0_rise_1.sp]] [facts] 0.01 [chain chain]} message]} {
+        return $message
+    }
+    return ok
+}
+
+# What prepare says of the fixed chain_b fall deck after MAP, read as a
+# deck of CHAIN, "ok" or its error
+proc ::paths_test::reshaped_b {map {chain chain_b}} {
+    if {[catch {::wobbit::paths::prepare [string map $map [case chain_b_path_0_0_fall_1.sp]] [facts] 0.001 \
+            [chain $chain]} message]} {
         return $message
     }
     return ok
@@ -93,7 +115,7 @@ proc ::paths_test::stage {instance cell edge sta direct} {
 
 # What check_deck says of DECK, "ok" or its error
 proc ::paths_test::checked {deck load} {
-    if {[catch {::wobbit::paths::check_deck $deck [facts] $load} message]} {
+    if {[catch {::wobbit::paths::check_deck $deck [facts] $load out} message]} {
         return $message
     }
     return ok
@@ -222,12 +244,12 @@ test paths-2.6 {a garbled, cut or missing path deck fails} -body {
     set results {}
     foreach garbled [list "* something else\n[join [lrange [split $text \n] 1 end] \n]" \
             [regsub -line {^\.tran .*$} $text {}] [regsub -line {^\+[0-9.]+e-1\d 1\.800e\+00$} $text {}]] {
-        catch {::wobbit::paths::prepare $garbled [::paths_test::facts] 0.01} message
+        catch {::wobbit::paths::prepare $garbled [::paths_test::facts] 0.01 [::paths_test::chain chain]} message
         lappend results $message
     }
     catch {::wobbit::spice::read_text [file join $::paths_test::folder nokit.sp]} message
     lappend results [string match "couldn't open*" $message]
-} -match glob -result {{not a path deck of the chain: '* something else'} {the path deck has 0 tran lines, not 1} {the path deck's input source is not a single rise ramp from 0 V or 1.8 V: *} 1}
+} -match glob -result {{not a path deck of chain: '* something else'} {the path deck has 0 tran lines, not 1} {the path deck's input source is not a single rise ramp from 0 V or 1.8 V: *} 1}
 
 test paths-2.7 {a run that leaves the output measurement unset fails} -body {
     set deck [regsub -line {^tran (\S+) \S+ 0 (\S+)$} [::paths_test::prepared] {tran \1 2e-10 0 \2}]
@@ -247,7 +269,7 @@ test paths-2.8 {every stage input and out is measured at the output threshold of
         [lsearch -all -inline -glob [split $deck \n] "meas tran cross_*"] [lrange $measures 0 2]
 } -result {rise rise {{u1 sky130_fd_sc_hd__inv_1 u1/A>u2/A rise>fall} {u2 sky130_fd_sc_hd__nand2_2 u2/A>u3/A fall>rise} {u3 sky130_fd_sc_hd__nor3_1 u3/A>u4/A1 rise>fall} {u4 sky130_fd_sc_hd__a21oi_2 u4/A1>u5/A fall>rise} {u5 sky130_fd_sc_hd__xnor2_1 u5/A>u6/A rise>fall} {u6 sky130_fd_sc_hd__clkinv_8 u6/A>out fall>rise}} {{meas tran cross_in when v(in)=1.08 rise=1} {meas tran cross_u1_a when v(u1/A)=1.08 rise=1} {meas tran cross_u2_a when v(u2/A)=0.72 fall=1} {meas tran cross_u3_a when v(u3/A)=1.08 rise=1} {meas tran cross_u4_a1 when v(u4/A1)=0.72 fall=1} {meas tran cross_u5_a when v(u5/A)=1.08 rise=1} {meas tran cross_u6_a when v(u6/A)=0.72 fall=1} {meas tran cross_out when v(out)=1.08 rise=1}} {path_delay stage1_delay cross_in}}
 
-test paths-2.9 {a deck whose stages are missing, out of order, broken or not inverting fails} -body {
+test paths-2.9 {a deck whose stages are missing, out of order, broken or ending on the wrong edge fails} -body {
     list [::paths_test::reshaped {} ] \
         [::paths_test::reshaped {"xstage4 u3/A u3/Y u4/A1 stage4\n" {}}] \
         [::paths_test::reshaped {"xstage3 u2/A u2/Y u3/A stage3\nxstage4 u3/A u3/Y u4/A1 stage4"
@@ -258,7 +280,54 @@ test paths-2.9 {a deck whose stages are missing, out of order, broken or not inv
         [::paths_test::reshaped {"xu3 u3/A" "xu3b u3/A u3/B u3/C u3/VGND u3/VNB u3/VPB u3/VPWR u3/Y sky130_fd_sc_hd__nor3_1\nxu3 u3/A"}] \
         [::paths_test::reshaped {"xu5 u5/A u5/B" "xu5 u5/B u5/A"}] \
         [::paths_test::reshaped {"* Path from in ^ to out ^" "* Path from in ^ to out v"}]
-} -result {ok {the path deck's stage 4 is 'xstage5 u4/A1 u4/Y u5/A stage5'} {the path deck's stage 3 is 'xstage4 u3/A u3/Y u4/A1 stage4'} {the path deck's xstage5 starts at u4/A2, not at u4/A1} {the path deck's xstage1 is not a stub from in: 'xstage1 in u0/Y u1/A stage1'} {the path deck's last stage ends at u7/A, not at out} {the path deck's stage4 does not hold exactly one kit cell} {sky130_fd_sc_hd__xnor2_1 in the path deck's stage6 does not have u5/A on its port A} {the path deck's 6 inverting stages turn in rise into rise at out, not fall}}
+} -result {ok {the path deck's stage 4 is 'xstage5 u4/A1 u4/Y u5/A stage5'} {the path deck's stage 3 is 'xstage4 u3/A u3/Y u4/A1 stage4'} {the path deck's xstage5 starts at u4/A2, not at u4/A1} {the path deck's xstage1 is not a stub from in: 'xstage1 in u0/Y u1/A stage1'} {the path deck's last stage ends at u7/A, not at out} {the path deck's stage4 holds xu3b (sky130_fd_sc_hd__nor3_1), which is no side load of chain on n3} {sky130_fd_sc_hd__xnor2_1 in the path deck's stage6 does not have u5/A on its port A} {the path deck's 6 stages turn rise at in into rise at out, not fall}}
+
+# The fixed chain_b deck, stage3 of which holds u2 and the side load u7:
+#   xu7 u7/A u7/B u7/VGND u7/VNB u7/VPB u7/VPWR u7/Y sky130_fd_sc_hd__nand2_2
+#   v6 u7/B 0 1.800
+#   R2 u2/Y u7/A 1.000e-04
+test paths-2.10 {a chain_b deck follows at the positive unate u2 and keeps the side load u7} -body {
+    lassign [::wobbit::paths::prepare [::paths_test::case chain_b_path_0_0_fall_1.sp] [::paths_test::facts] 0.001 \
+        [::paths_test::chain chain_b]] deck in_edge out_edge stages measures
+    list $in_edge $out_edge \
+        [lmap stage $stages {format "%s %s>%s %s>%s" [dict get $stage instance] \
+            [dict get $stage pin] [dict get $stage next] [dict get $stage input_edge] [dict get $stage edge]}] \
+        [lsearch -all -inline -glob [split $deck \n] "xu7 *"] [lsearch -all -inline -glob [split $deck \n] "R2 *"] \
+        [::paths_test::checked $deck 0.001] [lrange $measures 2 end]
+} -result {rise fall {{u1 u1/A>u2/A rise>fall} {u2 u2/A>u3/C fall>fall} {u3 u3/C>u4/B fall>rise} {u4 u4/B>u5/A rise>fall} {u5 u5/A>u6/A2 fall>rise} {u6 u6/A2>out rise>fall}} {{xu7 u7/A u7/B u7/VGND u7/VNB u7/VPB u7/VPWR u7/Y sky130_fd_sc_hd__nand2_2}} {{R2 u2/Y u7/A 1}} ok {cross_in cross_u1_a cross_u2_a cross_u3_c cross_u4_b cross_u5_a cross_u6_a2 cross_out}}
+
+test paths-2.11 {a side load other than the netlist's u7 on n2, or one that is missing or drives a node, is refused} -body {
+    set u7 "xu7 u7/A u7/B u7/VGND u7/VNB u7/VPB u7/VPWR u7/Y sky130_fd_sc_hd__nand2_2"
+    list [::paths_test::reshaped_b {xu7 xu8 u7/ u8/}] \
+        [::paths_test::reshaped_b {"u7/Y sky130_fd_sc_hd__nand2_2" "u7/Y sky130_fd_sc_hd__nand2_1"}] \
+        [::paths_test::reshaped_b [list "u3/Y sky130_fd_sc_hd__nor3_1" "u3/Y sky130_fd_sc_hd__nor3_1\n$u7"]] \
+        [::paths_test::reshaped_b [list "$u7\n" ""]] \
+        [::paths_test::reshaped_b {"xu7 u7/A u7/B" "xu7 u7/B u7/A"}] \
+        [::paths_test::reshaped_b {"R2 u2/Y u7/A 1.000e-04\n" ""}] \
+        [::paths_test::reshaped_b {"R2 u2/Y u7/A 1.000e-04" "R2 u2/Y u7/A 1.000e-04\nR3 u7/Y u3/C 1.000e-04"}]
+} -result {{the path deck's stage3 holds xu8 (sky130_fd_sc_hd__nand2_2), which is no side load of chain_b on n2} {the path deck's stage3 holds the side load xu7 as sky130_fd_sc_hd__nand2_1, where chain_b has sky130_fd_sc_hd__nand2_2} {the path deck's stage4 holds xu7 (sky130_fd_sc_hd__nand2_2), which is no side load of chain_b on n3} {the path deck's stage3 lacks the side load u7 of n2} {sky130_fd_sc_hd__nand2_2 in the path deck's stage3 does not have u7/A on its port A} {the path deck's stage3 has no resistor from u2/Y to the side load's u7/A} {the side load's u7/Y is on 1 more lines of the path deck's stage3, where it must drive nothing}}
+
+test paths-2.12 {a tie a millivolt off its rail or without its source, a wrong title edge or the other chain's netlist is refused} -body {
+    list [::paths_test::reshaped_b {"v6 u7/B 0 1.800" "v6 u7/B 0 1.799"}] \
+        [::paths_test::reshaped_b {"v6 u7/B 0 1.800" "v6 u7/B 0 1.800000"}] \
+        [::paths_test::reshaped_b {"v6 u7/B 0 1.800\n" ""}] \
+        [::paths_test::reshaped_b {"v1 u2/B 0 1.800" "v1 u2/B 0 0.000"}] \
+        [::paths_test::reshaped_b {"v2 u6/B1 0 0.000" "v2 u6/B1 0 0.001"}] \
+        [::paths_test::reshaped_b {"* Path from in ^ to out v" "* Path from in ^ to out ^"}] \
+        [::paths_test::reshaped_b {} chain] \
+        [::paths_test::reshaped {"xstage7 u6/A u6/Y out stage7" "xstage7 u6/A u6/Y u7/A stage7\nxstage8 u7/A u7/Y out stage8"
+            "* Stage subckts\n***************\n" "* Stage subckts\n***************\n.subckt stage8 u7/A u7/Y out\n.ends\n"}] \
+        [::paths_test::reshaped_b {"xstage7 u6/A2 u6/Y out stage7\n" ""}]
+} -result {{the path deck's stage3 holds u7/B at 1.799 V, not at its VPWR of 1.800 V} ok {the path deck's stage3 has no source on u7/B} {the path deck's stage3 holds u2/B at 0.000 V, not at its VPWR of 1.800 V} {the path deck's stage7 holds u6/B1 at 0.001 V, not at its VGND of 0.000 V} {the path deck's 6 stages turn rise at in into fall at out, not rise} {the path deck's stage3 holds u2 as sky130_fd_sc_hd__xnor2_1, where chain has sky130_fd_sc_hd__nand2_2} {the path deck's xstage8 holds u7, but chain has only 6 stages} {the path deck has 5 cells, where chain_b has 6 stages}}
+
+test paths-2.13 {a stage on another pin, a missing subcircuit, a doubled cell or a cell wired off its own nodes fails} -body {
+    list [::paths_test::reshaped {"xstage4 u3/A u3/Y u4/A1 stage4" "xstage4 u3/A u3/Y u4/A2 stage4"
+            "xstage5 u4/A1 u4/Y" "xstage5 u4/A2 u4/Y"}] \
+        [::paths_test::reshaped {".subckt stage3 " ".subckt stage3b "}] \
+        [::paths_test::reshaped {"xu3 u3/A" "xu3 u3/A u3/B u3/C u3/VGND u3/VNB u3/VPB u3/VPWR u3/Y sky130_fd_sc_hd__nor3_1\nxu3 u3/A"}] \
+        [::paths_test::reshaped {"xu3 u3/A u3/B u3/C" "xu3 u3/A u3/B"}] \
+        [::paths_test::reshaped {"xu3 u3/A u3/B u3/C u3/VGND" "xu3 u3/A u3/B u3/C u3/VNB"}]
+} -result {{the path deck's xstage5 runs through u4/A2, where stage 4 of chain is u4/A1} {the path deck has no subcircuit stage3} {the path deck's stage4 holds 2 cells xu3, not 1} {sky130_fd_sc_hd__nor3_1 in the path deck's stage4 has 7 nodes for 8 ports} {sky130_fd_sc_hd__nor3_1 in the path deck's stage4 has u3/VNB on its port VGND, not u3/VGND}}
 
 # ONE PATH STAGE BY STAGE
 
@@ -380,5 +449,79 @@ test paths-4.7 {a path whose stages differ from the first path's fails the repor
         $stages {time_unit 1e-9} {0.1} {0.01}]
     ::wobbit::paths::table_lines "two paths" $entries
 } -returnCodes error -result {a path has the stages '{u2 sky130_fd_sc_hd__nand2_2} {u1 sky130_fd_sc_hd__inv_1}', not those of the first path '{u1 sky130_fd_sc_hd__inv_1} {u2 sky130_fd_sc_hd__nand2_2}'}
+
+
+# A path of 1 ns in ngspice at an arrival of 1.0959 ns is +9.59 %, and 4 ps
+# later +9.99 %
+test paths-4.8 {the margin sets every arrival 4 ps later, just inside and just past 10 % on both signs} -body {
+    set results {}
+    foreach arrival {1.0959 1.0961 0.8961 0.8959} {
+        set key [list [expr {$arrival > 1 ? "rise" : "fall"}] 0 0]
+        set entries [::wobbit::paths::compare [dict create $key $arrival] [dict create $key 1e-9] \
+            [dict create $key [list [::paths_test::stage u4 a21oi_2 rise 0.1 0.1]]] {time_unit 1e-9} {0.1} {0.01}]
+        lappend results [::wobbit::paths::margin_line [::paths_test::chain chain] $entries 1e-9]
+    }
+    set results
+} -result [list \
+    "  margin: with u4 (a21oi_2) 4 ps slower on every path, worst rise at 0.1 ns and 0.01 pF, +9.99 %, 0 of 1 paths past 10 %" \
+    "  margin: with u4 (a21oi_2) 4 ps slower on every path, worst rise at 0.1 ns and 0.01 pF, +10.01 %, 1 of 1 paths past 10 %" \
+    "  margin: with u4 (a21oi_2) 4 ps slower on every path, worst fall at 0.1 ns and 0.01 pF, -9.99 %, 0 of 1 paths past 10 %" \
+    "  margin: with u4 (a21oi_2) 4 ps slower on every path, worst fall at 0.1 ns and 0.01 pF, -10.01 %, 1 of 1 paths past 10 %"]
+
+test paths-4.9 {a chain without its a21oi_2 stage, or with two, has no margin} -body {
+    set chain [::paths_test::chain chain]
+    set stages [dict get $chain stages]
+    set entries [::wobbit::paths::compare {{rise 0 0} 1.0} {{rise 0 0} 1e-9} \
+        [dict create {rise 0 0} [list [::paths_test::stage u4 a21oi_2 rise 0.1 0.1]]] {time_unit 1e-9} {0.1} {0.01}]
+    lmap changed [list [lreplace $stages 3 3] [linsert $stages 0 [lindex $stages 3]]] {
+        catch {::wobbit::paths::margin_line [dict replace $chain stages $changed] $entries 1e-9} message
+        set message
+    }
+} -result {{chain has 0 a21oi_2 stages, not 1} {chain has 2 a21oi_2 stages, not 1}}
+
+# The fixed rise path of chain, at 0.01 ns and 10 fF, under two chain names.
+# ARRIVALS sets another arrival at out by chain name.
+proc ::paths_test::judged {arrivals {outputs ""}} {
+    set path [dict get [::wobbit::paths::arrivals [case sta_0_0.txt] 2] {rise 0 0}]
+    set key {rise 0 1}
+    set chains [dict create chain [chain chain] copy [chain chain]]
+    set results [dict create]
+    foreach name [dict keys $chains] {
+        if {[dict exists $arrivals $name]} {
+            dict set path arrival [dict get $arrivals $name]
+        }
+        set entry [dict create paths [dict create $key $path] stages [dict create $key [lindex [fixed [facts]] 3]] \
+            decks [dict create $key path_fixed]]
+        dict set results $name [dict create ours $entry kit $entry]
+    }
+    if {$outputs eq ""} {
+        set outputs [dict create path_fixed [::wobbit::spice::log_values [case ngspice_0_0_rise.log]]]
+    }
+    return [::wobbit::paths::judge $chains $results $outputs [facts] {0.01}]
+}
+
+# 0.360895 ns against 0.3457438 ns is +4.38 %, and 4 ps later +5.54 %. At
+# 0.3804 ns the copy lies +10.02 % out.
+test paths-4.10 {the report holds a section and a margin per chain, and a miss in either chain counts} -body {
+    set results {}
+    foreach arrivals {{} {copy 0.3804}} {
+        lassign [::paths_test::judged $arrivals] lines misses entries
+        lappend results $misses [dict keys $entries] [lmap {name list} $entries {llength $list}] \
+            [lsearch -all -inline -glob $lines "== *"] [lsearch -all -inline -glob $lines "  margin: *"] [lindex $lines end]
+    }
+    set results
+} -result [list \
+    0 {chain copy} {1 1} {{== chain (sta/chain.v): u1 inv_1 A, u2 nand2_2 A, u3 nor3_1 A, u4 a21oi_2 A1, u5 xnor2_1 A, u6 clkinv_8 A} {== copy (sta/copy.v): u1 inv_1 A, u2 nand2_2 A, u3 nor3_1 A, u4 a21oi_2 A1, u5 xnor2_1 A, u6 clkinv_8 A}} \
+    {{  margin: with u4 (a21oi_2) 4 ps slower on every path, worst rise at 0.01 ns and 0.01 pF, +5.54 %, 0 of 1 paths past 10 %} {  margin: with u4 (a21oi_2) 4 ps slower on every path, worst rise at 0.01 ns and 0.01 pF, +5.54 %, 0 of 1 paths past 10 %}} \
+    {misses: chain 0 of 1, copy 0 of 1 of our paths past 10 %} \
+    1 {chain copy} {1 1} {{== chain (sta/chain.v): u1 inv_1 A, u2 nand2_2 A, u3 nor3_1 A, u4 a21oi_2 A1, u5 xnor2_1 A, u6 clkinv_8 A} {== copy (sta/copy.v): u1 inv_1 A, u2 nand2_2 A, u3 nor3_1 A, u4 a21oi_2 A1, u5 xnor2_1 A, u6 clkinv_8 A}} \
+    {{  margin: with u4 (a21oi_2) 4 ps slower on every path, worst rise at 0.01 ns and 0.01 pF, +5.54 %, 0 of 1 paths past 10 %} {  margin: with u4 (a21oi_2) 4 ps slower on every path, worst rise at 0.01 ns and 0.01 pF, +11.18 %, 1 of 1 paths past 10 %}} \
+    {misses: chain 0 of 1, copy 1 of 1 of our paths past 10 %}]
+
+test paths-4.11 {a path whose ngspice run gave nothing, or gave no path delay, fails the report} -body {
+    set values [::wobbit::spice::log_values [::paths_test::case ngspice_0_0_rise.log]]
+    list [catch {::paths_test::judged {} [dict create path_other $values]}] \
+        [catch {::paths_test::judged {} [dict create path_fixed [dict remove $values path_delay]]}]
+} -result {1 1}
 
 }

@@ -3,6 +3,7 @@ package require wobbit::header
 package require wobbit::char
 package require wobbit::spice
 package require wobbit::report
+package require wobbit::chain
 
 namespace eval ::wobbit::paths {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,6 +12,9 @@ namespace eval ::wobbit::paths {
     variable bound_pct 10.0             ;# path bound of the specification
     variable net_ohms 1                 ;# see prepare
     variable supply_pins {VGND 0 VNB 0 VPB vdd VPWR vdd}
+    variable chains {chain chain_b}     ;# netlists sta/NAME.v
+    variable margin_cell sky130_fd_sc_hd__a21oi_2
+    variable margin_ps 4.0
 }
 
 # STUBS AND STA
@@ -25,19 +29,31 @@ proc ::wobbit::paths::stubs {netlist cells} {
     return [join $lines \n]
 }
 
-# The sta script that times the chain on LIBRARY at every slew and load,
-# prints each worst path's arrival at out and at every pin on the way, and
-# writes its path deck.
-proc ::wobbit::paths::sta_script {library folder slews loads} {
-    variable root
+# Every cell of CHAIN, side loads included, in path order
+proc ::wobbit::paths::chain_cells {chain} {
+    set cells {}
+    foreach stage [concat [dict get $chain stages] [dict get $chain sides]] {
+        if {[dict get $stage cell] ni $cells} {
+            lappend cells [dict get $stage cell]
+        }
+    }
+    return $cells
+}
+
+# The sta script that times CHAIN, read from NETLIST, on LIBRARY at every
+# slew and load, prints each worst path's arrival at the output and at
+# every pin on the way, and writes its path deck.
+proc ::wobbit::paths::sta_script {library folder slews loads netlist chain} {
+    set input [dict get $chain input]
+    set output [dict get $chain output]
     set lines [list \
         [list read_liberty $library] \
-        [list read_verilog [file join $root sta chain.v]] \
-        {link_design chain} \
+        [list read_verilog $netlist] \
+        [list link_design [dict get $chain module]] \
         {create_clock -name virtual -period 100} \
-        {set_input_delay 0 -clock virtual [get_ports in]} \
-        {set_output_delay 0 -clock virtual [get_ports out]}]
-    set report {set ends [find_timing_paths -@EDGE@_to [get_ports out] -path_delay max]
+        "set_input_delay 0 -clock virtual \[get_ports $input\]" \
+        "set_output_delay 0 -clock virtual \[get_ports $output\]"]
+    set report {set ends [find_timing_paths -@EDGE@_to [get_ports @OUTPUT@] -path_delay max]
 if {[llength $ends] != 1} { puts "paths: [llength $ends] paths"; exit 1 }
 set points [get_property [lindex $ends 0] points]
 puts "arrival @KEY@ [get_property [lindex $points end] arrival]"
@@ -48,11 +64,11 @@ foreach point $points {
     foreach slew $slews {
         set load_index 0
         foreach load $loads {
-            lappend lines "set_input_transition $slew \[get_ports in\]" "set_load $load \[get_ports out\]"
+            lappend lines "set_input_transition $slew \[get_ports $input\]" "set_load $load \[get_ports $output\]"
             foreach edge {rise fall} {
                 set name [file join $folder path_${slew_index}_${load_index}_$edge]
-                lappend lines [string map [list @EDGE@ $edge @KEY@ "$edge $slew_index $load_index"] $report] \
-                    [list write_path_spice -path_args [list -${edge}_to out -path_delay max] \
+                lappend lines [string map [list @EDGE@ $edge @KEY@ "$edge $slew_index $load_index" @OUTPUT@ $output] $report] \
+                    [list write_path_spice -path_args [list -${edge}_to $output -path_delay max] \
                         -spice_file $name -lib_subckt_file [file join $folder stubs.sp] \
                         -model_file [file join $folder models.sp] -power VPWR -ground VGND -simulator ngspice]
             }
@@ -113,10 +129,10 @@ proc ::wobbit::paths::arrivals {output count} {
     return $paths
 }
 
-proc ::wobbit::paths::run_sta {library folder slews loads} {
+proc ::wobbit::paths::run_sta {library folder slews loads netlist chain} {
     file mkdir $folder
     set script [file join $folder sta.tcl]
-    ::wobbit::spice::write_text $script [sta_script $library $folder $slews $loads]
+    ::wobbit::spice::write_text $script [sta_script $library $folder $slews $loads $netlist $chain]
     if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
         error "sta on $library failed: [lindex [split $output \n] end]"
     }
@@ -125,15 +141,18 @@ proc ::wobbit::paths::run_sta {library folder slews loads} {
 
 # PATH DECKS
 
-# write_path_spice's deck made ready for ngspice: the kit's models and cell
-# netlist in place of the stubs, the end load as a capacitor, and our own
-# transient and measurements. Returns the deck, its edges, its stages (see
-# chain_stages) and the names of the values that every run must print.
-proc ::wobbit::paths::prepare {text facts load} {
+# write_path_spice's deck of a path through CHAIN made ready for ngspice:
+# the kit's models and cell netlist in place of the stubs, the end load as
+# a capacitor, and our own transient and measurements. Returns the deck,
+# its edges, its stages (see chain_stages) and the names of the values that
+# every run must print.
+proc ::wobbit::paths::prepare {text facts load chain} {
     variable net_ohms
+    set input [dict get $chain input]
+    set output [dict get $chain output]
     set lines [split [string trimright $text \n] \n]
-    if {![regexp {^\* Path from in ([v^]) to out ([v^])$} [lindex $lines 0] -> from to]} {
-        error "not a path deck of the chain: '[lindex $lines 0]'"
+    if {![regexp "^\\* Path from [list $input] (\[v^\]) to [list $output] (\[v^\])\$" [lindex $lines 0] -> from to]} {
+        error "not a path deck of [dict get $chain module]: '[lindex $lines 0]'"
     }
     set edges [dict create ^ rise v fall]
     set in_edge [dict get $edges $from]
@@ -191,23 +210,24 @@ proc ::wobbit::paths::prepare {text facts load} {
             || $v0 != [lindex $levels 0] || $v1 != [lindex $levels 1]} {
         error "the path deck's input source is not a single $in_edge ramp from 0 V or $vdd V: $wave"
     }
+    set stages [chain_stages $lines $in_edge $out_edge $chain]
 
     # The window does not rest on OpenSTA's arrival, which is what is judged
     set step [expr {0.999 * min($ramp / 20.0, 1e-12)}]
     set stop [expr {2.0 * $ramp + 4e-9}]
     set in_level [expr {[dict get $facts input_threshold_pct_$in_edge] * $vdd / 100.0}]
     set out_level [expr {[dict get $facts output_threshold_pct_$out_edge] * $vdd / 100.0}]
+    set first [lindex [dict get $chain stages] 0]
     set number ::wobbit::char::number
     lappend kept \
-        "Cload out 0 [$number [expr {$load * [dict get $facts capacitance_unit]}]]" \
+        "Cload $output 0 [$number [expr {$load * [dict get $facts capacitance_unit]}]]" \
         "" .control "set num_threads=1" \
         "tran [$number $step] [$number $stop] 0 [$number $step]" \
-        "meas tran path_delay trig v(in) val=[$number $in_level] $in_edge=1 targ v(out) val=[$number $out_level] $out_edge=1" \
-        "meas tran stage1_delay trig v(in) val=[$number $in_level] $in_edge=1 targ v(u1/Y) val=[$number [expr {$vdd / 2.0}]] cross=1"
+        "meas tran path_delay trig v($input) val=[$number $in_level] $in_edge=1 targ v($output) val=[$number $out_level] $out_edge=1" \
+        "meas tran stage1_delay trig v($input) val=[$number $in_level] $in_edge=1 targ v([dict get $first instance]/[dict get $first output_pin]) val=[$number [expr {$vdd / 2.0}]] cross=1"
 
-    # Crossings at in and at every stage input and the output
-    set stages [chain_stages $lines $in_edge $out_edge]
-    set crossings [list in $in_edge]
+    # Crossings at the input, at every stage input and at the output
+    set crossings [list $input $in_edge]
     foreach stage $stages {
         lappend crossings [dict get $stage pin] [dict get $stage input_edge]
     }
@@ -231,42 +251,60 @@ proc ::wobbit::paths::crossing {node} {
     return cross_[string tolower [regsub -all {[^A-Za-z0-9]} $node _]]
 }
 
-# The cells of a path deck in path order, from its top-level stage instances.
-# The first stage is the stub from in, and every later one holds a kit cell
-# and the stub to the next input pin:
+# The cells of a path deck in path order, from its top-level stage
+# instances. The first stage is the stub from the input port, and every
+# later one holds a kit cell and the stub to the next input pin:
 #   xstage1 in u1/A stage1
 #   xstage2 u1/A u1/Y u2/A stage2
-# Each stage is a dict of instance, cell, pin (its input), next (the next
-# input pin or out), input_edge and edge (its output's). Every stage of the
-# chain is an inverting ring stage, so the edge turns at every cell, and the
-# turns must end on the edge of the deck's title. OpenSTA's edges are checked
-# against these in stage_errors.
-proc ::wobbit::paths::chain_stages {lines in_edge out_edge} {
+# Stage K+1 must hold stage K of CHAIN on the same pin. Each stage is a dict
+# of instance, cell, pin (its input), next (the next input pin or the
+# output), input_edge and edge (its output's), and the edge follows the
+# sense of the cell at its ties. OpenSTA's edges are checked against these
+# in stage_errors.
+#
+# write_path_spice places a side load among the load pins of the stage that
+# drives its net, so a stage subcircuit may hold more than one kit cell.
+# Each extra cell must be a side load of CHAIN on that stage's output, with
+# its ties at its own rails and its output on nothing else.
+proc ::wobbit::paths::chain_stages {lines in_edge out_edge chain} {
     set scope top
     set instances {}
-    set cells [dict create]
+    set scopes [dict create]
     foreach line $lines {
         if {[regexp {^\.subckt (\S+)} $line -> scope]} {
+            dict set scopes $scope [dict create cells {} sources {} links {} text {}]
             continue
         }
         if {$line eq ".ends"} {
             set scope top
             continue
         }
-        if {$scope eq "top" && [regexp {^xstage} $line]} {
-            lappend instances [regexp -all -inline {\S+} $line]
-        } elseif {$scope ne "top" && [regexp {^x\S+ (.*) (sky130_fd_sc_hd__\S+)$} $line -> nodes cell]} {
-            dict lappend cells $scope [list $cell [regexp -all -inline {\S+} $nodes]]
+        if {$scope eq "top"} {
+            if {[regexp {^xstage} $line]} {
+                lappend instances [regexp -all -inline {\S+} $line]
+            }
+            continue
         }
+        set entry [dict get $scopes $scope]
+        dict lappend entry text $line
+        if {[regexp {^(x\S+) (.*) (sky130_fd_sc_hd__\S+)$} $line -> name nodes cell]} {
+            dict lappend entry cells [list $name $cell [regexp -all -inline {\S+} $nodes]]
+        } elseif {[regexp -nocase {^v\S* (\S+) 0 ([-+0-9.eE]+)$} $line -> node value]} {
+            dict set entry sources $node $value
+        } elseif {[regexp {^R\S* (\S+) (\S+) \S+$} $line -> from to]} {
+            dict lappend entry links [list $from $to]
+        }
+        dict set scopes $scope $entry
     }
     if {[llength $instances] < 2} {
         error "the path deck has [llength $instances] stage instances, not a stub and cells"
     }
 
+    set module [dict get $chain module]
     set number 1
     set stages {}
     set edge $in_edge
-    set previous in
+    set previous [dict get $chain input]
     foreach instance $instances {
         set name [lindex $instance 0]
         set subckt [lindex $instance end]
@@ -277,9 +315,13 @@ proc ::wobbit::paths::chain_stages {lines in_edge out_edge} {
         if {[lindex $nodes 0] ne $previous} {
             error "the path deck's $name starts at [lindex $nodes 0], not at $previous"
         }
+        if {![dict exists $scopes $subckt]} {
+            error "the path deck has no subcircuit $subckt"
+        }
+        set scope [dict get $scopes $subckt]
         if {$number == 1} {
-            if {[llength $nodes] != 2 || [dict exists $cells $subckt]} {
-                error "the path deck's $name is not a stub from in: '[join $instance]'"
+            if {[llength $nodes] != 2 || [llength [dict get $scope cells]]} {
+                error "the path deck's $name is not a stub from $previous: '[join $instance]'"
             }
             set previous [lindex $nodes 1]
             incr number
@@ -287,41 +329,137 @@ proc ::wobbit::paths::chain_stages {lines in_edge out_edge} {
         }
 
         lassign $nodes pin output next
-        if {[llength $nodes] != 3 || ![regexp {^([^/]+)/[^/]+$} $pin -> cell_instance]
+        if {[llength $nodes] != 3 || ![regexp {^([^/]+)/([^/]+)$} $pin -> cell_instance port]
                 || ![string match $cell_instance/* $output]} {
             error "the path deck's $name is not a cell and a stub: '[join $instance]'"
         }
-        if {![dict exists $cells $subckt] || [llength [dict get $cells $subckt]] != 1} {
-            error "the path deck's $subckt does not hold exactly one kit cell"
+        set wanted [lindex [dict get $chain stages] [llength $stages]]
+        if {$wanted eq ""} {
+            error "the path deck's $name holds $cell_instance, but $module has only [llength $stages] stages"
         }
-        lassign [lindex [dict get $cells $subckt] 0] cell cell_nodes
-        set ports [::wobbit::char::subckt_ports [::wobbit::char::kit_netlist] $cell]
-        foreach node [list $pin $output] {
-            set port [lindex [split $node /] end]
-            set at [lindex $cell_nodes [lsearch -exact $ports $port]]
-            if {[llength $cell_nodes] != [llength $ports] || $port ni $ports || $at ne $node} {
-                error "$cell in the path deck's $subckt does not have $node on its port $port"
-            }
+        if {$cell_instance ne [dict get $wanted instance] || $port ne [dict get $wanted pin]} {
+            error "the path deck's $name runs through $pin, where stage [expr {[llength $stages] + 1}] of $module is [dict get $wanted instance]/[dict get $wanted pin]"
         }
+        set held [lsearch -all -inline -exact -index 0 [dict get $scope cells] x$cell_instance]
+        if {[llength $held] != 1} {
+            error "the path deck's $subckt holds [llength $held] cells x$cell_instance, not 1"
+        }
+        lassign [lindex $held 0] - cell cell_nodes
+        if {$cell ne [dict get $wanted cell]} {
+            error "the path deck's $subckt holds $cell_instance as $cell, where $module has [dict get $wanted cell]"
+        }
+        deck_cell $scope $subckt $wanted $cell_nodes [list $pin $output]
+        side_loads $scope $subckt $chain $wanted $output
+
         set input_edge $edge
-        set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
-        lappend stages [dict create instance $cell_instance cell $cell pin $pin next $next input_edge $input_edge edge $edge]
+        set edge [::wobbit::chain::output_edge [dict get $wanted sense] $edge]
+        lappend stages [dict create instance $cell_instance cell $cell pin $pin next $next \
+            input_edge $input_edge edge $edge]
         set previous $next
         incr number
     }
-    if {$previous ne "out"} {
-        error "the path deck's last stage ends at $previous, not at out"
+    if {[llength $stages] != [llength [dict get $chain stages]]} {
+        error "the path deck has [llength $stages] cells, where $module has [llength [dict get $chain stages]] stages"
+    }
+    if {$previous ne [dict get $chain output]} {
+        error "the path deck's last stage ends at $previous, not at [dict get $chain output]"
     }
     if {$edge ne $out_edge} {
-        error "the path deck's [llength $stages] inverting stages turn in $in_edge into $edge at out, not $out_edge"
+        error "the path deck's [llength $stages] stages turn $in_edge at [dict get $chain input] into $edge at [dict get $chain output], not $out_edge"
     }
     return $stages
 }
 
+# Checks a kit cell of a stage subcircuit against the chain's STAGE or side
+# load: the NAMED nodes on their ports, every port on a node of its own
+# name, and each tied pin held by a source at the level of the cell's own
+# VGND or VPWR source
+proc ::wobbit::paths::deck_cell {scope subckt stage cell_nodes named} {
+    set instance [dict get $stage instance]
+    set cell [dict get $stage cell]
+    set ports [::wobbit::char::subckt_ports [::wobbit::char::kit_netlist] $cell]
+    if {[llength $cell_nodes] != [llength $ports]} {
+        error "$cell in the path deck's $subckt has [llength $cell_nodes] nodes for [llength $ports] ports"
+    }
+    foreach node $named {
+        set port [lindex [split $node /] end]
+        if {$port ni $ports || [lindex $cell_nodes [lsearch -exact $ports $port]] ne $node} {
+            error "$cell in the path deck's $subckt does not have $node on its port $port"
+        }
+    }
+    foreach port $ports node $cell_nodes {
+        if {$node ne "$instance/$port"} {
+            error "$cell in the path deck's $subckt has $node on its port $port, not $instance/$port"
+        }
+    }
+
+    set sources [dict get $scope sources]
+    dict for {pin level} [dict get $stage ties] {
+        set rail [expr {$level ? "VPWR" : "VGND"}]
+        foreach node [list $instance/$pin $instance/$rail] {
+            if {![dict exists $sources $node]} {
+                error "the path deck's $subckt has no source on $node"
+            }
+        }
+        set value [dict get $sources $instance/$pin]
+        set wanted [dict get $sources $instance/$rail]
+        if {![::wobbit::char::is_number $value] || abs($value - $wanted) > 1e-6} {
+            error "the path deck's $subckt holds $instance/$pin at $value V, not at its $rail of $wanted V"
+        }
+    }
+}
+
+# The side loads in a stage subcircuit must be exactly those that CHAIN
+# hangs on the output net of STAGE, each linked to the stage's OUTPUT node
+# and driving nothing
+proc ::wobbit::paths::side_loads {scope subckt chain stage output} {
+    set module [dict get $chain module]
+    set net [dict get $stage output]
+    set wanted {}
+    foreach side [dict get $chain sides] {
+        if {[dict get $side input] eq $net} {
+            dict set wanted x[dict get $side instance] $side
+        }
+    }
+    foreach entry [dict get $scope cells] {
+        lassign $entry name cell cell_nodes
+        if {$name eq "x[dict get $stage instance]"} {
+            continue
+        }
+        if {![dict exists $wanted $name]} {
+            error "the path deck's $subckt holds $name ($cell), which is no side load of $module on $net"
+        }
+        set side [dict get $wanted $name]
+        dict unset wanted $name
+        if {$cell ne [dict get $side cell]} {
+            error "the path deck's $subckt holds the side load $name as $cell, where $module has [dict get $side cell]"
+        }
+        set instance [dict get $side instance]
+        set taken $instance/[dict get $side pin]
+        set driven $instance/[dict get $side output_pin]
+        deck_cell $scope $subckt $side $cell_nodes [list $taken $driven]
+        if {[list $output $taken] ni [dict get $scope links] && [list $taken $output] ni [dict get $scope links]} {
+            error "the path deck's $subckt has no resistor from $output to the side load's $taken"
+        }
+        set uses 0
+        foreach line [dict get $scope text] {
+            if {$driven in [regexp -all -inline {\S+} $line]} {
+                incr uses
+            }
+        }
+        if {$uses != 1} {
+            error "the side load's $driven is on [expr {$uses - 1}] more lines of the path deck's $subckt, where it must drive nothing"
+        }
+    }
+    if {[dict size $wanted]} {
+        error "the path deck's $subckt lacks the side load [join [lmap side [dict values $wanted] {dict get $side instance}] {, }] of $net"
+    }
+}
+
 # Refuses a deck before any simulation: every supply and bulk pin of every
-# kit cell must be held by a source at its rail, the end load must be the
-# one STA used, and the models and netlist must be the kit's.
-proc ::wobbit::paths::check_deck {text facts load} {
+# kit cell must be held by a source at its rail, the end load at OUTPUT must
+# be the one STA used, and the models and netlist must be the kit's.
+proc ::wobbit::paths::check_deck {text facts load output} {
     variable supply_pins
     set vdd [dict get $facts voltage]
     set netlist [::wobbit::char::kit_netlist]
@@ -372,9 +510,9 @@ proc ::wobbit::paths::check_deck {text facts load} {
         }
     }
 
-    set capacitors [regexp -all -inline -line {^C\S* out 0 (\S+)$} $text]
+    set capacitors [regexp -all -inline -line "^C\\S* [list $output] 0 (\\S+)\$" $text]
     if {[llength $capacitors] != 2} {
-        error "the deck has [expr {[llength $capacitors] / 2}] load capacitors at out, not 1"
+        error "the deck has [expr {[llength $capacitors] / 2}] load capacitors at $output, not 1"
     }
     set farads [lindex $capacitors 1]
     set wanted [expr {$load * [dict get $facts capacitance_unit]}]
@@ -538,81 +676,162 @@ proc ::wobbit::paths::order {a b} {
     return 0
 }
 
+# MARGIN
+
+# Our paths again with every arrival margin_ps later, as if the chain's
+# margin_cell stage were that much slower on every path. Returns the report
+# line.
+proc ::wobbit::paths::margin_line {chain entries time} {
+    variable margin_cell
+    variable margin_ps
+    variable bound_pct
+    set found [lmap stage [dict get $chain stages] {
+        expr {[dict get $stage cell] eq $margin_cell ? [dict get $stage instance] : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        error "[dict get $chain module] has [llength $found] [short $margin_cell] stages, not 1"
+    }
+    set shift [expr {$margin_ps * 1e-12 / $time}]
+    set shifted [lmap entry $entries {
+        set error [expr {100.0 * ([dict get $entry sta] + $shift - [dict get $entry direct]) / [dict get $entry direct]}]
+        dict merge $entry [dict create error $error ratio [expr {abs($error) / $bound_pct}]]
+    }]
+    set worst [::wobbit::report::worst $shifted ratio]
+    set past [llength [lmap entry $shifted {expr {[dict get $entry ratio] > 1.0 ? 1 : [continue]}}]]
+    return [format "  margin: with %s (%s) %g ps slower on every path, worst %s at %.4g ns and %.4g pF, %+.2f %%, %d of %d paths past 10 %%" \
+        [lindex $found 0] [short $margin_cell] $margin_ps [dict get $worst edge] [dict get $worst slew] \
+        [dict get $worst load] [dict get $worst error] $past [llength $shifted]]
+}
+
 # RUN
 
-# The chain's 18 paths on our library and, for reference, on the kit's, with
-# the STA files in build/NAME. Returns the report lines, the number of our
-# paths past the bound and our entries.
+# The kit's library, read once per path
+proc ::wobbit::paths::kit {path} {
+    variable kits
+    if {![info exists kits] || ![dict exists $kits $path]} {
+        dict set kits $path [::wobbit::liberty::read $path]
+    }
+    return [dict get $kits $path]
+}
+
+proc ::wobbit::paths::chain_text {chain} {
+    set parts {}
+    foreach stage [dict get $chain stages] {
+        set part "[dict get $stage instance] [short [dict get $stage cell]] [dict get $stage pin]"
+        if {[dict get $stage sense] eq "positive_unate"} {
+            append part " (positive unate)"
+        }
+        lappend parts $part
+    }
+    foreach side [dict get $chain sides] {
+        lappend parts "side load [dict get $side instance] [short [dict get $side cell]] [dict get $side pin] on [dict get $side input]"
+    }
+    return [join $parts {, }]
+}
+
+# Each chain's 18 paths on our library and, for reference, on the kit's,
+# with the STA files in build/NAME/CHAIN. Returns the report lines, the
+# number of our paths past the bound over both chains, and our entries by
+# chain.
 proc ::wobbit::paths::run {library kit_library facts build {name paths}} {
+    variable root
     variable loads
+    variable chains
     set inverter [::wobbit::liberty::child [::wobbit::liberty::read $library] lu_table_template wobbit_inv_1]
     set index [::wobbit::liberty::complex_args $inverter index_1]
     set points [lmap point [split [lindex $index 0] ,] {string trim $point}]
     set slews [list [lindex $points 0] [lindex $points [expr {([llength $points] - 1) / 2}]] [lindex $points end]]
+    set kit_dict [kit $kit_library]
 
-    set folder [file join $build $name]
-    set cells [list sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nor3_1 \
-        sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__clkinv_8]
+    # STA and decks of both chains
     set results [dict create]
+    set read [dict create]
     set jobs {}
     set names [dict create]
-    foreach {label path} [list ours $library kit $kit_library] {
-        set sta_folder [file join $folder $label]
-        file delete -force $sta_folder
-        file mkdir $sta_folder
-        ::wobbit::spice::write_text [file join $sta_folder stubs.sp] [stubs [::wobbit::char::kit_netlist] $cells]
-        ::wobbit::spice::write_text [file join $sta_folder models.sp] "* replaced in every path deck\n"
-        set paths [run_sta $path $sta_folder $slews $loads]
-        dict set results $label paths $paths
-        foreach key [dict keys $paths] {
-            lassign $key edge slew_index load_index
-            set file [file join $sta_folder path_${slew_index}_${load_index}_${edge}_1.sp]
-            if {![file exists $file]} {
-                error "write_path_spice wrote no $file"
-            }
-            set load [lindex $loads $load_index]
-            lassign [prepare [::wobbit::spice::read_text $file] $facts $load] deck - - stages measures
-            check_deck $deck $facts $load
-            dict set results $label stages $key $stages
+    foreach chain_name $chains {
+        set netlist [file join $root sta $chain_name.v]
+        set chain [::wobbit::chain::read_netlist $netlist $kit_dict]
+        if {[dict get $chain module] ne $chain_name} {
+            error "$netlist holds the module [dict get $chain module], not $chain_name"
+        }
+        dict set read $chain_name $chain
+        foreach label {ours kit} path [list $library $kit_library] {
+            set sta_folder [file join $build $name $chain_name $label]
+            file delete -force $sta_folder
+            file mkdir $sta_folder
+            ::wobbit::spice::write_text [file join $sta_folder stubs.sp] \
+                [stubs [::wobbit::char::kit_netlist] [chain_cells $chain]]
+            ::wobbit::spice::write_text [file join $sta_folder models.sp] "* replaced in every path deck\n"
+            set paths [run_sta $path $sta_folder $slews $loads $netlist $chain]
+            dict set results $chain_name $label paths $paths
+            foreach key [dict keys $paths] {
+                lassign $key edge slew_index load_index
+                set file [file join $sta_folder path_${slew_index}_${load_index}_${edge}_1.sp]
+                if {![file exists $file]} {
+                    error "write_path_spice wrote no $file"
+                }
+                set load [lindex $loads $load_index]
+                lassign [prepare [::wobbit::spice::read_text $file] $facts $load $chain] deck - - stages measures
+                check_deck $deck $facts $load [dict get $chain output]
+                dict set results $chain_name $label stages $key $stages
 
-            # The kit's decks are the same circuits as ours and run once
-            set job_name [format path_%s_%s_%s_%s $label $slew_index $load_index $edge]
-            set key_text [::sha2::sha256 -hex $deck]
-            if {![dict exists $names $key_text]} {
-                dict set names $key_text $job_name
-                lappend jobs [dict create name $job_name deck $deck expect $measures]
+                # The kit's decks are the same circuits as ours and run once
+                set job_name [format path_%s_%s_%s_%s_%s $chain_name $label $slew_index $load_index $edge]
+                set key_text [::sha2::sha256 -hex $deck]
+                if {![dict exists $names $key_text]} {
+                    dict set names $key_text $job_name
+                    lappend jobs [dict create name $job_name deck $deck expect $measures]
+                }
+                dict set results $chain_name $label decks $key [dict get $names $key_text]
             }
-            dict set results $label decks $key [dict get $names $key_text]
         }
     }
-    set outputs [::wobbit::spice::run_jobs $jobs $build]
+    return [judge $read $results [::wobbit::spice::run_jobs $jobs $build] $facts $slews]
+}
 
-    set lines [list "Six-cell chain at [dict get $facts corner]: OpenSTA arrival at out against ngspice on write_path_spice decks" \
-        "paths: worst rise and worst fall at slews $slews ns and loads $loads pF" \
+# The report of every chain of CHAINS (name to chain) from the STA and deck
+# RESULTS of run and the ngspice OUTPUTS by job name. Returns the report
+# lines, the number of our paths past the bound over all chains, and our
+# entries by chain.
+proc ::wobbit::paths::judge {chains results outputs facts slews} {
+    variable loads
+    set lines [list "Chains at [dict get $facts corner]: OpenSTA arrival at out against ngspice on write_path_spice decks" \
+        "paths: worst rise and worst fall of each chain at slews $slews ns and loads $loads pF" \
         "bound: 10 % of the ngspice path delay, measured from in to out at the library's thresholds" \
         "stages: each cell from the crossing at its input pin to the crossing at the next input pin, the 1 Ohm stub included," \
-        "        at the output threshold of each edge, and the largest stage error is the largest in ps of either sign" ""]
+        "        at the output threshold of each edge, and the largest stage error is the largest in ps of either sign" \
+        "margin: our paths again with every arrival later by the given step, as if that stage were slower" ""]
     set time [dict get $facts time_unit]
     set misses 0
-    foreach label {ours kit} title {"our library" "the kit's library, for reference only"} {
-        set arrivals [dict create]
-        set delays [dict create]
-        set stages [dict create]
-        dict for {key name} [dict get $results $label decks] {
-            set path [dict get $results $label paths $key]
-            set values [dict get $outputs $name]
-            dict set arrivals $key [dict get $path arrival]
-            dict set delays $key [dict get $values path_delay]
-            dict set stages $key [stage_errors [dict get $results $label stages $key] [dict get $path points] $values $time]
+    set ours [dict create]
+    set counts {}
+    dict for {chain_name chain} $chains {
+        lappend lines "== $chain_name (sta/$chain_name.v): [chain_text $chain]" ""
+        foreach label {ours kit} title {"our library" "the kit's library, for reference only"} {
+            set arrivals [dict create]
+            set delays [dict create]
+            set stages [dict create]
+            dict for {key job_name} [dict get $results $chain_name $label decks] {
+                set path [dict get $results $chain_name $label paths $key]
+                set values [dict get $outputs $job_name]
+                dict set arrivals $key [dict get $path arrival]
+                dict set delays $key [dict get $values path_delay]
+                dict set stages $key [stage_errors [dict get $results $chain_name $label stages $key] \
+                    [dict get $path points] $values $time]
+            }
+            set entries [compare $arrivals $delays $stages $facts $slews $loads]
+            lappend lines {*}[table_lines "$chain_name, $title" $entries] ""
+            if {$label eq "ours"} {
+                set count [llength [lmap entry $entries {expr {[dict get $entry ratio] > 1.0 ? 1 : [continue]}}]]
+                incr misses $count
+                lappend counts "$chain_name $count of [llength $entries]"
+                dict set ours $chain_name $entries
+                lappend lines [margin_line $chain $entries $time] ""
+            }
         }
-        set entries [compare $arrivals $delays $stages $facts $slews $loads]
-        lappend lines {*}[table_lines $title $entries] ""
-        if {$label eq "ours"} {
-            set misses [llength [lmap entry $entries {expr {[dict get $entry ratio] > 1.0 ? 1 : [continue]}}]]
-            set ours $entries
-        }
+        lappend lines "misses: $count of our $chain_name paths past 10 %" ""
     }
-    lappend lines "misses: $misses of our paths past 10 %"
+    lappend lines "misses: [join $counts {, }] of our paths past 10 %"
     return [list $lines $misses $ours]
 }
 
@@ -624,7 +843,7 @@ proc ::wobbit::paths::main {arguments} {
         return 2
     }
     set kit_library [::wobbit::header::kit_library $corner]
-    set facts [::wobbit::header::facts [::wobbit::liberty::read $kit_library]]
+    set facts [::wobbit::header::facts [kit $kit_library]]
     set library [file join $root build lib $corner wobbit__$corner.lib]
     if {![file exists $library]} {
         error "no written library at $library; run bin/wobbit build first"

@@ -50,7 +50,7 @@ The characteriser writes each cell to its own file under `build/char/`, and `bin
 
 ## report_dcalc on the six-cell chain
 
-`sta/chain.v` wires inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8 as ring stages, each side input tied to its non-controlling value by a Verilog constant. `sta/chain.sdc` sets 0.08 ns on the input and 0.05 pF on the output, both between index points of the kit's tables. `sta/dcalc.tcl` runs `report_dcalc -digits 7` on every pin pair of every instance, once on the kit's tt file and once on our written copy in `build/roundtrip/`.
+`sta/chain.v` wires inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8 as ring stages, each side input tied to its non-controlling value by a Verilog constant. `sta/chain.sdc` sets 0.08 ns on the input and 0.05 pF on the output, both between index points of the kit's tables. `sta/dcalc.tcl` runs `report_dcalc -digits 7` on every pin pair of every instance, once on the kit's tt file and once on our written copy in `build/roundtrip/`. The second chain, `sta/chain_b.v`, is timed only by `bin/wobbit paths`.
 
 | instance | cell | driven pairs | tied pairs | arc sets | edges |
 |---|---|---|---|---|---|
