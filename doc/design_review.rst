@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan, the sign-off command's help and the machine's facts. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. Where the part is not built yet, the row names the planned test, and the part stands on ``signoff/pending``.
 
-A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T2, T3 and T5 stand so far.
+A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T2, T3 and T5 stand so far. T6 was entered with the repair that fits the input capacitance.
 
 A second reading of the plan against the specification added two cases (S1, S2) on the random telegraph noise study. They were not simulated, because that part is not built yet. Their rules are written into the pending rows of that part.
 
@@ -80,7 +80,12 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - high
      - The capacitance definition was to be chosen by the timed paths, on tables that still carry the window error of stacked arcs, so the choice would cancel an error that a later repair removes (the fall paths include nor3_1 A's ``cell_rise``, 7 % short).
      - Choose by a figure that uses no table: each driving stage of the chain in ngspice into the real next stage and into a capacitor of each candidate's value, both edges, each from its DC state. Our own capacitance bound uses the same figure.
-     - ``bin/wobbit capacitance`` in CI, with ``tests/stages.test`` (bound, worst stage and winner in both orders) and ``tests/pincap.test`` (candidates, second simulation of the reference driver). The delay-only figure chose the reference-driver value, whose library missed the path gate (−10.17 %) and the ring prediction (−10.68 % on nand2_2), because that capacitor hands on transitions up to 29 % short. The figure therefore also judges the transition, which chooses the full-swing value, and its delay misses stand in ``signoff/pending``.
+     - The delay-only figure chose the reference-driver value, whose library missed the path gate (−10.17 %) and the ring prediction (−10.68 % on nand2_2), because that capacitor hands on transitions up to 29 % short, so the figure also judged the transition and chose the full-swing value. The chain-stage figure has since given way to the stage set of row T6, which fits the value instead of choosing among definitions.
+   * - T6
+     - high
+     - One capacitance per edge, chosen at one driver slew and one end load, left the worst timed path at +9.17 % with 3.4 ps to spare. inv_1 falling into nand2_2 A at a 1.5 ns input was 49 % slow and xnor2_1 into clkinv_8 A 17 %, and a later repair that slows stacked rise arcs would take the worst path past 10 %.
+     - Fit the capacitance of every pin and edge over a stage set of drivers, slews and end loads behind the pin, each stage run into the real pin and into a ladder of capacitors, by the least worst error in units of the bound, delay and transition both. Hold it on a second chain whose driver and pin pairs never enter the set, timed like the first.
+     - ``bin/wobbit build`` runs the set and writes the fitted values, and ``bin/wobbit capacitance`` in CI judges them over the set and one driver and slew outside it. ``tests/stageset.test`` tests the fit (both orders, either side of the bound in each sign, a best value between rungs) and the interpolation, and stages-3.1 runs inv_1 into nand2_2 A directly into the pin and into a capacitor of the written value and must reproduce the reported errors within 0.1 of the bound. ``bin/wobbit paths`` holds both chains to 10 % (``tests/chain.test`` for the netlist reader).
    * - T5
      - low
      - A test that the first Gauss-Newton step equals the Cramer solve holds only from zero, because the fit starts from the linear solve. The re-run of a die at its fitted offsets was held to 2e-4 of T, tighter than the 4e-4 that the period models are held to (1.73e-4 measured at an unseen offset).

@@ -457,7 +457,7 @@ test rings-6.8 {a stage pin without rise_capacitance fails its ring, with no fal
     set measured [dict create inv_1 {nominal {r0 {period 264.29e-12 offset {}}}}]
     lassign [::wobbit::rings::prediction_lines $facts $interfaces $measured $written] lines failed
     list [lsearch -inline -glob $lines "inv_1 *"] [::wobbit::liberty::attribute [::wobbit::liberty::child $cell pin A] capacitance] $failed
-} -result {{inv_1 FAILED: sky130_fd_sc_hd__inv_1: pin "A" has no attribute rise_capacitance} 0.002056422 1}
+} -result {{inv_1 FAILED: sky130_fd_sc_hd__inv_1: pin "A" has no attribute rise_capacitance} 0.001931863 1}
 
 test rings-6.9 {a timing table whose template puts the load first fails} -body {
     set written [sample]

@@ -69,7 +69,8 @@ proc ::wobbit::build::characterise {corner cells} {
     set reference [full_name $::wobbit::pincap::reference]
     set reference [list [::wobbit::char::interface $kit $reference] \
         [::wobbit::grid::read [::wobbit::grid::path $root $corner $reference]]]
-    foreach request $requests measured [::wobbit::char::characterise_many $facts $requests $reference [build_folder]] {
+    set stage_set [stage_set $kit $corner]
+    foreach request $requests measured [::wobbit::char::characterise_many $facts $requests $reference [build_folder] $stage_set] {
         set cell_interface [lindex $request 0]
         set cell [dict get $cell_interface name]
         set library [::wobbit::char::library $facts $name [list $measured] [list $cell_interface]]
@@ -80,6 +81,19 @@ proc ::wobbit::build::characterise {corner cells} {
             [::wobbit::pincap::candidate_text $cell $corner [dict get $measured candidates]]
     }
     return [assemble $corner]
+}
+
+# Every gridded cell drives in the stage set of the capacitance, whichever
+# cells are characterised
+proc ::wobbit::build::stage_set {kit corner} {
+    variable root
+    set drivers [dict create]
+    foreach cell [gridded_cells $corner] {
+        dict set drivers $cell [dict create interface [::wobbit::char::interface $kit $cell] \
+            grid [::wobbit::grid::read [::wobbit::grid::path $root $corner $cell]]]
+    }
+    return [dict create kit $kit drivers $drivers \
+        chains [list [file join $root sta chain.v] [file join $root sta chain_b.v]]]
 }
 
 # Every gridded cell's file, merged

@@ -4,7 +4,7 @@ package require wobbit::spice
 
 namespace eval ::wobbit::char {
     variable cpu [dict create]    ;# cell and purpose to sessions, transients and CPU seconds
-    variable capacitance_definition full_swing   ;# of ::wobbit::pincap::definitions
+    variable capacitance_definition fitted   ;# of ::wobbit::pincap::definitions
 }
 
 # CPU of the runs behind a result, for the build's report. A result from the
@@ -220,6 +220,18 @@ proc ::wobbit::char::interface {kit_library cell} {
     return [dict create name $cell group $group inputs $inputs output $output \
         function [dict get $functions $output] supplies $supplies \
         states [arc_states [dict get $functions $output] $inputs]]
+}
+
+# Side levels as the reports write them (B=0,C=0 or -)
+proc ::wobbit::char::side_text {side} {
+    if {![dict size $side]} {
+        return -
+    }
+    set parts {}
+    dict for {pin value} $side {
+        lappend parts $pin=$value
+    }
+    return [join $parts ,]
 }
 
 # Subcircuit ports as deck nodes: supplies by their pg_type, signals by name
@@ -705,12 +717,16 @@ proc ::wobbit::char::limiting_row {facts loads rows} {
     return [lindex $lowest 1]
 }
 
-# Measures cells on their grids, and the pin capacitance of every input by
-# each candidate definition, in one pool of workers. Each request is
-# {cell_interface grid}, and REFERENCE the same of the reference driver of
-# the capacitance. Returns each cell's tables in library units.
-proc ::wobbit::char::characterise_many {facts requests reference build} {
+# Measures cells on their grids, the pin capacitance of every input by
+# each candidate definition, and the ladders of the stage set, in one pool
+# of workers, and then the stage set's real pins, which the ladders choose.
+# Each request is {cell_interface grid}, REFERENCE the same of the
+# reference driver of the capacitance, and STAGE_SET a dict of kit, drivers
+# (every cell to its interface and grid) and chains (the two chain
+# netlists). Returns each cell's tables in library units.
+proc ::wobbit::char::characterise_many {facts requests reference build stage_set} {
     package require wobbit::pincap
+    package require wobbit::stageset
     set jobs {}
     set readings {}
     foreach request $requests {
@@ -725,9 +741,26 @@ proc ::wobbit::char::characterise_many {facts requests reference build} {
     }
     lassign [::wobbit::pincap::prepare $facts $requests $reference] more capacitance_reading
     lappend jobs {*}$more
+    set drivers [dict get $stage_set drivers]
+    lappend jobs {*}[dict values [::wobbit::stageset::ladder_jobs $facts $drivers]]
 
     set outputs [::wobbit::spice::run_jobs $jobs $build]
     set candidates [::wobbit::pincap::collect $facts $capacitance_reading $outputs]
+    set receivers [dict create]
+    foreach request $requests {
+        set cell_interface [lindex $request 0]
+        dict set receivers [dict get $cell_interface name] $cell_interface
+    }
+    set stages [::wobbit::stageset::measure $facts [dict get $stage_set kit] $drivers $receivers \
+        [dict get $stage_set chains] $build $outputs]
+    dict for {cell pins} [::wobbit::stageset::capacitances $facts $stages] {
+        dict for {pin edges} $pins {
+            dict set candidates $cell $pin fitted $edges
+        }
+    }
+    account stage_set ladder [dict get $stages cpu ladder_transients] [dict create _cpu_seconds [dict get $stages cpu ladder]]
+    account stage_set real [dict get $stages cpu real_transients] [dict create _cpu_seconds [dict get $stages cpu real]]
+
     set measured {}
     foreach request $requests reading $readings {
         set cell [dict get [lindex $request 0] name]
@@ -736,8 +769,8 @@ proc ::wobbit::char::characterise_many {facts requests reference build} {
     return $measured
 }
 
-proc ::wobbit::char::characterise {facts cell_interface grid reference build} {
-    return [lindex [characterise_many $facts [list [list $cell_interface $grid]] $reference $build] 0]
+proc ::wobbit::char::characterise {facts cell_interface grid reference build stage_set} {
+    return [lindex [characterise_many $facts [list [list $cell_interface $grid]] $reference $build $stage_set] 0]
 }
 
 # The rise and fall capacitance of every input by the chosen definition

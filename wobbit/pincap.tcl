@@ -4,7 +4,7 @@ package require wobbit::spice
 package require wobbit::char
 
 namespace eval ::wobbit::pincap {
-    variable definitions {full_swing half_swing reference_driver}
+    variable definitions {full_swing half_swing reference_driver fitted}
     variable reference sky130_fd_sc_hd__inv_1
     variable ladder_smallest 0.25e-15   ;# F
     variable ladder_octaves 8
@@ -233,16 +233,21 @@ proc ::wobbit::pincap::cell_job {facts cell_interface reference grid reference_g
 
 # REFERENCE DRIVER INTO CAPACITORS
 
+# OCTAVES octaves of capacitors from SMALLEST, STEPS to an octave
+proc ::wobbit::pincap::geometric {smallest octaves steps} {
+    set values {}
+    for {set index 0} {$index <= $octaves * $steps} {incr index} {
+        lappend values [expr {$smallest * pow(2.0, double($index) / $steps)}]
+    }
+    return $values
+}
+
 # Capacitors of the reference session in farads, 16 to an octave
 proc ::wobbit::pincap::ladder {} {
     variable ladder_smallest
     variable ladder_octaves
     variable ladder_steps
-    set values {}
-    for {set index 0} {$index <= $ladder_octaves * $ladder_steps} {incr index} {
-        lappend values [expr {$ladder_smallest * pow(2.0, double($index) / $ladder_steps)}]
-    }
-    return $values
+    return [geometric $ladder_smallest $ladder_octaves $ladder_steps]
 }
 
 # The reference driver into every capacitor of the ladder, or of LOADS in

@@ -20,6 +20,7 @@ foreach {name file} {
     wobbit::stages    stages.tcl
     wobbit::offsets   offsets.tcl
     wobbit::chain     chain.tcl
+    wobbit::stageset  stageset.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -75,11 +75,7 @@ proc ::wobbit::rings::stage_state {cell_interface} {
 
 # Side state as the sensitivity file writes it (B=0,C=0 or -)
 proc ::wobbit::rings::side_text {state} {
-    set parts {}
-    dict for {pin level} [dict get $state side] {
-        lappend parts $pin=$level
-    }
-    return [expr {[llength $parts] ? [join $parts ,] : "-"}]
+    return [::wobbit::char::side_text [dict get $state side]]
 }
 
 # Stage K drives node sK from node s(K-1), side inputs tied to the rails

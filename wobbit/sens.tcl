@@ -154,14 +154,7 @@ proc ::wobbit::sens::value {runs offset quantity} {
 }
 
 proc ::wobbit::sens::side_text {side} {
-    if {![dict size $side]} {
-        return -
-    }
-    set parts {}
-    dict for {pin value} $side {
-        lappend parts $pin=$value
-    }
-    return [join $parts ,]
+    return [::wobbit::char::side_text $side]
 }
 
 # Fits every quantity at every sub-grid point of every arc-state of a cell.

@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is measured per edge by three definitions, and the written one is chosen by how well its capacitor stands in for the real pin at every stage of the chain. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. The die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
+This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. The die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt and the pin capacitance of every input, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` drives every stage of the chain into the real next stage and into a capacitor of each candidate capacitance, reports the delay and transition errors, checks that the written definition is the one chosen and holds the written values to our own bound, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times the chain's paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
 
 ## From measured periods to offsets
 
@@ -52,8 +52,8 @@ The models come from rings of the kit's transistor netlists without layout paras
 - The kit's tt Liberty is read once. Its units, thresholds, slew derate, operating conditions and `default_max_transition` set every measurement point and are written unchanged into our header. Pins, functions, `pg_pin` groups and areas come from the kit's cell groups. No table, index or capacitance is taken from the kit.
 - Arcs and side states come from each cell's function by Boolean difference. An input that never affects the output, or a function that does not parse, stops the build. An arc with several side states (a21oi_2 B1 with A1A2 at 00, 01 and 10) is written with the slowest state at each point, which supplies both delay and transition. xnor2_1 gets one negative-unate and one positive-unate timing group per pin.
 - One ngspice session per cell loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. The grid study cuts its larger point sets into sessions of at most 160 points to spread them over the cores. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
-- Pin capacitance is written per edge as `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. Each edge is measured from the DC state before it, at the geometric middle of the grid, with the other inputs in the pin's first side state. Three definitions are measured: the charge that an ideal ramp source delivers over the full swing, divided by the swing (`full_swing`), the charge up to the input's 50 % crossing divided by the swing up to it (`half_swing`), and the capacitor into which a reference driver (inv_1, driven by a ramp at the geometric middle of its slew grid) has the same 50 % delay as into the pin (`reference_driver`, interpolated on a ladder of 129 capacitors from 0.25 to 64 fF).
-- The written definition is chosen without any delay table. Each driving stage of the chain is run in ngspice into the real next stage (with the rest of the chain behind it) and into a capacitor of each candidate's value, from the DC state, with a ramp at the middle point of the driver's slew index and an end load of 10 fF. A capacitor stands in for the pin only if it gives the driver's delay and also the transition that the driver hands on, because NLDM takes both from one value, so the candidate whose worst stage in either lies least far out is written. Our own bound holds the delay of every stage into the written value to 5 % or 2 ps, and a miss stands in `signoff/pending` as `miss:char:capacitance:CELL`.
+- Pin capacitance is written per edge as `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. The written value is fitted over a stage set. Every input pin, in every arc-state, is driven for each edge by the cells that drive it in `sta/chain.v` or in a ring and by the weakest and the strongest of the six cells (ranked by the growth of their delay with load), at the middle and last point of each driver's slew index, with 1 fF and 50 fF behind the receiving cell. No driver and pin that are joined in `sta/chain_b.v` enter the set. Each driver also runs into a ladder of 16 capacitors from 1 to 32 fF at the same slews, and the value written is the one that minimises the worst error over the pin's set, delay and transition both, each in units of its bound (5 % or 2 ps). Three earlier definitions are still measured and reported beside it: the charge that an ideal ramp source delivers over the full swing, divided by the swing (`full_swing`), the charge up to the input's 50 % crossing divided by the swing up to it (`half_swing`), and the capacitor into which inv_1 has the same 50 % delay as into the pin (`reference_driver`).
+- The fit uses no delay table. A capacitor stands in for the pin only if it gives the driver's delay and also the transition that the driver hands on, because NLDM takes both from one value. Our own bound holds every stage of the set to 5 % or 2 ps in both, and a cell with a pin edge past it stands in `signoff/pending` as `miss:char:capacitance:CELL`. OpenSTA 3.1.0 reads a receiver model only in timing groups and no delay calculator uses it, so the library has none.
 - A ring's period is predicted as five stages of rise plus fall delay from the driven pin's tables, at the input slews that reproduce themselves through the transition tables and with the pin's own capacitance for each edge as the load. The prediction must lie within 10 % of the ring's measured period, and no table is extrapolated.
 - A ring starts from alternate levels on its stage outputs, and its period is the mean of 4 periods at Vdd/2 on the output of stage 1 after 2 periods of settling, over a window of 8 periods of a short scout run with a maximum step of 1/1500 of that period. The rings command checks both choices on the NAND and NOR rings each time. Halving the step must move the period by less than 4e-5 of it, and 10 periods after 3 of settling in a window of 16 must give the same period within 1e-5 of it.
 - The offset fit is Gauss-Newton on both period models, with each residual taken relative to its measured period, started from the linear solve of the models' slopes. It stops when a step is below 1e-3 mV and refuses a die that takes more than 20 steps, a solution outside ±60 mV on either axis, and a period that is not a positive finite number. The synthetic dies are measured exactly as the models' offsets are, in ngspice sessions of the same rings and plan, each die's offsets added to the kit's `delvto` of every transistor and read back.
