@@ -417,14 +417,27 @@ test rings-6.3 {stage slews that swap back and forth never settle and fail} -bod
     ::wobbit::rings::stage_slews [line_tables 0.28125 -1.0 1.0] 0.005 0.005
 } -returnCodes error -result {stage slews do not settle in 100 iterations (rise 0.03125 and fall 0.03125 at the last)}
 
-test rings-6.4 {stage slews that grow past the table, or a load outside it, fail} -body {
-    set messages {}
-    foreach {tables rise_load fall_load} [list [line_tables 0.0 1.0 2.0] 0.005 0.005 [hand_tables] 0.013 0.004] {
-        catch {::wobbit::rings::stage_slews $tables $rise_load $fall_load} message
-        lappend messages $message
-    }
-    set messages
-} -result {{fall_transition: slew 0.5 lies outside the index from 0.03125 to 0.25} {rise_transition: load 0.013 lies outside the index from 0.002 to 0.012}}
+test rings-6.4 {stage slews that grow past the table never settle and fail} -body {
+    ::wobbit::rings::stage_slews [line_tables 0.0 1.0 2.0] 0.005 0.005
+} -returnCodes error -match glob -result {stage slews do not settle in 100 iterations (rise * and fall * at the last)}
+
+test rings-6.10 {a load past the table is extrapolated linearly, against a hand calculation, and reported} -body {
+    # At the rising load 0.013 (v = 1.1) and the falling load 0.004, with x = rise - 0.02 and y = fall - 0.02:
+    #   fall_transition 0.050 + 0.34 x, rise_transition 0.260 + 0.62 y,
+    #   cell_rise 0.160 + 0.52 y, cell_fall 0.030 + 0.23 x
+    # so x = 0.2586 / 0.7892, which lies past the slew index too
+    set x [expr {0.2586 / 0.7892}]
+    set y [expr {0.030 + 0.34 * $x}]
+    set prediction [::wobbit::rings::predict [hand_tables] 0.013 0.004 5]
+    list [settled [expr {0.02 + $x}] [dict get $prediction rise]] [settled [expr {0.02 + $y}] [dict get $prediction fall]] \
+        [settled [expr {5 * (0.19 + 0.52 * $y + 0.23 * $x)}] [dict get $prediction period]] [dict get $prediction outside]
+} -result {1 1 1 {{fall_transition slew 0.3477 above 0.22} {rise_transition load 0.013 above 0.012} {cell_rise load 0.013 above 0.012} {cell_fall slew 0.3477 above 0.22}}}
+
+test rings-6.11 {a slew or load just outside the index is reported on either side and one on its edge is not} -body {
+    set tables [hand_tables]
+    list [::wobbit::rings::outside $tables cell_rise 0.0199 0.002] [::wobbit::rings::outside $tables cell_rise 0.02 0.002] \
+        [::wobbit::rings::outside $tables cell_rise 0.22 0.0121] [::wobbit::rings::outside $tables cell_rise 0.2201 0.0019]
+} -result {{{cell_rise slew 0.0199 below 0.02}} {} {{cell_rise load 0.0121 above 0.012}} {{cell_rise slew 0.2201 above 0.22} {cell_rise load 0.0019 below 0.002}}}
 
 test rings-6.5 {a garbled table fails the prediction} -body {
     set tables [hand_tables]

@@ -169,6 +169,9 @@ test stages-3.1 {a direct run at a point of the set gives the reported errors wi
                 [dict get $capacitances $edge]]
             set value [dict get $real $quantity]
             set found [expr {([dict get $capacitor $quantity] - $value) / [::wobbit::stageset::bound $value]}]
+            puts [format "stages: inv_1 into nand2_2 A %s, %s %.3f ps into the pin and %.3f ps into %.4f fF, %+.3f bounds directly, %+.3f reported" \
+                $edge $quantity [expr {1e12 * $value}] [expr {1e12 * [dict get $capacitor $quantity]}] \
+                [expr {1e15 * [dict get $capacitances $edge]}] $found $reported]
             lappend results [expr {abs($found - $reported) <= 0.1 ? "$edge $quantity agrees"
                 : [format "%s %s: %.3f directly, %.3f reported" $edge $quantity $found $reported]}]
         }

@@ -453,27 +453,38 @@ proc ::wobbit::rings::stage_tables {written cell_group pin} {
     return $tables
 }
 
-# One table lookup. A slew or load outside the table's index fails instead
-# of being extrapolated, because the grid study and the unseen-point check
-# only vouch for the table inside it.
+# One table lookup, extrapolated linearly beyond the index as OpenSTA does
 proc ::wobbit::rings::lookup {tables quantity slew load} {
     set table [dict get $tables $quantity]
-    set value [::wobbit::liberty::interpolate $table $slew $load]
-    foreach axis {index_1 index_2} point [list $slew $load] what {slew load} {
-        set points [expr {[dict exists $table $axis] ? [dict get $table $axis] : {}}]
-        if {[llength $points] < 2} {
+    foreach axis {index_1 index_2} what {slew load} {
+        if {![dict exists $table $axis] || [llength [dict get $table $axis]] < 2} {
             error "$quantity has no $what index"
         }
-        set low [tcl::mathfunc::min {*}$points]
-        set high [tcl::mathfunc::max {*}$points]
-        if {$point < $low || $point > $high} {
-            error [format "%s: %s %.6g lies outside the index from %.6g to %.6g" $quantity $what $point $low $high]
-        }
     }
+    set value [::wobbit::liberty::interpolate $table $slew $load]
     if {![::wobbit::char::is_number $value]} {
         error "$quantity at slew $slew and load $load is '$value'"
     }
     return $value
+}
+
+# Where SLEW or LOAD lies outside the index of QUANTITY, as text, because
+# the grid study and the unseen-point check only vouch for the table inside
+# it. Empty when both lie inside.
+proc ::wobbit::rings::outside {tables quantity slew load} {
+    set found {}
+    set table [dict get $tables $quantity]
+    foreach axis {index_1 index_2} point [list $slew $load] what {slew load} {
+        set points [dict get $table $axis]
+        set low [tcl::mathfunc::min {*}$points]
+        set high [tcl::mathfunc::max {*}$points]
+        if {$point < $low} {
+            lappend found [format "%s %s %.4g below %.4g" $quantity $what $point $low]
+        } elseif {$point > $high} {
+            lappend found [format "%s %s %.4g above %.4g" $quantity $what $point $high]
+        }
+    }
+    return $found
 }
 
 # Input slews {rise fall iterations} of a ring of identical inverting stages:
@@ -508,7 +519,12 @@ proc ::wobbit::rings::predict {tables rise_load fall_load count} {
     lassign [stage_slews $tables $rise_load $fall_load] rise fall iterations
     set period [expr {$count * ([lookup $tables cell_rise $fall $rise_load]
                                 + [lookup $tables cell_fall $rise $fall_load])}]
-    return [dict create period $period rise $rise fall $fall iterations $iterations]
+    set outside {}
+    foreach {quantity slew load} [list fall_transition $rise $fall_load rise_transition $fall $rise_load \
+            cell_rise $fall $rise_load cell_fall $rise $fall_load] {
+        lappend outside {*}[outside $tables $quantity $slew $load]
+    }
+    return [dict create period $period rise $rise fall $fall iterations $iterations outside $outside]
 }
 
 # The period of a ring at the kit's thresholds from what measure returns
@@ -561,6 +577,9 @@ proc ::wobbit::rings::prediction_lines {facts interfaces measured written} {
             [expr {[dict get $prediction rise] * $ps}] [expr {[dict get $prediction fall] * $ps}] \
             [expr {$rise_load * $ff}] [expr {$fall_load * $ff}] [dict get $prediction iterations] \
             [expr {$pass ? "pass" : "MISS"}]]
+        if {[llength [dict get $prediction outside]]} {
+            lappend lines "          extrapolated: [join [dict get $prediction outside] {, }]"
+        }
     }
     lappend lines "rise and fall are the stage input slews in the library's measure, and each load is the\
  stage pin's capacitance for the edge that the pin makes"

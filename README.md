@@ -54,7 +54,7 @@ The models come from rings of the kit's transistor netlists without layout paras
 - One ngspice session per cell loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. The grid study cuts its larger point sets into sessions of at most 160 points to spread them over the cores. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
 - Pin capacitance is written per edge as `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. The written value is fitted over a stage set. Every input pin, in every arc-state, is driven for each edge by the cells that drive it in `sta/chain.v` or in a ring and by the weakest and the strongest of the six cells (ranked by the growth of their delay with load), at the middle and last point of each driver's slew index, with 1 fF and 50 fF behind the receiving cell. No driver and pin that are joined in `sta/chain_b.v` enter the set. Each driver also runs into a ladder of 16 capacitors from 1 to 32 fF at the same slews, and the value written is the one that minimises the worst error over the pin's set, delay and transition both, each in units of its bound (5 % or 2 ps). Three earlier definitions are still measured and reported beside it: the charge that an ideal ramp source delivers over the full swing, divided by the swing (`full_swing`), the charge up to the input's 50 % crossing divided by the swing up to it (`half_swing`), and the capacitor into which inv_1 has the same 50 % delay as into the pin (`reference_driver`).
 - The fit uses no delay table. A capacitor stands in for the pin only if it gives the driver's delay and also the transition that the driver hands on, because NLDM takes both from one value. Our own bound holds every stage of the set to 5 % or 2 ps in both, and a cell with a pin edge past it stands in `signoff/pending` as `miss:char:capacitance:CELL`. OpenSTA 3.1.0 reads a receiver model only in timing groups and no delay calculator uses it, so the library has none.
-- A ring's period is predicted as five stages of rise plus fall delay from the driven pin's tables, at the input slews that reproduce themselves through the transition tables and with the pin's own capacitance for each edge as the load. The prediction must lie within 10 % of the ring's measured period, and no table is extrapolated.
+- A ring's period is predicted as five stages of rise plus fall delay from the driven pin's tables, at the input slews that reproduce themselves through the transition tables and with the pin's own capacitance for each edge as the load. The prediction must lie within 10 % of the ring's measured period. A table is extrapolated linearly beyond its index, as OpenSTA does, and the report names every lookup of the settled stages that lies outside it.
 - A ring starts from alternate levels on its stage outputs, and its period is the mean of 4 periods at Vdd/2 on the output of stage 1 after 2 periods of settling, over a window of 8 periods of a short scout run with a maximum step of 1/1500 of that period. The rings command checks both choices on the NAND and NOR rings each time. Halving the step must move the period by less than 4e-5 of it, and 10 periods after 3 of settling in a window of 16 must give the same period within 1e-5 of it.
 - The offset fit is Gauss-Newton on both period models, with each residual taken relative to its measured period, started from the linear solve of the models' slopes. It stops when a step is below 1e-3 mV and refuses a die that takes more than 20 steps, a solution outside ±60 mV on either axis, and a period that is not a positive finite number. The synthetic dies are measured exactly as the models' offsets are, in ngspice sessions of the same rings and plan, each die's offsets added to the kit's `delvto` of every transistor and read back.
 - `max_capacitance` is the load at which the slower output transition reaches `default_max_transition` at the largest slew, read from the last slew row of the grid for the arc-state that reaches it first. The other arc-states may reach it far beyond the grid, as xnor2_1's positive-unate ones do.
