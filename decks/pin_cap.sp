@@ -1,5 +1,5 @@
 * @TITLE@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .include "@NETLIST@"
 .temp @TEMPERATURE@
 .option method=gear reltol=1e-4

@@ -480,6 +480,50 @@ test char-8.3 {a pin without the chosen definition fails} -body {
     chosen reference_driver {A {full_swing {rise 4 fall 4.1}}}
 } -result {1 {pin A has no reference_driver capacitance}}
 
+# MODEL SECTION
+
+proc ::char_test::model_library {name text} {
+    set folder [file join $::wobbit_root build tests char models]
+    file mkdir [file join $folder corners]
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $folder $path]
+}
+
+test char-9.1 {a model section gives its parameters and its includes made absolute, and no other section} -body {
+    lassign [model_library combined.lib "* made up\n.lib ff\n.param corner=2\n.endl ff\n.lib tt\n.param corner=1\n\n* fets\n.include corners/tt.spice\n.include \"fets.spice\"\n.endl tt\n"] folder path
+    string map [list $folder FOLDER] [::wobbit::char::models_text tt $path]
+} -result ".param corner=1\n.include \"FOLDER/corners/tt.spice\"\n.include \"FOLDER/fets.spice\""
+
+test char-9.2 {a missing section, a section without .endl, another card in it or a missing library fails} -body {
+    set results {}
+    foreach {name text process} [list none.lib ".lib ff\n.endl ff\n" tt open.lib ".lib tt\n.param corner=1\n" tt \
+            card.lib ".lib tt\n.model n nmos\n.endl tt\n" tt] {
+        lassign [model_library $name $text] folder path
+        catch {::wobbit::char::models_text $process $path} message
+        lappend results [string map [list $folder FOLDER] $message]
+    }
+    catch {::wobbit::char::models_text tt [file join $folder nokit.lib]} message
+    lappend results [string map [list $folder FOLDER] $message]
+} -result {{FOLDER/none.lib has no section tt ended by .endl} {FOLDER/open.lib has no section tt ended by .endl} {FOLDER/card.lib line 2: '.model n nmos' in section tt is neither .param nor .include} {the kit's model library FOLDER/nokit.lib is missing}}
+
+test char-9.3 {the kit's tt section gives the same operating point as the .lib card} -body {
+    set folder [file join $::wobbit_root build tests char models_op]
+    file delete -force $folder
+    file mkdir $folder
+    set results {}
+    foreach {name models} [list lib [format {.lib "%s" tt} [::wobbit::char::kit_models]] section [::wobbit::char::models_text tt]] {
+        set deck [join [list "* wobbit model section test" $models [format {.include "%s"} [::wobbit::char::kit_netlist]] \
+            ".temp 25" "VPWR vpwr 0 1.8" "vin in 0 0.9" "X1 in 0 0 vpwr vpwr out sky130_fd_sc_hd__inv_1" \
+            .control "set num_threads=1" op "print v(out)" .endc .end] \n]
+        set job [dict create name char_models_$name deck $deck\n expect {v(out)}]
+        lappend results [dict get [::wobbit::spice::run_jobs [list $job] $folder 1] char_models_$name v(out)]
+    }
+    expr {[lindex $results 0] == [lindex $results 1] ? "same" : $results}
+} -result same
+
 }
 
 namespace eval ::char_test {

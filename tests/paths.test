@@ -211,10 +211,11 @@ test paths-1.5 {the fixed sta output gives both paths with every pin and its edg
 test paths-2.1 {the written deck takes the kit's models, netlist and a load at out} -body {
     set deck [::paths_test::prepared]
     set lines [split $deck \n]
-    list [lindex $lines 0] [lsearch -inline -glob $lines .lib*] [lsearch -inline -glob $lines .include*] \
+    list [lindex $lines 0] [llength [lsearch -all -glob $lines .lib*]] [lsearch -inline -glob $lines {.include "*/models_fet.spice"}] \
+        [lsearch -inline -glob $lines {.include "*/sky130_fd_sc_hd.spice"}] \
         [lsearch -inline -glob $lines Cload*] [lsearch -inline -glob $lines "meas tran path_delay*"] \
         [llength [lsearch -all -glob $lines {R1 * 1.000e-04}]] [::paths_test::checked $deck $::paths_test::load]
-} -match glob -result {{* Path from in ^ to out ^} {.lib "*/libs.tech/combined/sky130.lib.spice" tt} {.include "*/sky130_fd_sc_hd.spice"} {Cload out 0 1e-14} {meas tran path_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1} 0 ok}
+} -match glob -result {{* Path from in ^ to out ^} 0 {.include "*/libs.tech/combined/continuous/models_fet.spice"} {.include "*/sky130_fd_sc_hd.spice"} {Cload out 0 1e-14} {meas tran path_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1} 0 ok}
 
 test paths-2.2 {a bulk pin left without its source is refused before any run} -body {
     set deck [::paths_test::prepared]
@@ -234,10 +235,11 @@ test paths-2.4 {an end load other than STA's, a second one or none is refused} -
         [::paths_test::checked [string map {{Cload out 0 1e-14} {}} $deck] 0.01]
 } -result {{the deck's end load is 1e-14 F where STA used 5e-14 F} {the deck has 2 load capacitors at out, not 1} {the deck has 0 load capacitors at out, not 1}}
 
-test paths-2.5 {a deck without the kit's netlist is refused} -body {
+test paths-2.5 {a deck without the kit's netlist or without a file of its model section is refused} -body {
     set deck [::paths_test::prepared]
-    ::paths_test::checked [regsub -line {^\.include .*$} $deck {.include "stubs.sp"}] $::paths_test::load
-} -match glob -result {the deck lacks '.include "*sky130_fd_sc_hd.spice"'}
+    list [::paths_test::checked [regsub -line {^\.include ".*sky130_fd_sc_hd\.spice"$} $deck {.include "stubs.sp"}] $::paths_test::load] \
+        [::paths_test::checked [regsub -line {^\.include ".*models_fet\.spice"\n} $deck {}] $::paths_test::load]
+} -match glob -result {{the deck lacks '.include "*sky130_fd_sc_hd.spice"'} {the deck lacks '.include "*/continuous/models_fet.spice"'}}
 
 test paths-2.6 {a garbled, cut or missing path deck fails} -body {
     set text [lindex [::paths_test::written] 0]

@@ -17,11 +17,13 @@ namespace eval ::sens_test {
     # SHA-256 of characterisation decks without offsets, with $PDK_ROOT
     # written as PDK_ROOT, on the grid below. They were recorded again when
     # the pin capacitance left the grid sessions for sessions of its own and
-    # the charge measurements left every point.
+    # the charge measurements left every point, and again when the decks
+    # began to include the files of the model section in place of the .lib
+    # card (with the card put back, those decks gave the earlier hashes).
     variable grid {slew {0.01 0.0531329 1.5} load {0.0005 0.00328018 0.141173}}
     variable deck_hashes {
-        sky130_fd_sc_hd__inv_1 118e87bf3d1a0def7372d29cde0c0b511f777f012cbe30a6df621cb0a0173008
-        sky130_fd_sc_hd__a21oi_2 b6bde3b48348a34404825470409aaca78d6d39d152c724adbcc8526078749392
+        sky130_fd_sc_hd__inv_1 eee7ea890df3f3b18ad31b75cab8e4ad740d8176737d6cd072900d88f6e78c65
+        sky130_fd_sc_hd__a21oi_2 4abf1f9dd75783058b481c73ca75b99315519de80fc6e48dae6b04cc8adfb208
     }
 }
 

@@ -36,6 +36,60 @@ proc ::wobbit::char::kit_models {} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 }
 
+# The section PROCESS of the kit's combined model library (or of PATH) as
+# deck lines, with every include made absolute. A .lib card makes ngspice
+# read the whole combined library, which costs seconds in every session,
+# while the section's own parameters and files are all that a deck needs.
+proc ::wobbit::char::models_text {process {path ""}} {
+    variable model_texts
+    if {$path eq ""} {
+        set path [kit_models]
+    }
+    set key [list $path $process]
+    if {[info exists model_texts] && [dict exists $model_texts $key]} {
+        return [dict get $model_texts $key]
+    }
+    if {![file readable $path]} {
+        error "the kit's model library $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set directory [file dirname $path]
+    set lines {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set code [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.lib\\s+[list $process]\$" $code]} {
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $code]} {
+            set inside 2
+            break
+        }
+        if {$code eq "" || [string index $code 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?$} $code -> name]} {
+            lappend lines [format {.include "%s"} [file normalize [file join $directory $name]]]
+        } elseif {[regexp -nocase {^\.param\s} $code]} {
+            lappend lines $code
+        } else {
+            error "$path line $number: '$code' in section $process is neither .param nor .include"
+        }
+    }
+    if {$inside != 2} {
+        error "$path has no section $process ended by .endl"
+    }
+    dict set model_texts $key [join $lines \n]
+    return [dict get $model_texts $key]
+}
+
 proc ::wobbit::char::subckt_ports {netlist cell} {
     set channel [open $netlist r]
     set text [read $channel]
@@ -416,7 +470,7 @@ proc ::wobbit::char::deck {facts cell_interface points max_load name} {
         lappend expect {*}[point_names [dict get $point tag]]
     }
     set text [::wobbit::spice::render [::wobbit::spice::template arc.sp] [dict create \
-        TITLE "wobbit $name" MODELS [kit_models] PROCESS [dict get $facts process] \
+        TITLE "wobbit $name" MODELS [models_text [dict get $facts process]] \
         NETLIST [kit_netlist] TEMPERATURE [number [dict get $facts temperature]] \
         VDD [number [dict get $facts voltage]] SOURCES [join $sources \n] \
         OUTPUT [string tolower [dict get $cell_interface output]] \

@@ -165,7 +165,7 @@ proc ::wobbit::paths::prepare {text facts load chain} {
         switch -regexp -matchvar match -- $line {
             {^\.include ".*models\.sp"$} {
                 dict incr found models
-                lappend kept [format {.lib "%s" %s} [::wobbit::char::kit_models] [dict get $facts process]] \
+                lappend kept {*}[split [::wobbit::char::models_text [dict get $facts process]] \n] \
                     ".temp [::wobbit::char::number [dict get $facts temperature]]" \
                     ".option method=gear reltol=1e-4"
             }
@@ -463,7 +463,7 @@ proc ::wobbit::paths::check_deck {text facts load output} {
     variable supply_pins
     set vdd [dict get $facts voltage]
     set netlist [::wobbit::char::kit_netlist]
-    foreach wanted [list [format {.lib "%s" %s} [::wobbit::char::kit_models] [dict get $facts process]] \
+    foreach wanted [list {*}[split [::wobbit::char::models_text [dict get $facts process]] \n] \
             [format {.include "%s"} $netlist]] {
         if {[lsearch -exact [split $text \n] $wanted] < 0} {
             error "the deck lacks '$wanted'"

@@ -137,7 +137,7 @@ proc ::wobbit::pincap::run_text {tag label alters times measures} {
 proc ::wobbit::pincap::session_text {facts name circuits runs} {
     set number ::wobbit::char::number
     return [::wobbit::spice::render [::wobbit::spice::template pin_cap.sp] [dict create \
-        TITLE "wobbit $name" MODELS [::wobbit::char::kit_models] PROCESS [dict get $facts process] \
+        TITLE "wobbit $name" MODELS [::wobbit::char::models_text [dict get $facts process]] \
         NETLIST [::wobbit::char::kit_netlist] TEMPERATURE [$number [dict get $facts temperature]] \
         VDD [$number [dict get $facts voltage]] CIRCUITS [join $circuits \n] RUNS [join $runs \n]]]
 }

@@ -204,7 +204,7 @@ proc ::wobbit::rings::session {facts cell_interface name plan offsets {count 5} 
     }
 
     set deck [::wobbit::spice::render [::wobbit::spice::template ring.sp] [dict create \
-        TITLE "wobbit $name" MODELS [::wobbit::char::kit_models] PROCESS [dict get $facts process] \
+        TITLE "wobbit $name" MODELS [::wobbit::char::models_text [dict get $facts process]] \
         NETLIST $netlist TEMPERATURE [::wobbit::char::number [dict get $facts temperature]] \
         VDD [::wobbit::char::number [dict get $facts voltage]] \
         STAGES [join [stage_lines $cell_interface [::wobbit::char::subckt_ports $netlist $cell] $count] \n] \

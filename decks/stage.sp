@@ -1,15 +1,0 @@
-* @TITLE@
-.lib "@MODELS@" @PROCESS@
-.include "@NETLIST@"
-.temp @TEMPERATURE@
-.option method=gear reltol=1e-4
-.param vdd=@VDD@
-
-VPWR vpwr 0 {vdd}
-@CIRCUIT@
-
-.control
-set num_threads=1
-@RUNS@
-.endc
-.end

@@ -51,6 +51,7 @@ The models come from rings of the kit's transistor netlists without layout paras
 - A library is a nested Tcl dict that keeps every number as the text read, so a parse, write and parse gives the identical dict. Comments are dropped, and so are line continuations outside quoted strings. New tables are written with 7 significant digits.
 - The kit's tt Liberty is read once. Its units, thresholds, slew derate, operating conditions and `default_max_transition` set every measurement point and are written unchanged into our header. Pins, functions, `pg_pin` groups and areas come from the kit's cell groups. No table, index or capacitance is taken from the kit.
 - Arcs and side states come from each cell's function by Boolean difference. An input that never affects the output, or a function that does not parse, stops the build. An arc with several side states (a21oi_2 B1 with A1A2 at 00, 01 and 10) is written with the slowest state at each point, which supplies both delay and transition. xnor2_1 gets one negative-unate and one positive-unate timing group per pin.
+- Every deck includes the files of the kit's tt model section one by one, with the section's parameters, instead of naming the section with a `.lib` card, because ngspice reads the whole combined library for a `.lib` card in every session. char-9.3 holds the two to the same operating point.
 - One ngspice session per cell loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. The grid study cuts its larger point sets into sessions of at most 160 points to spread them over the cores. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
 - Pin capacitance is written per edge as `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. The written value is fitted over a stage set. Every input pin, in every arc-state, is driven for each edge by the cells that drive it in `sta/chain.v` or in a ring and by the weakest and the strongest of the six cells (ranked by the growth of their delay with load), at the middle and last point of each driver's slew index, with 1 fF and 50 fF behind the receiving cell. No driver and pin that are joined in `sta/chain_b.v` enter the set. Each driver also runs into a ladder of 16 capacitors from 1 to 32 fF at the same slews, and the value written is the one that minimises the worst error over the pin's set, delay and transition both, each in units of its bound (5 % or 2 ps). Three earlier definitions are still measured and reported beside it: the charge that an ideal ramp source delivers over the full swing, divided by the swing (`full_swing`), the charge up to the input's 50 % crossing divided by the swing up to it (`half_swing`), and the capacitor into which inv_1 has the same 50 % delay as into the pin (`reference_driver`).
 - The fit uses no delay table. A capacitor stands in for the pin only if it gives the driver's delay and also the transition that the driver hands on, because NLDM takes both from one value. Our own bound holds every stage of the set to 5 % or 2 ps in both, and a cell with a pin edge past it stands in `signoff/pending` as `miss:char:capacitance:CELL`. OpenSTA 3.1.0 reads a receiver model only in timing groups and no delay calculator uses it, so the library has none.
