@@ -113,14 +113,15 @@ proc ::wobbit::stageset::fineness {rungs values label} {
 
 # MINIMAX
 
-# One entry's error at the capacitor CAPACITANCE in units of its bound, of
-# QUANTITY delay or transition
+# Our bound on a stage whose value into the real pin is REAL seconds
 proc ::wobbit::stageset::bound {real} {
     variable bound_pct
     variable bound_ps
     return [expr {max($bound_pct / 100.0 * abs($real), $bound_ps * 1e-12)}]
 }
 
+# One entry's error at the capacitor CAPACITANCE in units of its bound, of
+# QUANTITY delay or transition
 proc ::wobbit::stageset::error_at {rungs entry quantity capacitance} {
     set real [dict get $entry real_$quantity]
     set value [interpolate $rungs [dict get $entry ${quantity}s] $capacitance]
@@ -244,9 +245,10 @@ proc ::wobbit::stageset::follows {sense edge} {
     return [::wobbit::pincap::opposite $edge]
 }
 
-# The input ramps, step and stop time of a driver at one slew index point
-# (library units), for each output EDGE. Ladder and real runs share them,
-# so that the two differ in the load alone.
+# The input ramp, step and stop time of a driver at one slew index point
+# (library units) for its output EDGE. Ladder and real runs share the ramp
+# and the step. The step is 1 ps, or a thousandth of the ramp where that is
+# longer, so that a ramp of 2.5 ns does not run at 1 ps throughout.
 proc ::wobbit::stageset::timing {facts driver slew edge settle} {
     variable start
     set input [follows [dict get [driver_state [dict get $driver interface]] sense] $edge]

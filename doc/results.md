@@ -121,27 +121,59 @@ The a21oi_2 session (342 s of CPU) sets the build's critical path, while the oth
 
 ## Timed paths
 
-The figures of this section and the next come from `.ci/run` on a clean clone of commit 53b3042, run as above. That run ended in `SIGNOFF PASS` with 511 tests passed and none failed. Its steps took 613 s (build), 68 s (paths), 1 s (mapping), 167 s (tests) and 47 s (signoff), with two helpers running ngspice on the machine's other cores, so the build and tests were slower than in the run of 91946a4.
+The figures of this section come from `.ci/run` on a clean clone of commit 5086ccb, run as above.
 
-`bin/wobbit paths` times the six-cell chain of `sta/chain.v` (inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8, each a ring stage with its side inputs tied) in OpenSTA and writes the worst rise and the worst fall path with `write_path_spice`. Each deck gets the kit's netlist and models, a capacitor of the end load that OpenSTA used, and a transient of its own. The path delay is measured from `in` to `out` at 50 % of the supply, as the library's thresholds say. The input slews are the smallest, middle and largest index of inv_1 (0.01, 0.2823 and 1.5 ns), and the end loads are 1, 10 and 50 fF, so there are 18 paths. The decks of the kit's library are the same circuits, so the same 18 ngspice runs serve both comparisons. Error of OpenSTA's arrival against ngspice, in percent:
+`bin/wobbit paths` times two six-cell chains in OpenSTA and writes the worst rise and the worst fall path of each with `write_path_spice`. `sta/chain.v` holds inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8, each a ring stage driven on its first pin with its side inputs tied. `sta/chain_b.v` takes the same cells through other pins: inv_1, xnor2_1 A with B at 1 (so it follows its input), nor3_1 C, nand2_2 B, clkinv_8 and a21oi_2 A2, with a second nand2_2 hung on the xnor2_1 output as a side load whose own output goes nowhere. Its driver and pin pairs never enter the capacitance fit. Each deck gets the kit's netlist and models, a capacitor of the end load that OpenSTA used, and a transient of its own. The path delay is measured from `in` to `out` at 50 % of the supply, as the library's thresholds say. The input slews are the smallest, middle and largest index of inv_1 (0.01, 0.2823 and 1.5 ns), and the end loads are 1, 10 and 50 fF, so each chain has 18 paths, and the command fails when one path of either chain misses 10 %. The decks of the kit's library are the same circuits, so the same ngspice runs serve both comparisons. Error of OpenSTA's arrival against ngspice, in percent:
+
+`sta/chain.v`:
 
 | edge | slew (ns) | 1 fF, ours | 10 fF, ours | 50 fF, ours | 1 fF, kit | 10 fF, kit | 50 fF, kit |
 |---|---|---|---|---|---|---|---|
-| rise | 0.01 | +4.62 | +4.33 | +2.99 | +37.79 | +35.21 | +30.58 |
-| rise | 0.2823 | +6.64 | +6.29 | +4.93 | +37.33 | +35.15 | +31.13 |
-| rise | 1.5 | +9.12 | +8.69 | +7.18 | +51.42 | +48.76 | +43.68 |
-| fall | 0.01 | −3.96 | −3.38 | −1.88 | +15.99 | +15.47 | +15.38 |
-| fall | 0.2823 | −2.94 | −2.46 | −1.21 | +13.00 | +12.65 | +12.78 |
-| fall | 1.5 | −2.45 | −2.11 | −1.15 | +3.39 | +3.37 | +4.02 |
+| rise | 0.01 | −1.06 | −1.37 | −2.71 | +37.79 | +35.21 | +30.58 |
+| rise | 0.2823 | +0.62 | +0.27 | −1.05 | +37.33 | +35.15 | +31.13 |
+| rise | 1.5 | +1.09 | +0.74 | −0.55 | +51.42 | +48.76 | +43.68 |
+| fall | 0.01 | −3.24 | −2.59 | −0.91 | +15.99 | +15.47 | +15.38 |
+| fall | 0.2823 | −2.47 | −1.92 | −0.50 | +13.00 | +12.65 | +12.78 |
+| fall | 1.5 | −2.48 | −2.06 | −0.95 | +3.39 | +3.37 | +4.02 |
+
+`sta/chain_b.v`:
+
+| edge | slew (ns) | 1 fF, ours | 10 fF, ours | 50 fF, ours | 1 fF, kit | 10 fF, kit | 50 fF, kit |
+|---|---|---|---|---|---|---|---|
+| rise | 0.01 | +3.24 | +2.80 | +1.76 | +31.63 | +27.07 | +16.98 |
+| rise | 0.2823 | +3.28 | +2.92 | +1.97 | +23.52 | +20.79 | +14.10 |
+| rise | 1.5 | +1.85 | +1.72 | +1.30 | +7.23 | +6.68 | +5.21 |
+| fall | 0.01 | +0.34 | +0.23 | +0.13 | +25.07 | +23.08 | +16.87 |
+| fall | 0.2823 | +1.32 | +1.16 | +0.92 | +26.24 | +24.41 | +18.55 |
+| fall | 1.5 | +3.22 | +2.98 | +2.44 | +39.52 | +37.15 | +29.48 |
 
 | \|error\| / 10 % | 0 to 0.2 | 0.2 to 0.4 | 0.4 to 0.6 | 0.6 to 0.8 | 0.8 to 1.0 | over 1.0 |
 |---|---|---|---|---|---|---|
-| our library | 3 | 7 | 3 | 3 | 2 | 0 |
-| the kit's library | 0 | 2 | 1 | 0 | 0 | 15 |
+| `sta/chain.v`, our library | 12 | 6 | 0 | 0 | 0 | 0 |
+| `sta/chain.v`, the kit's library | 0 | 2 | 1 | 0 | 0 | 15 |
+| `sta/chain_b.v`, our library | 11 | 7 | 0 | 0 | 0 | 0 |
+| `sta/chain_b.v`, the kit's library | 0 | 0 | 1 | 2 | 0 | 15 |
 
-Every path on our library lies within the 10 % bound, and the worst is the rise path at 1.5 ns and 1 fF (+9.12 %, 0.4509 against 0.4132 ns). OpenSTA is slower than ngspice on every rise path and faster on every fall path. The kit's library, made from extracted netlists, is 3 to 51 % slower than our plain-netlist SPICE, which gates nothing and shows the size of the parasitics that our tables leave out.
+Every path on our library lies within the 10 % bound, and within 3.3 % on both chains. The worst is the fall path of `sta/chain.v` at 0.01 ns and 1 fF (−3.24 %) and the rise path of `sta/chain_b.v` at 0.2823 ns and 1 fF (+3.28 %). The kit's library, made from extracted netlists, is up to 51 % slower than our plain-netlist SPICE, which gates nothing and shows the size of the parasitics that our tables leave out.
 
-One path was also taken apart (paths-3.1, 3.2). The `report_dcalc` delays of the six stages at 0.2823 ns and 10 fF add up to OpenSTA's arrival. inv_1 alone, driving a capacitor of the 4.11 fF that OpenSTA gives its output, takes 70.5 ps in ngspice against 70.3 ps in its `cell_fall` table. In the chain it takes 61.1 ps, because nand2_2's input, not a capacitor, is its load. A single pin capacitance cannot model that load, and this is one source of the path errors above.
+Each stage is measured in ngspice from the crossing at its input pin to the crossing at the next input pin, and compared with OpenSTA's arrivals at the same pins. Stage errors over the 18 paths of each chain:
+
+| chain | stage | cell | error (ps) | error | largest on |
+|---|---|---|---|---|---|
+| `chain.v` | u1 | inv_1 | −2.67 to +5.81 | −0.67 to +13.87 % | 0 of 18 paths |
+| `chain.v` | u2 | nand2_2 | −2.61 to +1.33 | −8.64 to +3.99 % | 0 |
+| `chain.v` | u3 | nor3_1 | −6.30 to +0.34 | −9.09 to +0.85 % | 1 |
+| `chain.v` | u4 | a21oi_2 | −4.70 to +0.28 | −5.71 to +0.40 % | 0 |
+| `chain.v` | u5 | xnor2_1 | −24.24 to +9.17 | −6.24 to +7.63 % | 14 |
+| `chain.v` | u6 | clkinv_8 | −11.22 to +4.50 | −10.44 to +21.68 % | 3 |
+| `chain_b.v` | u1 | inv_1 | −1.70 to +6.18 | −0.43 to +14.90 % | 0 |
+| `chain_b.v` | u2 | xnor2_1 (follows) | −1.22 to +6.74 | −1.28 to +5.27 % | 0 |
+| `chain_b.v` | u3 | nor3_1 C | −2.73 to +11.23 | −1.76 to +23.30 % | 9 |
+| `chain_b.v` | u4 | nand2_2 B | +3.15 to +8.59 | +2.90 to +8.76 % | 9 |
+| `chain_b.v` | u5 | clkinv_8 | −2.50 to −0.86 | −6.51 to −2.73 % | 0 |
+| `chain_b.v` | u6 | a21oi_2 A2 | −3.92 to −1.84 | −6.07 to −0.75 % | 0 |
+
+xnor2_1's rising output into clkinv_8 A is still up to 24 ps fast in OpenSTA (−24.24, −13.65 and −6.24 ps at 1, 10 and 50 fF behind clkinv_8), and it carries the first chain's error on 14 paths, the fall paths at out. The rise paths at 1.5 ns, which inv_1 carried before, are now within 1.1 %. The earlier per-stage figures, on the `full_swing` capacitance, are under Pin capacitance below.
 
 ## Mapping
 
@@ -222,29 +254,29 @@ At the offsets it never saw, each model must reproduce the direct period within 
 
 Both models pass. The composed model follows each stage's transition change into the next stage's delay, with the cell sensitivities interpolated to the ring's mean stage slews. In the run of 313c491 its load was the pin's single capacitance. Since b5d6d47 each edge takes the pin's capacitance for that edge, which moved the slopes in the fourth digit only, because the written rise and fall values differ by less than 1 %:
 
-| flavour | slope | composed at 313c491 (ps/mV) | composed at b5d6d47 (ps/mV) | fitted (ps/mV) | apart at b5d6d47 |
-|---|---|---|---|---|---|
-| NAND | ΔVtn | +0.2986 | +0.2986 | +0.3032 | 1.5 % |
-| NAND | ΔVtp | −0.3146 | −0.3146 | −0.2852 | 10.3 % |
-| NOR | ΔVtn | +0.6054 | +0.6056 | +0.6015 | 0.7 % |
-| NOR | ΔVtp | −1.0782 | −1.0792 | −0.9300 | 16.0 % |
+| flavour | slope | composed at 313c491 (ps/mV) | composed at b5d6d47 (ps/mV) | composed at 5086ccb (ps/mV) | fitted (ps/mV) | apart at b5d6d47 | apart at 5086ccb |
+|---|---|---|---|---|---|---|---|
+| NAND | ΔVtn | +0.2986 | +0.2986 | +0.2844 | +0.3032 | 1.5 % | 6.2 % |
+| NAND | ΔVtp | −0.3146 | −0.3146 | −0.3081 | −0.2852 | 10.3 % | 8.0 % |
+| NOR | ΔVtn | +0.6054 | +0.6056 | +0.6028 | +0.6015 | 0.7 % | 0.2 % |
+| NOR | ΔVtp | −1.0782 | −1.0792 | −1.0683 | −0.9300 | 16.0 % | 14.9 % |
 
-The ΔVtn slopes agree within 2 %, and the ΔVtp slopes do not, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list. The run of 0487a1c gave the same composed and fitted slopes, with the NOR ΔVtn slopes 0.67 % apart.
+At b5d6d47 the ΔVtn slopes agreed within 2 % and the ΔVtp slopes did not. On the fitted capacitances of 5086ccb, whose falling values are smaller, NAND's ΔVtn slope is 6.2 % apart as well, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list with the figures of 5086ccb. The run of 0487a1c gave the same composed and fitted slopes, with the NOR ΔVtn slopes 0.67 % apart.
 
 ### Periods from the library
 
-Since b5d6d47 `bin/wobbit rings` also predicts each ring's period from the written library: five stages of `cell_rise` plus `cell_fall` of the driven pin, at the input slews that reproduce themselves through the transition tables (found by iteration, never extrapolated), with the pin's own `rise_capacitance` and `fall_capacitance` as the loads. The bound is the specification's 10 % of the ring's period, and a miss fails the command. From `.ci/run` on a clean clone of b5d6d47:
+Since b5d6d47 `bin/wobbit rings` also predicts each ring's period from the written library: five stages of `cell_rise` plus `cell_fall` of the driven pin, at the input slews that reproduce themselves through the transition tables (found by iteration), with the pin's own `rise_capacitance` and `fall_capacitance` as the loads. Since 692ebaa a table is extrapolated linearly beyond its index, as OpenSTA does, and the report names every lookup of the settled stages that lies outside it. The bound is the specification's 10 % of the ring's period, and a miss fails the command. From `.ci/run` on a clean clone of 5086ccb, on the fitted capacitances, with the run of b5d6d47 on the `full_swing` values beside it:
 
-| ring | ring run (ps) | from the library (ps) | error | input rise (ps) | input fall (ps) |
-|---|---|---|---|---|---|
-| inv_1 | 264.29 | 265.44 | +0.44 % | 27.65 | 12.93 |
-| nand2_2 | 353.20 | 345.70 | −2.12 % | 30.31 | 22.26 |
-| nor3_1 | 870.82 | 903.85 | +3.79 % | 111.02 | 34.49 |
-| a21oi_2 | 645.95 | 655.97 | +1.55 % | 64.73 | 31.97 |
-| xnor2_1 | 1042.05 | 1053.15 | +1.07 % | 118.77 | 47.04 |
-| clkinv_8 | 283.12 | 276.17 | −2.46 % | 20.29 | 19.11 |
+| ring | ring run (ps) | from the library (ps) | error | error at b5d6d47 | input rise (ps) | input fall (ps) |
+|---|---|---|---|---|---|---|
+| inv_1 | 264.29 | 260.07 | −1.60 % | +0.44 % | 28.07 | 12.06 |
+| nand2_2 | 353.20 | 329.60 | −6.68 % | −2.12 % | 29.60 | 20.33 |
+| nor3_1 | 870.82 | 890.90 | +2.31 % | +3.79 % | 111.04 | 33.05 |
+| a21oi_2 | 645.95 | 633.95 | −1.86 % | +1.55 % | 63.40 | 29.65 |
+| xnor2_1 | 1042.05 | 1058.68 | +1.60 % | +1.07 % | 121.91 | 45.89 |
+| clkinv_8 | 283.12 | 268.67 | −5.10 % | −2.46 % | 21.10 | 17.30 |
 
-Every prediction lies within 0.4 of the bound. The stage slews the tables settle at are close to the rings' own mean stage transitions (30.31 and 22.26 ps against 30.37 and 23.46 ps measured in the NAND ring). The offset fit, which is not built yet, is to rest on the direct period models.
+Every prediction lies within 0.7 of the bound, and no lookup of the settled stages lies outside its index. The fitted capacitances are smaller on falling edges, so the rings with stacked or strong stages (nand2_2 and clkinv_8) turn faster than before. The stage slews the tables settle at are close to the rings' own mean stage transitions (29.60 and 20.33 ps against 30.37 and 23.46 ps measured in the NAND ring). The offset fit rests on the direct period models, not on these predictions.
 
 In the run of b5d6d47 a ring session took 4.1 to 16.7 s of CPU per ring transient, model loading included, with 12 transients in each of the NAND and NOR sessions. In the run of 0487a1c, with half the window, it took 5.4 (NOR) and 6.8 s (NAND) in those sessions and 12.1 to 22.7 s in the one-transient sessions of the other rings, where the loading of the models (6 to 9 s) dominates. That CI run's timings lie above those of a run in the working tree the same day (NAND 5.67 and NOR 4.18 s), so they vary by about a third between runs.
 
@@ -289,96 +321,135 @@ The whole `.ci/run` of 0487a1c took 2500 s, about 42 minutes: build 1220 s, capa
 
 ## Pin capacitance
 
-The figures of this section come from `.ci/run` on a clean clone of commit b5d6d47, run as above, and from `bin/wobbit capacitance --libraries` in that clone afterwards.
+The figures of this section come from `.ci/run` on a clean clone of commit 5086ccb, run as above, and from `bin/wobbit capacitance --libraries` in the working tree of 692ebaa, the commit before it, whose decks named the model section with `.lib` and gave the same capacitance and path reports digit for digit. From b5d6d47 until 494dc51 the written value was the best of three definitions on the stages of `sta/chain.v` alone, at one driver slew and one end load. It now is fitted over a stage set, and the three definitions are still measured and judged on the same set.
 
-Every input is measured per edge, each edge in a transient of its own from the DC state before it, at the geometric middle of its cell's grid (0.1225 ns and the middle load) with the other inputs in the pin's first side state. Each cell's inputs run in one session, which holds for every input the cell on an ideal ramp source and the cell on the reference driver. We measure three definitions:
+### The stage set
 
-| definition | rise or fall capacitance |
+Every input pin of the six cells is driven in each of its arc-states (16 pin-states) and for each edge, by:
+
+- the cells that drive it in `sta/chain.v` or in a ring (each ring cell drives its own first pin),
+- the weakest and the strongest of the six cells for that output edge, ranked by how fast their delay grows between the ladder's 2 and 16 fF at their middle slew,
+- never a driver and pin that `sta/chain_b.v` joins (inv_1 into xnor2_1 A, xnor2_1 into nor3_1 C and into nand2_2 A, nor3_1 into nand2_2 B, nand2_2 into clkinv_8 A, clkinv_8 into a21oi_2 A2). Where the weakest or strongest would form such a pair, the next one is taken.
+
+| output edge | drivers from weak to strong, delay growth (ps/fF) |
 |---|---|
-| `full_swing` | charge that the ramp source delivers over the whole window, over the supply |
-| `half_swing` | charge up to the input's 50 % crossing, over the swing up to it |
-| `reference_driver` | the capacitor into which inv_1, driven by a ramp at 0.1225 ns, has the same 50 % delay as into the pin, interpolated on a ladder of 129 capacitors from 0.25 to 64 fF (16 to an octave) |
+| rise | nor3_1 23.44, xnor2_1 15.65, inv_1 9.95, a21oi_2 8.82, nand2_2 6.71, clkinv_8 2.21 |
+| fall | inv_1 7.45, xnor2_1 7.40, nor3_1 6.28, nand2_2 6.20, a21oi_2 5.33, clkinv_8 2.20 |
 
-| pin | `full_swing` rise / fall (fF) | `half_swing` rise / fall (fF) | `reference_driver` rise / fall (fF) |
-|---|---|---|---|
-| inv_1 A | 2.057 / 2.056 | 1.919 / 1.636 | 1.893 / 1.628 |
-| nand2_2 A | 4.113 / 4.113 | 3.790 / 3.250 | 3.735 / 3.211 |
-| nand2_2 B | 4.044 / 3.997 | 3.881 / 3.271 | 3.774 / 3.257 |
-| nor3_1 A | 2.022 / 2.035 | 1.907 / 1.618 | 1.875 / 1.608 |
-| nor3_1 B | 2.026 / 2.037 | 1.881 / 1.603 | 1.823 / 1.578 |
-| nor3_1 C | 2.057 / 2.056 | 1.861 / 1.613 | 1.796 / 1.586 |
-| a21oi_2 A1 | 4.048 / 4.072 | 3.776 / 3.229 | 3.717 / 3.193 |
-| a21oi_2 A2 | 3.979 / 3.957 | 3.879 / 3.247 | 3.764 / 3.233 |
-| a21oi_2 B1 | 4.113 / 4.113 | 3.809 / 3.252 | 3.719 / 3.218 |
-| xnor2_1 A | 3.813 / 3.774 | 3.838 / 3.277 | 3.761 / 3.249 |
-| xnor2_1 B | 3.435 / 3.456 | 3.690 / 2.744 | 3.607 / 2.709 |
-| clkinv_8 A | 17.984 / 17.978 | 18.561 / 13.053 | 18.833 / 13.057 |
+Each driver runs at the middle and the last point of its slew index (0.2823 and 1.5 ns, 0.2024 and 1.5 ns for clkinv_8) on its first arc-state, with 1 fF and 50 fF behind the receiving cell, and every transient starts from its DC state. This gives 328 stages. Each driver also runs into a ladder of 16 capacitors from 1 to 32 fF, three to an octave, at the same slews and edges, and the ladder of one driver serves every pin it drives. A delay or transition between two rungs is taken from the cubic through the four nearest rungs. Its error, estimated from the cubic that leaves each inner rung out, is at most 0.098 % of the value (nand2_2's rising transition at its middle slew) against our limit of 0.1 %, or of 40 ps for a delay near zero. The maximum step is 1 ps, or a thousandth of the input ramp where that is longer (2.5 ps at the last slew).
 
-The charge measurements give a plain 2 fF capacitor its value on both edges to 0.05 % (pincap-7.1). As a second simulation, inv_1 into a capacitor of nand2_2 A's `reference_driver` value takes 93.139 ps (output rising, 3.7353 fF) and 47.326 ps (falling, 3.2114 fF) against 93.135 and 47.325 ps into the pin, while the other edge's value is 5.1 % and 7.6 % off (pincap-8.1 and 8.2, printed by the tests of the commit after b5d6d47).
+The value written for a pin and edge is the one that minimises the worst error over the pin's stages, delay and transition both, each in units of its bound (5 % of the value into the pin or 2 ps, whichever is larger). Every error grows with the capacitor, so the sum of the greatest and the least error crosses zero at one capacitance, found between two rungs and then by bisection.
 
-### Choice of the definition
+OpenSTA 3.1.0 reads `receiver_capacitance1_rise` and its kin only inside a timing group and keeps them on the arc model, where no delay calculator uses them. In a trial outside CI, whose scripts were not committed, a library with nand2_2 A's receiver tables at five times its pin capacitance, in the pin group, in the timing group and in both, gave u1 of `sta/chain.v` the same delay and slew to six digits as the plain library under all seven delay calculators, while five times the pin capacitance itself moved u1's delay from 0.153 to 0.293 ns. The library therefore has no receiver model.
 
-`bin/wobbit capacitance` runs every driving stage of the chain in ngspice twice, into the real next stage with the rest of the chain and a 10 fF end load behind it, and into a capacitor of the receiving pin's value for the edge that the pin makes. The driver's input is a ramp at the middle point of its slew index (0.2823 ns) from the DC state, and no delay table enters. Errors of the delay and of the 20 to 80 % transition at the driver's output, capacitor against real pin:
+### Fitted values and the three definitions
 
-| stage | driver into pin | pin edge | delay into the pin (ps) | `full_swing` | `half_swing` | `reference_driver` | transition into the pin (ps) | `full_swing` | `half_swing` | `reference_driver` |
+Worst error over each pin's stages in units of the bound, at the fitted value and at each definition of the last repair (values in fF):
+
+| pin | edge | fitted (fF) | worst | worst stage (driver, slew, load behind, side inputs) | `full_swing` | `half_swing` | `reference_driver` |
+|---|---|---|---|---|---|---|---|
+| a21oi_2 A1 | rise | 3.921 | 1.81 | nor3_1 at 0.2823 ns, 1 fF, A2=1,B1=0, transition −1.81 | 4.048, 2.28 | 3.776, 2.26 | 3.717, 2.44 |
+| a21oi_2 A1 | fall | 3.405 | 1.71 | inv_1 at 1.5 ns, 1 fF, A2=1,B1=0, delay +1.71 | 4.072, 10.29 | 3.229, 1.99 | 3.193, 2.05 |
+| a21oi_2 A2 | rise | 4.176 | 0.79 | nand2_2 at 1.5 ns, 1 fF, A1=1,B1=0, transition −0.79 | 3.979, 1.30 | 3.879, 1.61 | 3.764, 1.97 |
+| a21oi_2 A2 | fall | 3.392 | 1.39 | inv_1 at 1.5 ns, 1 fF, A1=1,B1=0, delay +1.39 | 3.957, 8.67 | 3.247, 1.63 | 3.233, 1.66 |
+| a21oi_2 B1 | rise | 4.190 | 1.50 | nor3_1 at 0.2823 ns, 50 fF, A1=0,A2=0, transition +1.50 | 4.113, 1.73 | 3.809, 2.64 | 3.719, 2.90 |
+| a21oi_2 B1 | fall | 3.437 | 2.08 | inv_1 at 1.5 ns, 1 fF, A1=1,A2=0, delay +2.08 | 4.113, 10.71 | 3.252, 2.38 | 3.218, 2.43 |
+| clkinv_8 A | rise | 18.909 | 1.51 | nor3_1 at 0.2823 ns, 1 fF, delay −1.51 | 17.984, 2.15 | 18.561, 1.75 | 18.833, 1.56 |
+| clkinv_8 A | fall | 15.788 | 3.87 | clkinv_8 at 1.5 ns, 50 fF, delay +3.87 | 17.978, 7.21 | 13.053, 5.73 | 13.057, 5.73 |
+| inv_1 A | rise | 2.097 | 1.53 | nor3_1 at 0.2823 ns, 50 fF, transition +1.53 | 2.057, 1.65 | 1.919, 2.07 | 1.893, 2.15 |
+| inv_1 A | fall | 1.766 | 1.93 | inv_1 at 1.5 ns, 1 fF, delay +1.93 | 2.056, 7.07 | 1.636, 2.28 | 1.628, 2.30 |
+| nand2_2 A | rise | 3.977 | 1.99 | inv_1 at 0.2823 ns, 1 fF, B=1, transition −1.99 | 4.113, 2.48 | 3.790, 2.41 | 3.735, 2.57 |
+| nand2_2 A | fall | 3.538 | 2.97 | inv_1 at 1.5 ns, 50 fF, B=1, delay +2.97 | 4.113, 10.12 | 3.250, 3.39 | 3.211, 3.45 |
+| nand2_2 B | rise | 4.264 | 0.92 | xnor2_1 at 0.2823 ns, 1 fF, A=1, transition −0.92 | 4.044, 1.48 | 3.881, 1.90 | 3.774, 2.17 |
+| nand2_2 B | fall | 3.456 | 1.84 | inv_1 at 1.5 ns, 1 fF, A=1, transition −1.84 | 3.997, 8.63 | 3.271, 2.13 | 3.257, 2.16 |
+| nor3_1 A | rise | 2.023 | 1.13 | nor3_1 at 0.2823 ns, 1 fF, B=0,C=0, transition −1.13 | 2.022, 1.13 | 1.907, 1.64 | 1.875, 1.78 |
+| nor3_1 A | fall | 1.700 | 1.09 | inv_1 at 1.5 ns, 50 fF, B=0,C=0, transition −1.09 | 2.035, 7.08 | 1.618, 1.32 | 1.608, 1.35 |
+| nor3_1 B | rise | 2.074 | 1.23 | nor3_1 at 0.2823 ns, 1 fF, A=0,C=0, transition −1.23 | 2.026, 1.44 | 1.881, 2.07 | 1.823, 2.33 |
+| nor3_1 B | fall | 1.655 | 0.58 | inv_1 at 1.5 ns, 50 fF, A=0,C=0, transition −0.58 | 2.037, 7.45 | 1.603, 0.73 | 1.578, 0.96 |
+| nor3_1 C | rise | 2.109 | 1.48 | nor3_1 at 0.2823 ns, 1 fF, A=0,B=0, transition −1.48 | 2.057, 1.71 | 1.861, 2.55 | 1.796, 2.83 |
+| nor3_1 C | fall | 1.634 | 0.31 | inv_1 at 1.5 ns, 1 fF, A=0,B=0, transition −0.31 | 2.056, 7.61 | 1.613, 0.50 | 1.586, 1.02 |
+| xnor2_1 A | rise | 3.964 | 0.44 | nor3_1 at 0.2823 ns, 50 fF, B=0, transition +0.44 | 3.813, 0.93 | 3.838, 0.85 | 3.761, 1.10 |
+| xnor2_1 A | fall | 3.535 | 0.93 | xnor2_1 at 1.5 ns, 50 fF, B=1, delay +0.93 | 3.774, 1.81 | 3.277, 1.31 | 3.249, 1.36 |
+| xnor2_1 B | rise | 3.481 | 0.89 | nor3_1 at 0.2823 ns, 1 fF, A=0, transition −0.89 | 3.435, 1.06 | 3.690, 1.30 | 3.607, 1.14 |
+| xnor2_1 B | fall | 3.038 | 3.47 | inv_1 at 1.5 ns, 1 fF, A=0, delay +3.47 | 3.456, 9.36 | 2.744, 7.68 | 2.709, 8.20 |
+
+No definition does better than the fitted value on any pin and edge, which is least worst by construction, and `full_swing` comes within 0.01 of it on nor3_1 A rising only. `full_swing` is the worst of the three on every falling edge (1.81 to 10.71 bounds). 17 of the 24 pin edges still miss our bound. The falling edges miss by a delay or transition at the last slew (1.5 ns), the rising ones mostly by a transition at the middle slew. Each cell with a miss stands in `signoff/pending` as `miss:char:capacitance:CELL` with its worst stage. Errors of all 328 stages at their pin's fitted value, in bounds:
+
+| error in bounds | below −3 | −3 to −2 | −2 to −1 | −1 to −0.5 | −0.5 to 0 | 0 to 0.5 | 0.5 to 1 | 1 to 2 | 2 to 3 | above 3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | inv_1 into nand2_2 A | fall | 61.13 | +15.4 % | +0.5 % | −0.2 % | 66.35 | −0.8 % | −9.0 % | −9.3 % |
-| 1 | inv_1 into nand2_2 A | rise | 148.95 | +2.9 % | −0.0 % | −0.6 % | 95.73 | −4.9 % | −7.8 % | −8.3 % |
-| 2 | nand2_2 into nor3_1 A | fall | 42.89 | +10.2 % | +0.0 % | −0.2 % | 50.98 | +1.2 % | −4.3 % | −4.4 % |
-| 2 | nand2_2 into nor3_1 A | rise | 103.38 | +1.5 % | +0.2 % | −0.1 % | 59.83 | +1.9 % | +0.5 % | +0.1 % |
-| 3 | nor3_1 into a21oi_2 A1 | fall | 88.25 | +7.8 % | −0.1 % | −0.5 % | 70.86 | +1.3 % | −5.3 % | −5.6 % |
-| 3 | nor3_1 into a21oi_2 A1 | rise | 263.32 | +2.1 % | −0.3 % | −0.8 % | 194.36 | −7.6 % | −11.8 % | −12.7 % |
-| 4 | a21oi_2 into xnor2_1 A | fall | 82.81 | +4.0 % | −0.1 % | −0.3 % | 65.34 | −0.7 % | −4.5 % | −4.7 % |
-| 4 | a21oi_2 into xnor2_1 A | rise | 168.29 | +0.1 % | +0.2 % | −0.2 % | 84.12 | −0.8 % | −0.5 % | −1.4 % |
-| 5 | xnor2_1 into clkinv_8 A | fall | 175.19 | +16.7 % | −0.2 % | −0.1 % | 178.36 | −12.5 % | −29.3 % | −29.3 % |
-| 5 | xnor2_1 into clkinv_8 A | rise | 467.63 | −5.5 % | −3.6 % | −2.7 % | 439.72 | −5.9 % | −3.2 % | −1.9 % |
+| delay | 2 | 0 | 3 | 5 | 29 | 187 | 64 | 20 | 14 | 4 |
+| transition | 5 | 7 | 49 | 85 | 89 | 56 | 17 | 20 | 0 | 0 |
 
-By the delay alone `reference_driver` would win, every stage within 2.7 %. Its capacitor, however, hands the next stage a transition up to 29 % short, because the receiving cell's Miller charge flows mostly after the 50 % crossing, and a capacitor of the delay-matched value leaves that charge out. NLDM takes the driver's delay and the transition that the next stage sees from the same capacitance, so the figure judges both against the same 5 % or 2 ps, and the candidate whose worst stage in either lies least far out is written. That is `full_swing` at 3.35 of the bound (a delay, +16.7 %), against 5.85 for `reference_driver` and 5.86 for `half_swing` (both the transition into clkinv_8 A). `capacitance` is written as the mean of the two edges.
+### Second simulation and a point outside the set
 
-The copies of the library below show what the delay-matched values would do downstream, and they are why the transition is judged.
+stages-3.1 runs inv_1 into nand2_2 A (B=1) at 0.2823 ns with 1 fF behind, directly into the pin and into a capacitor of the written value in the same transient, with no ladder, and compares the errors with those that the set reports from its ladders. They must agree within 0.1 of the bound, and they agree within 0.001:
 
-| definition | worst timed path | rise paths | fall paths | ring periods from the library | NAND ΔVtn, ΔVtp apart | NOR ΔVtn, ΔVtp apart |
+| edge | quantity | into the pin (ps) | into the capacitor (ps) | error directly | error reported |
+|---|---|---|---|---|---|
+| rise | delay | 149.131 | 151.449 | +0.311 | +0.311 |
+| rise | transition | 99.813 | 89.902 | −1.986 | −1.986 |
+| fall | delay | 61.102 | 64.577 | +1.138 | +1.139 |
+| fall | transition | 67.025 | 62.265 | −1.420 | −1.420 |
+
+A rise value written as `fall_capacitance` would move the falling delay by about 3 ps, a whole bound. The charge measurements of the three definitions still give a plain 2 fF capacitor its value on both edges to 0.05 % (pincap-7.1), and pincap-8.1 and 8.2 run inv_1 into nand2_2 A against a capacitor of its `reference_driver` value.
+
+`bin/wobbit capacitance` also runs a driver and slew that the set does not hold, a21oi_2 into nand2_2 A (B=1) at the first point of its slew index (0.01 ns) with 10 fF behind:
+
+| edge | delay into the pin (ps) | into the capacitor (ps) | error | transition into the pin (ps) | into the capacitor (ps) | error |
 |---|---|---|---|---|---|---|
-| `full_swing` (written) | +9.17 % (rise, 1.5 ns, 1 fF) | +3.04 to +9.17 % | −3.92 to −1.12 % | −2.46 to +3.79 % | 1.5 %, 10.3 % | 0.7 %, 16.0 % |
-| `half_swing` | −9.81 % (rise, 0.01 ns, 50 fF) | −9.81 to −5.83 % | −5.13 to −2.18 % | −10.84 % (clkinv_8, a miss) to −0.29 %, inv_1 not predicted | 8.5 %, 5.1 % | 0.1 %, 11.0 % |
-| `reference_driver` | −10.17 % (rise, 0.01 ns, 50 fF), a miss | −10.17 to −6.30 % | −4.94 to −1.98 % | −10.68 % (nand2_2, a miss) to −0.93 %, inv_1 not predicted | 8.8 %, 4.2 % | 0.1 %, 10.0 % |
+| rise | 72.840 | 75.082 | +0.62 | 59.666 | 63.971 | +1.44 |
+| fall | 29.470 | 30.523 | +0.53 | 26.544 | 26.336 | −0.10 |
 
-With either smaller value the paths and rings turn fast by up to 10 %, past the specification's 10 % on one path and on two rings. The inv_1 ring is not predicted with them, because its stage slews settle below the tables' first slew index (9.3 ps against 10 ps), and no table is extrapolated. The composed ΔVtp slopes come closer to the rings' own with the smaller values, and NAND's ΔVtn moves away.
+The rising transition misses our bound outside the set as it does inside it.
 
-### Our bound
+### Paths, rings and slopes by definition
 
-Our own bound holds the delay of every stage into the written value to 5 % of the delay into the pin or 2 ps, whichever is larger. The `full_swing` values miss it on five of the ten stage edges, all with the receiving pin falling but one: nand2_2 A (+15.4 %, 3.08 of the bound), nor3_1 A (+10.2 %), a21oi_2 A1 (+7.8 %) and clkinv_8 A (+16.7 % falling, −5.5 % rising). Each stands in `signoff/pending` as `miss:char:capacitance:CELL` with its figure. The command fails when a missing stage has no row, when a row stands over stages that pass, and when the written values are not those of the chosen definition to 7 digits.
+Copies of the written library that differ only in the capacitance, each timed on both chains and through the ring predictions and composed slopes:
 
-### Which stage carries the path error
-
-`bin/wobbit paths` now measures each stage of every path in ngspice and takes OpenSTA's arrival at every pin. On the written library the worst path is the rise path at 1.5 ns and 1 fF, +9.17 %, against +9.12 % in the run of 53b3042 before this change. The 5 % that we aimed at is not reached, and it stands as `miss:paths:five_percent_aim`. Stage errors over the 18 paths:
-
-| stage | cell | error (ps) | error | largest on |
+| definition | chain | worst path | rise paths | fall paths |
 |---|---|---|---|---|
-| u1 | inv_1 | +1.91 to +20.69 | +0.48 to +49.36 % | 3 of 18 paths |
-| u2 | nand2_2 | −1.61 to +3.49 | −5.41 to +10.10 % | 0 |
-| u3 | nor3_1 | −2.83 to +3.27 | −1.62 to +8.12 % | 0 |
-| u4 | a21oi_2 | −4.79 to +2.14 | −5.83 to +3.03 % | 0 |
-| u5 | xnor2_1 | −37.64 to +20.52 | −9.69 to +17.08 % | 15 of 18 paths |
-| u6 | clkinv_8 | −5.30 to +4.93 | −4.93 to +23.77 % | 0 |
+| `full_swing` (written before) | `chain.v` | +9.17 % (rise, 1.5 ns, 1 fF) | +3.04 to +9.17 % | −3.92 to −1.12 % |
+| `full_swing` | `chain_b.v` | +6.40 % (fall, 1.5 ns, 1 fF) | +1.12 to +3.65 % | +1.98 to +6.40 % |
+| `half_swing` | `chain.v` | −9.81 % (rise, 0.01 ns, 50 fF) | −9.81 to −5.83 % | −5.13 to −2.18 % |
+| `half_swing` | `chain_b.v` | −6.07 % (fall, 0.01 ns, 1 fF) | +0.15 to +1.21 % | −6.07 to −2.87 % |
+| `reference_driver` | `chain.v` | −10.17 % (rise, 0.01 ns, 50 fF), a miss | −10.17 to −6.30 % | −4.94 to −1.98 % |
+| `reference_driver` | `chain_b.v` | −7.05 % (fall, 0.01 ns, 1 fF) | −0.25 to +0.90 % | −7.05 to −3.65 % |
+| fitted (written) | `chain.v` | −3.24 % (fall, 0.01 ns, 1 fF) | −2.71 to +1.09 % | −3.24 to −0.50 % |
+| fitted | `chain_b.v` | +3.28 % (rise, 0.2823 ns, 1 fF) | +1.30 to +3.28 % | +0.13 to +3.22 % |
 
-xnor2_1 carries the error on 15 paths. Its falling output into clkinv_8's 18 fF is 20.5 ps slow in OpenSTA, the stage that misses our bound by most. Its rising output is up to 37.6 ps fast, by an amount that shrinks as the end load grows, which we have not traced. inv_1 carries the error on the three paths at 1.5 ns, where its falling output into nand2_2 A is up to 20.7 ps slow. Both slow stages are the `full_swing` value overstating the load for the driver's delay, which one capacitance per edge cannot avoid while it also has to give the next stage its transition.
+Ring periods from each library against the rings' own (error of the prediction), and the composed slopes against the rings' fitted ones (how far apart):
+
+| definition | inv_1 | nand2_2 | nor3_1 | a21oi_2 | xnor2_1 | clkinv_8 | NAND ΔVtn, ΔVtp | NOR ΔVtn, ΔVtp |
+|---|---|---|---|---|---|---|---|---|
+| `full_swing` | +0.44 % | −2.12 % | +3.79 % | +1.55 % | +1.07 % | −2.46 % | 1.5 %, 10.3 % | 0.7 %, 16.0 % |
+| `half_swing` | −6.90 % | −9.98 % | −0.29 % | −3.79 % | −0.86 % | −10.84 %, a miss | 8.5 %, 5.1 % | 0.1 %, 11.0 % |
+| `reference_driver` | −7.55 % | −10.68 %, a miss | −0.93 % | −4.47 % | −1.77 % | −10.40 %, a miss | 8.8 %, 4.2 % | 0.1 %, 10.0 % |
+| fitted | −1.60 % | −6.68 % | +2.31 % | −1.86 % | +1.60 % | −5.10 % | 6.2 %, 8.0 % | 0.2 %, 14.9 % |
+
+The inv_1 ring is now predicted on every library. Before 692ebaa the predictor refused a slew below the first index at any step of its iteration, and on the fitted values the first step fell to 9.85 ps, short of the 10 ps index, although the stage slews settle at 28.07 and 12.06 ps. It now extrapolates linearly as OpenSTA does, and names every lookup of the settled stages that lies outside the index (none on these libraries).
+
+With the fitted values the worst path of `sta/chain.v` went from +9.17 % to −3.24 %, and that of `sta/chain_b.v`, which never entered the set, from +6.40 % to +3.28 %. The stages that carried the first chain's error are now small: inv_1 falling into nand2_2 A at 1.5 ns is +5.81 ps at most (it was +20.69 ps), and xnor2_1 into clkinv_8 A is +9.17 ps at most falling (+20.52 ps) and −24.24 ps at most rising (−37.64 ps). The NAND and clkinv_8 ring predictions moved fast by 4.6 and 2.6 points, and the composed ΔVtp slopes came closer to the rings' own (NAND 8.0 % apart from 10.3 %, NOR 14.9 % from 16.0 %) while NAND's ΔVtn moved away (6.2 % from 1.5 %).
+
+The margin left for the settled-edge repair, which is expected to make stacked rise arcs slower: with the a21oi_2 stage 4 ps slower on every path, the worst path of `sta/chain.v` is −2.69 % and that of `sta/chain_b.v` +4.21 %, and none of the 36 paths passes 10 %.
+
+### Our bound and the command
+
+Our own bound holds every stage of the set to 5 % or 2 ps in delay and in transition. `bin/wobbit capacitance` fails when the library's values differ from the fitted ones in their first 7 digits, when a cell with a pin edge past the bound has no row in `signoff/pending`, and when a row stands over a cell whose pins all pass.
 
 ### CPU
 
-The capacitance sessions in the CI build of b5d6d47 (model loading included):
+The capacitance sessions of the build and the command in the same CI run (model loading included):
 
-| session | transients | CPU (s) |
+| sessions | transients | CPU (s) |
 |---|---|---|
-| reference driver, 129 capacitors and both edges | 258 | 21.9 |
-| inv_1 | 2 | 8.1 |
-| nand2_2 | 4 | 9.3 |
-| nor3_1 | 6 | 12.7 |
-| a21oi_2 | 6 | 14.2 |
-| xnor2_1 | 4 | 10.9 |
-| clkinv_8 | 2 | 8.7 |
+| reference driver of `reference_driver`, 129 capacitors and both edges | 258 | 14.6 |
+| the three definitions, one session per cell | 24 | 21.5 |
+| stage-set ladders, one session per driver | 384 | 48.2 |
+| stage-set real pins, one session per driver | 48 | 182.3 |
 
-The stage sessions of `bin/wobbit capacitance` took 25.1 s (the real chain) and 7.3 to 7.7 s for each candidate. That CI run was on the slower of the two machines of this kind that we have seen, so its grid sessions took 831.7 s of CPU for a21oi_2 against 341.6 s in the run of 91946a4. Its steps took 1224 s (build), 37 s (capacitance), 91 s (paths), 1 s (mapping), 354 s (sensitivities), 226 s (rings), 329 s (tests, 643 passed and 2 failed) and 67 s (signoff), about 39 minutes in all, which is more than the 30 minutes we hold CI to (`miss:ci:wall_time`). The two failed tests were failed_run-1.2 and 1.5, which still counted one run folder and an empty cache for a char command that now also runs the capacitance sessions, and they were mended in the commit after b5d6d47. `signoff run` ended in `SIGNOFF PASS wobbit: 6 passed`, and its rough comparison of pin capacitance passed among the 124 arcs items.
+That is 266.6 s of CPU, 133 s on two cores, and `bin/wobbit capacitance` took 13 s of wall time, so the two stay within the 3 minutes they are held to. The real-pin sessions run after the pool of grid sessions, because the ladders choose their weak and strong drivers. A real transient holds every receiving pin-state of its driver, one copy of the driver each, so the sessions of clkinv_8 (70.1 s), which drives 15 pin-states as the strongest cell, and of nor3_1 (55.8 s) carry most of it.
+
+Since 5086ccb every deck includes the files of the kit's tt model section one by one. With a `.lib` card ngspice read the whole combined library in every session, which took 10.0 s of CPU for one operating point of inv_1 against 0.75 s for the same point with the section's files. That trial ran outside CI and its deck was not committed, and char-9.3 holds the two to the same operating point. The written library came out byte for byte as before, and the capacitance and path reports differ only in their CPU lines. The inv_1 session of the three definitions took 0.6 s against 8.1 s in the run of b5d6d47, and `.ci/run` of 5086ccb took 2290 s of timed steps (build 1299 s, capacitance 13 s, paths 96 s with both chains, mapping 1 s, sensitivities 315 s, rings 94 s, offsets 175 s, tests 238 s, signoff 59 s) against 2725 s for 719dca8, which still exceeds the 30 minutes we hold CI to (`miss:ci:wall_time`).
 
 ## Liberty reader on the kit's ccsnoise files
 
