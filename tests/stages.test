@@ -132,6 +132,20 @@ test stages-2.2 {the outside point is refused where the set holds its driver} -b
     set message
 } -result {inv_1 drives sky130_fd_sc_hd__nand2_2 A rise in the set, so it is not outside it}
 
+test stages-2.3 {the outside point needs a driver the set leaves out on both edges and a slew it does not hold} -body {
+    set made_up [dict create set [dict create {c A rise} {d} {c A fall} {e}]]
+    set apart [dict create grid {slew {0.01 0.2 1.5}}]
+    set held [dict create grid {slew {0.2 0.2 1.5}}]
+    set results {}
+    foreach {driver_cell driver} [list f $apart d $apart e $apart f $held] {
+        if {[catch {::wobbit::stages::outside_slew $made_up $driver_cell $driver c A} result]} {
+            set result $result
+        }
+        lappend results $result
+    }
+    set results
+} -result {0.01 {d drives c A rise in the set, so it is not outside it} {e drives c A fall in the set, so it is not outside it} {the slew 0.2 ns of f is in the set}}
+
 # SECOND SIMULATION
 
 # inv_1 into nand2_2 A (B=1) at the middle slew with 1 fF behind, run into

@@ -72,6 +72,21 @@ proc ::wobbit::stages::errors {measured} {
 
 # OUTSIDE THE SET
 
+# The first slew of DRIVER_CELL's index, refused where the set already
+# drives CELL PIN from that cell on either edge or holds that slew
+proc ::wobbit::stages::outside_slew {measured driver_cell driver cell pin} {
+    set slew [lindex [dict get $driver grid slew] 0]
+    foreach edge {rise fall} {
+        if {$driver_cell in [dict get $measured set [list $cell $pin $edge]]} {
+            error "[short $driver_cell] drives $cell $pin $edge in the set, so it is not outside it"
+        }
+    }
+    if {$slew in [::wobbit::stageset::slews [dict get $driver grid]]} {
+        error "the slew $slew ns of [short $driver_cell] is in the set"
+    }
+    return $slew
+}
+
 # The outside point run directly into the pin and into a capacitor of the
 # written values (CELL -> PIN -> {rise fall} in library units). Returns
 # EDGE -> dict of the real and capacitor values and the errors.
@@ -84,14 +99,8 @@ proc ::wobbit::stages::outside {facts kit measured written build} {
     set driver [dict get $stage_set drivers $driver_cell]
     set receiver [dict get $stage_set drivers $cell interface]
     set state [lindex [::wobbit::stageset::pin_states $receiver $pin] [dict get $outside state]]
-    set slew [lindex [dict get $driver grid slew] 0]
+    set slew [outside_slew $measured $driver_cell $driver $cell $pin]
     foreach edge {rise fall} {
-        if {$driver_cell in [dict get $measured set [list $cell $pin $edge]]} {
-            error "[short $driver_cell] drives $cell $pin $edge in the set, so it is not outside it"
-        }
-        if {$slew in [::wobbit::stageset::slews [dict get $driver grid]]} {
-            error "the slew $slew ns of [short $driver_cell] is in the set"
-        }
         dict set capacitances $edge [expr {[dict get $written $cell $pin $edge] * [dict get $facts capacitance_unit]}]
     }
     set job [::wobbit::stageset::direct_job $facts $driver $receiver $state [dict get $outside end_load] \

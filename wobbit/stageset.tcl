@@ -2,6 +2,7 @@ package require wobbit::header
 package require wobbit::spice
 package require wobbit::char
 package require wobbit::pincap
+package require wobbit::chain
 
 namespace eval ::wobbit::stageset {
     variable end_loads {1e-15 50e-15}  ;# F behind the receiving cell
@@ -238,20 +239,13 @@ proc ::wobbit::stageset::driver_state {cell_interface} {
     return [lindex [dict get $cell_interface states] 0]
 }
 
-proc ::wobbit::stageset::follows {sense edge} {
-    if {$sense eq "positive_unate"} {
-        return $edge
-    }
-    return [::wobbit::pincap::opposite $edge]
-}
-
 # The input ramp, step and stop time of a driver at one slew index point
 # (library units) for its output EDGE. Ladder and real runs share the ramp
 # and the step. The step is 1 ps, or a thousandth of the ramp where that is
 # longer, so that a ramp of 2.5 ns does not run at 1 ps throughout.
 proc ::wobbit::stageset::timing {facts driver slew edge settle} {
     variable start
-    set input [follows [dict get [driver_state [dict get $driver interface]] sense] $edge]
+    set input [::wobbit::chain::output_edge [dict get [driver_state [dict get $driver interface]] sense] $edge]
     set ramp [::wobbit::header::full_ramp $facts [expr {$slew * [dict get $facts time_unit]}] $input]
     set step [expr {0.999 * max(min($ramp / 20.0, 1e-12), $ramp / 1000.0)}]
     set stop [expr {$start + $ramp + $settle}]
@@ -708,7 +702,6 @@ proc ::wobbit::stageset::entries {drivers receivers set_of ladders reading outpu
 # already. Returns a dict of rungs, strengths, set, entries, fitted
 # ({cell pin edge} -> minimax result), fineness and cpu.
 proc ::wobbit::stageset::measure {facts kit drivers receivers chains build {ladder_outputs ""}} {
-    package require wobbit::chain
     lassign $chains first second
     set chain_pairs [pairs [::wobbit::chain::read_netlist $first $kit]]
     set excluded [pairs [::wobbit::chain::read_netlist $second $kit]]
