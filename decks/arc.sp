@@ -2,7 +2,7 @@
 @MODELS@
 .include "@NETLIST@"
 .temp @TEMPERATURE@
-.option method=gear reltol=1e-4
+.option method=gear reltol=@RELTOL@
 .param vdd=@VDD@
 
 VPWR vpwr 0 {vdd}

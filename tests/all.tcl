@@ -23,7 +23,10 @@ proc run_tests {arguments} {
         return 1
     }
 
-    ::tcltest::configure -verbose {error} -testdir $here
+    # Scratch files go under build, never into the working tree
+    set scratch [file join $::wobbit_root build tests scratch]
+    file mkdir $scratch
+    ::tcltest::configure -verbose {error} -testdir $here -tmpdir $scratch
     set ::tcltest::testsDirectory $here
     set passed 0
     set failed 0

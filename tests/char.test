@@ -44,26 +44,28 @@ proc ::char_test::point {state} {
 }
 
 # What ngspice would print for POINT: the read-backs in its own number
-# format and settled levels for the edge order of the point
+# format and settled levels for the output edge of each transient
 proc ::char_test::values {point} {
     variable facts
     set vdd [dict get $facts voltage]
     set expected [dict get $point expected]
-    set values [dict create p3_cload [format %E [dict get $expected load]]]
-    dict for {source wave} [dict get $expected waves] {
-        dict set values p3_$source [lmap number $wave {format %.6E $number}]
+    set values [dict create]
+    set measured {delay 3e-11 slew 4e-11}
+    dict for {input edge} [dict get $expected edges] {
+        set tag [dict get $edge tag]
+        dict set values ${tag}_cload [format %E [dict get $expected load]]
+        dict for {source wave} [dict get $edge waves] {
+            dict set values ${tag}_$source [lmap number $wave {format %.6E $number}]
+        }
+        set end [expr {[dict get $edge output] eq "rise" ? $vdd : 0.0}]
+        dict set values ${tag}_start [expr {$vdd - $end}]
+        dict set values ${tag}_end $end
+        dict for {name value} $measured {
+            dict set values ${tag}_$name $value
+        }
+        set measured {delay 5e-11 slew 6e-11}
     }
-    if {[lindex [dict get $expected edges] 0] eq "fall"} {
-        set levels [list $vdd 0.0 $vdd]
-    } else {
-        set levels [list 0.0 $vdd 0.0]
-    }
-    foreach name {start middle end} level $levels {
-        dict set values p3_$name $level
-    }
-    return [dict merge $values {
-        p3_delay1 3e-11 p3_slew1 4e-11 p3_delay2 5e-11 p3_slew2 6e-11
-    }]
+    return $values
 }
 
 proc ::char_test::result_list {result} {
@@ -296,36 +298,72 @@ test char-4.13 {facts without default_max_transition fail} -body {
 
 # POINT DECKS
 
-test char-5.1 {negative-unate point falls first} -body {
+test char-5.1 {negative-unate point falls after the rising input} -body {
     lassign [point $falling_state] text point
     set expected [dict get $point expected]
-    list [dict get $expected edges] [dict get $expected load] [dict keys [dict get $expected waves]]
-} -result {{fall rise} 1e-14 {va vb}}
+    set edges {}
+    dict for {input edge} [dict get $expected edges] {
+        lappend edges $input [dict get $edge tag] [dict get $edge output] [dict keys [dict get $edge waves]]
+    }
+    list $edges [dict get $expected load]
+} -result {{rise p3r fall {va vb} fall p3f rise va} 1e-14}
 
-test char-5.2 {positive-unate point rises first} -body {
+test char-5.2 {positive-unate point rises after the rising input} -body {
     lassign [point $rising_state] text point
-    dict get $point expected edges
+    lmap input {rise fall} {dict get $point expected edges $input output}
 } -result {rise fall}
 
-test char-5.3 {side input is held at the rail for the whole run} -body {
+test char-5.3 {side input is held at the rail from the first transient on} -body {
     lassign [point $falling_state] text point
-    set wave [dict get $point expected waves vb]
-    list [llength $wave] [lindex $wave 0] [lindex $wave 1] [lindex $wave 3]
-} -result {4 0 1.8 1.8}
+    set wave [dict get $point expected edges rise waves vb]
+    list [llength $wave] [lindex $wave 0] [lindex $wave 1] [lindex $wave 3] \
+        [dict exists $point expected edges fall waves vb]
+} -result {4 0 1.8 1.8 0}
 
-test char-5.4 {input ramps take the full ramp of each edge} -body {
+test char-5.4 {each transient starts at the input level before its edge and takes its full ramp} -body {
     lassign [point $falling_state] text point
-    set wave [dict get $point expected waves va]
+    set rise [dict get $point expected edges rise waves va]
+    set fall [dict get $point expected edges fall waves va]
     # 0.1 ns x 0.5 x 100 / (80 - 20) and 0.1 ns x 0.5 x 100 / (90 - 10)
-    set rise [expr {[lindex $wave 4] - [lindex $wave 2]}]
-    set fall [expr {[lindex $wave 8] - [lindex $wave 6]}]
-    list [expr {abs($rise / 8.333333e-11 - 1) < 1e-5}] [expr {abs($fall / 6.25e-11 - 1) < 1e-5}]
-} -result {1 1}
+    list [lindex $rise 1] [lindex $fall 1] [lindex $rise end] [lindex $fall end] \
+        [expr {abs(([lindex $rise 4] - [lindex $rise 2]) / 8.333333e-11 - 1) < 1e-5}] \
+        [expr {abs(([lindex $fall 4] - [lindex $fall 2]) / 6.25e-11 - 1) < 1e-5}]
+} -result {0 1.8 1.8 0 1 1}
 
 test char-5.5 {measurements use the thresholds of their own edge} -body {
     lassign [point $falling_state] text point
-    lsearch -all -inline -regexp [split $text \n] {^meas tran p3_(delay|slew)}
-} -result {{meas tran p3_delay1 trig v(a) val=0.9 rise=1 targ v(y) val=0.72 fall=1} {meas tran p3_slew1 trig v(y) val=1.62 fall=1 targ v(y) val=0.18 fall=1} {meas tran p3_delay2 trig v(a) val=0.81 fall=1 targ v(y) val=0.99 rise=1} {meas tran p3_slew2 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1}}
+    lsearch -all -inline -regexp [split $text \n] {^meas tran p3[rf]_(delay|slew)}
+} -result {{meas tran p3r_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.72 fall=1} {meas tran p3r_slew trig v(y) val=1.62 fall=1 targ v(y) val=0.18 fall=1} {meas tran p3f_delay trig v(a) val=0.81 fall=1 targ v(y) val=0.99 rise=1} {meas tran p3f_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1}}
+
+test char-5.5.1 {every transient is a tran of its own, and every read-back is freed after its echo} -body {
+    lassign [point $falling_state] text point
+    set lines [split $text \n]
+    set lets [lmap line [lsearch -all -inline -regexp $lines {^let }] {lindex $line 1}]
+    set unlets [lmap line [lsearch -all -inline -regexp $lines {^unlet }] {lindex $line 1}]
+    list [llength [lsearch -all -regexp $lines {^tran }]] [llength [lsearch -all -regexp $lines {^destroy all$}]] \
+        [expr {$lets eq $unlets}] [llength $lets]
+} -result {2 2 1 5}
+
+# Ramp 0.1 ns into half of max_load: the load's estimate is 0.75 ns and a
+# fifth of it, over 60 steps, sets the step
+test char-5.5.2 {the output edge estimated from the load sets the step} -body {
+    set plan [::wobbit::char::edge_plan $facts 1e-10 2.5e-14 $max_load]
+    list [expr {[dict get $plan step] / (0.999 * 0.15e-9 / 60)}] [expr {[dict get $plan stop] / 3.55e-9}]
+} -match relative -result {1 1}
+
+# Ramp 2.5 ns with no load: a twenty-fifth of the ramp over 60 steps
+test char-5.5.3 {a slow ramp sets the step} -body {
+    set plan [::wobbit::char::edge_plan $facts 2.5e-9 0 $max_load]
+    expr {[dict get $plan step] / (0.999 * 0.1e-9 / 60)}
+} -match relative -result 1
+
+# Ramp 10 ps with no load: the edge estimate gives 7 fs, and a twentieth
+# of the ramp holds the step at 0.5 ps; a ramp of 40 ps gives 2 ps, and 1 ps holds it
+test char-5.5.4 {no step is set finer than 1 ps or a twentieth of the ramp} -body {
+    lmap ramp {1e-11 4e-11} {
+        expr {[dict get [::wobbit::char::edge_plan $facts $ramp 0 $max_load] step] / 0.999}
+    }
+} -match relative -result {5e-13 1e-12}
 
 test char-5.6 {window grows with load} -body {
     set windows [lmap load {0 1e-14 2e-14 5e-14} {
@@ -358,61 +396,62 @@ test char-6.3 {derate of 1 leaves the transitions as measured} -body {
     list [dict get $result rise_transition] [dict get $result fall_transition]
 } -match relative -result {6e-11 4e-11}
 
-test char-6.4 {load that reads back differently fails} -body {
-    outcome p3_cload 1.001E-14
-} -result error
+test char-6.4 {load that reads back differently in either transient fails} -body {
+    list [outcome p3r_cload 1.001E-14] [outcome p3f_cload 1.001E-14]
+} -result {error error}
 
 test char-6.5 {load read back within 1e-5 passes} -body {
-    outcome p3_cload 1.00001E-14
-} -result ok
+    list [outcome p3r_cload 1.00001E-14] [outcome p3f_cload 0.99999E-14]
+} -result {ok ok}
 
 test char-6.6 {source wave that reads back differently fails} -body {
     lassign [point $falling_state] text point
-    set wave [lreplace [dict get $point expected waves va] 5 5 1.7]
-    set values [dict replace [values $point] p3_va $wave]
+    set wave [lreplace [dict get $point expected edges fall waves va] 5 5 1.7]
+    set values [dict replace [values $point] p3f_va $wave]
     ::wobbit::char::point_result $facts $values $point
-} -returnCodes error -match glob -result {p3: source va reads back as*}
+} -returnCodes error -match glob -result {p3f: source va reads back as*}
 
 test char-6.7 {source wave read back short fails} -body {
     lassign [point $falling_state] text point
-    set values [dict replace [values $point] p3_vb [lrange [dict get $point expected waves vb] 0 end-1]]
+    set values [dict replace [values $point] p3r_vb [lrange [dict get $point expected edges rise waves vb] 0 end-1]]
     ::wobbit::char::point_result $facts $values $point
-} -returnCodes error -match glob -result {p3: source vb reads back as*}
+} -returnCodes error -match glob -result {p3r: source vb reads back as*}
 
 test char-6.8 {missing read-back fails} -body {
     lassign [point $falling_state] text point
-    ::wobbit::char::point_result $facts [dict remove [values $point] p3_vb] $point
-} -returnCodes error -result {no read-back of p3_vb}
+    ::wobbit::char::point_result $facts [dict remove [values $point] p3r_vb] $point
+} -returnCodes error -result {no read-back of p3r_vb}
 
-# Rail 1.8 V, so 1 % is 18 mV
-test char-6.9 {output at the start within 1 % of its rail} -body {
-    list [outcome p3_start 1.7822] [outcome p3_start 1.7818] [outcome p3_start 1.8182]
+# Rail 1.8 V, so 1 % is 18 mV. The output falls after the rising input.
+test char-6.9 {output at the start of the falling output within 1 % of its rail} -body {
+    list [outcome p3r_start 1.7822] [outcome p3r_start 1.7818] [outcome p3r_start 1.8182]
 } -result {ok error error}
 
-test char-6.10 {output in the middle within 1 % of its rail} -body {
-    list [outcome p3_middle 0.0178] [outcome p3_middle 0.0182] [outcome p3_middle -0.0182]
+test char-6.10 {output at the start of the rising output within 1 % of its rail} -body {
+    list [outcome p3f_start 0.0178] [outcome p3f_start 0.0182] [outcome p3f_start -0.0182]
 } -result {ok error error}
 
-test char-6.11 {output at the end within 1 % of its rail} -body {
-    list [outcome p3_end 1.7822] [outcome p3_end 1.7818] [outcome p3_end 1.8182]
-} -result {ok error error}
+test char-6.11 {output at the end of either transient within 1 % of its rail} -body {
+    list [outcome p3f_end 1.7822] [outcome p3f_end 1.7818] [outcome p3f_end 1.8182] \
+        [outcome p3r_end 0.0178] [outcome p3r_end 0.0182]
+} -result {ok error error ok error}
 
 test char-6.12 {every missing measurement fails} -body {
     lassign [point $falling_state] text point
     set passed {}
-    foreach name {delay1 slew1 delay2 slew2 start middle end} {
-        set values [dict remove [values $point] p3_$name]
+    foreach name [::wobbit::char::point_names p3] {
+        set values [dict remove [values $point] $name]
         if {![catch {::wobbit::char::point_result $facts $values $point}]} {
             lappend passed $name
         }
     }
-    set passed
-} -result {}
+    list [llength [::wobbit::char::point_names p3]] $passed
+} -result {8 {}}
 
 test char-6.13 {every measurement that is not a number fails} -body {
     set passed {}
-    foreach name {delay1 slew1 delay2 slew2 start middle end} {
-        if {[outcome p3_$name abc] eq "ok" || [outcome p3_$name {}] eq "ok"} {
+    foreach name [::wobbit::char::point_names p3] {
+        if {[outcome $name abc] eq "ok" || [outcome $name {}] eq "ok"} {
             lappend passed $name
         }
     }
@@ -420,17 +459,17 @@ test char-6.13 {every measurement that is not a number fails} -body {
 } -result {}
 
 test char-6.14 {delay that is NaN fails} -body {
-    list [outcome p3_delay1 nan] [outcome p3_delay2 NaN]
+    list [outcome p3r_delay nan] [outcome p3f_delay NaN]
 } -result {error error}
 
 test char-6.15 {transition that is zero or negative fails} -body {
-    list [outcome p3_slew1 0] [outcome p3_slew2 -1e-12] [outcome p3_slew2 1e-15]
+    list [outcome p3r_slew 0] [outcome p3f_slew -1e-12] [outcome p3f_slew 1e-15]
 } -result {error error ok}
 
 test char-6.16 {check_points fails on the first bad point} -body {
     lassign [point $falling_state] text point
-    ::wobbit::char::check_points $facts [list $point] [dict replace [values $point] p3_end 0.9]
-} -returnCodes error -match glob -result {p3: output is at 0.9 V at the end*}
+    ::wobbit::char::check_points $facts [list $point] [dict replace [values $point] p3f_end 0.9]
+} -returnCodes error -match glob -result {p3f: output is at 0.9 V at the end*}
 
 # SAME NUMBERS
 
@@ -559,12 +598,17 @@ test char-8.1 {xnor2_1 has four arc-states, and a copy with the senses swapped f
     set swapped [lmap state $states {
         dict replace $state sense [expr {[dict get $state sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
     }]
-    set points {}
-    foreach state [concat $states $swapped] {
-        lappend points [dict create tag p[llength $points] state $state slew 0.1 load 0.005]
+    set outcomes {}
+    foreach name {xnor2_1_senses xnor2_1_swapped} group [list $states $swapped] {
+        set points {}
+        foreach state $group {
+            lappend points [dict create tag p[llength $points] state $state slew 0.1 load 0.005]
+        }
+        if {[catch {::char_test::judged_run $facts $xnor $points $name} outcome]} {
+            set outcome [lindex [split $outcome \n] end]
+        }
+        lappend outcomes $outcome
     }
-    list [lmap state $states {::wobbit::char::state_text $state}] \
-        [::char_test::judged_run $facts $xnor $points xnor2_1_senses]
-} -match glob -result {{{A (negative_unate) with B=0} {A (positive_unate) with B=1} {B (negative_unate) with A=0} {B (positive_unate) with A=1}} {ok ok ok ok {output is at * V at the start of its window, not within 1 % of 0.0 V} {output is at * V at the start of its window, not within 1 % of 1.8 V} {output is at * V at the start of its window, not within 1 % of 0.0 V} {output is at * V at the start of its window, not within 1 % of 1.8 V}}}
-
+    list [lmap state $states {::wobbit::char::state_text $state}] {*}$outcomes
+} -match glob -result {{{A (negative_unate) with B=0} {A (positive_unate) with B=1} {B (negative_unate) with A=0} {B (positive_unate) with A=1}} {ok ok ok ok} {xnor2_1_swapped: Error: measure  p0r_delay  trig(TARG) : out of interval*}}
 }

@@ -20,10 +20,13 @@ namespace eval ::sens_test {
     # the charge measurements left every point, and again when the decks
     # began to include the files of the model section in place of the .lib
     # card (with the card put back, those decks gave the earlier hashes).
+    # They were recorded again when every input edge of a point moved into a
+    # transient of its own from its DC state, with the step set by the edge
+    # and reltol 1e-6.
     variable grid {slew {0.01 0.0531329 1.5} load {0.0005 0.00328018 0.141173}}
     variable deck_hashes {
-        sky130_fd_sc_hd__inv_1 eee7ea890df3f3b18ad31b75cab8e4ad740d8176737d6cd072900d88f6e78c65
-        sky130_fd_sc_hd__a21oi_2 4abf1f9dd75783058b481c73ca75b99315519de80fc6e48dae6b04cc8adfb208
+        sky130_fd_sc_hd__inv_1 5373f2333ebb6a5928d962a8a8a549578ac099c2649402326dd9e82a6ba5e2d5
+        sky130_fd_sc_hd__a21oi_2 8d08b2c2693e6c80a04e1b01e5dcda3289a32eb5f378cecdd2c14502afada4bb
     }
 }
 
@@ -34,8 +37,7 @@ proc ::sens_test::point {tag offset} {
     variable slew
     variable load
     variable max_load
-    set point [dict create tag $tag state [lindex [dict get $inv states] 0] slew $slew load $load offset $offset \
-        step [::wobbit::sens::step $facts $slew $load $max_load] tail [::wobbit::sens::tail $facts $load $max_load]]
+    set point [dict create tag $tag state [lindex [dict get $inv states] 0] slew $slew load $load offset $offset]
     return [::wobbit::char::point_text $facts $inv $point [expr {$max_load * 1e-12}]]
 }
 
@@ -45,16 +47,24 @@ proc ::sens_test::values {point} {
     variable facts
     set tag [dict get $point tag]
     set expected [dict get $point expected]
-    set values [dict create ${tag}_cload [dict get $expected load] base_x0 0 base_x1 -0.014]
-    dict for {source wave} [dict get $expected waves] {
-        dict set values ${tag}_$source $wave
+    set vdd [dict get $facts voltage]
+    set values [dict create base_x0 0 base_x1 -0.014]
+    foreach input {rise fall} start [list $vdd 0.0] delay {3e-11 5e-11} slew {2e-11 4e-11} {
+        set edge [dict get $expected edges $input]
+        set edge_tag [dict get $edge tag]
+        dict set values ${edge_tag}_cload [dict get $expected load]
+        dict for {source wave} [dict get $edge waves] {
+            dict set values ${edge_tag}_$source $wave
+        }
+        dict set values ${edge_tag}_start $start
+        dict set values ${edge_tag}_end [expr {$vdd - $start}]
+        dict set values ${edge_tag}_delay $delay
+        dict set values ${edge_tag}_slew $slew
     }
     dict for {instance shift} [dict get $expected delvto] {
         dict set values ${tag}_$instance [expr {[dict get $values base_$instance] + $shift}]
     }
-    set vdd [dict get $facts voltage]
-    return [dict merge $values [dict create ${tag}_start $vdd ${tag}_middle 0.0 ${tag}_end $vdd \
-        ${tag}_delay1 3e-11 ${tag}_slew1 2e-11 ${tag}_delay2 5e-11 ${tag}_slew2 4e-11]]
+    return $values
 }
 
 # Results of a made-up cell at one sub-grid point: each quantity follows a
@@ -100,7 +110,7 @@ proc ::sens_test::without_offsets {text} {
             continue
         }
         set skipping 0
-        if {[regexp {^unlet |^alter @m\.xdut\.|^(let|echo readback) p\d+_x\d+ } $line]} {
+        if {[regexp {^unlet p\d+_x\d+$|^alter @m\.xdut\.|^(let|echo readback) p\d+_x\d+ } $line]} {
             continue
         }
         lappend kept $line
@@ -156,8 +166,7 @@ test sens-1.4 {a cell whose netlist has an instance that is no MOSFET of the kit
 test sens-2.1 {+30 mV on dVtp shortens cell_rise and +30 mV on dVtn lengthens cell_fall of inv_1, and a changed read-back of the run fails} -body {
     set points {}
     foreach offset {{0 0} {0 30} {30 0}} {
-        lappend points [dict create state 0 slew $slew load $load offset $offset \
-            step [::wobbit::sens::step $facts $slew $load $max_load] tail [::wobbit::sens::tail $facts $load $max_load]]
+        lappend points [dict create state 0 slew $slew load $load offset $offset]
     }
     lassign [::wobbit::char::prepare $facts $inv $points $max_load senstest] jobs reading
     set outputs [::wobbit::spice::run_jobs $jobs $build 1]
@@ -195,7 +204,7 @@ test sens-3.2 {a sub-grid point whose offset run is missing fails, for a fit off
 
 test sens-3.3 {a measurement that is not a number fails the point, the fit and the check} -body {
     lassign [point p7 {30 0}] text point
-    catch {::wobbit::char::point_result $facts [dict replace [values $point] p7_delay2 5e-1l] $point} garbled
+    catch {::wobbit::char::point_result $facts [dict replace [values $point] p7f_delay 5e-1l] $point} garbled
     set outcomes [list $garbled]
     foreach offset {{30 0} {-45 20}} {
         set runs [runs]
@@ -253,14 +262,6 @@ test sens-5.2 {a committed grid that lacks a base point fails} -body {
         set message
     }
 } -result {{base slew point 5 (0.282311) is not a point of the committed grid} {base load point 3 (0.00328018) is not a point of the committed grid}}
-
-test sens-5.3 {offset runs never step finer than the characterisation, step coarser at a large load or a slow input, and end 0.4 ns beyond the load's estimate} -body {
-    list [lmap {point_slew point_load} {0.01 0.0005 0.01 0.141173 1.5 0.0005} {
-        format %.4g [expr {[::wobbit::sens::step $facts $point_slew $point_load $max_load] / 1e-12}]
-    }] [lmap point_load {0.0005 0.141173} {
-        format %.4g [expr {[::wobbit::sens::tail $facts $point_load $max_load] / 1e-9}]
-    }]
-} -result {{0.8325 9.99 3.33} {0.4213 6.4}}
 
 # SENSITIVITY FILE
 

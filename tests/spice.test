@@ -72,16 +72,16 @@ test spice-1.4 {template key with a digit left unfilled fails} -body {
     ::wobbit::spice::render "meas tran x trig v(a) val=@IN1@ rise=1" {}
 } -returnCodes error -match glob -result {*@IN1@*}
 
-test spice-1.5 {point template with OUT2 left unfilled fails} -body {
+test spice-1.5 {point template with OUTEDGE left unfilled fails} -body {
     set template [::wobbit::spice::template arc_point.sp]
     set values [dict create]
     foreach {- key} [regexp -all -inline {@([A-Z0-9_]+)@} $template] {
-        if {$key ne "OUT2"} {
+        if {$key ne "OUTEDGE"} {
             dict set values $key 1
         }
     }
     ::wobbit::spice::render $template $values
-} -returnCodes error -match glob -result {*@OUT2@*}
+} -returnCodes error -match glob -result {*@OUTEDGE@*}
 
 test spice-1.6 {device parameters of the template are not taken for keys} -body {
     ::wobbit::spice::render "alter @cload\[capacitance\] = @LOAD@" {LOAD 1e-15}

@@ -147,7 +147,7 @@ proc ::wobbit::build::unseen {corner} {
 
 proc ::wobbit::build::cpu_report {corner} {
     set lines [list "ngspice CPU at $corner (user and system time of each session, model loading included)" \
-        [format "%-26s %-16s %8s %10s %10s %14s" cell purpose sessions transients "CPU s" "CPU s/point"]]
+        [format "%-26s %-16s %8s %10s %10s %14s" cell purpose sessions transients "CPU s" "CPU s/transient"]]
     dict for {key entry} $::wobbit::char::cpu {
         lassign $key cell purpose
         dict with entry {

@@ -5,6 +5,9 @@ package require wobbit::spice
 namespace eval ::wobbit::char {
     variable cpu [dict create]    ;# cell and purpose to sessions, transients and CPU seconds
     variable capacitance_definition fitted   ;# of ::wobbit::pincap::definitions
+    variable edge_steps 60        ;# maximum steps across the estimated output edge
+    variable finest 1e-12         ;# no step is set finer than this or a twentieth of the ramp
+    variable reltol 1e-6          ;# ngspice's relative tolerance in every characterisation deck
 }
 
 # CPU of the runs behind a result, for the build's report. A result from the
@@ -323,57 +326,40 @@ proc ::wobbit::char::window {facts ramp load max_load} {
     return [expr {$ramp + 4.0 * $expected + 0.2e-9}]
 }
 
+# Maximum step and stop time of the transient of one input edge, set from
+# what is known before it runs. The output edge is estimated low, as a fifth
+# of the window's load estimate or a twenty-fifth of the input ramp, and
+# edge_steps steps cross it; no step is set finer than finest or a twentieth
+# of the ramp, whichever is less. A maximum step of exactly 1 ps left
+# ngspice 45 stuck at a corner of the input wave ("Timestep too small") at
+# some points, and 0.999 of it does not. The transient stops 0.4 ns beyond
+# the load's estimate after the ramp ends.
+proc ::wobbit::char::edge_plan {facts ramp load max_load} {
+    variable edge_steps
+    variable finest
+    set expected [expr {[dict get $facts default_max_transition] * [dict get $facts time_unit] * $load / $max_load}]
+    set edge [expr {max($expected / 5.0, $ramp / 25.0)}]
+    set step [expr {0.999 * max($edge / $edge_steps, min($ramp / 20.0, $finest))}]
+    set stop [expr {50e-12 + $ramp + 4.0 * $expected + 0.4e-9}]
+    return [dict create step $step stop $stop]
+}
+
+# The two transients of a point, one for each input edge. Each starts from
+# the DC operating point of the cell with the input at the level before its
+# edge, so no measured edge depends on how long the input dwelt there. A
+# point may carry its own maximum step (step) for a reference run.
 proc ::wobbit::char::point_text {facts cell_interface point max_load} {
     set state [dict get $point state]
     set tag [dict get $point tag]
     set vdd [dict get $facts voltage]
     set slew [expr {[dict get $point slew] * [dict get $facts time_unit]}]
     set load [expr {[dict get $point load] * [dict get $facts capacitance_unit]}]
-    set rise [::wobbit::header::full_ramp $facts $slew rise]
-    set fall [::wobbit::header::full_ramp $facts $slew fall]
-    set window [window $facts [expr {max($rise, $fall)}] $load $max_load]
-
-    set t1 50e-12
-    set t2 [expr {$t1 + $rise}]
-    set t3 [expr {$t2 + $window}]
-    set t4 [expr {$t3 + $fall}]
-    set stop [expr {$t4 + $window}]
-    # A maximum step of exactly 1 ps left ngspice 45 stuck at a corner of the
-    # input wave ("Timestep too small") at some points, and 0.999 ps does not.
-    set step [expr {0.999 * min(min($rise, $fall) / 20.0, 1e-12)}]
-
-    # Offset runs set their own step and window after the second edge
-    if {[dict exists $point step]} {
-        set step [dict get $point step]
-    }
-    if {[dict exists $point tail]} {
-        set stop [expr {$t4 + [dict get $point tail]}]
-    }
-
-    set alters {}
-    foreach pin [dict get $cell_interface inputs] {
-        set source v[string tolower $pin]
-        if {$pin eq [dict get $state pin]} {
-            set wave [list 0 0 $t1 0 $t2 $vdd $t3 $vdd $t4 0 $stop 0]
-        } else {
-            set level [expr {[dict get $state side $pin] ? $vdd : 0}]
-            set wave [list 0 $level $stop $level]
-        }
-        set wave [lmap value $wave {number $value}]
-        lappend alters "alter @$source\[pwl\] = \[ $wave \]" \
-            "let ${tag}_$source = @$source\[pwl\]" \
-            "echo readback ${tag}_$source \$&${tag}_$source"
-
-        # Offset points drop each read-back vector after its echo, because
-        # ngspice keeps them in its constant plot and every later let slows
-        # down with their number (a quarter of the CPU of a21oi_2's session).
-        if {[dict exists $point offset]} {
-            lappend alters "unlet ${tag}_$source"
-        }
-    }
+    set input [string tolower [dict get $state pin]]
+    set output [string tolower [dict get $cell_interface output]]
 
     # Threshold offsets in mV on top of the kit's delvto, read into base_<instance>
     set shifts [dict create]
+    set offset_alters {}
     if {[dict exists $point offset]} {
         lassign [dict get $point offset] offset_n offset_p
         foreach device [devices [kit_netlist] [dict get $cell_interface name]] {
@@ -381,44 +367,85 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
             set shift [expr {($side eq "n" ? $offset_n : $offset_p) / 1000.0}]
             dict set shifts $instance $shift
             set sign [expr {$shift < 0 ? "-" : "+"}]
-            lappend alters "alter [delvto_name $instance $model] = base_$instance $sign [number [expr {abs($shift)}]]" \
+            lappend offset_alters "alter [delvto_name $instance $model] = base_$instance $sign [number [expr {abs($shift)}]]" \
                 "let ${tag}_$instance = [delvto_name $instance $model]" \
                 "echo readback ${tag}_$instance \$&${tag}_$instance" \
                 "unlet ${tag}_$instance"
         }
     }
 
-    # Output edges: the first follows the rising input, the second the falling one
+    # The output edge that follows each input edge
     if {[dict get $state sense] eq "negative_unate"} {
-        set edges {fall rise}
+        set outputs {rise fall fall rise}
     } else {
-        set edges {rise fall}
+        set outputs {rise rise fall fall}
     }
-    set values [dict create TAG $tag ARC [state_text $state] SLEW [number $slew] LOAD [number $load] \
-        ALTERS [join $alters \n] STEP [number $step] STOP [number $stop] T1 [number $t1] T3 [number $t3] \
-        TEND [number [expr {$stop - 2.0 * $step}]] \
-        INPUT [string tolower [dict get $state pin]] OUTPUT [string tolower [dict get $cell_interface output]] \
-        IN1 [number [expr {[dict get $facts input_threshold_pct_rise] * $vdd / 100.0}]] \
-        IN2 [number [expr {[dict get $facts input_threshold_pct_fall] * $vdd / 100.0}]]]
-    foreach index {1 2} edge $edges {
-        set lower [expr {[dict get $facts slew_lower_threshold_pct_$edge] * $vdd / 100.0}]
-        set upper [expr {[dict get $facts slew_upper_threshold_pct_$edge] * $vdd / 100.0}]
-        dict set values EDGE$index $edge
-        dict set values OUT$index [number [expr {[dict get $facts output_threshold_pct_$edge] * $vdd / 100.0}]]
-        if {$edge eq "rise"} {
-            dict set values FROM$index [number $lower]
-            dict set values TO$index [number $upper]
-        } else {
-            dict set values FROM$index [number $upper]
-            dict set values TO$index [number $lower]
+    set blocks {}
+    set edges [dict create]
+    set first 1
+    foreach {in out} $outputs {
+        set edge_tag $tag[string index $in 0]
+        set ramp [::wobbit::header::full_ramp $facts $slew $in]
+        set plan [edge_plan $facts $ramp $load $max_load]
+        set step [dict get $plan step]
+        if {[dict exists $point step]} {
+            set step [dict get $point step]
         }
+        set stop [dict get $plan stop]
+        set t1 50e-12
+        set t2 [expr {$t1 + $ramp}]
+        set from [expr {$in eq "rise" ? 0.0 : $vdd}]
+        set to [expr {$vdd - $from}]
+
+        set alters {}
+        foreach pin [dict get $cell_interface inputs] {
+            set source v[string tolower $pin]
+            if {$pin eq [dict get $state pin]} {
+                set wave [list 0 $from $t1 $from $t2 $to $stop $to]
+            } elseif {$first} {
+                set level [expr {[dict get $state side $pin] ? $vdd : 0}]
+                set wave [list 0 $level $stop $level]
+            } else {
+                continue
+            }
+            set wave [lmap value $wave {number $value}]
+
+            # Every read-back vector is dropped after its echo, because ngspice
+            # keeps them in its constant plot and every later let slows down
+            # with their number
+            lappend alters "alter @$source\[pwl\] = \[ $wave \]" \
+                "let ${edge_tag}_$source = @$source\[pwl\]" \
+                "echo readback ${edge_tag}_$source \$&${edge_tag}_$source" \
+                "unlet ${edge_tag}_$source"
+        }
+        if {$first} {
+            lappend alters {*}$offset_alters
+        }
+
+        set lower [expr {[dict get $facts slew_lower_threshold_pct_$out] * $vdd / 100.0}]
+        set upper [expr {[dict get $facts slew_upper_threshold_pct_$out] * $vdd / 100.0}]
+        if {$out eq "rise"} {
+            lassign [list $lower $upper] slew_from slew_to
+        } else {
+            lassign [list $upper $lower] slew_from slew_to
+        }
+        set values [dict create TAG $edge_tag ARC [state_text $state] SLEW [number $slew] \
+            LOAD [number $load] INEDGE $in OUTEDGE $out ALTERS [join $alters \n] \
+            STEP [number $step] STOP [number $stop] T1 [number $t1] \
+            TEND [number [expr {$stop - 2.0 * $step}]] INPUT $input OUTPUT $output \
+            IN [number [expr {[dict get $facts input_threshold_pct_$in] * $vdd / 100.0}]] \
+            OUT [number [expr {[dict get $facts output_threshold_pct_$out] * $vdd / 100.0}]] \
+            FROM [number $slew_from] TO [number $slew_to]]
+        lappend blocks [::wobbit::spice::render [::wobbit::spice::template arc_point.sp] $values]
+        dict set edges $in [dict create tag $edge_tag output $out waves [readbacks $alters]]
+        set first 0
     }
-    set text [::wobbit::spice::render [::wobbit::spice::template arc_point.sp] $values]
-    dict set point expected [dict create edges $edges load [number $load] waves [readbacks $alters]]
+
+    dict set point expected [dict create edges $edges load [number $load]]
     if {[dict exists $point offset]} {
         dict set point expected delvto $shifts
     }
-    return [list $text $point]
+    return [list [join $blocks \n] $point]
 }
 
 proc ::wobbit::char::readbacks {alters} {
@@ -431,13 +458,26 @@ proc ::wobbit::char::readbacks {alters} {
     return $waves
 }
 
+# The values a point's two transients print, r for the rising input edge
+# and f for the falling one
 proc ::wobbit::char::point_names {tag} {
-    return [lmap name {delay1 slew1 delay2 slew2 start middle end} {string cat $tag _ $name}]
+    set names {}
+    foreach edge {r f} {
+        foreach name {delay slew start end} {
+            lappend names $tag${edge}_$name
+        }
+    }
+    return $names
 }
 
-# One deck for a list of points of one cell. Returns the job for the runner
-# and the points with what each must read back.
-proc ::wobbit::char::deck {facts cell_interface points max_load name} {
+# One deck for a list of points of one cell, at ngspice's relative tolerance
+# RELTOL or else the project's. Returns the job for the runner and the points
+# with what each must read back.
+proc ::wobbit::char::deck {facts cell_interface points max_load name {tolerance ""}} {
+    variable reltol
+    if {$tolerance eq ""} {
+        set tolerance $reltol
+    }
     set cell [dict get $cell_interface name]
     set ports [subckt_ports [kit_netlist] $cell]
     set sources {}
@@ -470,7 +510,7 @@ proc ::wobbit::char::deck {facts cell_interface points max_load name} {
         lappend expect {*}[point_names [dict get $point tag]]
     }
     set text [::wobbit::spice::render [::wobbit::spice::template arc.sp] [dict create \
-        TITLE "wobbit $name" MODELS [models_text [dict get $facts process]] \
+        TITLE "wobbit $name" RELTOL [number $tolerance] MODELS [models_text [dict get $facts process]] \
         NETLIST [kit_netlist] TEMPERATURE [number [dict get $facts temperature]] \
         VDD [number [dict get $facts voltage]] SOURCES [join $sources \n] \
         OUTPUT [string tolower [dict get $cell_interface output]] \
@@ -494,16 +534,6 @@ proc ::wobbit::char::point_result {facts values point} {
     set expected [dict get $point expected]
     set vdd [dict get $facts voltage]
 
-    set got [readback_values $values ${tag}_cload]
-    if {![same_numbers $got [dict get $expected load]]} {
-        error "$tag: load reads back as $got, not [dict get $expected load]"
-    }
-    dict for {source wave} [dict get $expected waves] {
-        set got [readback_values $values ${tag}_$source]
-        if {![same_numbers $got $wave]} {
-            error "$tag: source $source reads back as '$got', not '$wave'"
-        }
-    }
     if {[dict exists $expected delvto]} {
         dict for {instance shift} [dict get $expected delvto] {
             set base [readback_values $values base_$instance]
@@ -514,24 +544,38 @@ proc ::wobbit::char::point_result {facts values point} {
         }
     }
 
-    lassign [dict get $expected edges] first second
-    set levels [dict create rise $vdd fall 0.0]
-    set start [expr {$first eq "rise" ? 0.0 : $vdd}]
-    foreach {name level} [list start $start middle [dict get $levels $first] end [dict get $levels $second]] {
-        set value [dict get $values ${tag}_$name]
-        if {abs($value - $level) > 0.01 * $vdd} {
-            error "$tag: output is at $value V at the $name of its window, not within 1 % of $level V"
-        }
-    }
-
     set result [dict create]
-    dict set result cell_$first [dict get $values ${tag}_delay1]
-    dict set result cell_$second [dict get $values ${tag}_delay2]
     set derate [dict get $facts slew_derate_from_library]
-    dict set result ${first}_transition [expr {[dict get $values ${tag}_slew1] / $derate}]
-    dict set result ${second}_transition [expr {[dict get $values ${tag}_slew2] / $derate}]
+    set levels [dict create rise $vdd fall 0.0]
+    dict for {input edge} [dict get $expected edges] {
+        set edge_tag [dict get $edge tag]
+        set got [readback_values $values ${edge_tag}_cload]
+        if {![same_numbers $got [dict get $expected load]]} {
+            error "$edge_tag: load reads back as $got, not [dict get $expected load]"
+        }
+        dict for {source wave} [dict get $edge waves] {
+            set got [readback_values $values ${edge_tag}_$source]
+            if {![same_numbers $got $wave]} {
+                error "$edge_tag: source $source reads back as '$got', not '$wave'"
+            }
+        }
+        set output [dict get $edge output]
+        set end [dict get $levels $output]
+        foreach {name level} [list start [expr {$vdd - $end}] end $end] {
+            set value [readback_values $values ${edge_tag}_$name]
+            if {![is_number $value] || abs($value - $level) > 0.01 * $vdd} {
+                error "$edge_tag: output is at $value V at the $name of its window, not within 1 % of $level V"
+            }
+        }
+        dict set result cell_$output [readback_values $values ${edge_tag}_delay]
+        set slew [readback_values $values ${edge_tag}_slew]
+        if {[is_number $slew]} {
+            set slew [expr {$slew / $derate}]
+        }
+        dict set result ${output}_transition $slew
+    }
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
-        if {![is_number [dict get $result $name]]} {
+        if {![dict exists $result $name] || ![is_number [dict get $result $name]]} {
             error "$tag: $name is not a number"
         }
     }
@@ -570,11 +614,12 @@ proc ::wobbit::char::same_numbers {got wanted} {
 # SIMULATION OF POINT SETS
 
 # Points are dicts with state (an index into the cell's arc-states), slew and
-# load in library units. Offset runs add offset {dVtn dVtp} in mV, and their
-# own maximum step and window after the second edge (tail) in seconds. Points
-# are split into sessions of at most CHUNK points, or run in one session when
-# CHUNK is 0. Returns the job list and how to read each job back.
-proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 0}} {
+# load in library units. Offset runs add offset {dVtn dVtp} in mV, and a
+# reference run its own maximum step (step) in seconds and relative tolerance
+# TOLERANCE. Points are split into sessions of at most CHUNK points, or run
+# in one session when CHUNK is 0. Returns the job list and how to read each
+# job back.
+proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 0} {tolerance ""}} {
     if {$chunk < 1} {
         set chunk [expr {max(1, [llength $points])}]
     }
@@ -590,7 +635,7 @@ proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chun
         foreach point [lrange $points $first [expr {$first + $chunk - 1}]] {
             set state [lindex $states [dict get $point state]]
             set entry [dict create tag p$index state $state slew [dict get $point slew] load [dict get $point load]]
-            foreach key {offset step tail} {
+            foreach key {offset step} {
                 if {[dict exists $point $key]} {
                     dict set entry $key [dict get $point $key]
                 }
@@ -599,7 +644,7 @@ proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chun
             incr index
         }
         set name [format %s_%s_%s_%02d $short [dict get $facts corner] $purpose $part]
-        lassign [deck $facts $cell_interface $group [expr {$max_load * [dict get $facts capacitance_unit]}] $name] job checked
+        lassign [deck $facts $cell_interface $group [expr {$max_load * [dict get $facts capacitance_unit]}] $name $tolerance] job checked
         dict set job check [list ::wobbit::char::check_points $facts $checked]
         lappend jobs $job
         lappend tagged $name $checked
@@ -612,7 +657,7 @@ proc ::wobbit::char::collect {facts reading outputs} {
     set results {}
     foreach {name checked} [dict get $reading tagged] {
         set values [dict get $outputs $name]
-        account [dict get $reading cell] [dict get $reading purpose] [llength $checked] $values
+        account [dict get $reading cell] [dict get $reading purpose] [expr {2 * [llength $checked]}] $values
         foreach point $checked {
             lappend results [point_result $facts $values $point]
         }
@@ -621,17 +666,17 @@ proc ::wobbit::char::collect {facts reading outputs} {
 }
 
 # Several point sets, of one cell or several, in one pool of workers.
-# Each request is {cell_interface points max_load purpose ?chunk?}. Returns
-# one result list per request.
+# Each request is {cell_interface points max_load purpose ?chunk? ?tolerance?}.
+# Returns one result list per request.
 proc ::wobbit::char::simulate_many {facts requests build} {
     set jobs {}
     set readings {}
     foreach request $requests {
-        lassign $request cell_interface points max_load purpose chunk
+        lassign $request cell_interface points max_load purpose chunk tolerance
         if {$chunk eq ""} {
             set chunk 0
         }
-        lassign [prepare $facts $cell_interface $points $max_load $purpose $chunk] more reading
+        lassign [prepare $facts $cell_interface $points $max_load $purpose $chunk $tolerance] more reading
         lappend jobs {*}$more
         lappend readings $reading
     }

@@ -65,6 +65,14 @@ proc wobbit_main {command arguments} {
             package require wobbit::sens
             return [::wobbit::sens::main $arguments]
         }
+        compare {
+            package require wobbit::compare
+            return [::wobbit::compare::main $arguments]
+        }
+        steps {
+            package require wobbit::steps
+            return [::wobbit::steps::main $arguments]
+        }
         capacitance {
             package require wobbit::stages
             return [::wobbit::stages::main $arguments]
@@ -74,7 +82,7 @@ proc wobbit_main {command arguments} {
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, test)"
             return 2
         }
     }

@@ -21,6 +21,8 @@ foreach {name file} {
     wobbit::offsets   offsets.tcl
     wobbit::chain     chain.tcl
     wobbit::stageset  stageset.tcl
+    wobbit::steps     steps.tcl
+    wobbit::compare   compare.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -8,7 +8,6 @@ package require wobbit::build
 
 namespace eval ::wobbit::sens {
     variable base_indexes {0 2 4 6}   ;# base points 1, 3, 5 and 7 of each axis
-    variable edge_steps 30            ;# steps across the faster output edge
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
@@ -43,38 +42,6 @@ proc ::wobbit::sens::subgrid {facts grid} {
     return $chosen
 }
 
-# Maximum step of an offset run, in seconds. The characterisation's 1 ps cap
-# holds the corner points of the sub-grid at up to 22000 steps, which alone
-# takes the command past its 5 minutes. With 30 steps across the faster
-# output edge, every change between offsets agreed with that of the 1 ps
-# runs to 0.04 of the arc bound (0.41 ps at worst). That edge is estimated
-# low, as a fifth of the window's load estimate (the B1 fall of a21oi_2 at
-# max load) or a twenty-fifth of the input ramp (slow inputs at small
-# loads). The step is never finer than the characterisation's own.
-proc ::wobbit::sens::step {facts slew load max_load} {
-    variable edge_steps
-    set time [dict get $facts time_unit]
-    set rise [::wobbit::header::full_ramp $facts [expr {$slew * $time}] rise]
-    set fall [::wobbit::header::full_ramp $facts [expr {$slew * $time}] fall]
-    set expected [expr {[dict get $facts default_max_transition] * $time * $load / $max_load}]
-    set edge [expr {max($expected / 5.0, max($rise, $fall) / 25.0)}]
-    set characterisation [expr {min(min($rise, $fall) / 20.0, 1e-12)}]
-    return [expr {0.999 * max($characterisation, $edge / $edge_steps)}]
-}
-
-# Window after the second edge, in seconds. The characterisation waits there
-# for the input ramp and 0.2 ns beyond the load's estimate, and an offset run
-# waits 0.4 ns beyond it instead, because no edge follows. That is far
-# shorter after slow inputs and longer after fast ones, where nor3_1 settled
-# to 15.6 mV of the 18 mV allowed at (0, 0) and missed at (0, -30) mV with
-# 0.2 ns. The first window stays as it is: it sets the state of the internal
-# nodes at the second edge, and cutting it moved delays of a21oi_2 by up to 1 ps.
-proc ::wobbit::sens::tail {facts load max_load} {
-    set capacitance [dict get $facts capacitance_unit]
-    set window [::wobbit::char::window $facts 0.0 [expr {$load * $capacitance}] [expr {$max_load * $capacitance}]]
-    return [expr {$window + 0.2e-9}]
-}
-
 proc ::wobbit::sens::offsets {} {
     return [concat $::wobbit::fit::offsets $::wobbit::fit::checks]
 }
@@ -87,8 +54,7 @@ proc ::wobbit::sens::points {facts cell_interface subgrid max_load} {
         for {set state 0} {$state < $count} {incr state} {
             foreach slew [dict get $subgrid slew] {
                 foreach load [dict get $subgrid load] {
-                    lappend points [dict create state $state slew $slew load $load offset $offset \
-                        step [step $facts $slew $load $max_load] tail [tail $facts $load $max_load]]
+                    lappend points [dict create state $state slew $slew load $load offset $offset]
                 }
             }
         }
