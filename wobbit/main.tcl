@@ -73,6 +73,10 @@ proc wobbit_main {command arguments} {
             package require wobbit::steps
             return [::wobbit::steps::main $arguments]
         }
+        dwell {
+            package require wobbit::dwell
+            return [::wobbit::dwell::main $arguments]
+        }
         capacitance {
             package require wobbit::stages
             return [::wobbit::stages::main $arguments]
@@ -82,7 +86,7 @@ proc wobbit_main {command arguments} {
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, test)"
             return 2
         }
     }

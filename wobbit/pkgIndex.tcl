@@ -23,6 +23,7 @@ foreach {name file} {
     wobbit::stageset  stageset.tcl
     wobbit::steps     steps.tcl
     wobbit::compare   compare.tcl
+    wobbit::dwell     dwell.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }
