@@ -384,6 +384,9 @@ test dwell-5.4 {xnor2_1 B with A=0 cell_fall: the 0.3 ns dwell lies more than 4 
     expr {abs([dict get $entry $short] - [dict get $entry $long]) > 0.04 * [dict get $entry $long]}
 } -result 1
 
+# A listed miss until the sample library is rebuilt: it holds the old
+# convention's 42.78 ps here, 2.29 ps from the 300 ns run against a bound
+# of 2.25 ps, while char's settled run gives 45.48 ps.
 test dwell-5.5 {a21oi_2 A1 cell_rise: the library agrees with the 300 ns dwell within the arc bound} -body {
     set entry [dict get $measured {a21oi_2 0}]
     agree [dict get $entry $long] [dict get $entry library] 1.0

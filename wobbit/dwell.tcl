@@ -50,8 +50,10 @@ proc ::wobbit::dwell::positive {point key} {
 # first edge, holds the other level for dwell seconds and then makes the
 # measured edge (edge, rise or fall). The point's slew and load are in
 # library units, an optional first_slew sets the first edge's slew, and
-# MAX_LOAD is in farads. The maximum step is char's for the measured edge,
-# over the whole transient.
+# MAX_LOAD is in farads. The maximum step is char's for the measured edge
+# and holds over the whole transient, because ngspice takes one maximum step
+# per transient. A 300 ns dwell at about 1 ps costs some 16 s of CPU for
+# nor3_1 and 36 s for a21oi_2.
 proc ::wobbit::dwell::point_text {facts cell_interface point max_load} {
     variable first_edge
     variable longest
