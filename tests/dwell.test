@@ -369,9 +369,9 @@ test dwell-5.1 {nor3_1 A cell_rise: the library agrees with the 300 ns dwell wit
     agree [dict get $entry $long] [dict get $entry library] 1.0
 } -result 1
 
-test dwell-5.2 {nor3_1 A cell_rise: the 0.3 ns dwell lies more than 4 % from the 300 ns dwell} -body {
+test dwell-5.2 {nor3_1 A cell_rise: the library lies more than 4 % from the 0.3 ns dwell} -body {
     set entry [dict get $measured {nor3_1 0}]
-    expr {abs([dict get $entry $short] - [dict get $entry $long]) > 0.04 * [dict get $entry $long]}
+    expr {abs([dict get $entry library] - [dict get $entry $short]) > 0.04 * [dict get $entry $short]}
 } -result 1
 
 test dwell-5.3 {xnor2_1 B with A=0 cell_fall: the library agrees with the 300 ns dwell within the arc bound} -body {
@@ -379,22 +379,19 @@ test dwell-5.3 {xnor2_1 B with A=0 cell_fall: the library agrees with the 300 ns
     agree [dict get $entry $long] [dict get $entry library] 1.0
 } -result 1
 
-test dwell-5.4 {xnor2_1 B with A=0 cell_fall: the 0.3 ns dwell lies more than 4 % from the 300 ns dwell} -body {
+test dwell-5.4 {xnor2_1 B with A=0 cell_fall: the library lies more than 4 % from the 0.3 ns dwell} -body {
     set entry [dict get $measured {xnor2_1 2}]
-    expr {abs([dict get $entry $short] - [dict get $entry $long]) > 0.04 * [dict get $entry $long]}
+    expr {abs([dict get $entry library] - [dict get $entry $short]) > 0.04 * [dict get $entry $short]}
 } -result 1
 
-# A listed miss until the sample library is rebuilt: it holds the old
-# convention's 42.78 ps here, 2.29 ps from the 300 ns run against a bound
-# of 2.25 ps, while char's settled run gives 45.48 ps.
 test dwell-5.5 {a21oi_2 A1 cell_rise: the library agrees with the 300 ns dwell within the arc bound} -body {
     set entry [dict get $measured {a21oi_2 0}]
     agree [dict get $entry $long] [dict get $entry library] 1.0
 } -result 1
 
-test dwell-5.6 {a21oi_2 A1 cell_rise: the 0.3 ns dwell lies more than 4 % from the 300 ns dwell} -body {
+test dwell-5.6 {a21oi_2 A1 cell_rise: the library lies more than 4 % from the 0.3 ns dwell} -body {
     set entry [dict get $measured {a21oi_2 0}]
-    expr {abs([dict get $entry $short] - [dict get $entry $long]) > 0.04 * [dict get $entry $long]}
+    expr {abs([dict get $entry library] - [dict get $entry $short]) > 0.04 * [dict get $entry $short]}
 } -result 1
 
 test dwell-5.7 {nand2_2 A and B cell_rise: settled, 0.3 ns dwell and library agree within a tenth of the bound} -body {

@@ -21,12 +21,12 @@ namespace eval ::sens_test {
     # began to include the files of the model section in place of the .lib
     # card (with the card put back, those decks gave the earlier hashes).
     # They were recorded again when every input edge of a point moved into a
-    # transient of its own from its DC state, with the step set by the edge
-    # and reltol 1e-6.
+    # transient of its own from its DC state, with the step set by the edge,
+    # reltol 1e-6 and every wave ending past the stop time.
     variable grid {slew {0.01 0.0531329 1.5} load {0.0005 0.00328018 0.141173}}
     variable deck_hashes {
-        sky130_fd_sc_hd__inv_1 5373f2333ebb6a5928d962a8a8a549578ac099c2649402326dd9e82a6ba5e2d5
-        sky130_fd_sc_hd__a21oi_2 8d08b2c2693e6c80a04e1b01e5dcda3289a32eb5f378cecdd2c14502afada4bb
+        sky130_fd_sc_hd__inv_1 afb6fb658f9d0a8361993d2212334883dce7537bfa395d76003eed3f2ff32370
+        sky130_fd_sc_hd__a21oi_2 e942db231f69e957cb5ace22d83a376bb983db2b9d170c512ea57928c202f6b3
     }
 }
 

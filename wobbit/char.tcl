@@ -397,14 +397,19 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
         set from [expr {$in eq "rise" ? 0.0 : $vdd}]
         set to [expr {$vdd - $from}]
 
+        # Every wave ends past the stop time, because a corner of a source at
+        # the stop time itself left ngspice 45 a last step of 2e-24 s there
+        # ("Timestep too small") at a point of the nor3_1 grid study
+        set wave_end [expr {2.0 * $stop}]
+
         set alters {}
         foreach pin [dict get $cell_interface inputs] {
             set source v[string tolower $pin]
             if {$pin eq [dict get $state pin]} {
-                set wave [list 0 $from $t1 $from $t2 $to $stop $to]
+                set wave [list 0 $from $t1 $from $t2 $to $wave_end $to]
             } elseif {$first} {
                 set level [expr {[dict get $state side $pin] ? $vdd : 0}]
-                set wave [list 0 $level $stop $level]
+                set wave [list 0 $level $wave_end $level]
             } else {
                 continue
             }

@@ -104,13 +104,13 @@ proc ::wobbit::dwell::point_text {facts cell_interface point max_load} {
     foreach pin [dict get $cell_interface inputs] {
         set source v[string tolower $pin]
         if {$pin eq [dict get $state pin]} {
-            set wave [list 0 $rest $t1 $rest $t2 $held $t3 $held $t4 $rest $stop $rest]
+            set wave [list 0 $rest $t1 $rest $t2 $held $t3 $held $t4 $rest [expr {2.0 * $stop}] $rest]
         } else {
             if {![dict exists $state side $pin]} {
                 error "$tag: input $pin has no side level"
             }
             set level [expr {[dict get $state side $pin] ? $vdd : 0}]
-            set wave [list 0 $level $stop $level]
+            set wave [list 0 $level [expr {2.0 * $stop}] $level]
         }
         set wave [lmap value $wave {time_text $value}]
         lappend alters "alter @$source\[pwl\] = \[ $wave \]" \
