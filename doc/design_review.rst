@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan, the sign-off command's help and the machine's facts. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. Where the part is not built yet, the row names the planned test, and the part stands on ``signoff/pending``.
 
-A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T2, T3 and T5 stand so far. T6 was entered with the repair that fits the input capacitance.
+A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T1, T2, T3, T5 and T6 stand so far. T6 was entered with the repair that fits the input capacitance, and T1 with the repair that starts every measured edge from a settled state.
 
 A second reading of the plan against the specification added two cases (S1, S2) on the random telegraph noise study. They were not simulated, because that part is not built yet. Their rules are written into the pending rows of that part.
 
@@ -71,6 +71,11 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - Dwell times set in periods give the loaded ring a trap about 4.6 times slower than the unloaded one (8 periods are 2.1 ns unloaded and 9.8 ns at the heavy load), so absolute jitter and MTIE at the heavy load grow by about 2 from the trap alone and the load study changes two things at once.
      - Fix τc and τe in seconds from the unloaded period, and use the same values and trap sequence for every load. Report windows in seconds as well as periods.
      - Not built yet (release 2). The rule is in the row ``plan:rtn:window_load_study``.
+   * - T1
+     - high
+     - The settled-edge repair asked for a nand2_2 arc that moves more than 4 % with the dwell. In nand2_2 both NMOS are on while the input is high, so the stack node is driven to 0 V and A and B ``cell_rise`` do not depend on the dwell. A test of that kind could not pass on correct work.
+     - The two further dwell tests take the arcs that the dwell study finds most dependent on the dwell after nor3_1 A: xnor2_1 B with A=0 (``cell_fall``) and a21oi_2 A1 (``cell_rise``). nand2_2 gets the opposite test: the settled run, the 0.3 ns run and the library agree within a tenth of the arc bound.
+     - dwell-5.1 to 5.6 hold the library within the arc bound of a run after a 300 ns dwell and more than 4 % from one after 0.3 ns, for nor3_1 A, xnor2_1 B with A=0 and a21oi_2 A1. dwell-5.7 holds nand2_2 A and B. ``bin/wobbit dwell`` runs the study outside CI, and ``doc/results.md`` names its run. At the middle grid point nand2_2 A and B ``cell_rise`` came out the same to 0.01 ps after every dwell from 0.3 to 300 ns and from DC.
    * - T2
      - high
      - 100 planted dies of both flavours take about 12 minutes on two cores at 7 to 8 s of CPU per ring transient, which takes the CI total past its limit.

@@ -345,25 +345,25 @@ test char-5.5.1 {every transient is a tran of its own, and every read-back is fr
 } -result {2 2 1 5}
 
 # Ramp 0.1 ns into half of max_load: the load's estimate is 0.75 ns and a
-# fifth of it, over 60 steps, sets the step
+# fifth of it, over 40 steps, sets the step
 test char-5.5.2 {the output edge estimated from the load sets the step} -body {
     set plan [::wobbit::char::edge_plan $facts 1e-10 2.5e-14 $max_load]
-    list [expr {[dict get $plan step] / (0.999 * 0.15e-9 / 60)}] [expr {[dict get $plan stop] / 3.55e-9}]
+    list [expr {[dict get $plan step] / (0.999 * 0.15e-9 / 40)}] [expr {[dict get $plan stop] / 3.55e-9}]
 } -match relative -result {1 1}
 
-# Ramp 2.5 ns with no load: a twenty-fifth of the ramp over 60 steps
+# Ramp 2.5 ns with no load: a twenty-fifth of the ramp over 40 steps
 test char-5.5.3 {a slow ramp sets the step} -body {
     set plan [::wobbit::char::edge_plan $facts 2.5e-9 0 $max_load]
-    expr {[dict get $plan step] / (0.999 * 0.1e-9 / 60)}
+    expr {[dict get $plan step] / (0.999 * 0.1e-9 / 40)}
 } -match relative -result 1
 
-# Ramp 10 ps with no load: the edge estimate gives 7 fs, and a twentieth
-# of the ramp holds the step at 0.5 ps; a ramp of 40 ps gives 2 ps, and 1 ps holds it
-test char-5.5.4 {no step is set finer than 1 ps or a twentieth of the ramp} -body {
+# Ramp 10 ps with no load: the edge estimate gives 10 fs, and a twentieth
+# of the ramp holds the step at 0.5 ps; a ramp of 40 ps gives 2 ps, and 1.5 ps holds it
+test char-5.5.4 {no step is set finer than 1.5 ps or a twentieth of the ramp} -body {
     lmap ramp {1e-11 4e-11} {
         expr {[dict get [::wobbit::char::edge_plan $facts $ramp 0 $max_load] step] / 0.999}
     }
-} -match relative -result {5e-13 1e-12}
+} -match relative -result {5e-13 1.5e-12}
 
 test char-5.6 {window grows with load} -body {
     set windows [lmap load {0 1e-14 2e-14 5e-14} {

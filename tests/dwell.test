@@ -197,10 +197,11 @@ namespace eval ::dwell_test {
 
 # DECK
 
+# The wave ends at twice the stop time of 3.79583 ns
 test dwell-1.1 {the input starts at its resting level, holds the other for the dwell and comes back} -body {
     lassign [point fall 2e-9] text point
     dict get $point expected waves va
-} -match near -result {0 0 5e-11 0 1.33333333333e-10 1.8 2.13333333333e-09 1.8 2.19583333333e-09 0 3.79583333333e-09 0}
+} -match near -result {0 0 5e-11 0 1.33333333333e-10 1.8 2.13333333333e-09 1.8 2.19583333333e-09 0 7.59166666667e-09 0}
 
 test dwell-1.2 {the side input holds its level and the output edges follow the sense} -body {
     lassign [point rise] text point

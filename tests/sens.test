@@ -25,8 +25,8 @@ namespace eval ::sens_test {
     # reltol 1e-6 and every wave ending past the stop time.
     variable grid {slew {0.01 0.0531329 1.5} load {0.0005 0.00328018 0.141173}}
     variable deck_hashes {
-        sky130_fd_sc_hd__inv_1 afb6fb658f9d0a8361993d2212334883dce7537bfa395d76003eed3f2ff32370
-        sky130_fd_sc_hd__a21oi_2 e942db231f69e957cb5ace22d83a376bb983db2b9d170c512ea57928c202f6b3
+        sky130_fd_sc_hd__inv_1 74b0fd36e77f709e42a6e81f2077d726510c5db3d67d7d9c37c76301ee161cd8
+        sky130_fd_sc_hd__a21oi_2 4f35baecca3b569aaa438beace2a664a3f4e200439302a4d494dd65aaf2d68ed
     }
 }
 
@@ -250,18 +250,18 @@ test sens-5.1 {the sub-grid of inv_1 is base points 1, 3, 5 and 7 of each axis o
     set subgrid [::wobbit::sens::subgrid $facts $committed]
     set points [::wobbit::sens::points $facts $inv $subgrid [lindex [dict get $committed load] end]]
     list $subgrid [llength $points] [lsort -unique [lmap point $points {dict get $point offset}]]
-} -result {{slew {0.01 0.0531329 0.282311 1.5} load {0.0005 0.00328018 0.0215191 0.141173}} 192 {{-30 0} {-45 20} {-60 0} {0 -30} {0 -60} {0 0} {0 30} {0 60} {25 -50} {30 0} {60 0} {60 60}}}
+} -result {{slew {0.01 0.0531329 0.282311 1.5} load {0.0005 0.00328015 0.0215187 0.141169}} 192 {{-30 0} {-45 20} {-60 0} {0 -30} {0 -60} {0 0} {0 30} {0 60} {25 -50} {30 0} {60 0} {60 60}}}
 
 test sens-5.2 {a committed grid that lacks a base point fails} -body {
     set committed [::wobbit::grid::read [::wobbit::grid::path $::wobbit_root tt_025C_1v80 sky130_fd_sc_hd__inv_1]]
     set slews [dict get $committed slew]
     set loads [dict get $committed load]
     lmap grid [list [dict replace $committed slew [lsearch -all -inline -not -exact $slews 0.282311]] \
-        [dict replace $committed load [lsearch -all -inline -not -exact $loads 0.00328018]]] {
+        [dict replace $committed load [lsearch -all -inline -not -exact $loads 0.00328015]]] {
         catch {::wobbit::sens::subgrid $facts $grid} message
         set message
     }
-} -result {{base slew point 5 (0.282311) is not a point of the committed grid} {base load point 3 (0.00328018) is not a point of the committed grid}}
+} -result {{base slew point 5 (0.282311) is not a point of the committed grid} {base load point 3 (0.00328015) is not a point of the committed grid}}
 
 # SENSITIVITY FILE
 

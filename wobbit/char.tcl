@@ -5,9 +5,10 @@ package require wobbit::spice
 namespace eval ::wobbit::char {
     variable cpu [dict create]    ;# cell and purpose to sessions, transients and CPU seconds
     variable capacitance_definition fitted   ;# of ::wobbit::pincap::definitions
-    variable edge_steps 60        ;# maximum steps across the estimated output edge
-    variable finest 1e-12         ;# no step is set finer than this or a twentieth of the ramp
+    variable edge_steps 40        ;# maximum steps across the estimated output edge
+    variable finest 1.5e-12       ;# no step is set finer than this or a twentieth of the ramp
     variable reltol 1e-6          ;# ngspice's relative tolerance in every characterisation deck
+    variable point_transients 2   ;# one transient for each input edge
 }
 
 # CPU of the runs behind a result, for the build's report. A result from the
@@ -330,10 +331,12 @@ proc ::wobbit::char::window {facts ramp load max_load} {
 # what is known before it runs. The output edge is estimated low, as a fifth
 # of the window's load estimate or a twenty-fifth of the input ramp, and
 # edge_steps steps cross it; no step is set finer than finest or a twentieth
-# of the ramp, whichever is less. A maximum step of exactly 1 ps left
-# ngspice 45 stuck at a corner of the input wave ("Timestep too small") at
-# some points, and 0.999 of it does not. The transient stops 0.4 ns beyond
-# the load's estimate after the ramp ends.
+# of the ramp, whichever is less. bin/wobbit steps holds the rule to runs
+# with a 0.1 ps step. A maximum step of exactly 1 ps left ngspice 45 stuck
+# at a corner of the input wave ("Timestep too small") at some points, and
+# 0.999 of it does not. The transient stops 0.4 ns beyond the load's
+# estimate after the ramp ends, which nor3_1's rising output needs to come
+# within 1 % of the rail.
 proc ::wobbit::char::edge_plan {facts ramp load max_load} {
     variable edge_steps
     variable finest
@@ -476,9 +479,10 @@ proc ::wobbit::char::point_names {tag} {
 }
 
 # One deck for a list of points of one cell, at ngspice's relative tolerance
-# RELTOL or else the project's. Returns the job for the runner and the points
+# TOLERANCE or else the project's, with the points of KIND (a namespace with
+# point_text and point_names). Returns the job for the runner and the points
 # with what each must read back.
-proc ::wobbit::char::deck {facts cell_interface points max_load name {tolerance ""}} {
+proc ::wobbit::char::deck {facts cell_interface points max_load name {tolerance ""} {kind ::wobbit::char}} {
     variable reltol
     if {$tolerance eq ""} {
         set tolerance $reltol
@@ -509,10 +513,10 @@ proc ::wobbit::char::deck {facts cell_interface points max_load name {tolerance 
     }
 
     foreach point $points {
-        lassign [point_text $facts $cell_interface $point $max_load] text point
+        lassign [${kind}::point_text $facts $cell_interface $point $max_load] text point
         lappend blocks $text
         lappend checked $point
-        lappend expect {*}[point_names [dict get $point tag]]
+        lappend expect {*}[${kind}::point_names [dict get $point tag]]
     }
     set text [::wobbit::spice::render [::wobbit::spice::template arc.sp] [dict create \
         TITLE "wobbit $name" RELTOL [number $tolerance] MODELS [models_text [dict get $facts process]] \
@@ -621,10 +625,10 @@ proc ::wobbit::char::same_numbers {got wanted} {
 # Points are dicts with state (an index into the cell's arc-states), slew and
 # load in library units. Offset runs add offset {dVtn dVtp} in mV, and a
 # reference run its own maximum step (step) in seconds and relative tolerance
-# TOLERANCE. Points are split into sessions of at most CHUNK points, or run
-# in one session when CHUNK is 0. Returns the job list and how to read each
-# job back.
-proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 0} {tolerance ""}} {
+# TOLERANCE. Points of another KIND (wobbit::dwell) carry its own keys.
+# Points are split into sessions of at most CHUNK points, or run in one
+# session when CHUNK is 0. Returns the job list and how to read each job back.
+proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chunk 0} {tolerance ""} {kind ::wobbit::char}} {
     if {$chunk < 1} {
         set chunk [expr {max(1, [llength $points])}]
     }
@@ -638,33 +642,36 @@ proc ::wobbit::char::prepare {facts cell_interface points max_load purpose {chun
         set group {}
         set index $first
         foreach point [lrange $points $first [expr {$first + $chunk - 1}]] {
-            set state [lindex $states [dict get $point state]]
-            set entry [dict create tag p$index state $state slew [dict get $point slew] load [dict get $point load]]
-            foreach key {offset step} {
-                if {[dict exists $point $key]} {
-                    dict set entry $key [dict get $point $key]
-                }
+            set number [dict get $point state]
+            if {![string is integer -strict $number] || $number < 0 || $number >= [llength $states]} {
+                error "$cell has no arc-state '$number'"
             }
-            lappend group $entry
+            lappend group [dict merge $point [dict create tag p$index state [lindex $states $number]]]
             incr index
         }
         set name [format %s_%s_%s_%02d $short [dict get $facts corner] $purpose $part]
-        lassign [deck $facts $cell_interface $group [expr {$max_load * [dict get $facts capacitance_unit]}] $name $tolerance] job checked
-        dict set job check [list ::wobbit::char::check_points $facts $checked]
+        lassign [deck $facts $cell_interface $group [expr {$max_load * [dict get $facts capacitance_unit]}] \
+            $name $tolerance $kind] job checked
+        dict set job check [list ${kind}::check_points $facts $checked]
         lappend jobs $job
         lappend tagged $name $checked
         incr part
     }
-    return [list $jobs [dict create cell $cell purpose $purpose tagged $tagged]]
+    return [list $jobs [dict create cell $cell purpose $purpose tagged $tagged kind $kind]]
 }
 
 proc ::wobbit::char::collect {facts reading outputs} {
+    set kind [dict get $reading kind]
     set results {}
     foreach {name checked} [dict get $reading tagged] {
+        if {![dict exists $outputs $name]} {
+            error "no values of session $name"
+        }
         set values [dict get $outputs $name]
-        account [dict get $reading cell] [dict get $reading purpose] [expr {2 * [llength $checked]}] $values
+        account [dict get $reading cell] [dict get $reading purpose] \
+            [expr {[set ${kind}::point_transients] * [llength $checked]}] $values
         foreach point $checked {
-            lappend results [point_result $facts $values $point]
+            lappend results [${kind}::point_result $facts $values $point]
         }
     }
     return $results

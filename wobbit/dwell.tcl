@@ -9,6 +9,7 @@ namespace eval ::wobbit::dwell {
     variable dwells {0.3e-9 1e-9 4e-9 15e-9 100e-9 300e-9}
     variable near_pct 1.0         ;# a dwell within this of the settled value counts as settled
     variable named 3              ;# arc-states named for the largest change
+    variable point_transients 1
 
     # The nor3_1 ring of the current build (bin/wobbit rings): its period, and
     # the mean stage input slews (library measure) and pin loads of each edge
@@ -152,33 +153,6 @@ proc ::wobbit::dwell::point_names {tag} {
     return [lmap name {delay slew start hold end} {string cat $tag _ $name}]
 }
 
-# One session for a list of points of one cell, in char's deck
-proc ::wobbit::dwell::deck {facts cell_interface points max_load name} {
-    set cell [dict get $cell_interface name]
-    set ports [::wobbit::char::subckt_ports [::wobbit::char::kit_netlist] $cell]
-    set sources {}
-    foreach pin [dict get $cell_interface inputs] {
-        lappend sources "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
-    }
-    set blocks {}
-    set expect {}
-    set checked {}
-    foreach point $points {
-        lassign [point_text $facts $cell_interface $point $max_load] text point
-        lappend blocks $text
-        lappend checked $point
-        lappend expect {*}[point_names [dict get $point tag]]
-    }
-    set text [::wobbit::spice::render [::wobbit::spice::template arc.sp] [dict create \
-        TITLE "wobbit $name" RELTOL [::wobbit::char::number $::wobbit::char::reltol] \
-        MODELS [::wobbit::char::models_text [dict get $facts process]] \
-        NETLIST [::wobbit::char::kit_netlist] TEMPERATURE [::wobbit::char::number [dict get $facts temperature]] \
-        VDD [::wobbit::char::number [dict get $facts voltage]] SOURCES [join $sources \n] \
-        OUTPUT [string tolower [dict get $cell_interface output]] \
-        PORTS [join [::wobbit::char::port_nodes $cell_interface $ports] { }] CELL $cell POINTS [join $blocks \n]]]
-    return [list [dict create name $name deck $text expect $expect] $checked]
-}
-
 # RESULTS
 
 # Delay and 20-80 % transition of the measured edge in seconds, after the
@@ -259,75 +233,17 @@ proc ::wobbit::dwell::check_points {facts points values} {
 
 # Points are dicts of state (an index into the cell's arc-states), edge,
 # slew and load in library units, dwell in seconds and optionally
-# first_slew. Sessions hold at most CHUNK points, or all when CHUNK is 0.
+# first_slew. Sessions hold at most CHUNK points, or all when CHUNK is 0,
+# in char's decks.
 proc ::wobbit::dwell::prepare {facts cell_interface points max_load purpose {chunk 0}} {
-    if {$chunk < 1} {
-        set chunk [expr {max(1, [llength $points])}]
-    }
     if {![llength $points]} {
         error "no dwell points"
     }
-    set states [dict get $cell_interface states]
-    set short [string map {sky130_fd_sc_hd__ ""} [dict get $cell_interface name]]
-    set jobs {}
-    set tagged {}
-    set part 0
-    for {set first 0} {$first < [llength $points]} {incr first $chunk} {
-        set group {}
-        set index $first
-        foreach point [lrange $points $first [expr {$first + $chunk - 1}]] {
-            set number [dict get $point state]
-            if {![string is integer -strict $number] || $number < 0 || $number >= [llength $states]} {
-                error "[dict get $cell_interface name] has no arc-state '$number'"
-            }
-            lappend group [dict merge $point [dict create tag d$index state [lindex $states $number]]]
-            incr index
-        }
-        set name [format %s_%s_%s_%02d $short [dict get $facts corner] $purpose $part]
-        lassign [deck $facts $cell_interface $group [expr {$max_load * [dict get $facts capacitance_unit]}] $name] job checked
-        dict set job check [list ::wobbit::dwell::check_points $facts $checked]
-        lappend jobs $job
-        lappend tagged $name $checked
-        incr part
-    }
-    return [list $jobs [dict create cell [dict get $cell_interface name] purpose $purpose tagged $tagged]]
+    return [::wobbit::char::prepare $facts $cell_interface $points $max_load $purpose $chunk "" ::wobbit::dwell]
 }
 
 proc ::wobbit::dwell::collect {facts reading outputs} {
-    set results {}
-    foreach {name checked} [dict get $reading tagged] {
-        if {![dict exists $outputs $name]} {
-            error "no values of session $name"
-        }
-        set values [dict get $outputs $name]
-        ::wobbit::char::account [dict get $reading cell] [dict get $reading purpose] [llength $checked] $values
-        foreach point $checked {
-            lappend results [point_result $facts $values $point]
-        }
-    }
-    return $results
-}
-
-# Each request is {cell_interface points max_load purpose ?chunk?}, with
-# max_load in library units. Returns one result list per request.
-proc ::wobbit::dwell::simulate_many {facts requests build} {
-    set jobs {}
-    set readings {}
-    foreach request $requests {
-        lassign $request cell_interface points max_load purpose chunk
-        if {$chunk eq ""} {
-            set chunk 0
-        }
-        lassign [prepare $facts $cell_interface $points $max_load $purpose $chunk] more reading
-        lappend jobs {*}$more
-        lappend readings $reading
-    }
-    set outputs [::wobbit::spice::run_jobs $jobs $build]
-    return [lmap reading $readings {collect $facts $reading $outputs}]
-}
-
-proc ::wobbit::dwell::simulate {facts cell_interface points max_load purpose build {chunk 0}} {
-    return [lindex [simulate_many $facts [list [list $cell_interface $points $max_load $purpose $chunk]] $build] 0]
+    return [::wobbit::char::collect $facts $reading $outputs]
 }
 
 # SELECTIONS

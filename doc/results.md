@@ -73,7 +73,7 @@ The kit's values are shown only for comparison, and none of them is used.
 ## Side states and senses
 
 - The B1 arc of a21oi_2 takes the slowest of A1A2 = 00, 01 and 10 at each point, separately for each output edge, with the transition of the state that gave the delay. In this run the state A1A2 = 10 was the slowest for both edges at all 225 grid points. test sidestate-1.2 runs each of the three states alone at 0.467 ns and 3.27 fF, where they differ by 3.7 % in `cell_fall` and 23 % in `cell_rise`, and the library's four entries there equal the slowest run to 7 digits.
-- xnor2_1 has four arc-states, one of each sense per pin, and the library has one timing group for each. A copy of the four with the senses swapped fails every one of its points at the window's first rail check in ngspice (char-8.1).
+- xnor2_1 has four arc-states, one of each sense per pin, and the library has one timing group for each. A copy of the four with the senses swapped fails its ngspice session, because the output never makes the edge that the first delay measurement waits for (char-8.1).
 
 ## clkinv_8 at its largest load and slew
 
