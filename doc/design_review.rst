@@ -85,7 +85,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - high
      - The capacitance definition was to be chosen by the timed paths, on tables that still carry the window error of stacked arcs, so the choice would cancel an error that a later repair removes (the fall paths include nor3_1 A's ``cell_rise``, 7 % short).
      - Choose by a figure that uses no table: each driving stage of the chain in ngspice into the real next stage and into a capacitor of each candidate's value, both edges, each from its DC state. Our own capacitance bound uses the same figure.
-     - The delay-only figure chose the reference-driver value, whose library missed the path gate (−10.17 %) and the ring prediction (−10.68 % on nand2_2), because that capacitor hands on transitions up to 29 % short, so the figure also judged the transition and chose the full-swing value. The chain-stage figure has since given way to the stage set of row T6, which fits the value instead of choosing among definitions.
+     - The delay-only figure chose the reference-driver value, whose library missed the path gate (−10.17 %) and the ring prediction (−10.68 % on nand2_2), because that capacitor hands on transitions up to 29 % short, so the figure also judged the transition and chose the full-swing value. The chain-stage figure has since given way to the stage set of row T6, which fits the value instead of choosing among definitions. The stage set reads no table, so the settled-edge library left every fitted value as it was, and ``bin/wobbit capacitance --libraries`` on the settled library of 89e6500 confirmed the choice: the fitted values give the smallest worst path on both chains (−2.17 % and +3.90 %) and no ring prediction misses, while ``reference_driver`` misses two ring predictions and ``full_swing`` comes to +9.78 % on the first chain. ``bin/wobbit capacitance`` in CI, ``tests/stages.test`` and ``tests/pincap.test`` cover the fit and its judgement, and ``doc/results.md`` gives the run under Pin capacitance.
    * - T6
      - high
      - One capacitance per edge, chosen at one driver slew and one end load, left the worst timed path at +9.17 % with 3.4 ps to spare. inv_1 falling into nand2_2 A at a 1.5 ns input was 49 % slow and xnor2_1 into clkinv_8 A 17 %, and a later repair that slows stacked rise arcs would take the worst path past 10 %.

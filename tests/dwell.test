@@ -406,4 +406,21 @@ test dwell-5.7 {nand2_2 A and B cell_rise: settled, 0.3 ns dwell and library agr
     set result
 } -result {1 1 1 1 1 1}
 
+# The point at which a probe with its own off-grid points and a 15 ns dwell
+# found the library of the window 1.18 of the arc bound short (86.31 ps in
+# the library, 91.72 ps in ngspice)
+test dwell-5.8 {nor3_1 A cell_rise at 0.0126 ns and 0.69 fF: the library agrees with a settled run within the arc bound} -body {
+    lassign [::wobbit::build::kit $corner] kit facts
+    set cell sky130_fd_sc_hd__nor3_1
+    set cell_interface [::wobbit::char::interface $kit $cell]
+    set grid [::wobbit::grid::read [::wobbit::grid::path $::wobbit_root $corner $cell]]
+    set library [::wobbit::liberty::read [file join $::wobbit_root samples wobbit__$corner.lib]]
+    set table [::wobbit::unseen::timing_table [::wobbit::liberty::child $library cell $cell] A negative_unate cell_rise]
+    set value [::wobbit::liberty::interpolate $table 0.0126 0.00069]
+    set result [lindex [::wobbit::char::simulate $facts $cell_interface [list {state 0 slew 0.0126 load 0.00069}] \
+        [lindex [dict get $grid load] end] dwell_probe $build] 0]
+    set direct [expr {[dict get $result cell_rise] / 1e-9}]
+    puts [format "dwell: the probe's point, library %.2f ps against a settled run of %.2f ps" [expr {$value * 1e3}] [expr {$direct * 1e3}]]
+    agree $direct $value 1.0
+} -result 1
 }

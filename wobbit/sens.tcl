@@ -272,7 +272,7 @@ proc ::wobbit::sens::main {arguments} {
         set max_load [lindex [dict get $grid load] end]
         set subgrid [subgrid $facts $grid]
         set points [points $facts $cell_interface $subgrid $max_load]
-        puts "sens: $cell, [llength [dict get $cell_interface states]] arc-states, [llength $points] transients"
+        puts "sens: $cell, [llength [dict get $cell_interface states]] arc-states, [llength $points] points of two transients each"
         lappend cases [list $cell_interface $subgrid $points]
         lappend requests [list $cell_interface $points $max_load sens]
     }

@@ -13,7 +13,7 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt and the pin capacitance of every input, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library. `bin/wobbit steps` runs the step-rule check on the whole point list (`--ci` on the eight points of the tests step), `bin/wobbit dwell` runs the dwell study of `doc/results.md` (the delay of every arc-state after dwells of 0.3 to 300 ns, the old window on the sub-grid and one nor3_1 ring stage), and `bin/wobbit compare OLD.lib NEW.lib` gives the change of every timing table value between two libraries.
 
 ## From measured periods to offsets
 
@@ -52,7 +52,8 @@ The models come from rings of the kit's transistor netlists without layout paras
 - The kit's tt Liberty is read once. Its units, thresholds, slew derate, operating conditions and `default_max_transition` set every measurement point and are written unchanged into our header. Pins, functions, `pg_pin` groups and areas come from the kit's cell groups. No table, index or capacitance is taken from the kit.
 - Arcs and side states come from each cell's function by Boolean difference. An input that never affects the output, or a function that does not parse, stops the build. An arc with several side states (a21oi_2 B1 with A1A2 at 00, 01 and 10) is written with the slowest state at each point, which supplies both delay and transition. xnor2_1 gets one negative-unate and one positive-unate timing group per pin.
 - Every deck includes the files of the kit's tt model section one by one, with the section's parameters, instead of naming the section with a `.lib` card, because ngspice reads the whole combined library for a `.lib` card in every session. char-9.3 holds the two to the same operating point.
-- One ngspice session per cell loops over the grid with `alter`, echoes every altered value back, and measures both output edges of each transient. The grid study cuts its larger point sets into sessions of at most 160 points to spread them over the cores. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each window is checked to start and end with the output within 1 % of a rail.
+- One ngspice session per cell loops over the grid with `alter` and echoes every altered value back. Every measured edge starts from the DC operating point of its input vector: each point is two transients, the rising input edge from the state with the input low and the falling edge from the state with it high, so no delay depends on how long the input dwelt before its edge. The grid study cuts its larger point sets into sessions of at most 160 points to spread them over the cores. Inputs are straight ramps whose 0 to 100 % time is the table slew times the derate over the 20 to 80 % span. Each transient is checked to start and end with the output within 1 % of a rail.
+- The maximum step of each transient is set before it runs: 40 steps across the output edge, estimated low as a fifth of the load's estimate of the transition or a twenty-fifth of the input ramp, and never finer than 1.5 ps or a twentieth of the ramp. Every deck runs at reltol 1e-6, and every read-back vector is freed after its echo. `bin/wobbit steps` holds the rule to reference runs with a 0.1 ps step at the 40 points of `tests/cases/step_points.txt`, within 0.05 of the arc bound, and the tests step runs eight of them.
 - Pin capacitance is written per edge as `rise_capacitance` and `fall_capacitance`, and `capacitance` is their mean. The written value is fitted over a stage set. Every input pin, in every arc-state, is driven for each edge by the cells that drive it in `sta/chain.v` or in a ring and by the weakest and the strongest of the six cells (ranked by the growth of their delay with load), at the middle and last point of each driver's slew index, with 1 fF and 50 fF behind the receiving cell. No driver and pin that are joined in `sta/chain_b.v` enter the set. Each driver also runs into a ladder of 16 capacitors from 1 to 32 fF at the same slews, and the value written is the one that minimises the worst error over the pin's set, delay and transition both, each in units of its bound (5 % or 2 ps). Three earlier definitions are still measured and reported beside it: the charge that an ideal ramp source delivers over the full swing, divided by the swing (`full_swing`), the charge up to the input's 50 % crossing divided by the swing up to it (`half_swing`), and the capacitor into which inv_1 has the same 50 % delay as into the pin (`reference_driver`).
 - The fit uses no delay table. A capacitor stands in for the pin only if it gives the driver's delay and also the transition that the driver hands on, because NLDM takes both from one value. Our own bound holds every stage of the set to 5 % or 2 ps in both, and a cell with a pin edge past it stands in `signoff/pending` as `miss:char:capacitance:CELL`. OpenSTA 3.1.0 reads a receiver model only in timing groups and no delay calculator uses it, so the library has none.
 - A ring's period is predicted as five stages of rise plus fall delay from the driven pin's tables, at the input slews that reproduce themselves through the transition tables and with the pin's own capacitance for each edge as the load. The prediction must lie within 10 % of the ring's measured period. A table is extrapolated linearly beyond its index, as OpenSTA does, and the report names every lookup of the settled stages that lies outside it.
@@ -63,7 +64,7 @@ The models come from rings of the kit's transistor netlists without layout paras
 - A run that fails, prints an error, or leaves a measurement unset stops the build, which keeps the deck and log under `build/runs/`. Successful runs are cached in `build/cache/` under the SHA-256 of the deck and of every file it includes.
 - Timed paths: OpenSTA 3.1.0 cannot read the kit's cell netlist in `write_path_spice`, so it is given port-only stubs, and each written deck is checked and then given the kit's netlist and models, a capacitor of STA's end load, our own transient and the path delay at the library's thresholds. Its 0.1 mOhm net links become 1 Ohm, because ngspice 45 stops on them with "Timestep too small".
 - Mapping: Yosys's default ABC script crashes on a library without a buffer cell, so `abc -liberty` runs with the classic `map` mapper. The proof reads the library's cells with their functions and runs `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`.
-- Threshold offsets are added to the `delvto` that the kit's subcircuits already set on every transistor of the cell or ring. Each session reads the kit's values once, alters each to the sum and reads it back. A positive ΔVtp lowers |Vtp|. Each change is fitted in ps, not as a ratio, by a quadratic with a cross term at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV, and checked at (−45, +20) and (+25, −50) mV. The offset runs of the sensitivities use a step of 1/30 of the faster output edge (never finer than the characterisation's) and a shorter last window, which agree with the characterisation's rules to 0.04 of the arc bound.
+- Threshold offsets are added to the `delvto` that the kit's subcircuits already set on every transistor of the cell or ring. Each session reads the kit's values once, alters each to the sum and reads it back. A positive ΔVtp lowers |Vtp|. Each change is fitted in ps, not as a ratio, by a quadratic with a cross term at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV, and checked at (−45, +20) and (+25, −50) mV. The offset runs are the characterisation's points with their `delvto` alters.
 - The grids are refined once by the grid study and committed. A table cell is split where its centre or an edge midpoint misses bilinear interpolation by more than 2 % or 0.8 ps, up to 15 points per axis.
 
 Results and their runs are in `doc/results.md`, and the reader and writer's in `doc/liberty.md`. The design review is kept in `doc/design_review.rst`.

@@ -1,6 +1,6 @@
 # Results at tt_025C_1v80
 
-The figures below come from `.ci/run` on a clean clone of commit 91946a4, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. The clone had no copy of the locked files beside it, so signoff reported its lock check as not applicable there. `signoff run` in the working tree of the same commit passed the lock check as well.
+The figures below come from `.ci/run` on a clean clone of commit 89e6500, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores, unless a section names another run. The clone had no copy of the locked files beside it, so signoff reported its lock check as not applicable there. That run ended in `SIGNOFF PASS` with 796 tests passed and none failed, and the pending check passed with 22 rows. Its timed steps took 1627 s, about 27 minutes: build 543 s, capacitance 13 s, paths 116 s, mapping 1 s, sensitivities 321 s, rings 116 s, offsets 167 s, tests 312 s and signoff 38 s. The run of 484204d, the last with the window, took 2075 s on the same machine (build 1161 s).
 
 ## Sign-off
 
@@ -12,22 +12,22 @@ The figures below come from `.ci/run` on a clean clone of commit 91946a4, run as
 | liberty | 22 of 22 items, no complaint from OpenSTA, Yosys read the file |
 | logic | 6 of 6 cells |
 | arcs | 124 of 124 items, at one grid point and one point between grid points per table, and pin capacitance |
-| reference | `kit_median_error_tt_plain_pct` = 9.31, the median of 11940 entries, against the bound of 25 % for plain netlists |
+| reference | `kit_median_error_tt_plain_pct` = 9.30, the median of 11940 entries, against the bound of 25 % for plain netlists |
 | faults | `delay_at_20_80` caught by arcs |
 
 signoff compares capacitance only roughly (a factor of 1.35). Our own bound on it came with commit b5d6d47 and is reported under Pin capacitance below.
 
 ## Our tables against the kit's
 
-`bin/wobbit reference` reads signoff's csv of every table entry beside the kit's and gives the error 100 (ours − kit) / |kit| in percent. The kit's tables come from extracted netlists and ours from the plain ones, so ours are faster at 83 % of the entries. Medians of the size of the error:
+`bin/wobbit reference` reads signoff's csv of every table entry beside the kit's and gives the error 100 (ours − kit) / |kit| in percent. The kit's tables come from extracted netlists and ours from the plain ones, so ours are faster at 83 % of the entries. Against the run of 484204d, the last with the window, the settled edges moved the medians by at most 0.9 point (nor3_1 `rise_transition`, which the shorter settled rises took from 9.7 to 10.6 %). Medians of the size of the error:
 
 | cell | all tables | cell_rise | cell_fall | rise_transition | fall_transition | entries |
 |---|---|---|---|---|---|---|
-| inv_1 | 11.2 | 20.5 | 12.2 | 9.3 | 6.4 | 900 |
+| inv_1 | 11.2 | 20.5 | 12.2 | 9.3 | 6.3 | 900 |
 | nand2_2 | 5.6 | 4.3 | 8.0 | 5.2 | 6.9 | 1800 |
-| nor3_1 | 9.8 | 7.7 | 13.1 | 9.7 | 10.8 | 2520 |
-| a21oi_2 | 6.5 | 9.5 | 5.8 | 8.1 | 4.2 | 2520 |
-| xnor2_1 | 12.9 | 14.4 | 14.0 | 11.0 | 9.3 | 3360 |
+| nor3_1 | 9.9 | 7.3 | 13.1 | 10.6 | 10.8 | 2520 |
+| a21oi_2 | 6.6 | 8.9 | 5.8 | 8.6 | 4.2 | 2520 |
+| xnor2_1 | 12.8 | 14.1 | 13.9 | 11.2 | 9.3 | 3360 |
 | clkinv_8 | 16.9 | 15.2 | 15.2 | 18.7 | 17.6 | 840 |
 | all | 9.3 | | | | | 11940 |
 
@@ -35,9 +35,9 @@ Signed error of all 11940 entries (an error on a bin edge counts in the bin near
 
 | error (%) | below −50 | −50 to −25 | −25 to −10 | −10 to −5 | −5 to 0 | 0 to 5 | 5 to 10 | 10 to 25 | 25 to 50 | above 50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| entries | 110 | 899 | 4109 | 2382 | 2396 | 1001 | 550 | 382 | 111 | 0 |
+| entries | 111 | 865 | 4126 | 2401 | 2375 | 1012 | 550 | 389 | 111 | 0 |
 
-The 110 entries below −50 % lie in `cell_fall` at the largest slews and smallest loads, where both delays are near zero or negative (a21oi_2 B1 at −11.2 ps against the kit's 0.18 ps is the largest share). clkinv_8 is faster than the kit at every entry, by 17 % at the median, the largest median of the six. `build/reports/reference_tt.txt` holds the histogram of each cell.
+The 111 entries below −50 % lie in `cell_fall` at the largest slews and smallest loads, where both delays are near zero or negative (a21oi_2 B1 at −11.2 ps against the kit's 0.18 ps is the largest share). clkinv_8 is faster than the kit at every entry, by 17 % at the median, the largest median of the six. `build/reports/reference_tt.txt` holds the histogram of each cell.
 
 ## Unseen points
 
@@ -47,13 +47,13 @@ The 110 entries below −50 % lie in `cell_fall` at the largest slews and smalle
 |---|---|---|---|---|---|---|---|---|---|
 | inv_1 | 56 | 42 | 12 | 1 | 0 | 1 | 0 | 0.497 | cell_fall, 1.205 ns, 1.92 fF |
 | nand2_2 | 112 | 90 | 20 | 2 | 0 | 0 | 0 | 0.227 | B rise_transition, 1.123 ns, 141 fF |
-| nor3_1 | 168 | 140 | 25 | 3 | 0 | 0 | 0 | 0.224 | A cell_fall, 0.163 ns, 1.17 fF |
-| a21oi_2 | 280 | 236 | 39 | 5 | 0 | 0 | 0 | 0.270 | B1 cell_fall, 1.459 ns, 7.00 fF |
+| nor3_1 | 168 | 139 | 26 | 3 | 0 | 0 | 0 | 0.225 | A cell_fall, 0.163 ns, 1.17 fF |
+| a21oi_2 | 280 | 237 | 38 | 5 | 0 | 0 | 0 | 0.270 | B1 cell_fall, 1.459 ns, 7.00 fF |
 | xnor2_1 | 224 | 210 | 13 | 1 | 0 | 0 | 0 | 0.235 | B negative_unate cell_fall, 1.201 ns, 7.33 fF |
 | clkinv_8 | 56 | 35 | 17 | 4 | 0 | 0 | 0 | 0.250 | cell_fall, 0.786 ns, 9.19 fF |
 | all | 896 | 753 | 126 | 16 | 0 | 1 | 0 | 0.497 | |
 
-The worst value is inv_1 `cell_fall` at 1.205 ns and 1.922 fF, where the table gives 14.92 ps against 15.91 ps. Delays near zero at large slew and small load are where the 2 ps term of the bound decides. `build/reports/unseen_tt_025C_1v80.txt` gives the worst point of each arc and table.
+The figures come from `.ci/run` on a clean clone of 89e6500, where the table and the direct runs both start every edge from its DC state. The worst value is inv_1 `cell_fall` at 1.205 ns and 1.922 fF, where the table gives 14.92 ps against 15.91 ps, as in the run of 91946a4. Delays near zero at large slew and small load are where the 2 ps term of the bound decides. `build/reports/unseen_tt_025C_1v80.txt` gives the worst point of each arc and table.
 
 ## max_capacitance
 
@@ -77,51 +77,130 @@ The kit's values are shown only for comparison, and none of them is used.
 
 ## clkinv_8 at its largest load and slew
 
-At 1.5 ns and 1.695 pF, the corner of its grid, the output of clkinv_8 reads 1.8 V at the start of the window, 0.11 µV in the middle and 1.799998 V at the end. Its 20 to 80 % transitions end 7.5 ns before the middle sample and 7.4 ns before the end sample, so the window of the deck holds the slowest point of the grid with room to spare. The slew and load indexes of every cell start at 10 ps and 0.5 fF.
+At 1.5 ns and 1.695 pF, the corner of its grid, each edge of clkinv_8 runs in a transient of 8.95 ns with a maximum step of 7.5 ps. The falling output reads 1.8 V at the start and 11 µV at the end, and its 20 to 80 % transition ends at 3.74 ns. The rising output reads 11 nV at the start and 1.799907 V at the end, and its transition ends at 3.89 ns. Both transients hold the slowest point of the grid with 5 ns to spare. The slew and load indexes of every cell start at 10 ps and 0.5 fF.
+
+## Settled edges
+
+Every measured edge starts from the DC operating point of its input vector. A point of the grid is two transients in the cell's ngspice session, one for each input edge: the rising edge from the state with the input low and the falling edge from the state with it high. The input ramp starts at 50 ps, and the transient stops 0.4 ns plus four times the load's estimate of the output transition after the ramp ends. The same decks serve the characterisation, the grid study, the unseen points, the offset runs of the sensitivities and the step-rule check. Before this, each point measured the falling input edge a window after the rising one, so that edge depended on how long the input had dwelt high.
+
+### Step rule
+
+The maximum step of an edge is set before it runs. The output edge is estimated low, as a fifth of the load's estimate of the transition (`default_max_transition` scaled by the load over `max_capacitance`) or a twenty-fifth of the input ramp, whichever is larger, and 40 steps cross it. No step is set finer than 1.5 ps or a twentieth of the ramp, whichever is less. Every deck runs at reltol 1e-6. Each read-back vector is freed after its echo, and every input wave ends past the stop time.
+
+`bin/wobbit steps` holds the rule to reference runs with a maximum step of 0.1 ps at reltol 1e-6, at the 40 points of `tests/cases/step_points.txt`. `::wobbit::steps::choose` writes that list from the committed grids: each of the 16 arc-states takes one corner of its grid and the middle point, and the first eight also take the opposite corner, so both ends of both axes are held for every cell. Every table value must lie within 0.05 of the arc bound (5 % or 2 ps). The whole list ran outside CI in the working tree of f46c7ee (same decks as 89e6500):
+
+| error / arc bound | below 0.01 | 0.01 to 0.02 | 0.02 to 0.03 | 0.03 to 0.04 | 0.04 to 0.05 | above 0.05 |
+|---|---|---|---|---|---|---|
+| table values (of 160) | 152 | 6 | 2 | 0 | 0 | 0 |
+
+The worst is xnor2_1 B (A=1) `fall_transition` at 0.374 ns and 4.24 fF, +0.052 ps or 0.022 of the bound. steps-3.1 runs the eight points marked `ci` in the tests step and fails past 0.05. Before the rule was fixed, trials outside CI on 25 points of a21oi_2 and 15 of nor3_1 (the corners and the middle of each arc-state's grid) gave a worst of 0.048 of the bound with 30 steps, 0.027 with 40 and 0.016 with 60 at reltol 1e-6, and 0.084 with 30 steps at reltol 1e-4, where nor3_1's `cell_fall` at 1.5 ns and 0.5 fF came out 0.69 ps short. On the 40-point list a finest step of 2 ps gave 0.037 and 1.5 ps gave 0.022, and on a fifth of a21oi_2's grid 1.5 ps took 15 % less CPU than 1 ps. Their scripts were not committed.
+
+ngspice 45 stops a transient with "Timestep too small" when its time points, spaced at the maximum step, come 4e-21 s short of the stop time, because so short a last step fails its own truncation-error check. The grid study of nor3_1 hit that at one point of its round 2 (1.5 ns slew, 0.92 fF, stop time 3.07037 ns), and 3.0703 or 3.0704 ns ran through. The committed grids and the unseen points did not hit it in any run so far. A run that stops so fails the build with its deck and log kept, as any failed run does.
+
+### Change of the library
+
+`bin/wobbit compare` gives the change of every table value of the rebuilt sample against the sample of 484204d, which used the window. Five grids moved by up to 1.4e-5 of their last load (see Grid study), so the old tables are interpolated at the new points. Over the 12180 values:
+
+| change (ps) | below −2 | −2 to −1 | −1 to −0.2 | −0.2 to 0.2 | 0.2 to 1 | 1 to 2 | 2 to 5 | above 5 |
+|---|---|---|---|---|---|---|---|---|
+| `cell_rise` | 0 | 0 | 0 | 1965 | 14 | 296 | 577 | 193 |
+| `cell_fall` | 0 | 0 | 0 | 2835 | 62 | 62 | 86 | 0 |
+| `rise_transition` | 223 | 193 | 175 | 2454 | 0 | 0 | 0 | 0 |
+| `fall_transition` | 0 | 0 | 112 | 2933 | 0 | 0 | 0 | 0 |
+
+| change (%) | below −5 | −5 to −2 | −2 to −1 | −1 to −0.2 | −0.2 to 0.2 | 0.2 to 1 | 1 to 2 | 2 to 5 | above 5 |
+|---|---|---|---|---|---|---|---|---|---|
+| `cell_rise` | 0 | 0 | 0 | 0 | 2084 | 436 | 238 | 245 | 42 |
+| `cell_fall` | 0 | 0 | 0 | 2 | 2861 | 110 | 40 | 32 | 0 |
+| `rise_transition` | 17 | 119 | 140 | 249 | 2491 | 29 | 0 | 0 | 0 |
+| `fall_transition` | 0 | 19 | 44 | 73 | 2902 | 7 | 0 | 0 | 0 |
+
+Only the arcs whose edge followed the falling input moved by more than 1 %: the stacked rises of nor3_1 A (+0.28 to +10.64 %, up to +12.28 ps) and B (up to +5.07 %), a21oi_2 A1 (up to +6.32 %) and A2 (up to +4.74 %), xnor2_1 A negative-unate `cell_rise` (up to +2.87 %) and B positive-unate `cell_fall` (up to +3.80 %). Their transitions became shorter by up to 6.46 %. Every other arc moved by less than 1.5 % and 0.2 ps. The comparison ran in the working tree of 89e6500 against the sample of 484204d taken out with `git show`, and `bin/wobbit compare` prints the range of every arc beside these histograms.
+
+### Dwell
+
+`bin/wobbit dwell` runs each of the 16 arc-states at the middle point of its grid, with the measured input edge after a dwell of 0.3, 1, 4, 15, 100 and 300 ns at the other level, against the settled run. It ran outside CI in the working tree of f46c7ee and took 883 s of CPU. Delays in ps, of the arc-states and edges that move by 0.5 % or more (the others move by 0.33 % at most, a21oi_2 B1 with A1=1, A2=0 on its rising input):
+
+| arc-state | input | quantity | settled | 0.3 ns | 1 ns | 4 ns | 15 ns | 100 ns | 300 ns | within 1 % from |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 A (B=0, C=0) | fall | `cell_rise` | 286.38 | 276.83 | 278.64 | 280.81 | 282.49 | 284.16 | 284.87 | 100 ns |
+| nor3_1 B (A=0, C=0) | fall | `cell_rise` | 280.52 | 276.78 | 277.50 | 278.30 | 278.91 | 279.55 | 279.85 | 4 ns |
+| nor3_1 A (B=0, C=0) | rise | `cell_fall` | 100.74 | 99.63 * | 100.74 | 100.74 | 100.74 | 100.74 | 100.74 | 1 ns |
+| nor3_1 B (A=0, C=0) | rise | `cell_fall` | 94.61 | 93.71 * | 94.61 | 94.61 | 94.61 | 94.61 | 94.61 | 0.3 ns |
+| nor3_1 C (A=0, B=0) | rise | `cell_fall` | 83.08 | 82.51 * | 83.08 | 83.08 | 83.08 | 83.08 | 83.08 | 0.3 ns |
+| a21oi_2 A1 (A2=1, B1=0) | fall | `cell_rise` | 237.76 | 234.21 | 234.87 | 235.63 | 236.22 | 236.85 | 237.13 | 4 ns |
+| a21oi_2 A2 (A1=1, B1=0) | fall | `cell_rise` | 256.30 | 252.90 | 253.53 | 254.26 | 254.82 | 255.42 | 255.70 | 4 ns |
+| a21oi_2 A2 (A1=1, B1=0) | rise | `cell_fall` | 123.37 | 122.27 * | 122.62 | 122.78 | 122.91 | 123.08 | 123.16 | 0.3 ns |
+| xnor2_1 A (B=0) | rise | `cell_fall` | 111.36 | 109.74 | 110.05 | 110.33 | 110.55 | 110.84 | 111.00 | 4 ns |
+| xnor2_1 A (B=0) | fall | `cell_rise` | 231.34 | 228.99 | 229.46 | 229.97 | 230.35 | 230.75 | 230.93 | 1 ns |
+| xnor2_1 A (B=1) | rise | `cell_rise` | 134.34 | 133.21 | 133.38 | 133.57 | 133.74 | 133.95 | 134.06 | 0.3 ns |
+| xnor2_1 B (A=0) | rise | `cell_fall` | 98.32 | 96.51 | 96.83 | 97.12 | 97.37 | 97.69 | 97.86 | 15 ns |
+| xnor2_1 B (A=1) | fall | `cell_fall` | 180.57 | 179.14 | 179.14 | 179.14 | 179.14 | 179.14 | 179.14 | 0.3 ns |
+| nand2_2 B (A=1) | rise | `cell_fall` | 110.78 | 109.82 | 109.98 | 110.14 | 110.28 | 110.46 | 110.55 | 0.3 ns |
+
+The middle points are 0.2823 ns with 4.2 to 11.8 fF (0.2024 ns and 50 fF for clkinv_8). A star marks a run whose first output edge had not come within 1 % of its rail when the measured edge started, as in a ring. The stacks whose internal node floats while the input dwells (the PMOS stacks of nor3_1 and a21oi_2 and the stacks of xnor2_1) come within 1 % of the settled value after 1 to 15 ns, and nor3_1 A, the top of the three-PMOS stack, only after 100 ns. In nand2_2 the NMOS stack node is driven to 0 V while the input is high, so A and B `cell_rise` are the same to 0.01 ps after every dwell and from DC (177.80 and 189.90 ps). xnor2_1 B (A=1) `cell_fall` stays 0.79 % below the DC start after every dwell from 0.3 to 300 ns, so one internal node of xnor2_1 holds its charge far longer than 300 ns, and the library takes the DC state for it.
+
+On the 4 × 4 sub-grid of every arc-state, the falling input edge after the old window (the ramp, four load estimates and 0.2 ns) against the settled value, 256 points:
+
+| change | below −5 | −5 to −2 | −2 to −1 | −1 to −0.5 | −0.5 to −0.2 | −0.2 to 0 | 0 to 0.2 | above 0.2 |
+|---|---|---|---|---|---|---|---|---|
+| in % | 5 | 25 | 12 | 19 | 14 | 78 | 103 | 0 |
+| in ps | 13 | 47 | 29 | 5 | 2 | 57 | 103 | 0 |
+
+The old window made nor3_1 A `cell_rise` up to 9.62 % short (−8.56 ps at 0.01 ns and 0.5 fF) and up to 10.02 ps short (at 1.5 ns and 0.5 fF), a21oi_2 A1 up to 5.93 % and nor3_1 B up to 4.83 %.
+
+The convention tests of `tests/dwell.test` run in CI on the committed sample, each at a grid point so that no interpolation enters:
+
+| test | arc | point | library (ps) | 0.3 ns dwell (ps) | 300 ns dwell (ps) | held to |
+|---|---|---|---|---|---|---|
+| dwell-5.1, 5.2 | nor3_1 A `cell_rise` | 0.6507 ns, 0.5 fF | 256.51 | 242.33 | 253.78 | within the arc bound of the 300 ns run, more than 4 % from the 0.3 ns run |
+| dwell-5.3, 5.4 | xnor2_1 B (A=0) `cell_fall` | 1.0754 ns, 0.82 fF | 33.72 | 30.33 | 32.72 | the same |
+| dwell-5.5, 5.6 | a21oi_2 A1 `cell_rise` | 0.01 ns, 0.5 fF | 45.48 | 42.93 | 45.07 | the same |
+| dwell-5.7 | nand2_2 A and B `cell_rise` | 0.2823 ns, 11.8 fF | 177.80, 189.90 | 177.80, 189.90 | | settled run, 0.3 ns run and library within a tenth of the bound |
+| dwell-5.8 | nor3_1 A `cell_rise` | 0.0126 ns, 0.69 fF (off the grid) | 94.62 | | | within the arc bound of a settled run (94.40 ps) |
+
+The two arcs beside nor3_1 A are the next two of the study's ranking at the middle point (xnor2_1 B with A=0 at 1.84 % and a21oi_2 A1 at 1.49 %), each tested at a point of its grid where the 0.3 ns dwell lies more than 4 % from the settled value. On the library of the window, a21oi_2 A1 held 42.78 ps there, 2.29 ps from the 300 ns run against a bound of 2.25 ps, so dwell-5.5 would have failed. dwell-5.8 takes the point where a probe with its own off-grid points and a 15 ns dwell found the library of the window at 86.31 ps against 91.72 ps in ngspice, 1.18 of the arc bound. The settled library gives 94.62 ps there against 94.40 ps from DC, 0.046 of the bound. The tests step runs all of these in one pool of two workers, and the file takes about 80 s of CPU, most of it in the 300 ns runs at the edge's step.
+
+### The rings' history
+
+A ring never settles: its stages switch every half period, so a stacked stage runs with the short dwell that the settled library leaves out. One direct run of a nor3_1 stage (A with B=0, C=0) at the ring's own dwell (half the period of 870.82 ps less the two half ramps, 307.5 ps), stage input slews (116.47 ps rising, 37.02 ps falling) and pin loads (2.0226 fF on a rising and 1.7004 fF on a falling output) gives `cell_rise` 127.80 ps against 135.88 ps settled (−8.08 ps, −5.95 %) and `cell_fall` 51.90 against 52.22 ps (−0.31 ps). Five stages of both edges make the period 41.97 ps (4.82 %) shorter than the settled delays give. Rings below gives the ring periods predicted from the settled library beside the earlier ones.
 
 ## Grid study
 
-`bin/wobbit grid CELL` ran once for each cell, outside CI, and its log is at the top of each grid file. inv_1 and nand2_2 were studied with the code of commit f0d25e7, and the other four with that of 91946a4 (nor3_1 and clkinv_8 with the earlier rule of the max_capacitance search, which gives the same result for them).
+`bin/wobbit grid CELL` ran once for each cell, outside CI, and its log is at the top of each grid file. After the decks began to start every edge from its DC state, a21oi_2, xnor2_1 and nand2_2 were studied again with the code of 1a02b44, and clkinv_8 and inv_1 with that of 2e5f7d6, whose input waves end past the stop time. Both still took 60 steps across the output edge and 1 ps as the finest step, against 40 steps and 1.5 ps since f46c7ee. Their indexes came out as before, with every load of the five grids lower by up to 1.4e-5 of the last load, because the max_capacitance search moved in its sixth digit. The study of nor3_1 stopped on the ngspice failure described under Settled edges, so nor3_1 keeps the grid of its earlier study with the code of 91946a4.
 
-| cell | round | grid | tests over 2 % or 0.8 ps | worst, as a share of that bound |
-|---|---|---|---|---|
-| inv_1 | 2 | 15 × 15 | 12 of 3920 | 1.41 |
-| nand2_2 | 2 | 15 × 15 | 0 of 7840 | 0.92 |
-| nor3_1 | 2 | 14 × 15 | 2 of 10920 | 1.09 |
-| a21oi_2 | 2 | 15 × 15 | 2 of 11760 | 1.06 |
-| xnor2_1 | 2 | 14 × 15 | 0 of 14560 | 0.64 |
-| clkinv_8 | 2 | 15 × 15 | 15 of 3920 | 1.27 |
+| cell | round | grid | tests over 2 % or 0.8 ps | worst, as a share of that bound | max_capacitance search (pF) |
+|---|---|---|---|---|---|
+| inv_1 | 2 | 15 × 15 | 12 of 3920 | 1.41 | 0.141169 |
+| nand2_2 | 2 | 15 × 15 | 0 of 7840 | 0.92 | 0.280454 |
+| nor3_1 (earlier study) | 2 | 14 × 15 | 2 of 10920 | 1.09 | 0.0459365 |
+| a21oi_2 | 2 | 15 × 15 | 2 of 11760 | 1.05 | 0.139235 |
+| xnor2_1 | 2 | 14 × 15 | 0 of 14560 | 0.64 | 0.0694783 |
+| clkinv_8 | 2 | 15 × 15 | 15 of 3920 | 1.27 | 1.6953 |
 
 Four studies stopped at 15 points on an axis with tests still above their margin. Each stands on the pending list as `miss:grid:CELL` with its count and worst share. This is a figure of the study and no accuracy gate, because the unseen-point check above is the gate and passes.
 
 ## CPU
 
-User and system time of each ngspice session of the CI build, model loading included (about 7 s a session). A transient covers both output edges of one point, and the grid counts hold one capacitance point per input.
+User and system time of each ngspice session of the build, model loading included, in `.ci/run` on a clean clone of 484204d (the window, 1 ps steps, reltol 1e-4) and of 89e6500 (settled edges, the step rule above, reltol 1e-6), both on two cores of the same machine. A point is one slew and load of one arc-state. Before, it was one transient holding both input edges, and now it is two.
 
-| cell | grid transients | grid CPU (s) | CPU per transient (s) | unseen transients | unseen CPU (s) | CPU per transient (s) |
-|---|---|---|---|---|---|---|
-| inv_1 | 226 | 20.1 | 0.089 | 15 | 5.2 | 0.348 |
-| nand2_2 | 452 | 90.5 | 0.200 | 30 | 10.9 | 0.364 |
-| nor3_1 | 633 | 117.7 | 0.186 | 45 | 12.7 | 0.282 |
-| a21oi_2 | 1128 | 341.6 | 0.303 | 159 | 50.0 | 0.315 |
-| xnor2_1 | 842 | 219.9 | 0.261 | 60 | 20.8 | 0.347 |
-| clkinv_8 | 226 | 86.3 | 0.382 | 15 | 10.3 | 0.687 |
-| all | 3507 | 876.1 | | 324 | 109.9 | |
+| cell | grid points | grid CPU before (s) | after (s) | CPU per point before (s) | after (s) | CPU per transient after (s) | unseen CPU before (s) | after (s) |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | 225 | 32.0 | 13.7 | 0.142 | 0.061 | 0.030 | 4.6 | 1.6 |
+| nand2_2 | 450 | 170.1 | 71.7 | 0.378 | 0.159 | 0.080 | 16.1 | 5.8 |
+| nor3_1 | 630 | 226.5 | 102.7 | 0.360 | 0.163 | 0.082 | 22.8 | 7.0 |
+| a21oi_2 | 1125 | 753.2 | 283.2 | 0.669 | 0.252 | 0.126 | 120.0 | 42.1 |
+| xnor2_1 | 840 | 515.2 | 179.0 | 0.613 | 0.213 | 0.107 | 40.6 | 15.9 |
+| clkinv_8 | 225 | 148.8 | 75.2 | 0.661 | 0.334 | 0.167 | 19.2 | 5.4 |
+| all | 3495 | 1845.8 | 725.5 | | | | 223.3 | 77.8 |
 
-The timed steps of `.ci/run` took 697 s of wall time on two cores with an empty HOME:
+The capacitance decks did not change, and their sessions took 10.4 against 11.7 s for the reference driver, 16.4 against 18.7 s for the three definitions, 32.8 against 42.1 s for the stage-set ladders and 133.2 against 148.7 s for the stage-set real pins. That is 10 to 28 % more CPU for the same decks, so the machine ran slower in the later run, and the gains above are if anything understated. The whole build went from 1161 s to 543 s of wall time on two cores, 0.47 of what it was. On the slower machine of this kind, where the build of d7f16ca took 1280 s, the same ratio gives about 600 s. The a21oi_2 grid session (283 s) no longer sets the critical path; the pool of grid, capacitance and ladder sessions keeps both cores busy until the real-pin sessions, which follow it.
 
-| step | wall time (s) |
-|---|---|
-| build (characterisation of six cells, library, unseen points) | 566 |
-| tests (482 passed, 0 failed) | 102 |
-| signoff, with the fault run | 29 |
-| reference report and pending check (timed again afterwards in the same clone) | 0.5 |
-
-The a21oi_2 session (342 s of CPU) sets the build's critical path, while the other core runs the other five cells (535 s). The build stays inside its budget of 20 minutes, so no session was cut.
+The tests step took 312 s in that run, against 209 s for 484204d and a limit of 6 minutes. Most of the increase is the two new files that run ngspice. Timed again alone in the same clone with an empty build folder for them, on two cores while other work ran on the other cores, `tests/steps.test` (eight points by the rule and by the reference) took 21 s of wall time and 30 s of CPU, and `tests/dwell.test` (the 0.3 and 300 ns runs and the settled runs of the convention tests) 57 s and 73 s, most of it in the 300 ns runs of a21oi_2 and nor3_1 at the measured edge's step. dwell-5.8 came after that run and adds one point.
 
 ## Timed paths
 
-The figures of this section come from `.ci/run` on a clean clone of commit 5086ccb, run as above.
+The figures of this section come from `.ci/run` on a clean clone of commit 89e6500, the first with the settled-edge library, run as above. The earlier figures, on the library of 5086ccb whose falling input edges followed a window, are given beside them.
 
 `bin/wobbit paths` times two six-cell chains in OpenSTA and writes the worst rise and the worst fall path of each with `write_path_spice`. `sta/chain.v` holds inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8, each a ring stage driven on its first pin with its side inputs tied. `sta/chain_b.v` takes the same cells through other pins: inv_1, xnor2_1 A with B at 1 (so it follows its input), nor3_1 C, nand2_2 B, clkinv_8 and a21oi_2 A2, with a second nand2_2 hung on the xnor2_1 output as a side load whose own output goes nowhere. Its driver and pin pairs never enter the capacitance fit. Each deck gets the kit's netlist and models, a capacitor of the end load that OpenSTA used, and a transient of its own. The path delay is measured from `in` to `out` at 50 % of the supply, as the library's thresholds say. The input slews are the smallest, middle and largest index of inv_1 (0.01, 0.2823 and 1.5 ns), and the end loads are 1, 10 and 50 fF, so each chain has 18 paths, and the command fails when one path of either chain misses 10 %. The decks of the kit's library are the same circuits, so the same ngspice runs serve both comparisons. Error of OpenSTA's arrival against ngspice, in percent:
 
@@ -129,51 +208,51 @@ The figures of this section come from `.ci/run` on a clean clone of commit 5086c
 
 | edge | slew (ns) | 1 fF, ours | 10 fF, ours | 50 fF, ours | 1 fF, kit | 10 fF, kit | 50 fF, kit |
 |---|---|---|---|---|---|---|---|
-| rise | 0.01 | −1.06 | −1.37 | −2.71 | +37.79 | +35.21 | +30.58 |
-| rise | 0.2823 | +0.62 | +0.27 | −1.05 | +37.33 | +35.15 | +31.13 |
-| rise | 1.5 | +1.09 | +0.74 | −0.55 | +51.42 | +48.76 | +43.68 |
-| fall | 0.01 | −3.24 | −2.59 | −0.91 | +15.99 | +15.47 | +15.38 |
-| fall | 0.2823 | −2.47 | −1.92 | −0.50 | +13.00 | +12.65 | +12.78 |
-| fall | 1.5 | −2.48 | −2.06 | −0.95 | +3.39 | +3.37 | +4.02 |
+| rise | 0.01 | −0.30 | −0.66 | −2.07 | +37.79 | +35.21 | +30.58 |
+| rise | 0.2823 | +1.27 | +0.89 | −0.50 | +37.33 | +35.15 | +31.13 |
+| rise | 1.5 | +1.69 | +1.32 | −0.03 | +51.42 | +48.76 | +43.68 |
+| fall | 0.01 | −2.17 | −1.56 | +0.03 | +15.99 | +15.47 | +15.38 |
+| fall | 0.2823 | −1.54 | −1.02 | +0.33 | +13.00 | +12.65 | +12.78 |
+| fall | 1.5 | −1.76 | −1.36 | −0.29 | +3.39 | +3.37 | +4.02 |
 
 `sta/chain_b.v`:
 
 | edge | slew (ns) | 1 fF, ours | 10 fF, ours | 50 fF, ours | 1 fF, kit | 10 fF, kit | 50 fF, kit |
 |---|---|---|---|---|---|---|---|
-| rise | 0.01 | +3.24 | +2.80 | +1.76 | +31.63 | +27.07 | +16.98 |
-| rise | 0.2823 | +3.28 | +2.92 | +1.97 | +23.52 | +20.79 | +14.10 |
-| rise | 1.5 | +1.85 | +1.72 | +1.30 | +7.23 | +6.68 | +5.21 |
-| fall | 0.01 | +0.34 | +0.23 | +0.13 | +25.07 | +23.08 | +16.87 |
+| rise | 0.01 | +3.90 | +3.28 | +1.98 | +31.63 | +27.07 | +16.98 |
+| rise | 0.2823 | +3.80 | +3.31 | +2.16 | +23.52 | +20.79 | +14.10 |
+| rise | 1.5 | +2.18 | +1.98 | +1.45 | +7.23 | +6.68 | +5.21 |
+| fall | 0.01 | +0.34 | +0.22 | +0.13 | +25.07 | +23.08 | +16.87 |
 | fall | 0.2823 | +1.32 | +1.16 | +0.92 | +26.24 | +24.41 | +18.55 |
-| fall | 1.5 | +3.22 | +2.98 | +2.44 | +39.52 | +37.15 | +29.48 |
+| fall | 1.5 | +3.22 | +2.98 | +2.45 | +39.52 | +37.15 | +29.48 |
 
 | \|error\| / 10 % | 0 to 0.2 | 0.2 to 0.4 | 0.4 to 0.6 | 0.6 to 0.8 | 0.8 to 1.0 | over 1.0 |
 |---|---|---|---|---|---|---|
-| `sta/chain.v`, our library | 12 | 6 | 0 | 0 | 0 | 0 |
+| `sta/chain.v`, our library | 16 | 2 | 0 | 0 | 0 | 0 |
 | `sta/chain.v`, the kit's library | 0 | 2 | 1 | 0 | 0 | 15 |
-| `sta/chain_b.v`, our library | 11 | 7 | 0 | 0 | 0 | 0 |
+| `sta/chain_b.v`, our library | 9 | 9 | 0 | 0 | 0 | 0 |
 | `sta/chain_b.v`, the kit's library | 0 | 0 | 1 | 2 | 0 | 15 |
 
-Every path on our library lies within the 10 % bound, and within 3.3 % on both chains. The worst is the fall path of `sta/chain.v` at 0.01 ns and 1 fF (−3.24 %) and the rise path of `sta/chain_b.v` at 0.2823 ns and 1 fF (+3.28 %). The kit's library, made from extracted netlists, is up to 51 % slower than our plain-netlist SPICE, which gates nothing and shows the size of the parasitics that our tables leave out.
+Every path on our library lies within the 10 % bound, and within 3.9 % on both chains. The worst is the fall path of `sta/chain.v` at 0.01 ns and 1 fF (−2.17 %, −3.24 % on the library of 5086ccb) and the rise path of `sta/chain_b.v` at 0.01 ns and 1 fF (+3.90 %, +3.24 % before). The settled library made the stacked rise arcs slower, which moved the fall paths of `sta/chain.v` (through nor3_1 A and a21oi_2 A1 rising) by about +1 point and the rise paths of `sta/chain_b.v` (through nor3_1 C and a21oi_2 A2 rising) by up to +0.66 point. The kit's library, made from extracted netlists, is up to 51 % slower than our plain-netlist SPICE, which gates nothing and shows the size of the parasitics that our tables leave out.
 
 Each stage is measured in ngspice from the crossing at its input pin to the crossing at the next input pin, and compared with OpenSTA's arrivals at the same pins. Stage errors over the 18 paths of each chain:
 
-| chain | stage | cell | error (ps) | error | largest on |
-|---|---|---|---|---|---|
-| `chain.v` | u1 | inv_1 | −2.67 to +5.81 | −0.67 to +13.87 % | 0 of 18 paths |
-| `chain.v` | u2 | nand2_2 | −2.61 to +1.33 | −8.64 to +3.99 % | 0 |
-| `chain.v` | u3 | nor3_1 | −6.30 to +0.34 | −9.09 to +0.85 % | 1 |
-| `chain.v` | u4 | a21oi_2 | −4.70 to +0.28 | −5.71 to +0.40 % | 0 |
-| `chain.v` | u5 | xnor2_1 | −24.24 to +9.17 | −6.24 to +7.63 % | 14 |
-| `chain.v` | u6 | clkinv_8 | −11.22 to +4.50 | −10.44 to +21.68 % | 3 |
-| `chain_b.v` | u1 | inv_1 | −1.70 to +6.18 | −0.43 to +14.90 % | 0 |
-| `chain_b.v` | u2 | xnor2_1 (follows) | −1.22 to +6.74 | −1.28 to +5.27 % | 0 |
-| `chain_b.v` | u3 | nor3_1 C | −2.73 to +11.23 | −1.76 to +23.30 % | 9 |
-| `chain_b.v` | u4 | nand2_2 B | +3.15 to +8.59 | +2.90 to +8.76 % | 9 |
-| `chain_b.v` | u5 | clkinv_8 | −2.50 to −0.86 | −6.51 to −2.73 % | 0 |
-| `chain_b.v` | u6 | a21oi_2 A2 | −3.92 to −1.84 | −6.07 to −0.75 % | 0 |
+| chain | stage | cell | error (ps) | error | largest on | error on the library of 5086ccb (ps) |
+|---|---|---|---|---|---|---|
+| `chain.v` | u1 | inv_1 | −2.67 to +5.81 | −0.67 to +13.87 % | 0 of 18 paths | −2.67 to +5.81 |
+| `chain.v` | u2 | nand2_2 | −2.61 to +1.33 | −8.62 to +3.99 % | 0 | −2.61 to +1.33 |
+| `chain.v` | u3 | nor3_1 | −2.97 to +1.72 | −9.10 to +0.98 % | 0 | −6.30 to +0.34 |
+| `chain.v` | u4 | a21oi_2 | −2.22 to +0.28 | −2.70 to +0.39 % | 0 | −4.70 to +0.28 |
+| `chain.v` | u5 | xnor2_1 | −22.87 to +9.17 | −5.89 to +7.63 % | 15 | −24.24 to +9.17 |
+| `chain.v` | u6 | clkinv_8 | −11.22 to +4.50 | −10.44 to +21.67 % | 3 | −11.22 to +4.50 |
+| `chain_b.v` | u1 | inv_1 | −1.71 to +6.18 | −0.43 to +14.90 % | 0 | −1.70 to +6.18 |
+| `chain_b.v` | u2 | xnor2_1 (follows) | −1.26 to +6.75 | −1.31 to +5.29 % | 0 | −1.22 to +6.74 |
+| `chain_b.v` | u3 | nor3_1 C | −2.73 to +11.20 | −1.76 to +23.24 % | 9 | −2.73 to +11.23 |
+| `chain_b.v` | u4 | nand2_2 B | +3.14 to +8.59 | +2.90 to +8.76 % | 9 | +3.15 to +8.59 |
+| `chain_b.v` | u5 | clkinv_8 | −2.50 to −0.86 | −6.51 to −2.73 % | 0 | −2.50 to −0.86 |
+| `chain_b.v` | u6 | a21oi_2 A2 | −2.49 to −1.22 | −6.08 to −0.36 % | 0 | −3.92 to −1.84 |
 
-xnor2_1's rising output into clkinv_8 A is still up to 24 ps fast in OpenSTA (−24.24, −13.65 and −6.24 ps at 1, 10 and 50 fF behind clkinv_8), and it carries the first chain's error on 14 paths, the fall paths at out. The rise paths at 1.5 ns, which inv_1 carried before, are now within 1.1 %. The earlier per-stage figures, on the `full_swing` capacitance, are under Pin capacitance below.
+The settled tables brought the stacked stages closer to ngspice: nor3_1 A rising is now at most 2.97 ps fast (6.30 ps before), a21oi_2 A1 at most 2.22 ps (4.70 ps) and a21oi_2 A2 at most 2.49 ps (3.92 ps). xnor2_1's rising output into clkinv_8 A is still up to 23 ps fast in OpenSTA (−22.87, −12.28 and −4.87 ps at 1, 10 and 50 fF behind clkinv_8), and it carries the first chain's error on 15 paths, the fall paths at out. Its input is xnor2_1 A falling, whose settled `cell_rise` grew by up to 2.87 %, which took 1.4 ps off that stage's error. `bin/wobbit paths` prints every stage of every path with its error and names the stage with the largest error in ps. The earlier per-stage figures, on the `full_swing` capacitance, are under Pin capacitance below.
 
 ## Mapping
 
@@ -192,30 +271,32 @@ Yosys proves the netlist equivalent to the RTL for all three outputs (`equiv_mak
 
 ## Threshold sensitivities
 
-The figures of this section and the next come from `.ci/run` on a clean clone of commit 313c491, run as above with nothing else on the machine. That run ended in `SIGNOFF PASS` with 549 tests passed and none failed. Its steps took 692 s (build), 64 s (paths), 1 s (mapping), 169 s (sensitivities), 120 s (rings), 142 s (tests) and 38 s (signoff). The two new steps add 289 s, inside their budget of 10 minutes. The ngspice CPU of the same build was 20 to 80 % higher per transient than in the run of 91946a4, from the machine and not the decks.
+The figures of this section come from `.ci/run` on a clean clone of commit 89e6500, whose offset runs take the characterisation's settled-edge decks, and those of the next section from the run of 313c491 unless a run is named. The sensitivities and rings took 321 and 116 s in the run of 89e6500, inside their budget of 10 minutes together.
 
-`bin/wobbit sens` adds ΔVtn and ΔVtp to the `delvto` that the kit's subcircuits set on every transistor of the cell (−14 mV on inv_1's PMOS at tt). Each session reads the kit's values once, alters each to the sum and reads it back, and a read-back other than the sum fails the point. Every one of the 16 arc-states is measured at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV and at the two check offsets (−45, +20) and (+25, −50) mV, on the 4 × 4 sub-grid of base points 1, 3, 5 and 7 of each axis, in one ngspice session per cell. That is 3072 transients. At each sub-grid point a quadratic in ΔVtn and ΔVtp with a cross term is fitted to the change in ps of each of the four quantities, 1024 fits in all.
+`bin/wobbit sens` adds ΔVtn and ΔVtp to the `delvto` that the kit's subcircuits set on every transistor of the cell (−14 mV on inv_1's PMOS at tt). Each session reads the kit's values once, alters each to the sum and reads it back, and a read-back other than the sum fails the point. Every one of the 16 arc-states is measured at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV and at the two check offsets (−45, +20) and (+25, −50) mV, on the 4 × 4 sub-grid of base points 1, 3, 5 and 7 of each axis, in one ngspice session per cell. That is 3072 points, each in two transients. At each sub-grid point a quadratic in ΔVtn and ΔVtp with a cross term is fitted to the change in ps of each of the four quantities, 1024 fits in all.
 
 A positive ΔVtp speeds the pull-up and a positive ΔVtn slows the pull-down. For inv_1 at 0.0531 ns and 3.28 fF, `cell_rise` goes from 58.23 to 56.27 ps at (0, +30) mV, and `cell_fall` from 34.62 to 36.26 ps at (+30, 0) mV (sens-2.1).
 
 | fit residual (ps) | below 0.001 | 0.001 to 0.01 | 0.01 to 0.1 | 0.1 to 1 | 1 or more |
 |---|---|---|---|---|---|
-| values (of 9216) | 3461 | 2819 | 2343 | 593 | 0 |
+| values (of 9216) | 3216 | 3116 | 2288 | 596 | 0 |
 
-The worst residual is −0.568 ps, nor3_1 C `rise_transition` at 1.5 ns and 45.9 fF at (0, −30) mV. At the check offsets, the fitted change against the direct change is within a tenth of the arc bound (5 % of the direct value or 2 ps) at 2047 of the 2048 values, and the worst is a21oi_2 B1 (A1A2 = 10) `cell_fall` at 1.5 ns and 0.5 fF at (+25, −50) mV: 14.276 ps fitted against 14.566 ps, 0.123 of its bound. This is a figure of the method. The die library, which the scaler will write, is where the bound will gate.
+The worst residual is −0.564 ps, nor3_1 C `rise_transition` at 1.5 ns and 45.9 fF at (0, −30) mV (−0.568 ps in the run of 313c491). At the check offsets, the fitted change against the direct change is within a tenth of the arc bound (5 % of the direct value or 2 ps) at 2047 of the 2048 values, and the worst is a21oi_2 B1 (A1A2 = 10) `cell_fall` at 1.5 ns and 0.5 fF at (+25, −50) mV: 14.335 ps fitted against 14.576 ps, 0.102 of its bound (0.123 in the run of 313c491). This is a figure of the method. The die library, which the scaler will write, is where the bound will gate.
 
-The offset runs take a maximum step of 1/30 of the faster output edge, never finer than the characterisation's, and a shorter window after the second edge. Over all 11264 direct changes they agree with runs under the characterisation's own rules to 0.04 of the bound (0.41 ps at worst). A shorter first window was tried and left out, because it moved a21oi_2's A1 and A2 delays by up to 1 ps.
+Before 1a02b44 the offset runs had a step rule and a window of their own, 1/30 of the faster output edge and a longer wait after the second edge, which agreed with the characterisation's own rules to 0.04 of the bound. Since then every offset point is the characterisation's point with its `delvto` alters, so the two share one deck and one step rule. The alters are made once, in the point's first transient, and hold for its second.
 
-CPU of the offset sessions in that run, model loading included:
+CPU of the offset sessions in the run of 89e6500, model loading included, against the run of 313c491 (one transient a point then):
 
-| cell | transients | CPU (s) | CPU per transient (s) |
-|---|---|---|---|
-| inv_1 | 192 | 9.4 | 0.049 |
-| nand2_2 | 384 | 34.1 | 0.089 |
-| nor3_1 | 576 | 41.5 | 0.072 |
-| a21oi_2 | 960 | 118.8 | 0.124 |
-| xnor2_1 | 768 | 79.7 | 0.104 |
-| clkinv_8 | 192 | 36.2 | 0.188 |
+| cell | points | transients | CPU (s) | CPU per point (s) | CPU per point at 313c491 (s) |
+|---|---|---|---|---|---|
+| inv_1 | 192 | 384 | 12.3 | 0.064 | 0.049 |
+| nand2_2 | 384 | 768 | 60.2 | 0.157 | 0.089 |
+| nor3_1 | 576 | 1152 | 80.3 | 0.139 | 0.072 |
+| a21oi_2 | 960 | 1920 | 226.9 | 0.236 | 0.124 |
+| xnor2_1 | 768 | 1536 | 165.5 | 0.215 | 0.104 |
+| clkinv_8 | 192 | 384 | 63.1 | 0.329 | 0.188 |
+
+The offset points cost about twice as much as with their own coarser rule of 30 steps at reltol 1e-4, and the step took 321 s against 295 s in the run of 484204d.
 
 ## Rings
 
@@ -254,29 +335,29 @@ At the offsets it never saw, each model must reproduce the direct period within 
 
 Both models pass. The composed model follows each stage's transition change into the next stage's delay, with the cell sensitivities interpolated to the ring's mean stage slews. In the run of 313c491 its load was the pin's single capacitance. Since b5d6d47 each edge takes the pin's capacitance for that edge, which moved the slopes in the fourth digit only, because the written rise and fall values differ by less than 1 %:
 
-| flavour | slope | composed at 313c491 (ps/mV) | composed at b5d6d47 (ps/mV) | composed at 5086ccb (ps/mV) | fitted (ps/mV) | apart at b5d6d47 | apart at 5086ccb |
-|---|---|---|---|---|---|---|---|
-| NAND | ΔVtn | +0.2986 | +0.2986 | +0.2844 | +0.3032 | 1.5 % | 6.2 % |
-| NAND | ΔVtp | −0.3146 | −0.3146 | −0.3081 | −0.2852 | 10.3 % | 8.0 % |
-| NOR | ΔVtn | +0.6054 | +0.6056 | +0.6028 | +0.6015 | 0.7 % | 0.2 % |
-| NOR | ΔVtp | −1.0782 | −1.0792 | −1.0683 | −0.9300 | 16.0 % | 14.9 % |
+| flavour | slope | composed at 313c491 (ps/mV) | composed at b5d6d47 (ps/mV) | composed at 5086ccb (ps/mV) | composed at 89e6500 (ps/mV) | fitted (ps/mV) | apart at 5086ccb | apart at 89e6500 |
+|---|---|---|---|---|---|---|---|---|
+| NAND | ΔVtn | +0.2986 | +0.2986 | +0.2844 | +0.2844 | +0.3032 | 6.2 % | 6.2 % |
+| NAND | ΔVtp | −0.3146 | −0.3146 | −0.3081 | −0.3081 | −0.2852 | 8.0 % | 8.0 % |
+| NOR | ΔVtn | +0.6054 | +0.6056 | +0.6028 | +0.6052 | +0.6015 | 0.2 % | 0.6 % |
+| NOR | ΔVtp | −1.0782 | −1.0792 | −1.0683 | −1.1288 | −0.9300 | 14.9 % | 21.4 % |
 
-At b5d6d47 the ΔVtn slopes agreed within 2 % and the ΔVtp slopes did not. On the fitted capacitances of 5086ccb, whose falling values are smaller, NAND's ΔVtn slope is 6.2 % apart as well, so the composed model stands as `miss:fit:composed_sensitivity` on the pending list with the figures of 5086ccb. The run of 0487a1c gave the same composed and fitted slopes, with the NOR ΔVtn slopes 0.67 % apart.
+At b5d6d47 the ΔVtn slopes agreed within 2 % and the ΔVtp slopes did not. On the fitted capacitances of 5086ccb, whose falling values are smaller, NAND's ΔVtn slope is 6.2 % apart as well. On the settled-edge library of 89e6500 the NOR ΔVtp slope moved further away (21.4 % apart), because the sensitivities of nor3_1 A's rise are now taken from a settled stack, which the ring never is (see The rings' history under Settled edges). The composed model stands as `miss:fit:composed_sensitivity` on the pending list with the figures of 89e6500. The run of 0487a1c gave the same composed and fitted slopes as 313c491, with the NOR ΔVtn slopes 0.67 % apart.
 
 ### Periods from the library
 
-Since b5d6d47 `bin/wobbit rings` also predicts each ring's period from the written library: five stages of `cell_rise` plus `cell_fall` of the driven pin, at the input slews that reproduce themselves through the transition tables (found by iteration), with the pin's own `rise_capacitance` and `fall_capacitance` as the loads. Since 692ebaa a table is extrapolated linearly beyond its index, as OpenSTA does, and the report names every lookup of the settled stages that lies outside it. The bound is the specification's 10 % of the ring's period, and a miss fails the command. From `.ci/run` on a clean clone of 5086ccb, on the fitted capacitances, with the run of b5d6d47 on the `full_swing` values beside it:
+Since b5d6d47 `bin/wobbit rings` also predicts each ring's period from the written library: five stages of `cell_rise` plus `cell_fall` of the driven pin, at the input slews that reproduce themselves through the transition tables (found by iteration), with the pin's own `rise_capacitance` and `fall_capacitance` as the loads. Since 692ebaa a table is extrapolated linearly beyond its index, as OpenSTA does, and the report names every lookup of the settled stages that lies outside it. The bound is the specification's 10 % of the ring's period, and a miss fails the command. From `.ci/run` on a clean clone of 89e6500, on the settled-edge library and the fitted capacitances, with the run of 5086ccb (the same capacitances, the falling input edges after a window) and that of b5d6d47 (the `full_swing` values) beside it:
 
-| ring | ring run (ps) | from the library (ps) | error | error at b5d6d47 | input rise (ps) | input fall (ps) |
-|---|---|---|---|---|---|---|
-| inv_1 | 264.29 | 260.07 | −1.60 % | +0.44 % | 28.07 | 12.06 |
-| nand2_2 | 353.20 | 329.60 | −6.68 % | −2.12 % | 29.60 | 20.33 |
-| nor3_1 | 870.82 | 890.90 | +2.31 % | +3.79 % | 111.04 | 33.05 |
-| a21oi_2 | 645.95 | 633.95 | −1.86 % | +1.55 % | 63.40 | 29.65 |
-| xnor2_1 | 1042.05 | 1058.68 | +1.60 % | +1.07 % | 121.91 | 45.89 |
-| clkinv_8 | 283.12 | 268.67 | −5.10 % | −2.46 % | 21.10 | 17.30 |
+| ring | ring run (ps) | from the library (ps) | error | error at 5086ccb | error at b5d6d47 | input rise (ps) | input fall (ps) |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 264.29 | 260.04 | −1.61 % | −1.60 % | +0.44 % | 28.07 | 12.05 |
+| nand2_2 | 353.20 | 329.65 | −6.67 % | −6.68 % | −2.12 % | 29.61 | 20.34 |
+| nor3_1 | 870.82 | 926.93 | +6.44 % | +2.31 % | +3.79 % | 111.03 | 33.07 |
+| a21oi_2 | 645.95 | 646.53 | +0.09 % | −1.86 % | +1.55 % | 63.41 | 29.67 |
+| xnor2_1 | 1042.05 | 1067.30 | +2.42 % | +1.60 % | +1.07 % | 121.91 | 45.91 |
+| clkinv_8 | 283.12 | 268.75 | −5.07 % | −5.10 % | −2.46 % | 21.10 | 17.29 |
 
-Every prediction lies within 0.7 of the bound, and no lookup of the settled stages lies outside its index. The fitted capacitances are smaller on falling edges, so the rings with stacked or strong stages (nand2_2 and clkinv_8) turn faster than before. The stage slews the tables settle at are close to the rings' own mean stage transitions (29.60 and 20.33 ps against 30.37 and 23.46 ps measured in the NAND ring). The offset fit rests on the direct period models, not on these predictions.
+Every prediction lies within 0.7 of the bound, and no lookup of the settled stages lies outside its index. The settled library moved the rings with stacked stages: nor3_1 by +4.13 points, a21oi_2 by +1.95 and xnor2_1 by +0.82. The direct run of one nor3_1 stage at the ring's own dwell and slews (The rings' history, under Settled edges) puts the period 4.82 % below what the settled delays give, which is more than the whole move of the nor3_1 prediction. The old window (0.28 ns at the smallest loads of the sub-grid) was close to the ring's own dwell (0.31 ns), so the library of 5086ccb carried about the same history as the ring, and the settled library leaves it out. The fitted capacitances are smaller on falling edges, so the rings with stacked or strong stages (nand2_2 and clkinv_8) turn faster than before. The stage slews the tables settle at are close to the rings' own mean stage transitions (29.60 and 20.33 ps against 30.37 and 23.46 ps measured in the NAND ring). The offset fit rests on the direct period models, not on these predictions.
 
 In the run of b5d6d47 a ring session took 4.1 to 16.7 s of CPU per ring transient, model loading included, with 12 transients in each of the NAND and NOR sessions. In the run of 0487a1c, with half the window, it took 5.4 (NOR) and 6.8 s (NAND) in those sessions and 12.1 to 22.7 s in the one-transient sessions of the other rings, where the loading of the models (6 to 9 s) dominates. That CI run's timings lie above those of a run in the working tree the same day (NAND 5.67 and NOR 4.18 s), so they vary by about a third between runs.
 
@@ -317,7 +398,7 @@ How far each offset moves when one measured period is 0.1 % too long, at the nom
 
 The offsets step took 215 s of wall time on two cores in that run, against its limit of 5 minutes, and a run in the working tree the same day took 155 s. Its four die sessions took 6.2 to 6.35 s (NAND) and 4.5 s (NOR) of CPU per ring transient, model loading included, and the two re-runs of one transient each 14.1 and 11.2 s. `bin/wobbit offsets --all` took 451 s on the same two cores, at 5.1 to 5.2 s (NAND) and 3.4 to 3.5 s (NOR) of CPU per ring transient, and its histogram, worst die, condition numbers and re-run came out as above.
 
-The whole `.ci/run` of 0487a1c took 2500 s, about 42 minutes: build 1220 s, capacitance 45 s, paths 93 s, mapping 1 s, sensitivities 321 s, rings 195 s, offsets 215 s, tests 351 s (694 passed, 0 failed) and signoff 59 s. It ended in `SIGNOFF PASS wobbit: 6 passed`, and the pending check passed with 21 rows. That is over the 30 minutes we hold CI to, and stands as `miss:ci:wall_time`.
+The whole `.ci/run` of 0487a1c took 2500 s, about 42 minutes: build 1220 s, capacitance 45 s, paths 93 s, mapping 1 s, sensitivities 321 s, rings 195 s, offsets 215 s, tests 351 s (694 passed, 0 failed) and signoff 59 s. It ended in `SIGNOFF PASS wobbit: 6 passed`, and the pending check passed with 21 rows. That was over the 30 minutes we hold CI to, and stood as `miss:ci:wall_time` until the run of 89e6500 took 27 minutes (see Sign-off).
 
 ## Pin capacitance
 
@@ -432,6 +513,30 @@ With the fitted values the worst path of `sta/chain.v` went from +9.17 % to −3
 
 The margin left for the settled-edge repair, which is expected to make stacked rise arcs slower: with the a21oi_2 stage 4 ps slower on every path, the worst path of `sta/chain.v` is −2.69 % and that of `sta/chain_b.v` +4.21 %, and none of the 36 paths passes 10 %.
 
+### The choice on the settled library
+
+The stage set reads no table, and its decks did not change with the settled edges, so the fitted capacitance of every pin and edge is the same to the digit on the settled library, and so are the stage errors above and the `miss:char:capacitance` rows. `bin/wobbit capacitance --libraries` ran again in the clean clone of 89e6500 after its `.ci/run` (107 s on six cores), on copies of the settled library with each definition's values:
+
+| definition | chain | worst path | rise paths | fall paths | worst path on the library of 5086ccb |
+|---|---|---|---|---|---|
+| `full_swing` | `chain.v` | +9.78 % (rise, 1.5 ns, 1 fF) | +3.68 to +9.78 % | −2.85 to −0.35 % | +9.17 % |
+| `full_swing` | `chain_b.v` | +6.40 % (fall, 1.5 ns, 1 fF) | +1.26 to +4.31 % | +1.98 to +6.40 % | +6.40 % |
+| `half_swing` | `chain.v` | −9.18 % (rise, 0.01 ns, 50 fF) | −9.18 to −5.19 % | −4.06 to −1.35 % | −9.81 % |
+| `half_swing` | `chain_b.v` | −6.08 % (fall, 0.01 ns, 1 fF) | +0.29 to +1.72 % | −6.08 to −2.87 % | −6.07 % |
+| `reference_driver` | `chain.v` | −9.54 % (rise, 0.01 ns, 50 fF) | −9.54 to −5.66 % | −3.87 to −1.14 % | −10.17 %, a miss |
+| `reference_driver` | `chain_b.v` | −7.05 % (fall, 0.01 ns, 1 fF) | +0.02 to +1.42 % | −7.05 to −3.65 % | −7.05 % |
+| fitted (written) | `chain.v` | −2.17 % (fall, 0.01 ns, 1 fF) | −2.07 to +1.69 % | −2.17 to +0.33 % | −3.24 % |
+| fitted | `chain_b.v` | +3.90 % (rise, 0.01 ns, 1 fF) | +1.45 to +3.90 % | +0.13 to +3.22 % | +3.28 % |
+
+| definition | inv_1 | nand2_2 | nor3_1 | a21oi_2 | xnor2_1 | clkinv_8 | NAND ΔVtn, ΔVtp | NOR ΔVtn, ΔVtp |
+|---|---|---|---|---|---|---|---|---|
+| `full_swing` | +0.43 % | −2.11 % | +7.94 % | +3.51 % | +1.90 % | −2.43 % | 1.5 %, 10.3 % | 1.1 %, 22.6 % |
+| `half_swing` | −6.91 % | −9.97 % | +3.88 % | −1.85 % | −0.03 % | −10.81 %, a miss | 8.5 %, 5.1 % | 0.5 %, 17.6 % |
+| `reference_driver` | −7.56 % | −10.66 %, a miss | +3.24 % | −2.52 % | −0.95 % | −10.37 %, a miss | 8.8 %, 4.2 % | 0.5 %, 16.6 % |
+| fitted | −1.61 % | −6.67 % | +6.44 % | +0.09 % | +2.42 % | −5.07 % | 6.2 %, 8.0 % | 0.6 %, 21.4 % |
+
+The fitted values still give the smallest worst path on both chains and the only set of ring predictions without a miss besides `full_swing`, whose paths come within 0.22 point of the 10 % bound on `sta/chain.v`. The settled tables moved every definition's stacked rises alike, so the choice of the fitted value stands (row T3 of `doc/design_review.rst`). The reference-driver library no longer misses a path (−9.54 %) but still misses two ring predictions.
+
 ### Our bound and the command
 
 Our own bound holds every stage of the set to 5 % or 2 ps in delay and in transition. `bin/wobbit capacitance` fails when the library's values differ from the fitted ones in their first 7 digits, when a cell with a pin edge past the bound has no row in `signoff/pending`, and when a row stands over a cell whose pins all pass.
@@ -449,7 +554,7 @@ The capacitance sessions of the build and the command in the same CI run (model 
 
 That is 266.6 s of CPU, 133 s on two cores, and `bin/wobbit capacitance` took 13 s of wall time, so the two stay within the 3 minutes they are held to. The real-pin sessions run after the pool of grid sessions, because the ladders choose their weak and strong drivers. A real transient holds every receiving pin-state of its driver, one copy of the driver each, so the sessions of clkinv_8 (70.1 s), which drives 15 pin-states as the strongest cell, and of nor3_1 (55.8 s) carry most of it.
 
-Since 5086ccb every deck includes the files of the kit's tt model section one by one. With a `.lib` card ngspice read the whole combined library in every session, which took 10.0 s of CPU for one operating point of inv_1 against 0.75 s for the same point with the section's files. That trial ran outside CI and its deck was not committed, and char-9.3 holds the two to the same operating point. The written library came out byte for byte as before, and the capacitance and path reports differ only in their CPU lines. The inv_1 session of the three definitions took 0.6 s against 8.1 s in the run of b5d6d47, and `.ci/run` of 5086ccb took 2290 s of timed steps (build 1299 s, capacitance 13 s, paths 96 s with both chains, mapping 1 s, sensitivities 315 s, rings 94 s, offsets 175 s, tests 238 s, signoff 59 s) against 2725 s for 719dca8, which still exceeds the 30 minutes we hold CI to (`miss:ci:wall_time`).
+Since 5086ccb every deck includes the files of the kit's tt model section one by one. With a `.lib` card ngspice read the whole combined library in every session, which took 10.0 s of CPU for one operating point of inv_1 against 0.75 s for the same point with the section's files. That trial ran outside CI and its deck was not committed, and char-9.3 holds the two to the same operating point. The written library came out byte for byte as before, and the capacitance and path reports differ only in their CPU lines. The inv_1 session of the three definitions took 0.6 s against 8.1 s in the run of b5d6d47, and `.ci/run` of 5086ccb took 2290 s of timed steps (build 1299 s, capacitance 13 s, paths 96 s with both chains, mapping 1 s, sensitivities 315 s, rings 94 s, offsets 175 s, tests 238 s, signoff 59 s) against 2725 s for 719dca8, which still exceeded the 30 minutes we hold CI to. The settled-edge decks brought it to 1627 s in the run of 89e6500, and `miss:ci:wall_time` left the pending list.
 
 ## Liberty reader on the kit's ccsnoise files
 
