@@ -24,9 +24,9 @@ namespace eval ::dwell_test {
     variable long 300e-9
 
     # Grid points of the dwell runs: cell, arc-state index, measured input
-    # edge, slew index and load index. The last three are the arcs that bin/wobbit
-    # dwell found most dependent on the dwell, each at a point of its grid where the
-    # 0.3 ns run lies more than 5 % from the settled one.
+    # edge, slew index and load index. The three are the arcs that bin/wobbit
+    # dwell found most dependent on the dwell, each at a point of its grid where
+    # the 0.3 ns run lies more than 5 % from the settled one.
     variable dependent {
         nor3_1  0 fall  9 0
         xnor2_1 2 rise 11 1

@@ -334,9 +334,10 @@ proc ::wobbit::char::window {facts ramp load max_load} {
 # of the ramp, whichever is less. bin/wobbit steps holds the rule to runs
 # with a 0.1 ps step. A maximum step of exactly 1 ps left ngspice 45 stuck
 # at a corner of the input wave ("Timestep too small") at some points, and
-# 0.999 of it does not. The transient stops 0.4 ns beyond the load's
-# estimate after the ramp ends, which nor3_1's rising output needs to come
-# within 1 % of the rail.
+# 0.999 of it does not. The transient stops four load estimates and 0.4 ns
+# after the ramp ends. With three and 0.2 ns, nor3_1's rising output was
+# still 1.5 % short of the rail at the end of a point of the smallest slew
+# and load.
 proc ::wobbit::char::edge_plan {facts ramp load max_load} {
     variable edge_steps
     variable finest
@@ -400,9 +401,10 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
         set from [expr {$in eq "rise" ? 0.0 : $vdd}]
         set to [expr {$vdd - $from}]
 
-        # Every wave ends past the stop time, because a corner of a source at
-        # the stop time itself left ngspice 45 a last step of 2e-24 s there
-        # ("Timestep too small") at a point of the nor3_1 grid study
+        # Every wave ends past the stop time, so that no source corner falls
+        # on it. That did not cure the "Timestep too small" that ngspice 45
+        # gave at the stop time of one point of the nor3_1 grid study: its
+        # time points came 4e-21 s short of the stop time, whatever the waves.
         set wave_end [expr {2.0 * $stop}]
 
         set alters {}

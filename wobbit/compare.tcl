@@ -12,10 +12,13 @@ namespace eval ::wobbit::compare {
 # A cell, arc or table that only one library has fails.
 proc ::wobbit::compare::tables {old new} {
     variable quantities
-    set time [expr {[dict get [::wobbit::header::facts $new] time_unit] * 1e12}]
-    if {abs([dict get [::wobbit::header::facts $old] time_unit] * 1e12 - $time) > 1e-9} {
+    set units [lmap library [list $old $new] {
+        ::wobbit::header::unit_scale [::wobbit::liberty::attribute $library time_unit] s
+    }]
+    if {abs([lindex $units 0] - [lindex $units 1]) > 1e-9 * [lindex $units 1]} {
         error "the two libraries have other time units"
     }
+    set time [expr {[lindex $units 1] * 1e12}]
     set entries {}
     foreach cell [::wobbit::liberty::children $new cell] {
         set name [::wobbit::liberty::name $cell]

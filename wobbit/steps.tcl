@@ -72,9 +72,7 @@ proc ::wobbit::steps::read_list {path cells} {
     if {![file readable $path]} {
         error "step point list $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::wobbit::spice::read_text $path]
     set points {}
     set number 0
     foreach line [split $text \n] {
