@@ -9,7 +9,9 @@ namespace eval ::wobbit::compare {
 
 # Every timing table value of NEW against OLD at the same cell, arc and
 # quantity. Where the indexes differ, OLD is interpolated at NEW's points.
-# A cell, arc or table that only one library has fails.
+# A cell, arc or table of NEW that OLD lacks fails, and so does an arc of
+# NEW with two tables of one quantity. Cells that only OLD has are passed
+# over.
 proc ::wobbit::compare::tables {old new} {
     variable quantities
     set units [lmap library [list $old $new] {

@@ -52,7 +52,8 @@ proc ::wobbit::steps::choose {cells} {
 
 proc ::wobbit::steps::list_text {points ci} {
     set lines [list "# Points of the step-rule check, written by ::wobbit::steps::choose from the committed grids" \
-        "# cell pin side slew(ns) load(pF), and ci on the points that the tests step runs"]
+        "# cell pin side slew(ns) load(pF), and ci on the points that the tests step runs" \
+        "# (four at the first slew and load and four at the middle of both axes, from six cells)"]
     set number 0
     foreach point $points {
         set line [format "%s %s %s %s %s" [dict get $point cell] [dict get $point pin] [dict get $point side] \
