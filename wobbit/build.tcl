@@ -24,6 +24,10 @@ proc ::wobbit::build::cell_path {corner cell} {
     return [file join [build_folder] char $corner $cell.lib]
 }
 
+proc ::wobbit::build::state_path {corner cell} {
+    return [file join [build_folder] char $corner $cell.states.lib]
+}
+
 # The cells of a corner are those with a committed grid
 proc ::wobbit::build::gridded_cells {corner} {
     variable root
@@ -77,6 +81,8 @@ proc ::wobbit::build::characterise {corner cells} {
         set path [cell_path $corner $cell]
         file mkdir [file dirname $path]
         ::wobbit::liberty::write_file $library $path
+        ::wobbit::liberty::write_file [::wobbit::char::state_library $facts ${name}_states $measured $cell_interface] \
+            [state_path $corner $cell]
         ::wobbit::spice::write_text [::wobbit::pincap::candidate_path [build_folder] $corner $cell] \
             [::wobbit::pincap::candidate_text $cell $corner [dict get $measured candidates]]
     }

@@ -908,6 +908,7 @@ proc ::wobbit::char::tables {facts cell_interface grid results candidates} {
     set per_state [llength $slews]
     set per_state [expr {$per_state * [llength $loads]}]
     set tables [dict create]
+    set states [dict create]
     set limits {}
     dict for {arc members} [arcs $cell_interface] {
         set rows [dict create]
@@ -933,6 +934,23 @@ proc ::wobbit::char::tables {facts cell_interface grid results candidates} {
             }
         }
         dict set tables $arc $rows
+
+        # Every arc-state's own tables, before the slowest is chosen
+        foreach member $members {
+            set first [expr {$member * $per_state}]
+            foreach quantity [dict keys $rows] {
+                set state_rows {}
+                for {set line 0} {$line < [llength $slews]} {incr line} {
+                    set values {}
+                    for {set column 0} {$column < [llength $loads]} {incr column} {
+                        set result [lindex $results [expr {$first + $line * [llength $loads] + $column}]]
+                        lappend values [expr {[dict get $result $quantity] / $time}]
+                    }
+                    lappend state_rows $values
+                }
+                dict set states $member $quantity $state_rows
+            }
+        }
         foreach member $members {
             set first [expr {$member * $per_state + ([llength $slews] - 1) * [llength $loads]}]
             set transitions {}
@@ -950,7 +968,7 @@ proc ::wobbit::char::tables {facts cell_interface grid results candidates} {
             error "input $pin of [dict get $cell_interface name] has no capacitance"
         }
     }
-    return [dict create cell [dict get $cell_interface name] grid $grid tables $tables \
+    return [dict create cell [dict get $cell_interface name] grid $grid tables $tables states $states \
         capacitance [chosen_capacitance $candidates] candidates $candidates max_capacitance $max_capacitance]
 }
 
@@ -1030,6 +1048,42 @@ proc ::wobbit::char::pin_group {cell_interface measured pin kept} {
         lappend body [::wobbit::liberty::group timing {} $timing]
     }
     return [::wobbit::liberty::group pin [list $name] $body]
+}
+
+# A side state as a when condition, {A1 0 A2 1} as !A1&A2
+proc ::wobbit::char::when_text {side} {
+    return [join [lmap {pin value} $side {expr {$value ? $pin : "!$pin"}}] &]
+}
+
+# The arc-states of a measured cell, each as a timing group of its own with
+# its side state as when, before the slowest state of an arc is chosen. The
+# die scaler takes each state's values from it.
+proc ::wobbit::char::state_library {facts name measured cell_interface} {
+    set cell [dict get $measured cell]
+    set grid [dict get $measured grid]
+    set output [dict get $cell_interface output]
+    set body [list [::wobbit::liberty::simple direction output]]
+    set index 0
+    foreach state [dict get $cell_interface states] {
+        set timing [list [::wobbit::liberty::simple related_pin [dict get $state pin] 1] \
+            [::wobbit::liberty::simple timing_sense [dict get $state sense]] \
+            [::wobbit::liberty::simple timing_type combinational]]
+        if {[dict size [dict get $state side]]} {
+            lappend timing [::wobbit::liberty::simple when [when_text [dict get $state side]] 1]
+        }
+        foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
+            lappend timing [::wobbit::liberty::table_group $quantity [template_name $cell] \
+                [dict get $grid slew] [dict get $grid load] [dict get $measured states $index $quantity]]
+        }
+        lappend body [::wobbit::liberty::group timing {} $timing]
+        incr index
+    }
+    set cell_group [::wobbit::liberty::group cell [list $cell] \
+        [list [::wobbit::liberty::group pin [list $output] $body]]]
+    set library [::wobbit::liberty::group library [list $name] \
+        [concat [dict get $facts statements] [list [template_group $cell $grid] $cell_group]]]
+    dict unset library kind
+    return $library
 }
 
 # A library of the kit header facts, one template per cell and the cells

@@ -362,9 +362,9 @@ proc ::wobbit::fit::read_models {path corner} {
 # Measured periods from a csv of die,nand_ps,nor_ps under that header, lines
 # starting with # passed over. Returns {die {NAND ps NOR ps} line} for every
 # die, in the order of the file.
-proc ::wobbit::fit::read_periods {path} {
-    variable header
-    variable flavours
+# Rows of a csv file as {line fields} after its header, which must be
+# HEADER exactly. Lines starting with # and blank lines are passed over.
+proc ::wobbit::fit::csv_rows {path header} {
     if {![file readable $path]} {
         error "$path cannot be read"
     }
@@ -372,8 +372,8 @@ proc ::wobbit::fit::read_periods {path} {
     set text [read $channel]
     close $channel
 
-    set dies {}
-    set lines [dict create]
+    set count [llength [split $header ,]]
+    set rows {}
     set number 0
     set headed 0
     foreach line [split [string map {\r\n \n} $text] \n] {
@@ -389,9 +389,27 @@ proc ::wobbit::fit::read_periods {path} {
             set headed 1
             continue
         }
-        if {[llength $fields] != 3} {
-            error "$path line $number: [llength $fields] fields, not 3 ($header)"
+        if {[llength $fields] != $count} {
+            error "$path line $number: [llength $fields] fields, not $count ($header)"
         }
+        lappend rows [list $number $fields]
+    }
+    if {!$headed} {
+        error "$path line 1: no header $header, the file is empty"
+    }
+    if {![llength $rows]} {
+        error "$path line $number: no die after the header"
+    }
+    return $rows
+}
+
+proc ::wobbit::fit::read_periods {path} {
+    variable header
+    variable flavours
+    set dies {}
+    set lines [dict create]
+    foreach row [csv_rows $path $header] {
+        lassign $row number fields
         lassign $fields die nand nor
         if {![regexp {^[A-Za-z0-9_.+-]+$} $die]} {
             error "$path line $number: '$die' is not a die name"
@@ -408,12 +426,6 @@ proc ::wobbit::fit::read_periods {path} {
         lappend dies [list $die [dict create {*}[concat {*}[lmap flavour $flavours value [list $nand $nor] {
             list $flavour [expr {double($value)}]
         }]]] $number]
-    }
-    if {!$headed} {
-        error "$path line 1: no header $header, the file is empty"
-    }
-    if {![llength $dies]} {
-        error "$path line $number: no die after the header"
     }
     return $dies
 }

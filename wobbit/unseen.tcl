@@ -101,27 +101,24 @@ proc ::wobbit::unseen::compare {facts cell_interface cell_group grid build} {
     return [judge $facts $cell_interface $cell_group $plan $results]
 }
 
-# The points of one cell: drawn points for every member of each arc, then
-# one run per arc-state at max_capacitance and the largest slew.
-proc ::wobbit::unseen::plan {cell_interface cell_group grid} {
-    variable per_state
-    variable seed
+# Drawn points of every arc-state of a cell, PER_STATE or more each with
+# the seed SEED plus the state's index, every one run in each member state
+# of its arc. Returns {points owners}, the owner of a point being its arc,
+# slew and load.
+proc ::wobbit::unseen::arc_points {cell_interface grid seed per_state} {
     set slews [dict get $grid slew]
     set loads [dict get $grid load]
-
-    set points {}
-    set owners {}
+    set drawn_points {}
     set state 0
     foreach entry [dict get $cell_interface states] {
         foreach drawn [draw $slews $loads $per_state [expr {$seed + $state}]] {
-            lappend points [dict create state $state slew [lindex $drawn 0] load [lindex $drawn 1]]
+            lappend drawn_points [dict create state $state slew [lindex $drawn 0] load [lindex $drawn 1]]
         }
         incr state
     }
-    set arcs [::wobbit::char::arcs $cell_interface]
-    set drawn_points $points
     set points {}
-    dict for {arc members} $arcs {
+    set owners {}
+    dict for {arc members} [::wobbit::char::arcs $cell_interface] {
         foreach point $drawn_points {
             if {[dict get $point state] ni $members} {
                 continue
@@ -132,13 +129,22 @@ proc ::wobbit::unseen::plan {cell_interface cell_group grid} {
             }
         }
     }
+    return [list $points $owners]
+}
+
+# The points of one cell: drawn points for every member of each arc, then
+# one run per arc-state at max_capacitance and the largest slew.
+proc ::wobbit::unseen::plan {cell_interface cell_group grid} {
+    variable per_state
+    variable seed
+    lassign [arc_points $cell_interface $grid $seed $per_state] points owners
 
     set max_capacitance [::wobbit::liberty::attribute \
         [::wobbit::liberty::child $cell_group pin [dict get $cell_interface output]] max_capacitance]
     set limit_first [llength $points]
     set state 0
     foreach entry [dict get $cell_interface states] {
-        lappend points [dict create state $state slew [lindex $slews end] load $max_capacitance]
+        lappend points [dict create state $state slew [lindex [dict get $grid slew] end] load $max_capacitance]
         incr state
     }
 
@@ -149,12 +155,23 @@ proc ::wobbit::unseen::judge {facts cell_interface cell_group plan results} {
     if {[llength $results] != [llength [dict get $plan points]]} {
         error "[llength $results] results for [llength [dict get $plan points]] unseen points"
     }
-    set time [dict get $facts time_unit]
-    set owners [dict get $plan owners]
     set limit_first [dict get $plan limit_first]
-    set max_capacitance [dict get $plan max_capacitance]
+    set entries [judge_entries $facts $cell_interface $cell_group [dict get $plan owners] \
+        [lrange $results 0 [expr {$limit_first - 1}]]]
+    set capacitance [judge_capacitance $facts $cell_interface [dict get $plan max_capacitance] \
+        [lrange $results $limit_first end]]
+    return [dict create entries $entries max_capacitance $capacitance]
+}
+
+# The tables of CELL_GROUP against the slowest member run of each owner, one
+# dict per arc, point and quantity, with the error as a share of its bound
+proc ::wobbit::unseen::judge_entries {facts cell_interface cell_group owners results} {
+    if {[llength $results] != [llength $owners]} {
+        error "[llength $results] results for [llength $owners] drawn points"
+    }
+    set time [dict get $facts time_unit]
     set grouped [dict create]
-    foreach owner $owners result [lrange $results 0 [expr {$limit_first - 1}]] {
+    foreach owner $owners result $results {
         dict lappend grouped $owner $result
     }
     set entries {}
@@ -172,15 +189,23 @@ proc ::wobbit::unseen::judge {facts cell_interface cell_group plan results} {
                 error $error ratio [expr {abs($error) / [bound $direct $time]}]]
         }
     }
+    return $entries
+}
 
+# The slower transition of the runs of every arc-state at max_capacitance
+# and the largest slew, against default_max_transition
+proc ::wobbit::unseen::judge_capacitance {facts cell_interface max_capacitance results} {
+    if {![llength $results]} {
+        error "no run at max_capacitance"
+    }
+    set time [dict get $facts time_unit]
     set slowest 0.0
-    foreach result [lrange $results $limit_first end] {
+    foreach result $results {
         set slowest [expr {max($slowest, [dict get $result rise_transition] / $time, [dict get $result fall_transition] / $time)}]
     }
     set target [dict get $facts default_max_transition]
-    set capacitance [dict create cell [dict get $cell_interface name] max_capacitance $max_capacitance \
+    return [dict create cell [dict get $cell_interface name] max_capacitance $max_capacitance \
         transition $slowest target $target deviation [expr {($slowest - $target) / $target}]]
-    return [dict create entries $entries max_capacitance $capacitance]
 }
 
 # A max_capacitance is accepted when the direct run at it gives
