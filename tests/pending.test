@@ -72,6 +72,13 @@ test pending-2.4 {offset recovery rows are gates, its plan row and other fit row
     } {gated $key}
 } -result {gate gate gate gate open open open}
 
+test pending-2.5 {rows of the die library check are gates, its plan row and other scale rows are not} -body {
+    lmap key {
+        miss:die:check_p45_m52 miss:scale:die_library miss:scale:check:inv_1 wobbit:die_unseen
+        plan:scale:die_library miss:scale:selection
+    } {gated $key}
+} -result {gate gate gate gate open open}
+
 test pending-2.3 {gate rows keep their line} -body {
     ::wobbit::pending::gate_rows [::wobbit::pending::rows "plan:fit:rings   later\nwobbit:unseen   misses\n"]
 } -result {{wobbit:unseen misses 2}}

@@ -263,6 +263,41 @@ test sens-5.2 {a committed grid that lacks a base point fails} -body {
     }
 } -result {{base slew point 5 (0.282311) is not a point of the committed grid} {base load point 3 (0.00328015) is not a point of the committed grid}}
 
+test sens-5.3 {every cell's committed sensitivity grid holds points of its grid, the corners among them} -body {
+    set result {}
+    foreach cell [::wobbit::build::gridded_cells tt_025C_1v80] {
+        set grid [::wobbit::grid::read [::wobbit::grid::path $::wobbit_root tt_025C_1v80 $cell]]
+        set chosen [::wobbit::sens::sensitivity_grid $grid \
+            [::wobbit::sens::sensitivity_grid_path $::wobbit_root tt_025C_1v80 $cell]]
+        foreach axis {slew load} {
+            lappend result [expr {[lindex [dict get $chosen $axis] 0] eq [lindex [dict get $grid $axis] 0]
+                && [lindex [dict get $chosen $axis] end] eq [lindex [dict get $grid $axis] end]
+                && [llength [dict get $chosen $axis]] >= 4}]
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+test sens-5.4 {a sensitivity grid with a point off the grid, without a corner, or missing, fails} -body {
+    set grid {slew {0.01 0.1 1.5} load {0.0005 0.005 0.14}}
+    set path [file join $build subgrid.txt]
+    file mkdir $build
+    set result {}
+    foreach text {
+        "slew {0.01 0.2 1.5}\nload {0.0005 0.14}\n"
+        "slew {0.01 0.1}\nload {0.0005 0.14}\n"
+        "slew {0.01 1.5}\nload {0.005 0.14}\n"
+        "slew {0.01 1.5}\n"
+    } {
+        ::wobbit::spice::write_text $path $text
+        catch {::wobbit::sens::sensitivity_grid $grid $path} message
+        lappend result [string map [list $path FILE] $message]
+    }
+    file delete $path
+    catch {::wobbit::sens::sensitivity_grid $grid $path} message
+    lappend result [string map [list $path FILE] $message]
+} -result {{FILE: slew point 0.2 is not a point of the committed grid} {FILE: the slew points do not hold the first and last of the committed grid} {FILE: the load points do not hold the first and last of the committed grid} {FILE: no load index} {grid file FILE is missing}}
+
 # SENSITIVITY FILE
 
 test sens-6.1 {the file holds one line per arc-state, point and quantity in the columns the ring models read} -body {

@@ -77,6 +77,10 @@ proc wobbit_main {command arguments} {
             package require wobbit::dwell
             return [::wobbit::dwell::main $arguments]
         }
+        die {
+            package require wobbit::scale
+            return [::wobbit::scale::main $arguments]
+        }
         capacitance {
             package require wobbit::stages
             return [::wobbit::stages::main $arguments]
@@ -86,7 +90,7 @@ proc wobbit_main {command arguments} {
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, die, test)"
             return 2
         }
     }

@@ -8,6 +8,7 @@ namespace eval ::wobbit::pending {
         *:arcs:* *:reference:*
         wobbit:unseen* wobbit:paths* wobbit:ring_period* wobbit:offsets* wobbit:die_unseen*
         *:offsets *:offsets:* *:fit:offset_recovery *:fit:offset_recovery:*
+        *:die *:die:* *:scale:die* *:scale:check*
     }
 }
 

@@ -24,6 +24,7 @@ foreach {name file} {
     wobbit::steps     steps.tcl
     wobbit::compare   compare.tcl
     wobbit::dwell     dwell.tcl
+    wobbit::scale     scale.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

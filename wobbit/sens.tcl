@@ -7,31 +7,30 @@ package require wobbit::report
 package require wobbit::build
 
 namespace eval ::wobbit::sens {
-    variable base_indexes {0 2 4 6}   ;# base points 1, 3, 5 and 7 of each axis
+    variable base_indexes {0 2 4 6}   ;# base points 1, 3, 5 and 7 of each axis, the dwell study's sub-grid
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
+    variable session_points 600   ;# so that a21oi_2 does not hold one worker for the whole step
 }
 
 # SUB-GRID AND POINTS
 
-# Base points 1, 3, 5 and 7 of the 7-point base grid. Each must be a point of
-# the committed grid, and is returned as the grid file writes it.
-proc ::wobbit::sens::subgrid {facts grid} {
+# Points of the 7-point base grid, by default 1, 3, 5 and 7 of each axis, or
+# else those of INDEXES (slew and load, counted from 0). Each must be a
+# point of the committed grid, and is returned as the grid file writes it.
+proc ::wobbit::sens::subgrid {facts grid {indexes ""}} {
     variable base_indexes
+    if {$indexes eq ""} {
+        set indexes [dict create slew $base_indexes load $base_indexes]
+    }
     set base [dict create \
         slew [::wobbit::grid::geometric $::wobbit::grid::smallest_slew [dict get $facts default_max_transition] $::wobbit::grid::base_points] \
         load [::wobbit::grid::geometric $::wobbit::grid::smallest_load [lindex [dict get $grid load] end] $::wobbit::grid::base_points]]
     set chosen [dict create]
     foreach axis {slew load} {
         set values {}
-        foreach index $base_indexes {
+        foreach index [dict get $indexes $axis] {
             set value [lindex [dict get $base $axis] $index]
-            set found ""
-            foreach point [dict get $grid $axis] {
-                if {abs($point - $value) <= 1e-6 * $value} {
-                    set found $point
-                    break
-                }
-            }
+            set found [grid_point [dict get $grid $axis] $value]
             if {$found eq ""} {
                 error "base $axis point [expr {$index + 1}] ($value) is not a point of the committed grid"
             }
@@ -40,6 +39,45 @@ proc ::wobbit::sens::subgrid {facts grid} {
         dict set chosen $axis $values
     }
     return $chosen
+}
+
+# The point of POINTS within 1e-6 of VALUE, as written, or ""
+proc ::wobbit::sens::grid_point {points value} {
+    foreach point $points {
+        if {abs($point - $value) <= 1e-6 * $value} {
+            return $point
+        }
+    }
+    return ""
+}
+
+# The sensitivity grid of a cell, which the die scaler's study of the
+# sub-grid commits beside the cell's grid. Every point must be one of the
+# committed grid, as the grid file writes it, and the first and last points
+# of each axis must be among them, so that the scaler never extrapolates.
+proc ::wobbit::sens::sensitivity_grid {grid path} {
+    set chosen [::wobbit::grid::read $path]
+    set result [dict create]
+    foreach axis {slew load} {
+        set points [dict get $grid $axis]
+        set values {}
+        foreach value [dict get $chosen $axis] {
+            set found [grid_point $points $value]
+            if {$found eq ""} {
+                error "$path: $axis point $value is not a point of the committed grid"
+            }
+            lappend values $found
+        }
+        if {[lindex $values 0] ne [lindex $points 0] || [lindex $values end] ne [lindex $points end]} {
+            error "$path: the $axis points do not hold the first and last of the committed grid"
+        }
+        dict set result $axis $values
+    }
+    return $result
+}
+
+proc ::wobbit::sens::sensitivity_grid_path {root corner cell} {
+    return [file join $root grids $corner $cell.subgrid]
 }
 
 proc ::wobbit::sens::offsets {} {
@@ -257,6 +295,7 @@ proc ::wobbit::sens::report_lines {corner entries wall} {
 # COMMAND
 
 proc ::wobbit::sens::main {arguments} {
+    variable session_points
     if {[llength $arguments]} {
         puts stderr "usage: bin/wobbit sens"
         return 2
@@ -270,11 +309,12 @@ proc ::wobbit::sens::main {arguments} {
         set cell_interface [::wobbit::char::interface $kit $cell]
         set grid [::wobbit::grid::read [::wobbit::grid::path $::wobbit::build::root $corner $cell]]
         set max_load [lindex [dict get $grid load] end]
-        set subgrid [subgrid $facts $grid]
+        set subgrid [sensitivity_grid $grid [sensitivity_grid_path $::wobbit::build::root $corner $cell]]
         set points [points $facts $cell_interface $subgrid $max_load]
-        puts "sens: $cell, [llength [dict get $cell_interface states]] arc-states, [llength $points] points of two transients each"
+        puts "sens: $cell, [llength [dict get $cell_interface states]] arc-states on a\
+            [llength [dict get $subgrid slew]] x [llength [dict get $subgrid load]] grid, [llength $points] points of two transients each"
         lappend cases [list $cell_interface $subgrid $points]
-        lappend requests [list $cell_interface $points $max_load sens]
+        lappend requests [list $cell_interface $points $max_load sens $session_points]
     }
 
     set entries {}

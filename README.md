@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. The die-specific scaler and the jitter analyser are not built yet, and each stands as a row of `signoff/pending`.
+This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. For a die's offsets wobbit writes a die library, the written library with every delay and transition moved by the change that the sensitivities give, and CI holds five such libraries to direct `delvto` runs at drawn points. The jitter analyser is not built yet and stands as a row of `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt and the pin capacitance of every input, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on a 4 × 4 sub-grid and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library. `bin/wobbit steps` runs the step-rule check on the whole point list (`--ci` on the eight points of the tests step), `bin/wobbit dwell` runs the dwell study of `doc/results.md` (the delay of every arc-state after dwells of 0.3 to 300 ns, the old window on the sub-grid and one nor3_1 ring stage), and `bin/wobbit compare OLD.lib NEW.lib` gives the change of every timing table value between two libraries.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on each cell's sensitivity grid (`grids/tt_025C_1v80/CELL.subgrid`) and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library. `bin/wobbit steps` runs the step-rule check on the whole point list (`--ci` on the eight points of the tests step), `bin/wobbit dwell` runs the dwell study of `doc/results.md` (the delay of every arc-state after dwells of 0.3 to 300 ns, the old window on the sub-grid and one nor3_1 ring stage), and `bin/wobbit compare OLD.lib NEW.lib` gives the change of every timing table value between two libraries. The die commands are under Die libraries below.
 
 ## From measured periods to offsets
 
@@ -34,6 +34,20 @@ A garbled file (text where a number belongs, a missing or extra column, a die na
 
 The models come from rings of the kit's transistor netlists without layout parasitics. Wiring capacitance on silicon lengthens both periods, and the fit reads that as a threshold shift, so a die's offsets are only as good as the match between the measured rings and the simulated ones.
 
+## Die libraries
+
+A team that knows a die's ΔVtn and ΔVtp times its design on a library of that die. After `bin/wobbit build` and `bin/wobbit sens`:
+
+| command | what it writes |
+|---|---|
+| `bin/wobbit die NAME DVTN DVTP` | `build/lib/NAME/wobbit__NAME.lib` for offsets in mV |
+| `bin/wobbit die --offsets FILE.csv` | one library per die of a csv that `bin/wobbit fit` writes (`die,dvtn_mv,dvtp_mv,iterations,condition`) |
+| `bin/wobbit die --check` | the libraries of five check dies, each held to direct runs, and `build/reports/die_check_tt_025C_1v80.txt` |
+| `bin/wobbit die --check DVTN DVTP` | the same for one die |
+| `bin/wobbit die --select` | the study of the sensitivity grid and of the interpolation on the selection set, which writes `grids/tt_025C_1v80/CELL.subgrid` |
+
+A die library is the written library with its name extended by the die's (`wobbit__tt_025C_1v80__NAME`) and a `comment` that gives the offsets. Offsets beyond ±60 mV are refused, because the sensitivities were fitted there. So is a csv with text where an offset belongs, a line of other than five fields, a die named twice or no header, and then no library is written. `bin/wobbit map` maps, proves and times the comparator with every library under `build/lib/`, the die libraries included.
+
 ## Tools it needs
 
 | tool | use |
@@ -44,7 +58,7 @@ The models come from rings of the kit's transistor netlists without layout paras
 | the sky130A kit in `$PDK_ROOT` | cell netlists, `libs.tech/combined` models, the tt Liberty header and cell interfaces |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the mapping, the sensitivities, the rings, the planted dies, the tests and signoff, checks `signoff/pending`, and prints it.
+`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the sensitivities, the rings, the planted dies, the die check, the mapping, the tests and signoff, checks `signoff/pending`, and prints it.
 
 ## Method
 
@@ -65,6 +79,9 @@ The models come from rings of the kit's transistor netlists without layout paras
 - Timed paths: OpenSTA 3.1.0 cannot read the kit's cell netlist in `write_path_spice`, so it is given port-only stubs, and each written deck is checked and then given the kit's netlist and models, a capacitor of STA's end load, our own transient and the path delay at the library's thresholds. Its 0.1 mOhm net links become 1 Ohm, because ngspice 45 stops on them with "Timestep too small".
 - Mapping: Yosys's default ABC script crashes on a library without a buffer cell, so `abc -liberty` runs with the classic `map` mapper. The proof reads the library's cells with their functions and runs `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`.
 - Threshold offsets are added to the `delvto` that the kit's subcircuits already set on every transistor of the cell or ring. Each session reads the kit's values once, alters each to the sum and reads it back. A positive ΔVtp lowers |Vtp|. Each change is fitted in ps, not as a ratio, by a quadratic with a cross term at the offsets (0, 0), (±30, 0), (±60, 0), (0, ±30), (0, ±60) and (+60, +60) mV, and checked at (−45, +20) and (+25, −50) mV. The offset runs are the characterisation's points with their `delvto` alters.
+- The sensitivities are measured on a grid of each cell's own, made of points of the 7-point base grid of each axis with the first and last among them, so that the corners of every table are measured. It comes from a study on the selection set (`tests/cases/die/selection_points.txt`, 48 or more points per arc-state drawn with seeds of their own, at (+50, −50), (−50, +50) and (−50, −50) mV). At each selection point the study adds the change measured on the base points, interpolated from a candidate grid, to the arc-state's nominal table and compares the sum with the direct run. Starting from base points 1, 3, 5 and 7, the worst point's interval is split at the base point nearest it on the axis where that lowers the worst more, until the worst is within 0.5 of the arc bound or no base point is left around it. Each choice of axes (linear or logarithmic for slew and load) is refined so, and the choice with the fewest points whose worst stays within the bound is taken. The 4 × 4 grid of base points 1, 3, 5 and 7 left die libraries up to 1.64 of the bound off at (+45, −52) mV, because the change bends along the load between 0.5 and 3.3 fF at large slews (figures under Die libraries in `doc/results.md`).
+- A die's entry is the nominal entry plus the change a ΔVtn + b ΔVtp + c ΔVtn² + d ΔVtp² + e ΔVtn ΔVtp in ps, with the five coefficients interpolated bilinearly on linear axes from the cell's sensitivity grid to the entry's slew and load. The change is added in time units and never applied as a factor, because delays near zero at large slews have no meaningful ratio. Every arc-state gets its own die values from its own nominal tables, which the build writes beside each cell's library as `build/char/tt_025C_1v80/CELL.states.lib`, and an arc with several side states takes the slowest state of the die at each entry, delay and transition together, as the nominal library does. The slowest nominal state must give the library's own value at every entry, or the die is refused. `max_capacitance` is found again from the die's last slew row by the nominal library's rule. Pin capacitance stays at its nominal value, because the stage-set fit behind it was run at the nominal thresholds only.
+- The die check draws 12 or more slew and load points per arc-state with the generator of the unseen-point check and seeds from 2301, off every grid and every sensitivity grid and with every interval hit, and runs every side state of each arc at each point at (+17, −11), (−19, +14), (+45, −52), (0, +60) and (+60, +60) mV. The die library, interpolated as OpenSTA does, must lie within 5 % of the slowest direct value or 2 ps at every point, and a direct run at the die's `max_capacitance` and the largest slew must give `default_max_transition` within 2 %.
 - The grids are refined once by the grid study and committed. A table cell is split where its centre or an edge midpoint misses bilinear interpolation by more than 2 % or 0.8 ps, up to 15 points per axis.
 
 Results and their runs are in `doc/results.md`, and the reader and writer's in `doc/liberty.md`. The design review is kept in `doc/design_review.rst`.
