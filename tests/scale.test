@@ -146,7 +146,7 @@ test scale-2.5 {a point outside the sub-grid is refused, never extrapolated} -bo
     list [failure {::wobbit::scale::interpolate $table 1.501 0.01}] \
         [failure {::wobbit::scale::interpolate $table 0.1 0.000499}] \
         [failure {::wobbit::scale::interpolate $table 0.1 abc}]
-} -result {{slew '1.501' lies outside the sensitivity sub-grid, 0.01 to 1.5} {load '0.000499' lies outside the sensitivity sub-grid, 0.0005 to 0.14} {load 'abc' lies outside the sensitivity sub-grid, 0.0005 to 0.14}}
+} -result {{slew '1.501' lies outside the sensitivity grid, 0.01 to 1.5} {load '0.000499' lies outside the sensitivity grid, 0.0005 to 0.14} {load 'abc' lies outside the sensitivity grid, 0.0005 to 0.14}}
 
 test scale-2.6 {an unknown axis and a logarithmic axis at zero are refused} -body {
     list [failure {::wobbit::scale::axis_point 0.1 cubic}] [failure {::wobbit::scale::axis_point 0 logarithmic}]

@@ -359,9 +359,6 @@ proc ::wobbit::fit::read_models {path corner} {
 
 # PERIODS FILE
 
-# Measured periods from a csv of die,nand_ps,nor_ps under that header, lines
-# starting with # passed over. Returns {die {NAND ps NOR ps} line} for every
-# die, in the order of the file.
 # Rows of a csv file as {line fields} after its header, which must be
 # HEADER exactly. Lines starting with # and blank lines are passed over.
 proc ::wobbit::fit::csv_rows {path header} {
@@ -403,6 +400,9 @@ proc ::wobbit::fit::csv_rows {path header} {
     return $rows
 }
 
+# Measured periods from a csv of die,nand_ps,nor_ps under that header, lines
+# starting with # passed over. Returns {die {NAND ps NOR ps} line} for every
+# die, in the order of the file.
 proc ::wobbit::fit::read_periods {path} {
     variable header
     variable flavours

@@ -102,7 +102,7 @@ proc ::wobbit::scale::mapped {table axes} {
 proc ::wobbit::scale::interpolate {table slew load} {
     foreach value [list $slew $load] low [dict get $table low] high [dict get $table high] name {slew load} {
         if {![string is double -strict $value] || $value < $low - 1e-9 * abs($low) || $value > $high + 1e-9 * abs($high)} {
-            error "$name '$value' lies outside the sensitivity sub-grid, $low to $high"
+            error "$name '$value' lies outside the sensitivity grid, $low to $high"
         }
     }
     lassign [dict get $table axes] slew_axis load_axis
@@ -222,7 +222,7 @@ proc ::wobbit::scale::cell_plan {cell_interface cell_group state_cell entries ax
             set first [lindex $tables 0]
             if {![same_axis [list [lindex [dict get $first low] 0] [lindex [dict get $first high] 0]] [list [lindex $slews 0] [lindex $slews end]]]
                     || ![same_axis [list [lindex [dict get $first low] 1] [lindex [dict get $first high] 1]] [list [lindex $loads 0] [lindex $loads end]]]} {
-                error "the sensitivity sub-grid of $label $quantity does not hold the corners of its table"
+                error "the sensitivity grid of $label $quantity does not hold the corners of its table"
             }
             set rows {}
             foreach slew $slews {
@@ -324,9 +324,8 @@ proc ::wobbit::scale::die_cell {facts plan n p} {
                 dict set tables $arc $quantity [concat [dict get $tables $arc $quantity] [list [dict get $values $quantity]]]
             }
         }
+        set last [expr {[llength $slews] - 1}]
         foreach member $members {
-            set last [llength $slews]
-            incr last -1
             lappend limits [lmap rise [lindex [dict get $states $member rise_transition] $last] \
                 fall [lindex [dict get $states $member fall_transition] $last] {expr {max($rise, $fall)}}]
         }
@@ -1011,9 +1010,10 @@ proc ::wobbit::scale::select {} {
             "# axes [join $best { and }], margin [format %g $margin] of the bound"]
         foreach round $rounds {
             lassign $round round_slews round_loads round_worst
-            lappend log [format "# %d x %d: worst %.3f of the bound, %s state %d %s at %s ns and %s pF, (%+g, %+g) mV" \
+            set state [lindex [dict get $context interfaces $cell states] [dict get $round_worst state]]
+            lappend log [format "# %d x %d: worst %.3f of the bound, %s %s %s at %s ns and %s pF, (%+g, %+g) mV" \
                 [llength $round_slews] [llength $round_loads] [dict get $round_worst ratio] [short $cell] \
-                [dict get $round_worst state] [dict get $round_worst quantity] [dict get $round_worst slew] \
+                [::wobbit::char::state_text $state] [dict get $round_worst quantity] [dict get $round_worst slew] \
                 [dict get $round_worst load] {*}[dict get $round_worst offset]]
         }
         if {[dict get [lindex $rounds end 2] ratio] > $margin} {
