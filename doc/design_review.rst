@@ -90,7 +90,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - medium
      - The die library's interpolation was to be chosen by its own accuracy gate, so the gate would report the best of several tries on its own points.
      - Choose on a committed selection set with seeds of its own, and let the gate's points give only the verdict.
-     - ``bin/wobbit die --select`` chooses the axes of the interpolation and refines each cell's sensitivity grid on ``tests/cases/die/selection_points.txt`` at offsets of its own, and writes the grids that ``bin/wobbit sens`` reads. scale-7.1 holds the committed points to their generator, scale-7.2 finds no point of the check among them and a point of every arc-state, and scale-8.1 to 8.5 test the refinement, the choice and the estimate. The check's points are not held out in full. Its first run on the 4 × 4 sub-grid failed (row R1), which is why the study was made, and while the study was built, estimates at the check's points showed that grids chosen on 6 and then 12 selection points per arc-state at a margin of 0.8 of the bound still missed there. The selection set was then drawn at 48 points per arc-state and the margin set to 0.5, and the check's points were not used to choose among grids after that.
+     - ``bin/wobbit die --select`` chooses the axes of the interpolation and refines each cell's sensitivity grid on ``tests/cases/die/selection_points.txt`` at offsets of its own, and writes the grids that ``bin/wobbit sens`` reads. scale-7.1 holds the committed points to their generator, scale-7.2 finds no point of the check among them and a point of every arc-state, and scale-8.1 to 8.6 test the refinement, the choice and the estimate. The check's points are not held out in full. Its first run on the 4 × 4 sub-grid failed (row R1), which is why the study was made, and while the study was built, estimates at the check's points showed that grids chosen on 6 and then 12 selection points per arc-state at a margin of 0.8 of the bound still missed there. The selection set was then drawn at 48 points per arc-state and the margin set to 0.5, and the check's points were not used to choose among grids after that.
    * - T6
      - high
      - One capacitance per edge, chosen at one driver slew and one end load, left the worst timed path at +9.17 % with 3.4 ps to spare. inv_1 falling into nand2_2 A at a 1.5 ns input was 49 % slow and xnor2_1 into clkinv_8 A 17 %, and a later repair that slows stacked rise arcs would take the worst path past 10 %.

@@ -302,6 +302,45 @@ test scale-4.6 {the die at (+60, -60) mV, which slows both edges of inv_1, lower
         [expr {[dict get $moved max_capacitance] < $nominal}]
 } -result {1 1}
 
+# A plan of one made-up cell of one arc-state on a 2 x 2 grid, every
+# nominal value VALUE ns at the smaller load and ten times that at the
+# larger, and every change a n + b p ps
+proc ::scale_test::made_up_plan {value a b} {
+    set nominal [dict create]
+    set coefficients [dict create]
+    set large [expr {10.0 * $value}]
+    foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+        dict set nominal $quantity [list [list $value $large] [list $value $large]]
+        dict set coefficients $quantity [lrepeat 2 [lrepeat 2 [list $a $b 0.0 0.0 0.0]]]
+    }
+    dict create cell made_up slews {0.01 1.5} loads {0.001 0.1} arcs {{A negative_unate} 0} \
+        states [dict create 0 [dict create nominal $nominal coefficients $coefficients]]
+}
+
+test scale-4.7 {hand calculation on a made-up cell: each entry moves by a n + b p ps} -body {
+    # 0.2 ns plus 0.5 x 20 - 0.25 x 40 = 0 ps at (20, 40) mV, and plus 10 ps at (20, 0) mV
+    set facts {time_unit 1e-9 default_max_transition 1.5}
+    lmap offset {{20 40} {20 0}} {
+        set die [::wobbit::scale::die_cell $facts [made_up_plan 0.2 0.5 -0.25] {*}$offset]
+        lindex [dict get $die tables {A negative_unate} cell_rise] 1 0
+    }
+} -match near -result {0.2 0.21}
+
+test scale-4.8 {a change that makes a transition of the die zero or negative fails} -body {
+    set facts {time_unit 1e-9 default_max_transition 1.5}
+    failure {::wobbit::scale::die_cell $facts [made_up_plan 0.005 -0.5 0.0] 20 0}
+} -result {made_up state 0: a rise_transition of the die at (20, 0) mV is not positive}
+
+test scale-4.9 {a per-state library without a timing group of an arc-state fails with its name} -body {
+    set context [context]
+    set cell sky130_fd_sc_hd__a21oi_2
+    set text [::wobbit::spice::read_text [::wobbit::build::state_path $corner $cell]]
+    set cut [::wobbit::liberty::child [::wobbit::liberty::parse [string map {"!A1&A2" "!A1&!A2"} $text]] cell $cell]
+    set entries [::wobbit::rings::read_sens [file join $::wobbit_root build sens $corner.sens]]
+    failure {::wobbit::scale::cell_plan [dict get $context interfaces $cell] \
+        [::wobbit::liberty::child [dict get $context library] cell $cell] $cut $entries {linear linear}}
+} -result {the per-state library of sky130_fd_sc_hd__a21oi_2 has no timing group of B1 (negative_unate) with A1=0 A2=1}
+
 # OFFSETS FILES
 
 test scale-5.1 {a csv of fitted offsets gives each die with its offsets} -body {
@@ -436,10 +475,11 @@ test scale-8.2 {refinement adds the split that lowers the worst more, in either 
     }
 } -result {{{{0 2 4 6} {0 2 4 6} 2.0} {{0 2 4 5 6} {0 2 4 6} 1.2} {{0 2 4 5 6} {0 1 2 4 6} 0.9}} {{{0 2 4 6} {0 2 4 6} 2.0} {{0 2 4 6} {0 1 2 4 6} 1.2} {{0 2 4 5 6} {0 1 2 4 6} 0.9}}}
 
-test scale-8.3 {refinement stops at the margin} -body {
+test scale-8.3 {refinement stops at the margin and goes on just past it} -body {
     set base {slew {1 2 3 4 5 6 7} load {1 2 3 4 5 6 7}}
-    llength [::wobbit::scale::refine $base [list ::scale_test::estimator 0.8 0.3] 1.2]
-} -result 2
+    list [llength [::wobbit::scale::refine $base [list ::scale_test::estimator 0.8 0.3] 1.2]] \
+        [llength [::wobbit::scale::refine $base [list ::scale_test::estimator 0.8 0.3] 1.19]]
+} -result {2 3}
 
 test scale-8.4 {the choice takes the fewest points within the bound, the lower worst in a tie, and else the lowest worst} -body {
     set few {total 150 worst 2.4}
@@ -450,6 +490,14 @@ test scale-8.4 {the choice takes the fewest points within the bound, the lower w
         [::wobbit::scale::choose [dict create b $small d $tied]] [::wobbit::scale::choose [dict create d $tied b $small]] \
         [::wobbit::scale::choose [dict create a $few e {total 100 worst 3.0}]] [::wobbit::scale::choose [dict create e {total 100 worst 3.0} a $few]]
 } -result {b b d d a a}
+
+test scale-8.6 {a worst of exactly the bound qualifies for the choice, and just past it does not} -body {
+    set bound {total 100 worst 1.0}
+    set past {total 100 worst 1.001}
+    set more {total 200 worst 0.5}
+    list [::wobbit::scale::choose [dict create a $bound b $more]] [::wobbit::scale::choose [dict create b $more a $bound]] \
+        [::wobbit::scale::choose [dict create a $past b $more]] [::wobbit::scale::choose [dict create b $more a $past]]
+} -result {a a b b}
 
 test scale-8.5 {hand calculation: the estimate at the centre of a 2 x 2 grid} -body {
     # nominal 0.1 ns everywhere, changes 0.01, 0.02, 0.03 and 0.05 ns at the corners, so 0.0275 ns at the
