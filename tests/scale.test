@@ -341,6 +341,22 @@ test scale-4.9 {a per-state library without a timing group of an arc-state fails
         [::wobbit::liberty::child [dict get $context library] cell $cell] $cut $entries {linear linear}}
 } -result {the per-state library of sky130_fd_sc_hd__a21oi_2 has no timing group of B1 (negative_unate) with A1=0 A2=1}
 
+test scale-4.10 {the comment names the die and its offsets, replaces an older one, and stands first without delay_model} -body {
+    set context [context]
+    set library [dict get $context library]
+    set older [::wobbit::liberty::set_attribute $library comment "an older comment" 1]
+    set bare [::wobbit::liberty::remove_attribute $older delay_model]
+    lmap header [list $older $bare] {
+        set die [::wobbit::scale::die_library [dict get $context facts] $header [dict get $context plans] 17 -11 w1]
+        set comments [lmap statement [dict get $die body] {
+            expr {[dict get $statement kind] eq "simple" && [dict get $statement name] eq "comment" ? [dict get $statement value] : [continue]}
+        }]
+        list [::wobbit::liberty::name $die] $comments [expr {[lsearch -exact [lmap statement [dict get $die body] {
+            expr {[dict get $statement kind] eq "simple" ? [dict get $statement name] : ""}
+        }] comment]}]
+    }
+} -result {{wobbit__tt_025C_1v80__w1 {{die w1 of wobbit__tt_025C_1v80: dVtn +17.000 mV, dVtp -11.000 mV}} 2} {wobbit__tt_025C_1v80__w1 {{die w1 of wobbit__tt_025C_1v80: dVtn +17.000 mV, dVtp -11.000 mV}} 0}}
+
 # OFFSETS FILES
 
 test scale-5.1 {a csv of fitted offsets gives each die with its offsets} -body {
@@ -358,8 +374,9 @@ test scale-5.2 {a garbled csv of offsets fails with its line} -body {
         ::wobbit::spice::write_text $path $text
         lappend result [string map [list $path FILE] [failure {::wobbit::scale::read_offsets $path}]]
     }
-    set result
-} -result {{FILE line 1: no header die,dvtn_mv,dvtp_mv,iterations,condition, the file is empty} {FILE line 1: the first line is 'die,dvtn,dvtp', not the header die,dvtn_mv,dvtp_mv,iterations,condition} {FILE line 2: 4 fields, not 5 (die,dvtn_mv,dvtp_mv,iterations,condition)} {FILE line 2: dvtn_mv 'ten' is not an offset in mV} {FILE line 2: dvtp_mv 60.001 mV lies beyond 60 mV, the range the sensitivities were fitted over} {FILE line 3: die w1 is given twice, first on line 2} {FILE line 2: '-w1' is not a die name (letters, digits, _ . + and -, not starting with . + or -, and not the corner tt_025C_1v80)} {FILE line 2: no die after the header}}
+    file delete $path
+    lappend result [string map [list $path FILE] [failure {::wobbit::scale::read_offsets $path}]]
+} -result {{FILE line 1: no header die,dvtn_mv,dvtp_mv,iterations,condition, the file is empty} {FILE line 1: the first line is 'die,dvtn,dvtp', not the header die,dvtn_mv,dvtp_mv,iterations,condition} {FILE line 2: 4 fields, not 5 (die,dvtn_mv,dvtp_mv,iterations,condition)} {FILE line 2: dvtn_mv 'ten' is not an offset in mV} {FILE line 2: dvtp_mv 60.001 mV lies beyond 60 mV, the range the sensitivities were fitted over} {FILE line 3: die w1 is given twice, first on line 2} {FILE line 2: '-w1' is not a die name (letters, digits, _ . + and -, not starting with . + or -, and not the corner tt_025C_1v80)} {FILE line 2: no die after the header} {FILE cannot be read}}
 
 # JUDGEMENT OF THE CHECK
 
@@ -446,8 +463,9 @@ test scale-7.3 {garbled selection points fail with their line} -body {
         ::wobbit::spice::write_text $path $text
         lappend result [string map [list $path FILE] [failure {::wobbit::scale::read_selection $path [dict get $context interfaces]}]]
     }
-    set result
-} -result {{FILE line 1: cell sky130_fd_sc_hd__nokit_1 is not in the library} {FILE line 1: sky130_fd_sc_hd__inv_1 has no arc-state B (negative_unate) with -} {FILE line 1: '0.l' is not a positive number} {FILE line 1: 5 fields, not 6}}
+    file delete $path
+    lappend result [string map [list $path FILE] [failure {::wobbit::scale::read_selection $path [dict get $context interfaces]}]]
+} -result {{FILE line 1: cell sky130_fd_sc_hd__nokit_1 is not in the library} {FILE line 1: sky130_fd_sc_hd__inv_1 has no arc-state B (negative_unate) with -} {FILE line 1: '0.l' is not a positive number} {FILE line 1: 5 fields, not 6} {selection points FILE are missing}}
 
 # STUDY OF THE SENSITIVITY GRID
 

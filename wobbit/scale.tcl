@@ -340,11 +340,12 @@ proc ::wobbit::scale::die_cell {facts plan n p} {
 # moved to the die's and max_capacitance found again. Pin capacitance, the
 # header and everything else stay as they are.
 proc ::wobbit::scale::die_library {facts library plans n p name} {
-    variable corner
-    variable quantities
     set base [::wobbit::liberty::name $library]
+    set comment [::wobbit::liberty::simple comment [format "die %s of %s: dVtn %+.3f mV, dVtp %+.3f mV" \
+        $name $base $n $p] 1]
     set body {}
-    foreach statement [dict get $library body] {
+    set placed 0
+    foreach statement [dict get [::wobbit::liberty::remove_attribute $library comment] body] {
         if {[dict get $statement kind] eq "group" && [dict get $statement type] eq "cell"} {
             set cell [::wobbit::liberty::name $statement]
             if {![dict exists $plans $cell]} {
@@ -354,9 +355,14 @@ proc ::wobbit::scale::die_library {facts library plans n p name} {
         }
         lappend body $statement
         if {[dict get $statement kind] eq "simple" && [dict get $statement name] eq "delay_model"} {
-            lappend body [::wobbit::liberty::simple comment [format "die %s of %s: dVtn %+.3f mV, dVtp %+.3f mV" \
-                $name $base $n $p] 1]
+            lappend body $comment
+            set placed 1
         }
+    }
+
+    # A header without delay_model gets the comment first
+    if {!$placed} {
+        set body [linsert $body 0 $comment]
     }
     dict set library body $body
     dict set library args [list [list ${base}__$name 1]]
@@ -436,17 +442,23 @@ proc ::wobbit::scale::context {{axes ""}} {
     return [dict create facts $facts library $library interfaces $interfaces plans $plans axes $axes]
 }
 
-# Writes the library of die NAME at N and P (mV), to build/lib/NAME unless
-# PATH is given, and returns its path
-proc ::wobbit::scale::write_die {context name n p {path ""}} {
-    set name [die_name $name]
-    set library [die_library [dict get $context facts] [dict get $context library] [dict get $context plans] $n $p $name]
+proc ::wobbit::scale::context_library {context name n p} {
+    return [die_library [dict get $context facts] [dict get $context library] [dict get $context plans] $n $p [die_name $name]]
+}
+
+proc ::wobbit::scale::write_library {library name {path ""}} {
     if {$path eq ""} {
         set path [library_path $name]
     }
     file mkdir [file dirname $path]
     ::wobbit::liberty::write_file $library $path
     return $path
+}
+
+# Writes the library of die NAME at N and P (mV), to build/lib/NAME unless
+# PATH is given, and returns its path
+proc ::wobbit::scale::write_die {context name n p {path ""}} {
+    return [write_library [context_library $context $name $n $p] $name $path]
 }
 
 # Dies of a csv that bin/wobbit fit writes, as {die n p}. Every offset is
@@ -1064,10 +1076,18 @@ proc ::wobbit::scale::main {arguments} {
             if {$count != 2} {
                 return [usage]
             }
-            set dies [read_offsets [file normalize [lindex $arguments 1]]]
-            set context [context]
-            foreach die $dies {
-                puts "die: wrote [write_die $context {*}$die]"
+            # Every die is made before any is written, so that a refused die leaves none behind
+            if {[catch {
+                set dies [read_offsets [file normalize [lindex $arguments 1]]]
+                set context [context]
+                set libraries [lmap die $dies {context_library $context {*}$die}]
+            } message]} {
+                puts "die: FAILED, nothing written"
+                puts $message
+                return 1
+            }
+            foreach die $dies library $libraries {
+                puts "die: wrote [write_library $library [lindex $die 0]]"
             }
             return 0
         }
@@ -1086,10 +1106,15 @@ proc ::wobbit::scale::main {arguments} {
     if {$count != 3 || [string match -* $first]} {
         return [usage]
     }
-    set name [die_name $first]
-    set n [offset [lindex $arguments 1] dVtn]
-    set p [offset [lindex $arguments 2] dVtp]
-    puts "die: wrote [write_die [context] $name $n $p]"
+    if {[catch {
+        set name [die_name $first]
+        set library [context_library [context] $name [offset [lindex $arguments 1] dVtn] [offset [lindex $arguments 2] dVtp]]
+    } message]} {
+        puts "die: FAILED, nothing written"
+        puts $message
+        return 1
+    }
+    puts "die: wrote [write_library $library $name]"
     return 0
 }
 
