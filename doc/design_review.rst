@@ -60,7 +60,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - medium
      - The noise study had no τ window or record length, and ``wrdata`` rounds times near 1 µs to 10 fs, more than one trap's 6 fs effect.
      - τ of 6 to 10 periods, 4096 periods, 16 segments, crossings read from a binary rawfile. CI runs the unloaded case only.
-     - Not built yet (release 2, ``plan:rtn:lorentzian``).
+     - The binary rawfile reader is built with the jitter analyser: jitter-3.1 reads back times near 1 µs that differ in their 16th digit exactly, and CI analyses the rawfile of a 32-period inv_1 ring. The noise study itself is not built yet (release 2, ``plan:rtn:lorentzian``).
    * - S1
      - medium
      - With τc = τe = 8 periods the corner lies at 0.040 per period and one decade above it at 0.40, near the Nyquist limit. The period series samples the trap once per period, so its spectrum folds: 1.7 times equation 10 at 0.40 and 2.5 times at 0.5. A correct simulation would fail a plain shape check, or a loose one would pass a wrong roll-off.

@@ -81,6 +81,10 @@ proc wobbit_main {command arguments} {
             package require wobbit::scale
             return [::wobbit::scale::main $arguments]
         }
+        jitter {
+            package require wobbit::jitter
+            return [::wobbit::jitter::main $arguments]
+        }
         capacitance {
             package require wobbit::stages
             return [::wobbit::stages::main $arguments]
@@ -90,7 +94,7 @@ proc wobbit_main {command arguments} {
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, die, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, die, jitter, test)"
             return 2
         }
     }

@@ -25,6 +25,7 @@ foreach {name file} {
     wobbit::compare   compare.tcl
     wobbit::dwell     dwell.tcl
     wobbit::scale     scale.tcl
+    wobbit::jitter    jitter.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -170,6 +170,18 @@ proc ::wobbit::rings::run_text {facts plan tag offset instances count slews} {
     return [list $text $intended]
 }
 
+# A ring of COUNT stages of one cell with the control lines BASES and RUNS
+proc ::wobbit::rings::deck {facts cell_interface name count bases runs} {
+    set netlist [::wobbit::char::kit_netlist]
+    set cell [dict get $cell_interface name]
+    return [::wobbit::spice::render [::wobbit::spice::template ring.sp] [dict create \
+        TITLE "wobbit $name" MODELS [::wobbit::char::models_text [dict get $facts process]] \
+        NETLIST $netlist TEMPERATURE [::wobbit::char::number [dict get $facts temperature]] \
+        VDD [::wobbit::char::number [dict get $facts voltage]] \
+        STAGES [join [stage_lines $cell_interface [::wobbit::char::subckt_ports $netlist $cell] $count] \n] \
+        START [start_text $facts $count] BASES [join $bases \n] RUNS [join $runs \n]]]
+}
+
 # A session of one ring: a job for the runner and what its values must show.
 # PLAN holds step and stop in seconds and the settle, periods and spread of
 # the period measurement. Each offset is one transient; an empty list of
@@ -177,7 +189,6 @@ proc ::wobbit::rings::run_text {facts plan tag offset instances count slews} {
 # measured in the first transient when SLEWS is set.
 proc ::wobbit::rings::session {facts cell_interface name plan offsets {count 5} {slews 0}} {
     set cell [dict get $cell_interface name]
-    set netlist [::wobbit::char::kit_netlist]
     set altered [expr {[llength $offsets] > 0}]
     if {!$altered} {
         set offsets [list {}]
@@ -203,12 +214,7 @@ proc ::wobbit::rings::session {facts cell_interface name plan offsets {count 5} 
         incr index
     }
 
-    set deck [::wobbit::spice::render [::wobbit::spice::template ring.sp] [dict create \
-        TITLE "wobbit $name" MODELS [::wobbit::char::models_text [dict get $facts process]] \
-        NETLIST $netlist TEMPERATURE [::wobbit::char::number [dict get $facts temperature]] \
-        VDD [::wobbit::char::number [dict get $facts voltage]] \
-        STAGES [join [stage_lines $cell_interface [::wobbit::char::subckt_ports $netlist $cell] $count] \n] \
-        START [start_text $facts $count] BASES [join $bases \n] RUNS [join $blocks \n]]]
+    set deck [deck $facts $cell_interface $name $count $bases $blocks]
     set description [dict create name $name cell $cell count $count plan $plan runs $runs slews $slews \
         half [expr {[dict get $facts output_threshold_pct_rise] * [dict get $facts voltage] / 100.0}]]
     set job [dict create name $name deck $deck expect $expect \

@@ -197,10 +197,12 @@ proc ::wobbit::spice::table_rows {path count} {
 
 # Runs a list of jobs, each a dict with name, deck, expect (the value names
 # every run must print) and optionally check (a command given the values,
-# which raises an error when they are unusable), at most WORKERS at once. Returns a dict of
+# which raises an error when they are unusable) and files (what the run
+# leaves in its folder for later reading), at most WORKERS at once. Returns a dict of
 # name to the values printed. Results come from build/cache when the deck
-# and every file it includes are unchanged. Any failure stops the build with
-# the deck and log kept in the job's run folder.
+# and every file it includes are unchanged and the run folder still holds
+# this deck and its files. Any failure stops the build with the deck and log
+# kept in the job's run folder.
 proc ::wobbit::spice::run_jobs {jobs build {workers 0}} {
     variable pending
     variable running
@@ -218,7 +220,7 @@ proc ::wobbit::spice::run_jobs {jobs build {workers 0}} {
         set key [deck_key [dict get $job deck]]
         dict set job key $key
         set cached [file join $build cache $key.values]
-        if {[file exists $cached]} {
+        if {[file exists $cached] && [kept $job $build]} {
             set values [read_text $cached]
             if {[catch {check_values $job $values} problem]} {
                 error "cache entry $cached is damaged: $problem"
@@ -244,6 +246,24 @@ proc ::wobbit::spice::run_jobs {jobs build {workers 0}} {
         error "ngspice failed:\n[join $failures \n]"
     }
     return $results
+}
+
+# Whether the run folder holds the files of the job's own deck
+proc ::wobbit::spice::kept {job build} {
+    if {![dict exists $job files] || ![llength [dict get $job files]]} {
+        return 1
+    }
+    set folder [run_folder $job $build]
+    set deck [file join $folder deck.sp]
+    if {![file exists $deck] || [read_text $deck] ne [dict get $job deck]} {
+        return 0
+    }
+    foreach name [dict get $job files] {
+        if {![file exists [file join $folder $name]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ::wobbit::spice::longer {a b} {
@@ -314,6 +334,13 @@ proc ::wobbit::spice::judge {job folder status} {
     }
     if {[llength $problems]} {
         error [join [lrange $problems 0 4] {; }]
+    }
+    if {[dict exists $job files]} {
+        foreach name [dict get $job files] {
+            if {![file exists [file join $folder $name]]} {
+                error "the run wrote no $name"
+            }
+        }
     }
     set values [log_values $text]
     dict set values _cpu_seconds [cpu_seconds [file join $folder cpu.txt]]

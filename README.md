@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. For a die's offsets wobbit writes a die library, the written library with every delay and transition moved by the change that the sensitivities give, and CI holds five such libraries to direct `delvto` runs at drawn points. The jitter analyser is not built yet and stands as a row of `signoff/pending`.
+This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. For a die's offsets wobbit writes a die library, the written library with every delay and transition moved by the change that the sensitivities give, and CI holds five such libraries to direct `delvto` runs at drawn points. The jitter analyser takes rising crossings at Vdd/2 from a text file or an ngspice binary rawfile and reports absolute, period and cycle-to-cycle jitter and MTIE over a study of windows, and CI holds it to hand-built series with worked answers and to the period of a recorded ring. The σ_T predictor and its Monte Carlo are not built yet and stand as a row of `signoff/pending`.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind the two commands below do the whole set-up (they
 | `bin/wobbit build` | characterises every cell with a committed grid at tt and the pin capacitance of every input, writes `build/lib/tt_025C_1v80/wobbit__tt_025C_1v80.lib`, and runs the unseen-point check |
 | `bin/wobbit test` | runs the tests, ending with the line `N passed, N failed` |
 
-Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on each cell's sensitivity grid (`grids/tt_025C_1v80/CELL.subgrid`) and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library. `bin/wobbit steps` runs the step-rule check on the whole point list (`--ci` on the eight points of the tests step), `bin/wobbit dwell` runs the dwell study of `doc/results.md` (the delay of every arc-state after dwells of 0.3 to 300 ns, the old window on the sub-grid and one nor3_1 ring stage), and `bin/wobbit compare OLD.lib NEW.lib` gives the change of every timing table value between two libraries. The die commands are under Die libraries below.
+Other commands: `bin/wobbit char CELL...` characterises some cells and merges every cell's file into the library again, `bin/wobbit unseen` runs the unseen-point check on the written library, and `bin/wobbit grid CELL...` runs the grid study that writes `grids/tt_025C_1v80/CELL.grid`. `bin/wobbit dcalc` writes the kit's tt library through our reader and writer into `build/roundtrip/` and compares `report_dcalc` on the six-cell chain of `sta/` for the two files (the tests run it too). `bin/wobbit bench` times our reader and writer on the kit's tt library beside OpenSTA's `read_liberty`, and `bin/wobbit roundtrip FILE...` reads, writes and reads again any Liberty files and says whether each gave the identical dict. `bin/wobbit paths` times the six-cell chains of `sta/chain.v` and `sta/chain_b.v` on the written library at three slews and three end loads, simulates the worst rise and fall paths of each in ngspice and fails when one of them misses by more than 10 %, and prints the same comparison for the kit's library as a reference. `sta/chain_b.v` enters the same cells through other pins, has xnor2_1 follow its input and hangs a second nand2_2 on that output as a side load, and each chain's section also gives its worst path with the a21oi_2 stage 4 ps slower. `bin/wobbit map` maps `tests/cases/mapping/compare4.v` with Yosys on every written library, proves the result equivalent to the RTL and has OpenSTA time it. `bin/wobbit sens` measures delay and transition of all 16 arc-states at twelve threshold offsets on each cell's sensitivity grid (`grids/tt_025C_1v80/CELL.subgrid`) and fits a quadratic to each change. `bin/wobbit rings` runs a five-stage ring of each cell and fits the period models of the NAND and NOR rings, which must reproduce direct runs at two unseen offsets within 4e-4 of the period. It also predicts every ring's period from the written library (`--library FILE` takes another) and fails when a prediction misses by more than 10 % or when the library or the sensitivity file is missing. It writes both period models to `build/rings/models_tt_025C_1v80.txt`, which the offset fit reads. `bin/wobbit offsets` runs the NAND and NOR rings of the 36 planted dies of `tests/cases/dies/planted.txt` that CI runs, fits their offsets, runs the rings of the worst die again at its fitted offsets, and fails when a die is recovered more than 2 mV away on either axis or the re-run misses its periods by more than 4e-4 (`--all` runs all 100 dies). `bin/wobbit fit FILE.csv` fits the offsets of measured periods, as below. `bin/wobbit capacitance` judges the written capacitances over the stage set that the build ran (from the cache), reports each pin's worst stage beside the three earlier definitions, runs one driver and slew outside the set, checks that the library holds the fitted values and that every cell with a pin past our bound stands in `signoff/pending`, and `bin/wobbit capacitance --libraries` writes a copy of the library for each definition and times both chains' paths, the ring predictions and the composed slopes on each. `bin/wobbit reference` prints error histograms and medians of our tables against the kit's, per cell and per table, from the csv that `signoff run` writes. `bin/wobbit pending` checks the pending list against the written library. `bin/wobbit steps` runs the step-rule check on the whole point list (`--ci` on the eight points of the tests step), `bin/wobbit dwell` runs the dwell study of `doc/results.md` (the delay of every arc-state after dwells of 0.3 to 300 ns, the old window on the sub-grid and one nor3_1 ring stage), and `bin/wobbit compare OLD.lib NEW.lib` gives the change of every timing table value between two libraries. The die commands are under Die libraries below and the jitter commands under Jitter.
 
 ## From measured periods to offsets
 
@@ -48,6 +48,23 @@ A team that knows a die's ΔVtn and ΔVtp times its design on a library of that 
 
 A die library is the written library with its name extended by the die's (`wobbit__tt_025C_1v80__NAME`) and a `comment` that gives the offsets. Offsets beyond ±60 mV are refused, because the sensitivities were fitted there. So is a csv with text where an offset belongs, a line of other than five fields, a die named twice or no header, and then no library is written. `bin/wobbit map` maps, proves and times the comparator with every library under `build/lib/`, the die libraries included.
 
+## Jitter
+
+`bin/wobbit jitter FILE` reads rising crossing times in seconds, one a line with `#` comment lines, and `bin/wobbit jitter FILE.raw --node NAME` takes them from an ngspice binary rawfile of a transient (`set filetype=binary` before `write`) where NAME (`s1` or `v(s1)`) rises through half of the tt supply, by linear interpolation between the simulator's points. The rawfile's values are read as the doubles that ngspice wrote, because `print` and `wrdata` round times near 1 µs to 10 fs. Both write the report to `build/reports/jitter_NAME.txt`.
+
+With T the mean period of a window, the measures follow Analysis of jitter caused by random telegraph noise in a ring oscillator, section 2.2.
+
+| measure | definition |
+|---|---|
+| absolute jitter AJ_n | Σ_{i≤n} T_i − nT |
+| period jitter PJ_n | T_n − T |
+| cycle-to-cycle jitter C2C_n | T_n − T_{n−1} |
+| MTIE | max AJ − min AJ over the window |
+
+For each measure the report gives the standard deviation (with n − 1), the size of the mean and the mean of the sizes over the whole series, and a histogram of the values. The window study cuts the series into 2^k equal parts for k from 0 to 15 while a part holds at least 8 periods, takes each part against its own mean period and averages every statistic over the parts (section 3.2.1 of the same thesis). Periods past the last whole part are left out of that level, and the report says how many. A file that is missing or garbled, a time that does not increase, fewer than three crossings, an ASCII rawfile, a rawfile cut short or one without the node fails with its reason.
+
+`bin/wobbit jitter --cases` runs the analyser on the hand-built series of `tests/cases/jitter/` (constant, alternating, drifting and stepped periods and a series too short for a third level, written by `tests/cases/jitter/generate.tcl`) and compares every statistic of every level with the answers that the generator works out in closed form. `bin/wobbit jitter --ring CELL [--periods N]` runs the nominal five-stage ring of CELL at the step of `bin/wobbit rings` for N periods (32 unless given) after its settling, writes its rawfile and analyses it, and fails when the mean period differs from the period of `bin/wobbit rings` by more than 1e-5 of T.
+
 ## Tools it needs
 
 | tool | use |
@@ -58,7 +75,7 @@ A die library is the written library with its name extended by the die's (`wobbi
 | the sky130A kit in `$PDK_ROOT` | cell netlists, `libs.tech/combined` models, the tt Liberty header and cell interfaces |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the sensitivities, the rings, the planted dies, the die check, the mapping, the tests and signoff, checks `signoff/pending`, and prints it.
+`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the sensitivities, the rings, the planted dies, the die check, the jitter analyser on the hand-built series and a 32-period inv_1 ring, the mapping, the tests and signoff, checks `signoff/pending`, and prints it.
 
 ## Method
 
