@@ -366,6 +366,22 @@ test jitter-6.7 {a folder without series and a series without answers fail} -bod
     list $empty [::jitter_test::failure {::wobbit::jitter::cases $folder}]
 } -match glob -result {{no hand-built series in *} {no answers file *lone.answers}}
 
+test jitter-6.8 {the committed series and answers are the ones the generator writes} -body {
+    set folder [::jitter_test::folder generated]
+    file copy [file join $::jitter_test::cases generate.tcl] $folder
+    set child [interp create]
+    interp eval $child [list source [file join $folder generate.tcl]]
+    interp delete $child
+    set differ {}
+    foreach path [lsort [glob -directory $::jitter_test::cases *.txt *.answers]] {
+        set copy [file join $folder [file tail $path]]
+        if {![file exists $copy] || [::wobbit::spice::read_text $copy] ne [::wobbit::spice::read_text $path]} {
+            lappend differ [file tail $path]
+        }
+    }
+    list [llength [glob -directory $folder *.txt *.answers]] $differ
+} -result {10 {}}
+
 # REPORT
 
 test jitter-7.1 {histogram edges are centred on zero and reach the largest size} -body {
