@@ -161,9 +161,11 @@ proc ::wobbit::jitter::rising_crossings {times levels level} {
         error "[llength $times] times for [llength $levels] values"
     }
     set found {}
-    set earlier ""
+    set earlier 0.0
+    set below 0.0
+    set first 1
     foreach time $times value $levels {
-        if {$earlier ne ""} {
+        if {!$first} {
             if {$time <= $earlier} {
                 error "time does not increase at $time s"
             }
@@ -177,6 +179,7 @@ proc ::wobbit::jitter::rising_crossings {times levels level} {
         }
         set earlier $time
         set below $value
+        set first 0
     }
     return $found
 }
@@ -199,7 +202,8 @@ proc ::wobbit::jitter::statistics {values} {
     set mean [expr {$sum / $count}]
     set squares 0.0
     foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
+        set difference [expr {$value - $mean}]
+        set squares [expr {$squares + $difference * $difference}]
     }
     set sigma [expr {$count > 1 ? sqrt($squares / ($count - 1)) : ""}]
     return [dict create count $count mean $mean sigma $sigma abs_mean [expr {abs($mean)}] \
@@ -235,14 +239,14 @@ proc ::wobbit::jitter::window {crossings} {
     set deviation {}
     set cycle {}
     set earlier $first
-    set previous ""
+    set previous 0.0
     set index 0
     foreach crossing [lrange $crossings 1 end] {
         incr index
         set period [expr {$crossing - $earlier}]
         lappend absolute [expr {($crossing - $first) - $index * $mean}]
         lappend deviation [expr {$period - $mean}]
-        if {$previous ne ""} {
+        if {$index > 1} {
             lappend cycle [expr {$period - $previous}]
         }
         set previous $period
