@@ -400,6 +400,20 @@ test jitter-7.3 {the report of a constant series says that every value is 0} -bo
     lsearch -all -inline $lines {*every one*}
 } -result {{AJ: every one of the 8 values is 0} {PJ: every one of the 8 values is 0} {C2C: every one of the 7 values is 0}}
 
+test jitter-7.4 {a rawfile given without its node fails and says so} -body {
+    set path [::jitter_test::rawfile [file join [::jitter_test::folder raw] nonode.raw] \
+        [list [list time time {1e-12 2e-12}] [list v(s1) voltage {0.0 1.8}]]]
+    ::jitter_test::failure {::wobbit::jitter::series $path ""}
+} -match glob -result {*is a rawfile, so its node must be given with --node NAME}
+
+test jitter-7.5 {the command refuses wrong arguments and fails on a folder without series} -body {
+    set codes {}
+    foreach arguments {{} {a b} {--ring nand9} {--ring inv_1 --periods 1} {--ring inv_1 --count 8} {--cases a b}} {
+        lappend codes [::wobbit::jitter::main $arguments]
+    }
+    lappend codes [::wobbit::jitter::main [list --cases [::jitter_test::folder nothing]]]
+} -output {*jitter: FAILED, no hand-built series in *} -match glob -result {2 2 2 2 2 2 1} -errorOutput *
+
 # RECORDED RING
 
 test jitter-8.1 {the recorded ring's job keeps its rawfile and is run again when it is gone} -body {

@@ -657,6 +657,14 @@ proc ::wobbit::jitter::main {arguments} {
 proc ::wobbit::jitter::series {path node} {
     variable corner
     if {$node eq ""} {
+        if {[file readable $path]} {
+            set channel [open $path rb]
+            set start [read $channel 6]
+            close $channel
+            if {$start eq "Title:"} {
+                error "$path is a rawfile, so its node must be given with --node NAME"
+            }
+        }
         return [report_lines "$path (crossing times)" [read_times $path]]
     }
     package require wobbit::build
