@@ -99,6 +99,7 @@ For each measure the report gives the standard deviation (with n − 1), the siz
 - The sensitivities are measured on a grid of each cell's own, made of points of the 7-point base grid of each axis with the first and last among them, so that the corners of every table are measured. It comes from a study on the selection set (`tests/cases/die/selection_points.txt`, 48 or more points per arc-state drawn with seeds of their own, at (+50, −50), (−50, +50) and (−50, −50) mV). At each selection point the study adds the change measured on the base points, interpolated from a candidate grid, to the arc-state's nominal table and compares the sum with the direct run. Starting from base points 1, 3, 5 and 7, the worst point's interval is split at the base point nearest it on the axis where that lowers the worst more, until the worst is within 0.5 of the arc bound or no base point is left around it. Each choice of axes (linear or logarithmic for slew and load) is refined so, and the choice with the fewest points whose worst stays within the bound is taken. The 4 × 4 grid of base points 1, 3, 5 and 7 left die libraries up to 1.64 of the bound off at (+45, −52) mV, because the change bends along the load between 0.5 and 3.3 fF at large slews (figures under Die libraries in `doc/results.md`).
 - A die's entry is the nominal entry plus the change a ΔVtn + b ΔVtp + c ΔVtn² + d ΔVtp² + e ΔVtn ΔVtp in ps, with the five coefficients interpolated bilinearly on linear axes from the cell's sensitivity grid to the entry's slew and load. The change is added in time units and never applied as a factor, because delays near zero at large slews have no meaningful ratio. Every arc-state gets its own die values from its own nominal tables, which the build writes beside each cell's library as `build/char/tt_025C_1v80/CELL.states.lib`, and an arc with several side states takes the slowest state of the die at each entry, delay and transition together, as the nominal library does. The slowest nominal state must give the library's own value at every entry, or the die is refused. `max_capacitance` is found again from the die's last slew row by the nominal library's rule. Pin capacitance stays at its nominal value, because the stage-set fit behind it was run at the nominal thresholds only.
 - The die check draws 12 or more slew and load points per arc-state with the generator of the unseen-point check and seeds from 2301, off every grid and every sensitivity grid and with every interval hit, and runs every side state of each arc at each point at (+17, −11), (−19, +14), (+45, −52), (0, +60) and (+60, +60) mV. The die library, interpolated as OpenSTA does, must lie within 5 % of the slowest direct value or 2 ps at every point, and a direct run at the die's `max_capacitance` and the largest slew must give `default_max_transition` within 2 %.
+- A crossing is the first simulator point at or above the level after one below it, moved back along the straight line between the two points. The recorded ring writes its rawfile from the end of the rings' settling at the rings' own step, so its mean period must match theirs, and its run is taken from the cache only while its run folder still holds the same deck and rawfile.
 - The grids are refined once by the grid study and committed. A table cell is split where its centre or an edge midpoint misses bilinear interpolation by more than 2 % or 0.8 ps, up to 15 points per axis.
 
 Results and their runs are in `doc/results.md`, and the reader and writer's in `doc/liberty.md`. The design review is kept in `doc/design_review.rst`.

@@ -2,11 +2,11 @@
 
 The figures below come from `.ci/run` on a clean clone, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. A section names the commit of its run, and where it names none the run is that of 89e6500.
 
-The latest run, of f975bdd, was made in a clone beside the shared folder, so signoff compared the lock. It ended in `SIGNOFF PASS` with 839 tests passed and none failed, and the pending check passed with 19 rows. Its timed steps took 2301 s, about 38 minutes: build 654 s, capacitance 13 s, paths 119 s, sensitivities 562 s, rings 119 s, offsets 164 s, die check 199 s, mapping 4 s, tests 374 s and signoff 93 s. The build, the paths and the rings ran the same decks as in the run of 89e6500 and took 20 %, 3 % and 3 % longer (build 654 against 543 s), so the machine ran somewhat slower that day. The sensitivities took 562 against 321 s because their grids now hold 160 points of the six cells against 96, and the die check and the second fault are new. The run of 89e6500 took 1627 s, and that of 484204d, the last with the window, 2075 s on the same machine (build 1161 s).
+The latest run, of 00391a8, was made in a clone beside the shared folder, so signoff compared the lock. It ended in `SIGNOFF PASS` with 889 tests passed and none failed, and the pending check passed with 18 rows. Its timed steps took 2557 s, about 43 minutes: build 720 s, capacitance 11 s, paths 112 s, sensitivities 675 s, rings 141 s, offsets 202 s, die check 207 s, jitter 10 s, mapping 4 s, tests 382 s and signoff 93 s. The build, the sensitivities and the rings ran the same decks as in the run of f975bdd and took 10 %, 20 % and 18 % longer, so the machine ran slower that hour. The run of f975bdd took 2301 s (build 654 s, sensitivities 562 s), that of 89e6500 1627 s, and that of 484204d, the last with the window, 2075 s on the same machine (build 1161 s).
 
 ## Sign-off
 
-`signoff run signoff/wobbit.toml` ended in `SIGNOFF PASS wobbit: 7 passed; not applicable: spec, goals` in the run of f975bdd.
+`signoff run signoff/wobbit.toml` ended in `SIGNOFF PASS wobbit: 7 passed; not applicable: spec, goals` in the run of 00391a8.
 
 | check | result |
 |---|---|
@@ -16,7 +16,7 @@ The latest run, of f975bdd, was made in a clone beside the shared folder, so sig
 | logic | 6 of 6 cells |
 | arcs | 124 of 124 items, at one grid point and one point between grid points per table, and pin capacitance |
 | reference | `kit_median_error_tt_plain_pct` = 9.30, the median of 11940 entries, against the bound of 25 % for plain netlists |
-| faults | `delay_at_20_80` caught by arcs, `dvtp_sign_flipped` caught by `bin/wobbit die --check 0 60` (Die libraries below), 82 s for both |
+| faults | `delay_at_20_80` caught by arcs, `dvtp_sign_flipped` caught by `bin/wobbit die --check 0 60` (Die libraries below), `c2c_as_period_deviation` caught by `bin/wobbit jitter --cases` at the alternating series (Jitter analyser below), 83 s for the three |
 
 signoff judges the written library of the corner only. The die libraries are judged by our own check, and `plan:scale:signoff_die_corner` on the pending list says why no die corner is configured yet.
 
@@ -495,6 +495,61 @@ inv_1, nand2_2, a21oi_2 and clkinv_8 stopped above the margin of 0.5, because no
 | values | 6664 | 1773 | 496 | 181 | 72 | 20 | 7 | 2 | 1 | 0 |
 
 The study's runs took 1436 s of CPU over 12416 transients (0.116 s each) and 312 s of wall time on six cores, so it stays outside CI. The check's points are not held out from it in full. While the study was built, estimates at the check's points showed that grids chosen on 6 and then 12 selection points per arc-state at a margin of 0.8 still missed there, and the selection set was then drawn at 48 points per arc-state and the margin set to 0.5. The worst estimate on the selection set (0.884) lies above the worst value of the check (0.808), and the selection set holds more than three times as many points per arc-state.
+
+## Jitter analyser
+
+`bin/wobbit jitter` takes rising crossings at Vdd/2 and reports absolute, period and cycle-to-cycle jitter and MTIE with the window study, as the README describes under Jitter. The figures of this section come from `.ci/run` on a clean clone of 00391a8 unless a run is named.
+
+### Hand-built series
+
+`bin/wobbit jitter --cases` compares 200 values with answers that `tests/cases/jitter/generate.tcl` works out in closed form from each series' parameters (T = 1 ns, 64 periods unless named), within 1e-9 of the answer plus 1e-20 s. Every value was met.
+
+| series | periods | levels | answers met |
+|---|---|---|---|
+| constant | 64 | k = 0 to 3 | 40 of 40 |
+| alternating T ± 10 ps | 64 | k = 0 to 3 | 40 of 40 |
+| drift of 0.1 ps a period | 64 | k = 0 to 3 | 40 of 40 |
+| step of 5 ps after period 32 | 64 | k = 0 to 3 | 40 of 40 |
+| short, alternating | 16 | k = 0 and 1 | 20 of 20 |
+
+The generator's closed forms were compared, outside the project, with the statistics computed straight from their definitions over the written crossing times (largest difference 5.6e-23 s) and over exact fractions (largest relative difference 2.8e-16). signoff applies `tests/faults/c2c_as_period_deviation.patch`, which takes C2C as T_n − T, and runs `bin/wobbit jitter --cases`, which must print a miss of the alternating series at k = 0. The same patch applied to a copy of the working tree at 934abb4 missed 12 of the 40 answers of the alternating series (every C2C statistic of every level, mean |C2C| 10 ps against 20 ps at k = 0), 12 of the drift series, 3 of the step series (its C2C at k = 0) and 6 of the 20 of the short series. The constant series passes with the fault, because both definitions give 0 there.
+
+### The numerical floor of a recorded ring
+
+`bin/wobbit jitter --ring inv_1 --periods 1000` ran the nominal five-stage inv_1 ring at the step of `bin/wobbit rings` (0.1767 ps, 1/1500 of the scout's period, gear, reltol 1e-5) for 1000 periods after 2 of settling, outside CI. The ngspice run was made at 4a69dc5 (174 s of CPU, 1.50 million points, a rawfile of 24 MB), and the report of 934abb4 analysed it from the cache of the same deck. Its mean period is 264.287244 ps, 2.1e-8 of T from the period of `bin/wobbit rings`. Over the whole series, in fs:
+
+| measure | σ | mean | mean of sizes |
+|---|---|---|---|
+| AJ | 0.0702 | −0.0485 | 0.0707 |
+| PJ | 0.0144 | 0 | 0.0119 |
+| C2C | 0.0113 | 0.0000055 | 0.0071 |
+| MTIE | 0.344 | | |
+
+PJ values in fs:
+
+| below −0.05 | −0.05 to −0.03 | −0.03 to −0.01 | −0.01 to 0.01 | 0.01 to 0.03 | above 0.03 |
+|---|---|---|---|---|---|
+| 0 | 13 | 254 | 452 | 281 | 0 |
+
+The window study (σ of each measure and MTIE, averaged over the parts, in fs):
+
+| k | periods a part | window (ns) | σ AJ | σ PJ | σ C2C | MTIE |
+|---|---|---|---|---|---|---|
+| 0 | 1000 | 264.3 | 0.0702 | 0.0144 | 0.0113 | 0.344 |
+| 1 | 500 | 132.1 | 0.0592 | 0.0144 | 0.0113 | 0.264 |
+| 2 | 250 | 66.1 | 0.0593 | 0.0144 | 0.0113 | 0.262 |
+| 3 | 125 | 33.0 | 0.0564 | 0.0144 | 0.0113 | 0.232 |
+| 4 | 62 | 16.4 | 0.0539 | 0.0144 | 0.0113 | 0.198 |
+| 5 | 31 | 8.2 | 0.0533 | 0.0145 | 0.0114 | 0.174 |
+| 6 | 15 | 4.0 | 0.0234 | 0.0128 | 0.0110 | 0.074 |
+
+The floor of PJ is 0.014 fs, about 400 times below the 6 fs by which one trap of the noise study moves the period. σ of C2C lies below √2 times σ of PJ, so successive period errors are correlated (a lag-one correlation of about 0.69), and AJ wanders by 0.34 fs over the 1000 periods. The periods of the record lie between 264.287210 and 264.287273 ps. The planning figure of the noise study, 0.12 fs at a 0.2 ps step, came from another deck at reltol 1e-6, which we did not run again.
+
+In CI the same command records 32 periods. Its mean period came out 264.287247 ps, 1.0e-8 of T below the 264.287250 ps of `bin/wobbit rings`, against the bound of 1e-5 of T.
+
+### CPU
+
+The analyser took 7.9 s on one core for the 65536 periods that `tests/cases/jitter/long.tcl` writes (1.0 s of it to read the file), with 14 levels of the window study. That series draws each period uniformly within 0.5 fs of 264.3 ps, so σ of PJ must come out near 1/√12 fs and σ of C2C near √2 times that. They came out 0.28884 and 0.40745 fs against 0.28868 and 0.40825 fs, and the mean size of C2C 0.33196 fs against 1/3 fs. Reading the 1.5 million points of the 1000-period rawfile took 3.0 s and taking its 1005 crossings 0.7 s. The jitter step of `.ci/run` took 10 s against its limit of one minute. The 32-period ring took 5.7 s of CPU, and most of the rest went to reading the kit's Liberty.
 
 ## Pin capacitance
 
