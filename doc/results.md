@@ -512,7 +512,7 @@ The study's runs took 1436 s of CPU over 12416 transients (0.116 s each) and 312
 | step of 5 ps after period 32 | 64 | k = 0 to 3 | 40 of 40 |
 | short, alternating | 16 | k = 0 and 1 | 20 of 20 |
 
-The generator's closed forms were compared, outside the project, with the statistics computed straight from their definitions over the written crossing times (largest difference 5.6e-23 s) and over exact fractions (largest relative difference 2.8e-16). signoff applies `tests/faults/c2c_as_period_deviation.patch`, which takes C2C as T_n − T, and runs `bin/wobbit jitter --cases`, which must print a miss of the alternating series at k = 0. The same patch applied to a copy of the working tree at 934abb4 missed 12 of the 40 answers of the alternating series (every C2C statistic of every level, mean |C2C| 10 ps against 20 ps at k = 0), 12 of the drift series, 3 of the step series (its C2C at k = 0) and 6 of the 20 of the short series. The constant series passes with the fault, because both definitions give 0 there.
+While the generator was written, a script outside the project, which was not committed, compared its closed forms with the statistics computed straight from their definitions over the written crossing times (largest difference 5.6e-23 s) and over exact fractions (largest relative difference 2.8e-16). signoff applies `tests/faults/c2c_as_period_deviation.patch`, which takes C2C as T_n − T, and runs `bin/wobbit jitter --cases`, which must print a miss of the alternating series at k = 0. The same patch applied to a copy of the working tree at 934abb4 missed 12 of the 40 answers of the alternating series (every C2C statistic of every level, mean |C2C| 10 ps against 20 ps at k = 0), 12 of the drift series, 3 of the step series (its C2C at k = 0) and 6 of the 20 of the short series. The constant series passes with the fault, because both definitions give 0 there.
 
 ### The numerical floor of a recorded ring
 
