@@ -220,6 +220,28 @@ test jitter-3.10 {a header whose counts do not match its variables fails} -body 
     ::jitter_test::failure {::wobbit::jitter::read_rawfile $path s1}
 } -match glob -result {*lists 2 variables, not the 3 of its header}
 
+test jitter-3.11 {a header without a count line or with a count that is not one fails} -body {
+    set folder [::jitter_test::folder raw]
+    set variables "Variables:\n\t0\ttime\ttime\n\t1\tv(s1)\tvoltage\nBinary:\n"
+    set nopoints [::jitter_test::write [file join $folder nopoints.raw] "Title: * t\nFlags: real\nNo. Variables: 2\n$variables"]
+    set noflags [::jitter_test::write [file join $folder noflags.raw] "Title: * t\nNo. Variables: 2\nNo. Points: 0\n$variables"]
+    set words [::jitter_test::write [file join $folder words.raw] "Title: * t\nFlags: real\nNo. Variables: two\nNo. Points: 0\n$variables"]
+    set negative [::jitter_test::write [file join $folder negative.raw] "Title: * t\nFlags: real\nNo. Variables: 2\nNo. Points: -1\n$variables"]
+    lmap path [list $nopoints $noflags $words $negative] {::jitter_test::failure {::wobbit::jitter::read_rawfile $path s1}}
+} -match glob -result {{*the header has no 'No. Points' line} {*the header has no 'Flags' line} {*'No. Variables: two' is not a count} {*'No. Points: -1' is not a count}}
+
+test jitter-3.12 {rawfile times that do not increase fail with the file and node} -body {
+    set path [::jitter_test::rawfile [file join [::jitter_test::folder raw] back.raw] \
+        [list [list time time {1e-12 2e-12 2e-12 3e-12}] [list v(s1) voltage {0.0 0.5 1.0 1.8}]]]
+    ::jitter_test::failure {::wobbit::jitter::rawfile_crossings $path s1 0.9}
+} -match glob -result {*back.raw v(s1): time does not increase at 2e-12 s}
+
+test jitter-3.13 {a rawfile with fewer than three rising crossings fails} -body {
+    set path [::jitter_test::rawfile [file join [::jitter_test::folder raw] two.raw] \
+        [list [list time time {1e-12 2e-12 3e-12 4e-12 5e-12}] [list v(s1) voltage {0.0 1.8 0.0 1.8 0.0}]]]
+    ::jitter_test::failure {::wobbit::jitter::rawfile_crossings $path s1 0.9}
+} -match glob -result {*two.raw v(s1): 2 crossings, at least 3 are needed for two periods}
+
 # MEASURES
 
 test jitter-4.1 {statistics against a hand calculation} -body {
@@ -248,6 +270,11 @@ test jitter-4.5 {C2C is the change from the period before, not the deviation fro
     # Periods 1, 2, 4 ps: C2C 1 and 2 ps, where T_n - T would give -1/3 and 5/3 ps
     dict get [::wobbit::jitter::window [::jitter_test::crossings {1e-12 2e-12 4e-12}]] C2C
 } -match near -result {1e-12 2e-12}
+
+test jitter-4.6 {a window of fewer than two periods fails} -body {
+    list [::jitter_test::failure {::wobbit::jitter::window {1e-9 2e-9}}] \
+        [dict get [::wobbit::jitter::window {1e-9 2e-9 3e-9}] periods]
+} -result {{a window of 2 crossings holds fewer than two periods} 2}
 
 # WINDOW STUDY
 
@@ -341,10 +368,12 @@ test jitter-6.5 {garbled and incomplete answers files fail} -body {
     set unknown [::jitter_test::write [file join $folder unknown.answers] "last 0\n0 1 8 XJ sigma 0\n"]
     set nolast [::jitter_test::write [file join $folder nolast.answers] "0 1 8 PJ sigma 0\n"]
     set empty [::jitter_test::write [file join $folder empty.answers] "last 0\n"]
-    lmap path [list $garbled $unknown $nolast $empty [file join $folder none.answers]] {
+    set twice [::jitter_test::write [file join $folder twice.answers] "last 0\n0 1 8 PJ sigma 0\nlast 1\n"]
+    set negative [::jitter_test::write [file join $folder negative.answers] "last -1\n0 1 8 PJ sigma 0\n"]
+    lmap path [list $garbled $unknown $nolast $empty [file join $folder none.answers] $twice $negative] {
         ::jitter_test::failure {::wobbit::jitter::read_answers $path}
     }
-} -match glob -result {{*line 2: *is not 'K PARTS PERIODS MEASURE STATISTIC VALUE'} {*line 2: *} {*has no 'last K' line} {*holds no answers} {no answers file *}}
+} -match glob -result {{*line 2: *is not 'K PARTS PERIODS MEASURE STATISTIC VALUE'} {*line 2: *} {*has no 'last K' line} {*holds no answers} {no answers file *} {*line 3: a second 'last' line} {*line 1: 'last -1' is not *}}
 
 test jitter-6.6 {a series with a wrong answer fails the check and names the series} -body {
     set folder [::jitter_test::folder cases]
@@ -415,6 +444,23 @@ test jitter-7.5 {the command refuses wrong arguments and fails on a folder witho
 } -output {*jitter: FAILED, no hand-built series in *} -match glob -result {2 2 2 2 2 2 1} -errorOutput *
 
 # RECORDED RING
+
+test jitter-8.2 {the mean period agrees just inside the bound and not just past it, on both sides} -body {
+    set period 264e-12
+    set limit $::wobbit::jitter::agreement
+    set results {}
+    foreach factor {0.9 1.1} {
+        foreach sign {1 -1} {
+            lappend results [lindex [::wobbit::jitter::agreement [expr {$period * (1.0 + $sign * $factor * $limit)}] $period] 1]
+        }
+    }
+    lappend results [::jitter_test::failure {::wobbit::jitter::agreement 264e-12 0}] \
+        [::jitter_test::failure {::wobbit::jitter::agreement {} 264e-12}]
+} -result {1 1 0 0 {'0' is not a period} {'' is not a period}}
+
+test jitter-8.3 {the difference keeps its sign: a short mean period is negative} -body {
+    lindex [::wobbit::jitter::agreement 263.9e-12 264e-12] 0
+} -match near -result [expr {-0.1 / 264.0}]
 
 test jitter-8.1 {the recorded ring's job keeps its rawfile and is run again when it is gone} -body {
     set build [::jitter_test::folder build]

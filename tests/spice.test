@@ -298,6 +298,17 @@ test spice-7.5 {run that exits non-zero fails} -setup {
     file delete -force $folder
 } -returnCodes error -result {ngspice exited with 1}
 
+test spice-7.8 {a run that leaves one of its files unwritten fails, one that writes it passes} -setup {
+    set folder [run_folder "delay = 1.5e-11\n" "0m0.0s 0m0.0s\n0m3.000s 0m1.000s\n"]
+} -body {
+    set job {name x expect delay files {ring.raw}}
+    set missing [catch {::wobbit::spice::judge $job $folder 0} message]
+    put [file join $folder ring.raw] ""
+    list $missing $message [dict get [::wobbit::spice::judge $job $folder 0] delay]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {the run wrote no ring.raw} 1.5e-11}
+
 test spice-7.6 {run without a log fails} -setup {
     set folder [temporary_folder]
 } -body {

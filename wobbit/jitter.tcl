@@ -184,6 +184,15 @@ proc ::wobbit::jitter::rising_crossings {times levels level} {
     return $found
 }
 
+# Rising crossings of NODE at LEVEL in a rawfile, as {crossings name points}
+proc ::wobbit::jitter::rawfile_crossings {path node level} {
+    lassign [read_rawfile $path $node] times levels name
+    if {[catch {rising_crossings $times $levels $level} crossings]} {
+        error "$path $name: $crossings"
+    }
+    return [list [enough $crossings "$path $name"] $name [llength $times]]
+}
+
 # MEASURES
 
 # Mean, sample standard deviation, size of the mean and mean of the sizes.
@@ -233,6 +242,9 @@ proc ::wobbit::jitter::peak_to_peak {values} {
 # themselves, so that no rounding builds up along the window.
 proc ::wobbit::jitter::window {crossings} {
     set count [expr {[llength $crossings] - 1}]
+    if {$count < 2} {
+        error "a window of [llength $crossings] crossings holds fewer than two periods"
+    }
     set first [lindex $crossings 0]
     set mean [expr {([lindex $crossings end] - $first) / $count}]
     set absolute {}
@@ -433,7 +445,11 @@ proc ::wobbit::jitter::read_answers {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 2 && [lindex $fields 0] eq "last" && [string is integer -strict [lindex $fields 1]]} {
+        if {[llength $fields] == 2 && [lindex $fields 0] eq "last" && [string is integer -strict [lindex $fields 1]]
+                && [lindex $fields 1] >= 0} {
+            if {$last ne ""} {
+                error "$path line $number: a second 'last' line"
+            }
             set last [lindex $fields 1]
             continue
         }
@@ -526,7 +542,7 @@ proc ::wobbit::jitter::cases {folder} {
 proc ::wobbit::jitter::record_job {facts cell_interface name estimate periods} {
     set number ::wobbit::char::number
     set plan [::wobbit::rings::plan_for $estimate]
-    set rounded [format %.3g $estimate]
+    set rounded [expr {[dict get $plan stop] / $::wobbit::rings::window}]
     set from [expr {[dict get $plan settle] * $rounded}]
     set stop [expr {$from + ($periods + 1.5) * $rounded}]
     set text [::wobbit::spice::render [::wobbit::spice::template ring_record.sp] [dict create \
@@ -534,6 +550,19 @@ proc ::wobbit::jitter::record_job {facts cell_interface name estimate periods} {
         FROM [$number $from] STOP [$number $stop] RAWFILE ring.raw]]
     set deck [::wobbit::rings::deck $facts $cell_interface $name $::wobbit::rings::stages {} [list $text]]
     return [dict create name $name deck $deck expect r0_points files ring.raw]
+}
+
+# Difference of the analyser's mean period from the rings' period, as a
+# share of the latter, and whether it lies within the agreement
+proc ::wobbit::jitter::agreement {mean period} {
+    variable agreement
+    foreach value [list $mean $period] {
+        if {![::wobbit::char::is_number $value] || $value <= 0} {
+            error "'$value' is not a period"
+        }
+    }
+    set difference [expr {($mean - $period) / $period}]
+    return [list $difference [expr {abs($difference) <= $agreement}]]
 }
 
 proc ::wobbit::jitter::ring {cell periods build} {
@@ -555,9 +584,8 @@ proc ::wobbit::jitter::ring {cell periods build} {
 
     # CROSSINGS OF THE RECORD
     set rawfile [file join [::wobbit::spice::run_folder $record $build] ring.raw]
-    set level [expr {[dict get $facts output_threshold_pct_rise] * [dict get $facts voltage] / 100.0}]
-    lassign [read_rawfile $rawfile s1] times levels node
-    set crossings [rising_crossings $times $levels $level]
+    set level [dict get $nominal half]
+    lassign [rawfile_crossings $rawfile s1 $level] crossings node points
     if {[llength $crossings] < $periods + 1} {
         error "$rawfile: [llength $crossings] rising crossings of $node, [expr {$periods + 1}] needed"
     }
@@ -565,14 +593,13 @@ proc ::wobbit::jitter::ring {cell periods build} {
 
     set lines [report_lines "$rawfile, $node rising through [::wobbit::char::number $level] V" $crossings]
     set mean [dict get [window $crossings] mean]
-    set difference [expr {($mean - $period) / $period}]
-    set pass [expr {abs($difference) <= $agreement}]
+    lassign [agreement $mean $period] difference pass
     set values [dict get $outputs ${prefix}_record_$periods]
     lappend lines "Mean period against bin/wobbit rings (its nominal $cell ring, [dict get $nominal plan periods] periods\
  after [dict get $nominal plan settle])" \
         [format "analyser %.6f ps, rings %.6f ps, difference %+.2e of T, bound %s: %s" [expr {$mean / 1e-12}] \
             [expr {$period / 1e-12}] $difference [::wobbit::char::number $agreement] [expr {$pass ? "pass" : "MISS"}]] \
-        [format "recorded run: [llength $times] points, maximum step %.4f ps, %s s of CPU" \
+        [format "recorded run: $points points, maximum step %.4f ps, %s s of CPU" \
             [expr {[dict get [::wobbit::rings::plan_for $estimate] step] / 1e-12}] \
             [expr {[dict exists $values _cpu_seconds] ? [format %.2f [dict get $values _cpu_seconds]] : "-"}]]
     return [list $lines $pass]
@@ -670,8 +697,7 @@ proc ::wobbit::jitter::series {path node} {
     package require wobbit::build
     lassign [::wobbit::build::kit $corner] kit facts
     set level [expr {[dict get $facts output_threshold_pct_rise] * [dict get $facts voltage] / 100.0}]
-    lassign [read_rawfile $path $node] times levels name
-    set crossings [enough [rising_crossings $times $levels $level] "$path $name"]
+    lassign [rawfile_crossings $path $node $level] crossings name
     return [report_lines "$path, $name rising through [::wobbit::char::number $level] V" $crossings]
 }
 
