@@ -55,7 +55,7 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - medium
      - A σ from 100 samples has a 7.1 % standard error, so an exact formula misses the 15 % bound for about one seed in 25.
      - σ_T is reported with its χ² interval and a paired comparison on the same draws, and a miss is listed rather than failing CI.
-     - Not built yet. Planned: the Monte Carlo run and its report (``plan:jitter:sigma_t``).
+     - Built. ``bin/wobbit sigma`` in CI runs the 100-sample Monte Carlo of the NAND and NOR rings, reports each σ_T with its 95 % χ² interval and the first-order model on the same draws with its residuals, and fails when a ring that misses the 15 % has no ``miss:jitter:sigma_t:CELL`` row or a ring that passes has one. ``bin/wobbit sigma --rings all`` runs all six rings outside CI, and ``doc/results.md`` names that run. ``tests/sigma.test`` holds equation 2 and equation 1 to hand calculations (sigma-2.1 to 2.7), the interval to tabulated χ² quantiles (sigma-3.1, 3.2), the bound just inside and just past 15 % on both sides and the worst ring in both orders (sigma-4.1 to 4.8), and refuses a periods file with 99 rows, a missing sample, a sample given twice or a non-number (sigma-6.2 to 6.7). The composed per-stage slopes are held to direct one-stage runs of the nand2_2 ring within 30 % in every run of the command.
    * - R9
      - medium
      - The noise study had no τ window or record length, and ``wrdata`` rounds times near 1 µs to 10 fs, more than one trap's 6 fs effect.

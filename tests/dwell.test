@@ -320,6 +320,21 @@ test dwell-3.8 {a failed measurement, a missing read-back or a transition that i
         [catch {::wobbit::dwell::point_result $facts [dict remove $values d3_dwell] $point}]
 } -result {1 error error error 1}
 
+test dwell-3.9 {a point with threshold offsets alters every transistor's delvto and reads it back} -body {
+    lassign [point fall 1e-9 {offset {20 -10}}] text point
+    set alters [regexp -all -inline {alter @m\.\S+\[delvto\] = base_\S+ [-+] \S+} $text]
+    set values [values $point]
+    dict for {instance shift} [dict get $point expected delvto] {
+        dict set values base_$instance -0.01
+        dict set values d3_$instance [expr {-0.01 + $shift}]
+    }
+    set good [dict get [::wobbit::dwell::point_result $facts $values $point] delay]
+    set instance [lindex [dict keys [dict get $point expected delvto]] 0]
+    dict set values d3_$instance [expr {[dict get $values d3_$instance] + 2e-9}]
+    list [llength $alters] [lsort -unique [lmap line $alters {lrange $line end-1 end}]] $good \
+        [catch {::wobbit::dwell::point_result $facts $values $point}]
+} -result {4 {{+ 0.02} {- 0.01}} 3e-11 1}
+
 # SELECTIONS
 
 test dwell-4.1 {the shortest dwell within 1 % is the same in both orders} -body {

@@ -333,6 +333,20 @@ test rings-4.4 {the loads of 4.3 swapped give another hand value, so 4.3 catches
     ::wobbit::rings::compose $entries sky130_fd_sc_hd__nand2_2 A B=1 [edge_delays] $stages
 } -match near -result {0.945 -0.801}
 
+test rings-4.6 {the stage terms of 4.3 split each axis by the edge the stage's output makes} -body {
+    # dVtn rising: cell_rise 0.045 + 0.4 x rise transition 0.17 = 0.113,
+    #   falling: cell_fall 0.11 + 0.9 x fall transition 0.11 = 0.209
+    # dVtp rising: -0.2 + 0.4 x -0.08 = -0.232, falling: -0.02 + 0.9 x -0.01 = -0.029
+    set path [edge_sens_file]
+    set entries [::wobbit::rings::read_sens $path]
+    file delete $path
+    set point {0.03 0.05 0.005 0.003}
+    concat {*}[lmap position {0 1} {
+        ::wobbit::rings::stage_terms [::wobbit::rings::coefficient_tables $entries sky130_fd_sc_hd__nand2_2 A B=1 $position] \
+            [edge_delays] $point $point
+    }]
+} -match near -result {0.113 0.209 -0.232 -0.029}
+
 test rings-4.5 {stage points carry the rising and the falling load} -body {
     set units [dict create time_unit 1e-9 slew_derate_from_library 0.5]
     set transitions [dict create s1 {rise 20e-12 fall 10e-12} s2 {rise 30e-12 fall 40e-12} s3 {rise 50e-12 fall 60e-12}]

@@ -352,6 +352,44 @@ proc ::wobbit::char::edge_plan {facts ramp load max_load} {
 # the DC operating point of the cell with the input at the level before its
 # edge, so no measured edge depends on how long the input dwelt there. A
 # point may carry its own maximum step (step) for a reference run.
+# Threshold offsets of a point, offset {dVtn dVtp} in mV, on top of the
+# kit's delvto that the deck reads into base_<instance>: the alter lines
+# with their read-backs, and the shift in volts of each instance. Both are
+# empty for a point without offset.
+proc ::wobbit::char::offset_alters {cell_interface point tag} {
+    set shifts [dict create]
+    set alters {}
+    if {[dict exists $point offset]} {
+        lassign [dict get $point offset] offset_n offset_p
+        foreach device [devices [kit_netlist] [dict get $cell_interface name]] {
+            lassign $device instance model side
+            set shift [expr {($side eq "n" ? $offset_n : $offset_p) / 1000.0}]
+            dict set shifts $instance $shift
+            set sign [expr {$shift < 0 ? "-" : "+"}]
+            lappend alters "alter [delvto_name $instance $model] = base_$instance $sign [number [expr {abs($shift)}]]" \
+                "let ${tag}_$instance = [delvto_name $instance $model]" \
+                "echo readback ${tag}_$instance \$&${tag}_$instance" \
+                "unlet ${tag}_$instance"
+        }
+    }
+    return [list $alters $shifts]
+}
+
+# The read-back of each instance's delvto against the kit's base plus the
+# shift that EXPECTED holds under delvto, when it holds one
+proc ::wobbit::char::check_delvto {values tag expected} {
+    if {![dict exists $expected delvto]} {
+        return
+    }
+    dict for {instance shift} [dict get $expected delvto] {
+        set base [readback_values $values base_$instance]
+        set got [readback_values $values ${tag}_$instance]
+        if {![is_number $base] || ![is_number $got] || abs($got - ($base + $shift)) > 1e-9} {
+            error "$tag: delvto of $instance reads back as '$got', not $shift V on the kit's '$base'"
+        }
+    }
+}
+
 proc ::wobbit::char::point_text {facts cell_interface point max_load} {
     set state [dict get $point state]
     set tag [dict get $point tag]
@@ -361,22 +399,7 @@ proc ::wobbit::char::point_text {facts cell_interface point max_load} {
     set input [string tolower [dict get $state pin]]
     set output [string tolower [dict get $cell_interface output]]
 
-    # Threshold offsets in mV on top of the kit's delvto, read into base_<instance>
-    set shifts [dict create]
-    set offset_alters {}
-    if {[dict exists $point offset]} {
-        lassign [dict get $point offset] offset_n offset_p
-        foreach device [devices [kit_netlist] [dict get $cell_interface name]] {
-            lassign $device instance model side
-            set shift [expr {($side eq "n" ? $offset_n : $offset_p) / 1000.0}]
-            dict set shifts $instance $shift
-            set sign [expr {$shift < 0 ? "-" : "+"}]
-            lappend offset_alters "alter [delvto_name $instance $model] = base_$instance $sign [number [expr {abs($shift)}]]" \
-                "let ${tag}_$instance = [delvto_name $instance $model]" \
-                "echo readback ${tag}_$instance \$&${tag}_$instance" \
-                "unlet ${tag}_$instance"
-        }
-    }
+    lassign [offset_alters $cell_interface $point $tag] offset_alters shifts
 
     # The output edge that follows each input edge
     if {[dict get $state sense] eq "negative_unate"} {
@@ -545,15 +568,7 @@ proc ::wobbit::char::point_result {facts values point} {
     set expected [dict get $point expected]
     set vdd [dict get $facts voltage]
 
-    if {[dict exists $expected delvto]} {
-        dict for {instance shift} [dict get $expected delvto] {
-            set base [readback_values $values base_$instance]
-            set got [readback_values $values ${tag}_$instance]
-            if {![is_number $base] || ![is_number $got] || abs($got - ($base + $shift)) > 1e-9} {
-                error "$tag: delvto of $instance reads back as '$got', not $shift V on the kit's '$base'"
-            }
-        }
-    }
+    check_delvto $values $tag $expected
 
     set result [dict create]
     set derate [dict get $facts slew_derate_from_library]

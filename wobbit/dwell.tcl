@@ -129,6 +129,7 @@ proc ::wobbit::dwell::point_text {facts cell_interface point max_load} {
         }
         lappend alters "unlet ${tag}_$source"
     }
+    lassign [::wobbit::char::offset_alters $cell_interface $point $tag] offset_alters shifts
 
     # THRESHOLDS
     set lower [expr {[dict get $facts slew_lower_threshold_pct_$output] * $vdd / 100.0}]
@@ -137,7 +138,7 @@ proc ::wobbit::dwell::point_text {facts cell_interface point max_load} {
     set number ::wobbit::char::number
     set values [dict create TAG $tag ARC [::wobbit::char::state_text $state] FIRST $first INEDGE $edge \
         DWELL [$number $dwell] SLEW [$number [expr {$slew * $time}]] LOAD [$number $load] \
-        OUTEDGE $output ALTERS [join $alters \n] STEP [$number $step] STOP [time_text $stop] \
+        OUTEDGE $output ALTERS [join [concat $alters $offset_alters] \n] STEP [$number $step] STOP [time_text $stop] \
         T1 [time_text $t1] T3 [time_text $t3] TEND [time_text [expr {$stop - 2.0 * $step}]] \
         INPUT $input OUTPUT [string tolower [dict get $cell_interface output]] \
         IN [$number [expr {[dict get $facts input_threshold_pct_$edge] * $vdd / 100.0}]] \
@@ -146,6 +147,9 @@ proc ::wobbit::dwell::point_text {facts cell_interface point max_load} {
     set text [::wobbit::spice::render [::wobbit::spice::template dwell_point.sp] $values]
     dict set point expected [dict create edge $edge output $output load [$number $load] \
         waves [::wobbit::char::readbacks $alters] gaps $gaps]
+    if {[dict exists $point offset]} {
+        dict set point expected delvto $shifts
+    }
     return [list $text $point]
 }
 
@@ -166,6 +170,7 @@ proc ::wobbit::dwell::point_result {facts values point} {
     set expected [dict get $point expected]
     set vdd [dict get $facts voltage]
 
+    ::wobbit::char::check_delvto $values $tag $expected
     set got [::wobbit::char::readback_values $values ${tag}_cload]
     if {![::wobbit::char::same_numbers $got [dict get $expected load]]} {
         error "$tag: load reads back as '$got', not [dict get $expected load]"

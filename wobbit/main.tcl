@@ -85,6 +85,10 @@ proc wobbit_main {command arguments} {
             package require wobbit::jitter
             return [::wobbit::jitter::main $arguments]
         }
+        sigma {
+            package require wobbit::sigma
+            return [::wobbit::sigma::main $arguments]
+        }
         capacitance {
             package require wobbit::stages
             return [::wobbit::stages::main $arguments]
@@ -94,7 +98,7 @@ proc wobbit_main {command arguments} {
             return [::wobbit::build::main $command $arguments]
         }
         default {
-            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, die, jitter, test)"
+            puts stderr "wobbit: unknown command '$command' (build, char, grid, unseen, dcalc, paths, map, bench, roundtrip, reference, pending, rings, offsets, fit, sens, capacitance, steps, compare, dwell, die, jitter, sigma, test)"
             return 2
         }
     }

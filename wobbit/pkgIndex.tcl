@@ -26,6 +26,7 @@ foreach {name file} {
     wobbit::dwell     dwell.tcl
     wobbit::scale     scale.tcl
     wobbit::jitter    jitter.tcl
+    wobbit::sigma     sigma.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -107,45 +107,64 @@ proc ::wobbit::rings::start_text {facts count} {
     return [join $levels { }]
 }
 
-# Every transistor of every stage as {vector instance polarity}
+# Every transistor of every stage as {vector instance polarity stage}
 proc ::wobbit::rings::instances {cell count} {
     set found {}
     for {set stage 1} {$stage <= $count} {incr stage} {
         foreach device [::wobbit::char::devices [::wobbit::char::kit_netlist] $cell] {
             lassign $device name model side
-            lappend found [list s${stage}_$name "@m.xs$stage.$name.m$model\[delvto\]" $side]
+            lappend found [list s${stage}_$name "@m.xs$stage.$name.m$model\[delvto\]" $side $stage]
         }
     }
     return $found
 }
 
+# Alter lines that add SHIFTS, stage -> {n p} in mV, to the base delvto of
+# every transistor of those stages, with the read-back of each and what it
+# must read. A stage that SHIFTS leaves out keeps the kit's delvto.
+proc ::wobbit::rings::alter_lines {tag instances shifts} {
+    set number ::wobbit::char::number
+    set alters {}
+    set intended [dict create]
+    foreach instance $instances {
+        lassign $instance vector path polarity stage
+        if {![dict exists $shifts $stage]} {
+            continue
+        }
+        lassign [dict get $shifts $stage] n p
+        set shift [$number [expr {($polarity eq "n" ? $n : $p) / 1000.0}]]
+        set sum [expr {$shift < 0 ? "base_$vector - [string range $shift 1 end]" : "base_$vector + $shift"}]
+        lappend alters "alter $path = $sum" \
+            "let ${tag}_$vector = $path" "echo readback ${tag}_$vector \$&${tag}_$vector"
+        dict set intended ${tag}_$vector [list base_$vector $shift]
+    }
+    return [list $alters $intended]
+}
+
 # DECKS
 
-# One transient. OFFSET {n p} in mV is added to the base delvto of every
-# transistor, or nothing is altered when it is empty.
-proc ::wobbit::rings::run_text {facts plan tag offset instances count slews} {
+# Lines that read the kit's delvto of every instance into base_<vector>
+# before the first alter, and the read-backs that they give
+proc ::wobbit::rings::base_lines {instances} {
+    set bases {}
+    set expect {}
+    foreach instance $instances {
+        set vector [lindex $instance 0]
+        lappend bases "let base_$vector = [lindex $instance 1]" "echo readback base_$vector \$&base_$vector"
+        lappend expect base_$vector
+    }
+    return [list $bases $expect]
+}
+
+# One transient. SHIFTS maps a stage to the {n p} in mV added to the base
+# delvto of its transistors; nothing is altered when it is empty.
+proc ::wobbit::rings::run_text {facts plan tag shifts label instances count slews} {
     set number ::wobbit::char::number
     set vdd [dict get $facts voltage]
     set half [$number [expr {[dict get $facts output_threshold_pct_rise] * $vdd / 100.0}]]
     set first [expr {[dict get $plan settle] + 1}]
     set last [expr {$first + [dict get $plan periods]}]
-
-    set alters {}
-    set intended [dict create]
-    if {[llength $offset]} {
-        lassign $offset n p
-        foreach instance $instances {
-            lassign $instance vector path polarity
-            set shift [$number [expr {($polarity eq "n" ? $n : $p) / 1000.0}]]
-            set sum [expr {$shift < 0 ? "base_$vector - [string range $shift 1 end]" : "base_$vector + $shift"}]
-            lappend alters "alter $path = $sum" \
-                "let ${tag}_$vector = $path" "echo readback ${tag}_$vector \$&${tag}_$vector"
-            dict set intended ${tag}_$vector [list base_$vector $shift]
-        }
-        set label "dVtn $n mV, dVtp $p mV"
-    } else {
-        set label "kit thresholds"
-    }
+    lassign [alter_lines $tag $instances $shifts] alters intended
 
     # meas keeps seven digits, 10 fs at 10 ns, so the later crossings are
     # timed from the first one and keep their digits for the interval.
@@ -195,19 +214,21 @@ proc ::wobbit::rings::session {facts cell_interface name plan offsets {count 5} 
     }
     set instances [expr {$altered ? [instances $cell $count] : {}}]
 
-    set bases {}
-    set expect {}
-    foreach instance $instances {
-        set vector [lindex $instance 0]
-        lappend bases "let base_$vector = [lindex $instance 1]" "echo readback base_$vector \$&base_$vector"
-        lappend expect base_$vector
-    }
+    lassign [base_lines $instances] bases expect
     set blocks {}
     set runs {}
     set index 0
     foreach offset $offsets {
         set tag r$index
-        lassign [run_text $facts $plan $tag $offset $instances $count [expr {$slews && $index == 0}]] text intended
+        set shifts [dict create]
+        set label "kit thresholds"
+        if {[llength $offset]} {
+            for {set stage 1} {$stage <= $count} {incr stage} {
+                dict set shifts $stage $offset
+            }
+            set label "dVtn [lindex $offset 0] mV, dVtp [lindex $offset 1] mV"
+        }
+        lassign [run_text $facts $plan $tag $shifts $label $instances $count [expr {$slews && $index == 0}]] text intended
         lappend blocks $text
         lappend runs [dict create tag $tag offset $offset intended $intended]
         lappend expect ${tag}_rises {*}[dict keys $intended]
@@ -234,7 +255,11 @@ proc ::wobbit::rings::results {description values} {
     set found [dict create]
     foreach run [dict get $description runs] {
         set tag [dict get $run tag]
-        set where [expr {[llength [dict get $run offset]] ? "at ([join [dict get $run offset] {, }]) mV" : "at the kit's thresholds"}]
+        if {[dict exists $run where]} {
+            set where [dict get $run where]
+        } else {
+            set where [expr {[llength [dict get $run offset]] ? "at ([join [dict get $run offset] {, }]) mV" : "at the kit's thresholds"}]
+        }
 
         dict for {vector intended} [dict get $run intended] {
             lassign $intended base shift
@@ -350,32 +375,51 @@ proc ::wobbit::rings::slew_slope {table slew load} {
                    - [::wobbit::liberty::interpolate $table $low $load]) / ($high - $low)}]
 }
 
-# Period slopes in ps/mV on dVtn and dVtp from the sensitivities of the
-# stage's arc-state. STAGES holds each stage's input transitions and the
-# loads of its rising and falling output {rise fall rise_load fall_load} in
-# library units, DELAYS the library's cell_rise and cell_fall tables of the
-# arc. A stage's transition change moves the next stage's delay along the
-# slew axis of its table.
+# The sensitivity tables of one coefficient (POSITION 0 for A on dVtn, 1
+# for B on dVtp) of the four quantities of an arc-state
+proc ::wobbit::rings::coefficient_tables {entries cell pin side position} {
+    set tables [dict create]
+    foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+        dict set tables $quantity [sens_table $entries $cell $pin $side $quantity $position]
+    }
+    return $tables
+}
+
+# Period change in ps/mV when the thresholds of one stage move on one axis,
+# split by the edge that the stage's output makes: {rising falling}. POINT
+# holds the stage's input transitions and the loads of its rising and
+# falling output {rise fall rise_load fall_load} in library units, NEXT the
+# same for the next stage. COEFFICIENTS are the sensitivity tables of that
+# axis, DELAYS the library's cell_rise and cell_fall tables of the arc. Each
+# edge is the stage's own delay change plus the change that its output
+# transition makes to the next stage's delay, along the slew axis of its table.
+proc ::wobbit::rings::stage_terms {coefficients delays point next} {
+    lassign $point rise fall rise_load fall_load
+    lassign $next next_rise next_fall next_rise_load next_fall_load
+    set interpolate ::wobbit::liberty::interpolate
+    # A falling input gives the rising output, which the next stage sees rising
+    set rising [expr {[$interpolate [dict get $coefficients cell_rise] $fall $rise_load]
+        + [slew_slope [dict get $delays cell_fall] $next_rise $next_fall_load]
+          * [$interpolate [dict get $coefficients rise_transition] $fall $rise_load]}]
+    set falling [expr {[$interpolate [dict get $coefficients cell_fall] $rise $fall_load]
+        + [slew_slope [dict get $delays cell_rise] $next_fall $next_rise_load]
+          * [$interpolate [dict get $coefficients fall_transition] $rise $fall_load]}]
+    return [list $rising $falling]
+}
+
+# Period slopes in ps/mV on dVtn and dVtp of a ring whose stages all move
+# together, from the sensitivities of the stage's arc-state. STAGES holds
+# the point of each stage as stage_terms takes it.
 proc ::wobbit::rings::compose {entries cell pin side delays stages} {
     set count [llength $stages]
     set slopes {}
     foreach position {0 1} {
-        foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
-            set coefficient($quantity) [sens_table $entries $cell $pin $side $quantity $position]
-        }
+        set coefficients [coefficient_tables $entries $cell $pin $side $position]
         set total 0.0
         for {set index 0} {$index < $count} {incr index} {
-            lassign [lindex $stages $index] rise fall rise_load fall_load
-            lassign [lindex $stages [expr {($index + 1) % $count}]] next_rise next_fall next_rise_load next_fall_load
-
-            # Rising input gives the falling output, which the next stage sees falling
-            set total [expr {$total
-                + [::wobbit::liberty::interpolate $coefficient(cell_fall) $rise $fall_load]
-                + [::wobbit::liberty::interpolate $coefficient(cell_rise) $fall $rise_load]
-                + [slew_slope [dict get $delays cell_rise] $next_fall $next_rise_load]
-                  * [::wobbit::liberty::interpolate $coefficient(fall_transition) $rise $fall_load]
-                + [slew_slope [dict get $delays cell_fall] $next_rise $next_fall_load]
-                  * [::wobbit::liberty::interpolate $coefficient(rise_transition) $fall $rise_load]}]
+            lassign [stage_terms $coefficients $delays [lindex $stages $index] \
+                [lindex $stages [expr {($index + 1) % $count}]]] rising falling
+            set total [expr {$total + $rising + $falling}]
         }
         lappend slopes $total
     }

@@ -2,7 +2,7 @@
 
 wobbit characterises sky130_fd_sc_hd cells into Liberty from our own ngspice runs, so that a shuttle team can square ring-oscillator periods and jitter with the library it signs off with. It is a set of Tcl 8.6 packages that run inside OpenSTA's interpreter (`sta`), call ngspice 45 in batch mode on the kit's SPICE netlists and the kit's combined device models, and use only Tcl and tcllib.
 
-This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. For a die's offsets wobbit writes a die library, the written library with every delay and transition moved by the change that the sensitivities give, and CI holds five such libraries to direct `delvto` runs at drawn points. The jitter analyser takes rising crossings at Vdd/2 from a text file or an ngspice binary rawfile and reports absolute, period and cycle-to-cycle jitter and MTIE over a study of windows, and CI holds it to hand-built series with worked answers and to the period of a recorded ring. The σ_T predictor and its Monte Carlo are not built yet and stand as a row of `signoff/pending`.
+This release characterises the six cells of the ring stages at tt_025C_1v80: `sky130_fd_sc_hd__inv_1`, `__nand2_2`, `__nor3_1`, `__a21oi_2`, `__xnor2_1` and `__clkinv_8`, 16 arc-states in all. Its Liberty reader and writer round-trip the kit's libraries unchanged, refuse a garbled table with its line, and take subsets of libraries, merge per-cell files and scale tables. The six-cell chain is timed by OpenSTA on the library and simulated in ngspice on the decks of `write_path_spice`, and Yosys maps and proves a small design with every library written. The delay and transition sensitivities of every arc-state to threshold shifts of the NMOS and PMOS (`delvto`), and the period models of the NAND and NOR rings, are fitted from our own runs, and the periods of all six rings are predicted from the written library. Pin capacitance is written per edge as the capacitor that stands in best for the real pin over a set of driving stages (weak and strong drivers, the drivers of the first chain and of the rings, two slews and two loads behind the pin), and a second chain that never entered that set is timed beside the first. ΔVtn and ΔVtp of a die are fitted from the periods of its NAND and NOR rings through those period models, and CI recovers 36 planted dies within 2 mV. For a die's offsets wobbit writes a die library, the written library with every delay and transition moved by the change that the sensitivities give, and CI holds five such libraries to direct `delvto` runs at drawn points. The jitter analyser takes rising crossings at Vdd/2 from a text file or an ngspice binary rawfile and reports absolute, period and cycle-to-cycle jitter and MTIE over a study of windows, and CI holds it to hand-built series with worked answers and to the period of a recorded ring. The σ_T predictor gives the spread of every ring's period when the thresholds of each stage move independently, from the written library and the sensitivities by the first-order propagation formula over n stages, and CI holds it to a 100-sample Monte Carlo of the NAND and NOR rings.
 
 ## Set-up and use
 
@@ -65,6 +65,19 @@ For each measure the report gives the standard deviation (with n − 1), the siz
 
 `bin/wobbit jitter --cases` runs the analyser on the hand-built series of `tests/cases/jitter/` (constant, alternating, drifting and stepped periods and a series too short for a third level, written by `tests/cases/jitter/generate.tcl`) and compares every statistic of every level with the answers that the generator works out in closed form. `bin/wobbit jitter --ring CELL [--periods N]` runs the nominal five-stage ring of CELL at the step of `bin/wobbit rings` for N periods (32 unless given) after its settling, writes its rawfile and analyses it, and fails when the mean period differs from the period of `bin/wobbit rings` by more than 1e-5 of T.
 
+### σ_T of a ring
+
+`bin/wobbit sigma` predicts σ_T, the spread of a ring's period when ΔVtn and ΔVtp of every stage are drawn independently from a normal distribution (σ 20 mV, as in the Monte Carlo study of Use of statistical and analytical methods to determine the variation of ring oscillator parameters through SPICE simulations), and compares it with a Monte Carlo. After `bin/wobbit build`, `bin/wobbit sens` and `bin/wobbit rings`:
+
+| command | what it does |
+|---|---|
+| `bin/wobbit sigma` | the prediction for all six rings, and the Monte Carlo of the NAND and NOR rings |
+| `bin/wobbit sigma --rings all` | the same with the Monte Carlo of all six rings, after the offset sessions of the four rings that are no flavour of the fit |
+| `bin/wobbit sigma --rings CELL,... --stages N --sigma MV --library FILE` | other rings (or `none`), an odd stage count of at least 3, another spread or another library |
+| `bin/wobbit sigma --study` | also runs each Monte Carlo at half its step and compares every sample |
+
+The prediction takes the per-stage slopes ∂T/∂Vtn and ∂T/∂Vtp, the change of the period when one stage alone moves, and applies equation 2 of that paper, σ_T² = n (∂T/∂Vtn)² σn² + n (∂T/∂Vtp)² σp². Route 1 composes the slopes from the cell sensitivities at the stage slews that reproduce themselves in the library, with each edge's load: the stage's own rise and fall delay changes, and what its changed output transitions do to the next stage's delays. Route 2 divides the rings' fitted period slopes (all stages moved together) by their five stages. Equation 1 of the paper, from the spreads of a stage's t_LH and t_HL, is given beside it. The Monte Carlo is one ngspice session a ring of 100 samples, drawn by the Park and Miller minimal standard generator and the Box-Muller transform from the committed seed, rounded to 1 µV, added to the kit's `delvto` of every transistor of each stage and read back; no sample is dropped. The same session runs the ring at the kit's thresholds and with stage 1 alone moved by +20 mV on each axis, which checks the composed slopes of the nand2_2 ring within 30 %. The report (`build/reports/sigma_tt_025C_1v80_5stages_20mV.txt`) gives for each ring the nominal and library periods, the Monte Carlo mean, σ_T and its 95 % χ² interval, both routes' σ_T against it, the first-order model on the same draws with its residuals, the mean shift, histograms, and the history runs that show how much of the gap between the routes comes from the ring's short dwell. The samples are written to `build/sigma/CELL_5stages_20mV.periods` and read back from there. Equation 2 of route 1 must lie within 15 % of the Monte Carlo σ_T (the specification's bound). A miss does not fail the command, because σ from 100 samples has a standard error of about 7 %, but it must stand in `signoff/pending` as `miss:jitter:sigma_t:CELL`, and the command fails when a ring that misses has no row or a ring that passes has one.
+
 ## Tools it needs
 
 | tool | use |
@@ -75,7 +88,7 @@ For each measure the report gives the standard deviation (with n − 1), the siz
 | the sky130A kit in `$PDK_ROOT` | cell netlists, `libs.tech/combined` models, the tt Liberty header and cell interfaces |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the sensitivities, the rings, the planted dies, the die check, the jitter analyser on the hand-built series and a 32-period inv_1 ring, the mapping, the tests and signoff, checks `signoff/pending`, and prints it.
+`signoff run signoff/wobbit.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` builds the library, runs the capacitance stage check, the path correlation, the sensitivities, the rings, the planted dies, the die check, the jitter analyser on the hand-built series and a 32-period inv_1 ring, the σ_T prediction with the Monte Carlo of the NAND and NOR rings, the mapping, the tests and signoff, checks `signoff/pending`, and prints it.
 
 ## Method
 
