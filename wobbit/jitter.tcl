@@ -328,9 +328,9 @@ proc ::wobbit::jitter::study {crossings} {
 
 # REPORT
 
-# Signed histogram edges in fs: bins of a round width centred on zero and
-# on its multiples, three on each side reaching the largest size
-proc ::wobbit::jitter::edges {values} {
+# Signed histogram edges: bins of a round width centred on zero and on its
+# multiples, REACH of them on each side reaching the largest size
+proc ::wobbit::jitter::edges {values {reach 3}} {
     set largest 0.0
     foreach value $values {
         set largest [expr {max($largest, abs($value))}]
@@ -338,14 +338,18 @@ proc ::wobbit::jitter::edges {values} {
     if {$largest == 0.0} {
         return {}
     }
-    set step [expr {10.0 ** floor(log10($largest / 3.0))}]
+    set step [expr {10.0 ** floor(log10($largest / double($reach)))}]
     foreach factor {1 2 5 10} {
-        if {3.0 * $factor * $step >= $largest} {
+        if {$reach * $factor * $step >= $largest} {
             set step [expr {$factor * $step}]
             break
         }
     }
-    return [lmap bin {-3.5 -2.5 -1.5 -0.5 0.5 1.5 2.5 3.5} {::wobbit::char::number [expr {$bin * $step}]}]
+    set bins {}
+    for {set bin [expr {-$reach - 0.5}]} {$bin <= $reach + 0.5} {set bin [expr {$bin + 1.0}]} {
+        lappend bins [::wobbit::char::number [expr {$bin * $step}]]
+    }
+    return $bins
 }
 
 proc ::wobbit::jitter::fs {value} {

@@ -622,9 +622,9 @@ proc ::wobbit::sigma::percent {value} {
     return [format %+.1f%% [expr {100.0 * $value}]]
 }
 
-# Signed histogram of values in ps
+# Signed histogram of values in ps, six bins on each side of the middle one
 proc ::wobbit::sigma::histogram {values title} {
-    set edges [::wobbit::jitter::edges $values]
+    set edges [::wobbit::jitter::edges $values 6]
     if {![llength $edges]} {
         return [list $title "  all [llength $values] values are 0"]
     }
