@@ -208,6 +208,10 @@ test sigma-5.2 {a composed change just past 30 %, twice the run's or of the othe
     }
 } -result {0 0 0 0 0 0}
 
+test sigma-5.4 {the error is the composed change over the run's less 1, so a larger size reads as more} -body {
+    lmap {change composed} {-1.0 -1.2 2.0 1.0} {format %.3f [lindex [::wobbit::sigma::stage_check $change $composed 0.30] 0]}
+} -result {0.200 -0.500}
+
 test sigma-5.3 {a run that did not move the period or a garbled change fails} -body {
     list [catch {::wobbit::sigma::stage_check 0 1 0.3}] [catch {::wobbit::sigma::stage_check x 1 0.3}]
 } -result {1 1}

@@ -176,8 +176,8 @@ proc ::wobbit::sigma::judge {formula carlo bound} {
 }
 
 # A period change of a one-stage run against the composed per-stage slope
-# times the shift, as a share of the run's change, and whether it lies
-# within BOUND
+# times the shift, as the composed change over the run's less 1, and whether
+# it lies within BOUND
 proc ::wobbit::sigma::stage_check {change composed bound} {
     foreach value [list $change $composed] {
         if {![::wobbit::char::is_number $value]} {
@@ -187,7 +187,7 @@ proc ::wobbit::sigma::stage_check {change composed bound} {
     if {$change == 0} {
         error "the one-stage run did not move the period"
     }
-    set error [expr {($composed - $change) / abs($change)}]
+    set error [expr {$composed / $change - 1.0}]
     return [list $error [expr {abs($error) <= $bound}]]
 }
 
@@ -884,7 +884,8 @@ proc ::wobbit::sigma::main {arguments} {
         }
         lappend lines "  One-stage runs: stage 1 alone moved by +$sigma mV, period change against per-stage slope times $sigma mV\
  (bound [expr {100 * $direct}] % on route 1)" \
-            [format "  %-5s %10s %10s %8s %10s %8s %10s %8s" axis "run ps" "route 1" "" "route 2" "" "at slews" ""]
+            [format "  %-5s %10s %10s %8s %10s %8s %10s %8s" axis "run ps" "route 1" "/ run-1" "route 2" "/ run-1" \
+                "at slews" "/ run-1"]
         foreach axis {n p} tag {n1 p1} position {0 1} {
             set change [expr {[dict get $runs $tag period] / 1e-12 - $nominal}]
             set row [format "  %-5s %+10.4f" dVt$axis $change]
@@ -957,11 +958,14 @@ proc ::wobbit::sigma::main {arguments} {
                 "  Monte Carlo period - first-order model of route $route, ps"]
         }
         lappend lines ""
+        set second {- -}
+        if {[dict exists $prediction route2]} {
+            set second [list [ps [dict get $prediction route2_formula]] \
+                [percent [lindex [judge [dict get $prediction route2_formula] $mc 1] 0]]]
+        }
         lappend summary [format "%-9s %10.3f %10.3f %10.3f %8.4f %8.4f %8.4f %8.4f %8s %8s %8s %8.4f %8.4f  %s" \
             $cell $nominal [dict get $prediction period] [dict get $result mean] $mc [expr {$low * $mc}] \
-            [expr {$high * $mc}] [dict get $prediction formula] [percent $error] \
-            [expr {[dict exists $prediction route2] ? [ps [dict get $prediction route2_formula]] : "-"}] \
-            [expr {[dict exists $prediction route2] ? [percent [lindex [judge [dict get $prediction route2_formula] $mc 1] 0]] : "-"}] \
+            [expr {$high * $mc}] [dict get $prediction formula] [percent $error] {*}$second \
             [dict get $result routes 1 residual_sigma] [dict get $result shift] [expr {$pass ? "pass" : "MISS"}]]
     }
 
