@@ -551,6 +551,75 @@ In CI the same command records 32 periods. Its mean period came out 264.287247 p
 
 The analyser took 7.9 s on one core for the 65536 periods that `tests/cases/jitter/long.tcl` writes (1.0 s of it to read the file), with 14 levels of the window study. That series draws each period uniformly within 0.5 fs of 264.3 ps, so σ of PJ must come out near 1/√12 fs and σ of C2C near √2 times that. They came out 0.28884 and 0.40745 fs against 0.28868 and 0.40825 fs, and the mean size of C2C 0.33196 fs against 1/3 fs. Reading the 1.5 million points of the 1000-period rawfile took 3.0 s and taking its 1005 crossings 0.7 s. The jitter step of `.ci/run` took 10 s against its limit of one minute. The 32-period ring took 5.7 s of CPU, and most of the rest went to reading the kit's Liberty.
 
+## σ_T of the rings
+
+`bin/wobbit sigma` predicts the spread of each ring's period when ΔVtn and ΔVtp of every stage are drawn independently with σ 20 mV, and holds equation 2 on the composed slopes (route 1) to a 100-sample Monte Carlo, as the README describes under σ_T of a ring. The figures of this section come from `bin/wobbit sigma --rings all`, `bin/wobbit sigma --rings nand2_2,nor3_1 --study` and `bin/wobbit sigma --rings inv_1 --stages 13` at 67d3c40, outside CI, on the library and sensitivities of the build in that working tree. Their ngspice sessions ran from the same decks earlier in the work on this part, and the reports of 67d3c40 read them from the cache, the CPU figures included.
+
+### The six rings
+
+All rings of five stages, 100 samples each from seed 20261221, ps. The interval is the 95 % χ² interval of the Monte Carlo σ_T (0.878 to 1.162 of it for 100 samples). Route 1 is equation 2 on the per-stage slopes composed from the sensitivities at the stage slews that reproduce themselves in the library, route 2 the same equation on the rings' fitted slopes divided by five. The paired σ is that of the first-order model, nominal T plus the per-stage slopes times each sample's own draws, and the residual is the Monte Carlo period less that model.
+
+| ring | nominal T | library T | MC mean | MC σ_T | 95 % interval | route 1 | / MC − 1 | route 2 | / MC − 1 | eq. 1 | paired σ, route 1 | paired σ, route 2 | residual σ, route 1 | residual σ, route 2 | mean shift | bound 15 % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 264.365 | 260.035 | 264.635 | 2.5969 | 2.2801 – 3.0168 | 2.9886 | +15.1 % | 2.7330 | +5.2 % | 2.9754 | 2.8543 | 2.5995 | 0.3450 | 0.1186 | +0.270 | miss |
+| nand2_2 | 353.313 | 329.651 | 353.678 | 3.5066 | 3.0788 – 4.0736 | 3.7072 | +5.7 % | 3.7237 | +6.2 % | 3.7174 | 3.5097 | 3.5058 | 0.3249 | 0.1534 | +0.365 | pass |
+| nor3_1 | 871.217 | 926.933 | 872.287 | 9.4632 | 8.3088 – 10.9932 | 11.3257 | +19.7 % | 9.9063 | +4.7 % | 11.9274 | 10.8924 | 9.4778 | 1.8586 | 0.4950 | +1.070 | miss |
+| a21oi_2 | 646.250 | 646.529 | 646.968 | 6.4427 | 5.6567 – 7.4843 | 7.2385 | +12.4 % | 6.7993 | +5.5 % | 7.6787 | 6.9318 | 6.4447 | 1.2561 | 0.3196 | +0.718 | pass |
+| xnor2_1 | 1042.654 | 1067.302 | 1043.888 | 10.9854 | 9.6453 – 12.7615 | 13.4657 | +22.6 % | 11.4807 | +4.5 % | 14.2113 | 12.8862 | 11.0055 | 2.0102 | 0.5753 | +1.235 | miss |
+| clkinv_8 | 283.211 | 268.754 | 283.480 | 2.5893 | 2.2734 – 3.0079 | 2.8545 | +10.2 % | 2.7704 | +7.0 % | 2.8760 | 2.6831 | 2.5864 | 0.2936 | 0.1152 | +0.269 | pass |
+
+The nominal T is the run at the kit's thresholds in the Monte Carlo's own session and step. Route 1 misses the 15 % for inv_1, nor3_1 and xnor2_1, and the three stand in `signoff/pending` as `miss:jitter:sigma_t:CELL`. |route 1 / MC − 1| over the 15 %:
+
+| 0.3 – 0.4 | 0.6 – 0.7 | 0.8 – 0.9 | > 1.0 |
+|---|---|---|---|
+| 1 (nand2_2) | 1 (clkinv_8) | 1 (a21oi_2) | 3 |
+
+Route 2 lies 4.5 to 7.0 % above the Monte Carlo on every ring, and its first-order model on the same draws lies within 0.2 % of the Monte Carlo σ on every ring. All six rings use the same draws, so the 5 % is the sampling error of this seed, common to all rings (the draws' first-order σ on the nand2_2 slopes is 3.51 ps against the 3.71 ps that equation 2 expects), and the propagation formula itself is exact to a few tenths of a percent here. The residuals of route 2 are nearly all positive and their mean is close to the mean shift, the second-order part that a first-order model leaves out. What route 1 misses is the composition: its paired model lies 0.1 % (nand2_2) to 17.3 % (xnor2_1) above the Monte Carlo on the same draws.
+
+Period of the nand2_2 samples less the nominal T, ps:
+
+| −7 to −5 | −5 to −3 | −3 to −1 | −1 to 1 | 1 to 3 | 3 to 5 | 5 to 7 |
+|---|---|---|---|---|---|---|
+| 4 | 5 | 21 | 33 | 21 | 11 | 5 |
+
+No sample lay outside ±7 ps.
+
+### Equation 1 against equation 2
+
+Equation 1 lies 0.4 % below equation 2 for inv_1, and 0.3 to 6.1 % above it for the others (nand2_2 +0.3 %, clkinv_8 +0.8 %, nor3_1 +5.3 %, xnor2_1 +5.5 %, a21oi_2 +6.1 %). Equation 1 takes a stage's t_LH and t_HL as independent, but one offset moves both, so the two differ by the cross term of each axis. In every ring the dVtp term of the rising output is large and negative and that of the falling output small and positive (nor3_1: −0.2413 and +0.0160 ps/mV), so their cross term is negative and lifts equation 1. The two dVtn terms share their sign in every ring but xnor2_1, and their cross term lowers it. For the stacked stages and xnor2_1 the first wins by 5 to 6 %, and for the others the two nearly cancel.
+
+### Where route 1 departs
+
+The runs of the history part of the report take each stage's two arcs at the ring's mean stage slews and pin loads, settled and after the ring's own dwell (half the period less the half ramps), at the kit's thresholds and with one axis moved by +20 mV, and compose the per-stage slopes from them as route 1 does. The one-stage ring runs move stage 1 alone by +20 mV in the Monte Carlo's session. σ_T by equation 2, ps:
+
+| ring | route 1 | own delays alone | sensitivity file at the ring's slews | settled runs | after the dwell | one-stage ring runs | route 2 | MC |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | 2.9886 | 2.4799 | 3.0021 | 2.8356 | 2.8099 | 2.6806 | 2.7330 | 2.5969 |
+| nand2_2 | 3.7072 | 3.0378 | 3.7546 | 3.6382 | 3.6453 | 3.6882 | 3.7237 | 3.5066 |
+| nor3_1 | 11.3257 | 10.1245 | 11.4558 | 10.9911 | 10.4270 | 9.5913 | 9.9063 | 9.4632 |
+| a21oi_2 | 7.2385 | 6.1472 | 7.2587 | 6.9435 | 6.7720 | 6.6751 | 6.7993 | 6.4427 |
+| xnor2_1 | 13.4657 | 11.5883 | 13.4460 | 12.8375 | 12.6774 | 11.1526 | 11.4807 | 10.9854 |
+| clkinv_8 | 2.8545 | 2.2837 | 2.8838 | 2.8414 | 2.8421 | 2.7580 | 2.7704 | 2.5893 |
+
+The library's slews against the ring's own move route 1 by less than 1.5 %. The stage's short dwell in the ring takes 0.56 ps of the 1.42 ps between route 1 and route 2 for nor3_1 and 0.17 of 0.44 ps for a21oi_2, the two stacked stages, and 0.16 of 1.98 ps for xnor2_1; for inv_1, nand2_2 and clkinv_8 it moves σ_T by 0.03 ps or less. From the runs after the dwell, whose inputs are straight ramps, to the one-stage ring runs, whose stages see each other's real waveforms, σ_T falls by 1.52 of the 2.31 ps from route 1 to the one-stage runs for xnor2_1, 0.08 of 0.10 ps for clkinv_8, 0.84 of 1.73 ps for nor3_1 and 0.13 of 0.31 ps for inv_1. Most of the rest lies between the sensitivity file and the settled runs at the same slews and loads, which differ in the fit (the linear term of a quadratic over ±60 mV against one step of +20 mV) and in the interpolation of the sensitivity grid (0.17 ps for inv_1, 0.46 ps for nor3_1). In every ring the composed dVtp slope is 12 to 28 % larger than that of the one-stage run. For inv_1, nand2_2, xnor2_1 and clkinv_8 the dVtp slope of the stage's own delays alone is at most as large in size as the one-stage run's, so the excess comes with the term through the next stage's slew, which suggests that a transition change of a real edge moves the next stage's delay less than a ramp of the same 20 to 80 % time does; no run here separates that. For the two stacked stages the own delays alone already exceed the ring's, and the dwell takes part of that. It is the excess that `miss:fit:composed_sensitivity` also shows, where all five stages move together.
+
+The one-stage runs check route 1 within 30 % (the check's own figure, against a factor of 2, a slope left undivided or a swapped sign). The check holds the nand2_2 ring, at −9.5 % (dVtn) and +11.9 % (dVtp), and the command fails when it misses. The other rings are shown beside it: inv_1 −1.4 and +19.7 %, nor3_1 −6.2 and +28.4 %, a21oi_2 −16.1 and +26.1 %, xnor2_1 +21.6 and +20.4 %, clkinv_8 −5.9 and +20.4 %. Route 2's per-stage slopes lie within 6.0 % of the one-stage runs on every ring and axis.
+
+### Step and window
+
+At the rings' step rule (1/1500 of the period) the 103 transients of a session would take about 9 minutes for the NAND ring. The Monte Carlo takes the maximum step as 1/300 of the ring's estimated period and runs 7.5 periods, measuring 4 periods after 2, at reltol 1e-5 with gear. σ_T is taken from each sample's period less the nominal one in the same session, so the need is on that difference. A study made while the step was chosen, on the first 20 samples at 1/200, 1/300, 1/400 and 1/800 against 1/1500, moved that difference by at most 9.2e-6 (nand2_2) and 5.4e-5 (nor3_1) of T at 1/300, and σ_T by 0.05 % at most, while the nominal periods moved by 3.3e-4 and 4.5e-4 of T. At 1/200 the difference moved by up to 3.9e-5 of T. That study ran in a script outside the project, which was not committed. `--study` runs the whole session again at half the step and compares every run:
+
+| ring | step ps | half ps | nominal T | at half | worst change / T | σ_T | at half | CPU s a transient | at half |
+|---|---|---|---|---|---|---|---|---|---|
+| nand2_2 | 1.1767 | 0.5883 | 353.3132 | 353.2245 | 8.5e-06 | 3.5066 | 3.5079 | 1.24 | 2.24 |
+| nor3_1 | 2.9033 | 1.4517 | 871.2170 | 870.9330 | 7.1e-05 | 9.4632 | 9.4569 | 1.00 | 1.76 |
+
+Both lie within 1e-4 of T on every sample and the one-stage runs. CPU a transient, model loading shared out over the session's 103: inv_1 0.28 s, nand2_2 1.24 s, nor3_1 1.00 s, a21oi_2 2.07 s, xnor2_1 1.66 s, clkinv_8 4.13 s.
+
+### Thirteen stages
+
+A 13-stage inv_1 ring, as in the paper's study, with its own 100 samples from the same seed (1300 draws), gave a Monte Carlo σ_T of 4.6415 ps (interval 4.0753 to 5.3920 ps) at a nominal T of 689.644 ps. Route 1 gave 4.8190 ps (+3.8 %), route 2 4.4068 ps (−5.1 %) and equation 1 4.7977 ps; the paired first-order model of route 2 lay 0.4 % above the Monte Carlo and that of route 1 9.7 % above it. The library's period for 13 stages was 676.092 ps (−2.0 %). The paper reports 1.958 ps by equation 2 against 2.007 ps of its Monte Carlo for its 13-stage inverter ring in another process, 2.4 % below. With five stages the same inv_1 slopes gave +15.1 %, with thirteen +3.8 %; both draw from the same seed, so the sampling error differs between the two and the change with n is not separated from it here.
+
 ## Pin capacitance
 
 The figures of this section come from `.ci/run` on a clean clone of commit 5086ccb, run as above, and from `bin/wobbit capacitance --libraries` in the working tree of 692ebaa, the commit before it, whose decks named the model section with `.lib` and gave the same capacitance and path reports digit for digit. From b5d6d47 until 494dc51 the written value was the best of three definitions on the stages of `sta/chain.v` alone, at one driver slew and one end load. It now is fitted over a stage set, and the three definitions are still measured and judged on the same set.
