@@ -317,28 +317,37 @@ proc ::wobbit::sigma::paired {nominal samples routes} {
 
 # PREDICTOR
 
-# The prediction of a ring of COUNT stages of one cell from the written
-# library and the sensitivity ENTRIES: the period in ps, the stage slews
-# that reproduce themselves, and at those slews and the pin's per-edge
-# loads each axis's edge terms {rising falling} and per-stage slope, both
-# in ps/mV, and the part of the slopes from the stage's own delays (own)
-proc ::wobbit::sigma::predictor {facts cell_interface written entries count} {
+# What a ring stage of one cell takes from the written library: the driven
+# pin and its side state, the pin's load for each edge and the four tables
+# of its negative-unate timing group
+proc ::wobbit::sigma::stage_library {cell_interface written} {
     set cell [dict get $cell_interface name]
     set state [::wobbit::rings::stage_state $cell_interface]
     set pin [dict get $state pin]
     set group [::wobbit::liberty::child $written cell $cell]
     lassign [::wobbit::rings::edge_loads $group $pin] rise_load fall_load
     set tables [::wobbit::rings::stage_tables $written $group $pin]
+    return [dict create cell $cell pin $pin side [::wobbit::rings::side_text $state] \
+        rise_load $rise_load fall_load $fall_load tables $tables \
+        delays [dict create cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall]]]
+}
+
+# The prediction of a ring of COUNT stages of one cell from the written
+# library and the sensitivity ENTRIES: the period in ps, the stage slews
+# that reproduce themselves, and at those slews and the pin's per-edge
+# loads each axis's edge terms {rising falling} and per-stage slope, both
+# in ps/mV, and the part of the slopes from the stage's own delays (own)
+proc ::wobbit::sigma::predictor {facts cell_interface written entries count} {
+    set stage [stage_library $cell_interface $written]
+    dict with stage {}
     set prediction [::wobbit::rings::predict $tables $rise_load $fall_load $count]
     dict set prediction period [expr {[dict get $prediction period] * [dict get $facts time_unit] / 1e-12}]
     dict set prediction loads [list $rise_load $fall_load]
     set point [list [dict get $prediction rise] [dict get $prediction fall] $rise_load $fall_load]
-    set delays [dict create cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall]]
     set slopes {}
     set own {}
     foreach axis {n p} position {0 1} {
-        set coefficients [::wobbit::rings::coefficient_tables $entries $cell $pin \
-            [::wobbit::rings::side_text $state] $position]
+        set coefficients [::wobbit::rings::coefficient_tables $entries $cell $pin $side $position]
         set terms [::wobbit::rings::stage_terms $coefficients $delays $point $point]
         dict set prediction terms $axis $terms
         lappend slopes [expr {[lindex $terms 0] + [lindex $terms 1]}]
@@ -353,15 +362,10 @@ proc ::wobbit::sigma::predictor {facts cell_interface written entries count} {
 # Per-stage slopes {n p} in ps/mV composed at the stage slews measured in a
 # ring run, TRANSITIONS node -> {rise fall} in seconds, for the same loads
 proc ::wobbit::sigma::measured_slopes {facts cell_interface written entries transitions count} {
-    set cell [dict get $cell_interface name]
-    set state [::wobbit::rings::stage_state $cell_interface]
-    set pin [dict get $state pin]
-    set group [::wobbit::liberty::child $written cell $cell]
-    lassign [::wobbit::rings::edge_loads $group $pin] rise_load fall_load
-    set tables [::wobbit::rings::stage_tables $written $group $pin]
-    set delays [dict create cell_rise [dict get $tables cell_rise] cell_fall [dict get $tables cell_fall]]
+    set stage [stage_library $cell_interface $written]
+    dict with stage {}
     set points [::wobbit::rings::stage_points $facts $transitions $count $rise_load $fall_load]
-    set composed [::wobbit::rings::compose $entries $cell $pin [::wobbit::rings::side_text $state] $delays $points]
+    set composed [::wobbit::rings::compose $entries $cell $pin $side $delays $points]
     return [lmap slope $composed {expr {$slope / $count}}]
 }
 
@@ -728,13 +732,13 @@ proc ::wobbit::sigma::main {arguments} {
         set cell_interface [dict get $interfaces $cell]
         set prefix ring_${cell}_$corner
         if {$count == $::wobbit::rings::stages} {
-            set full [dict get $cell_interface name]
-            set pin [dict get [::wobbit::rings::stage_state $cell_interface] pin]
+            set stage [stage_library $cell_interface $written]
             set ring [ring_stage $facts [dict get $transitions $cell] $count \
                 [::wobbit::rings::nominal_period $measured $cell] \
-                {*}[::wobbit::rings::edge_loads [::wobbit::liberty::child $written cell $full] $pin]]
+                [dict get $stage rise_load] [dict get $stage fall_load]]
             lassign [history_points $facts $ring $sigma] short settled dwell
-            set max_load [lindex [dict get [::wobbit::grid::read [::wobbit::grid::path $root $corner $full]] load] end]
+            set max_load [lindex [dict get [::wobbit::grid::read \
+                [::wobbit::grid::path $root $corner [dict get $stage cell]]] load] end]
             lassign [::wobbit::dwell::prepare $facts $cell_interface $short $max_load sigma_history] more short_reading
             lappend jobs {*}$more
             lassign [::wobbit::char::prepare $facts $cell_interface $settled $max_load sigma_settled] more settled_reading
@@ -913,9 +917,7 @@ proc ::wobbit::sigma::main {arguments} {
             set ring [dict get $history ring]
             lassign [history_runs $sigma [::wobbit::dwell::collect $facts [dict get $history short] $outputs] \
                 [::wobbit::char::collect $facts [dict get $history settled] $outputs]] short settled
-            set group [::wobbit::liberty::child $written cell [dict get $interfaces $cell name]]
-            set tables [::wobbit::rings::stage_tables $written $group \
-                [dict get [::wobbit::rings::stage_state [dict get $interfaces $cell]] pin]]
+            set tables [dict get [stage_library [dict get $interfaces $cell] $written] delays]
             set history_slopes [run_slopes $short $tables $ring $sigma]
             set settled_slopes [run_slopes $settled $tables $ring $sigma]
             set one_stage [lmap tag {n1 p1} {expr {([dict get $runs $tag period] / 1e-12 - $nominal) / $sigma}}]
