@@ -59,8 +59,10 @@ proc ::wobbit::sigma::normals {seed count} {
 
 # Threshold shifts of SAMPLES samples of a ring of COUNT stages: each sample
 # a list of {dVtn dVtp} in mV for stage 1 to COUNT, SIGMA times a standard
-# normal, rounded to 1 uV so that the deck holds them exactly. The draws
-# run sample by sample, stage by stage, N before P.
+# normal, rounded to 1 uV so that the deck holds them exactly and a last-bit
+# difference of log, cos or sin between machines changes a draw only where
+# it lies on a rounding tie. The draws run sample by sample, stage by
+# stage, N before P.
 proc ::wobbit::sigma::draws {seed samples count sigma} {
     lassign [normals $seed [expr {2 * $samples * $count}]] values
     set drawn {}
@@ -645,10 +647,6 @@ proc ::wobbit::sigma::main {arguments} {
     variable resolution
     variable checked
     variable confidence
-    variable steps
-    variable window
-    variable settle
-    variable periods
 
     if {[catch {options $arguments} chosen]} {
         puts stderr $chosen

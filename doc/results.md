@@ -2,11 +2,11 @@
 
 The figures below come from `.ci/run` on a clean clone, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. A section names the commit of its run, and where it names none the run is that of 89e6500.
 
-The latest run, of 00391a8, was made in a clone beside the shared folder, so signoff compared the lock. It ended in `SIGNOFF PASS` with 889 tests passed and none failed, and the pending check passed with 18 rows. Its timed steps took 2557 s, about 43 minutes: build 720 s, capacitance 11 s, paths 112 s, sensitivities 675 s, rings 141 s, offsets 202 s, die check 207 s, jitter 10 s, mapping 4 s, tests 382 s and signoff 93 s. The build, the sensitivities and the rings ran the same decks as in the run of f975bdd and took 10 %, 20 % and 18 % longer, so the machine ran slower that hour. The run of f975bdd took 2301 s (build 654 s, sensitivities 562 s), that of 89e6500 1627 s, and that of 484204d, the last with the window, 2075 s on the same machine (build 1161 s).
+The latest run, of c89e7ec, was made in a clone beside the shared folder, so signoff compared the lock. It ended in `SIGNOFF PASS` with 952 tests passed and none failed, and the pending check passed with 20 rows. Its timed steps took 2754 s, about 46 minutes: build 691 s, capacitance 16 s, paths 138 s, sensitivities 647 s, rings 142 s, offsets 218 s, die check 204 s, jitter 13 s, σ_T 151 s, mapping 5 s, tests 439 s and signoff 90 s. The run of 00391a8 took 2557 s (build 720 s, sensitivities 675 s, tests 382 s), that of f975bdd 2301 s, that of 89e6500 1627 s, and that of 484204d, the last with the window, 2075 s on the same machine (build 1161 s).
 
 ## Sign-off
 
-`signoff run signoff/wobbit.toml` ended in `SIGNOFF PASS wobbit: 7 passed; not applicable: spec, goals` in the run of 00391a8.
+`signoff run signoff/wobbit.toml` ended in `SIGNOFF PASS wobbit: 7 passed; not applicable: spec, goals` in the runs of 00391a8 and c89e7ec.
 
 | check | result |
 |---|---|
@@ -16,7 +16,7 @@ The latest run, of 00391a8, was made in a clone beside the shared folder, so sig
 | logic | 6 of 6 cells |
 | arcs | 124 of 124 items, at one grid point and one point between grid points per table, and pin capacitance |
 | reference | `kit_median_error_tt_plain_pct` = 9.30, the median of 11940 entries, against the bound of 25 % for plain netlists |
-| faults | `delay_at_20_80` caught by arcs, `dvtp_sign_flipped` caught by `bin/wobbit die --check 0 60` (Die libraries below), `c2c_as_period_deviation` caught by `bin/wobbit jitter --cases` at the alternating series (Jitter analyser below), 83 s for the three |
+| faults | `delay_at_20_80` caught by arcs, `dvtp_sign_flipped` caught by `bin/wobbit die --check 0 60` (Die libraries below), `c2c_as_period_deviation` caught by `bin/wobbit jitter --cases` at the alternating series (Jitter analyser below), 83 s for the three in the run of 00391a8 and 80 s in that of c89e7ec |
 
 signoff judges the written library of the corner only. The die libraries are judged by our own check, and `plan:scale:signoff_die_corner` on the pending list says why no die corner is configured yet.
 
@@ -615,6 +615,10 @@ At the rings' step rule (1/1500 of the period) the 103 transients of a session w
 | nor3_1 | 2.9033 | 1.4517 | 871.2170 | 870.9330 | 7.1e-05 | 9.4632 | 9.4569 | 1.00 | 1.76 |
 
 Both lie within 1e-4 of T on every sample and the one-stage runs. CPU a transient, model loading shared out over the session's 103: inv_1 0.28 s, nand2_2 1.24 s, nor3_1 1.00 s, a21oi_2 2.07 s, xnor2_1 1.66 s, clkinv_8 4.13 s.
+
+### In CI
+
+`.ci/run` runs `bin/wobbit sigma`, the prediction of all six rings and the Monte Carlo of the NAND and NOR rings in two sessions side by side, one thread each. In the run of c89e7ec it took 151 s against the 3 minutes that the step may add, at 1.33 s (nand2_2) and 1.03 s (nor3_1) of CPU a transient, and it gave the figures of the table above for both rings digit for digit. nor3_1 missed at +19.7 % and stood in `signoff/pending`, and nand2_2 passed at +5.7 %.
 
 ### Thirteen stages
 
