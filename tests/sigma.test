@@ -172,8 +172,8 @@ test sigma-4.3 {the error is a share of the Monte Carlo sigma, with its sign} -b
 
 test sigma-4.4 {a sigma that is zero, negative or not a number cannot be judged} -body {
     list [catch {::wobbit::sigma::judge 0 1 0.15}] [catch {::wobbit::sigma::judge 1 -1 0.15}] \
-        [catch {::wobbit::sigma::judge x 1 0.15}]
-} -result {1 1 1}
+        [catch {::wobbit::sigma::judge x 1 0.15} message] $message
+} -result {1 1 1 {sigma 'x' and '1' cannot be compared}}
 
 test sigma-4.5 {the worst ring is the one with the greatest error in either order} -body {
     list [::wobbit::sigma::worst {nand2_2 0.04 nor3_1 -0.12}] [::wobbit::sigma::worst {nor3_1 -0.12 nand2_2 0.04}] \
@@ -270,13 +270,21 @@ test sigma-7.2 {the paired comparison of a hand case: mean, shift, the model's s
 test sigma-8.1 {the step study compares each run's change from nominal, not the periods} -body {
     set first {r0 {period 100.0e-12} n1 {period 101.0e-12} m1 {period 99.0e-12} m2 {period 102.0e-12}}
     set second {r0 {period 100.5e-12} n1 {period 101.5e-12} m1 {period 99.51e-12} m2 {period 102.5e-12}}
-    lassign [::wobbit::sigma::step_study $first $second 2] worst changes
-    list [format %.4e $worst] [lmap change $changes {format %.3e $change}]
-} -result {9.9502e-05 {0.000e+00 -9.950e-05 0.000e+00}}
+    lassign [::wobbit::sigma::step_study $first $second 2 1e-4] worst changes sigmas pass
+    list [format %.4e $worst] [lmap change $changes {format %.3e $change}] $pass
+} -result {9.9502e-05 {0.000e+00 -9.950e-05 0.000e+00} 1}
+
+test sigma-8.6 {the step study passes just inside its resolution and fails just past it, on either sign of the change} -body {
+    set first {r0 {period 100.0e-12} m1 {period 99.0e-12} m2 {period 102.0e-12}}
+    lmap later {98.99e-12 99.01e-12 98.9898e-12 99.0102e-12} {
+        lindex [::wobbit::sigma::step_study $first \
+            [list r0 {period 100.0e-12} m1 [list period $later] m2 {period 102.0e-12}] 2 1.005e-4] 3
+    }
+} -result {1 1 0 0}
 
 test sigma-8.2 {a session without its nominal run or with a run missing fails the step study} -body {
-    list [catch {::wobbit::sigma::step_study {m1 {period 1e-10}} {r0 {period 1e-10} m1 {period 1e-10}} 1}] \
-        [catch {::wobbit::sigma::step_study {r0 {period 1e-10}} {r0 {period 1e-10} m1 {period 1e-10}} 1}]
+    list [catch {::wobbit::sigma::step_study {m1 {period 1e-10}} {r0 {period 1e-10} m1 {period 1e-10}} 1 1e-4}] \
+        [catch {::wobbit::sigma::step_study {r0 {period 1e-10}} {r0 {period 1e-10} m1 {period 1e-10}} 1 1e-4}]
 } -result {1 1}
 
 # HISTORY
@@ -312,9 +320,10 @@ test sigma-8.4 {history results are sorted by offset and edge, and a run of the 
     }
     lassign [::wobbit::sigma::history_runs 20 $short $settled] after before
     set swapped [lreplace $short 2 3 [lindex $short 3] [lindex $short 2]]
-    list [dict get $after {20 0}] [dict get $before {0 20}] [catch {::wobbit::sigma::history_runs 20 $swapped $settled}] \
+    list [dict get $after {20 0}] [dict get $before {0 20}] \
+        [catch {::wobbit::sigma::history_runs 20 $swapped $settled} message] $message \
         [catch {::wobbit::sigma::history_runs 20 [lrange $short 0 end-1] $settled}]
-} -result {{11 21 31 41} {52 62 72 82} 1 1}
+} -result {{11 21 31 41} {52 62 72 82} 1 {history: the run after the dwell at (20 0) mV gives a fall output, not rise} 1}
 
 test sigma-8.5 {the history points are the stage's two arcs at the ring's slews and loads, each at the three offsets} -body {
     lassign [kit] kit facts

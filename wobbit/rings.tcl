@@ -759,11 +759,12 @@ proc ::wobbit::rings::slope_difference {value fitted agreement} {
 }
 
 # A period predicted from a library against the ring run, as a share of the
-# ring's period, and whether it lies within BOUND
-proc ::wobbit::rings::period_error {predicted measured bound} {
+# ring's period, and whether it lies within BOUND. WHAT names the two
+# values in the error of a value that is not a positive number.
+proc ::wobbit::rings::period_error {predicted measured bound {what periods}} {
     foreach value [list $predicted $measured] {
         if {![::wobbit::char::is_number $value] || $value <= 0} {
-            error "periods '$predicted' and '$measured' cannot be compared"
+            error "$what '$predicted' and '$measured' cannot be compared"
         }
     }
     set error [expr {($predicted - $measured) / $measured}]

@@ -168,13 +168,7 @@ proc ::wobbit::sigma::moments {values} {
 # A formula sigma_T against the Monte Carlo's, as a share of the Monte
 # Carlo's, and whether it lies within BOUND
 proc ::wobbit::sigma::judge {formula carlo bound} {
-    foreach value [list $formula $carlo] {
-        if {![::wobbit::char::is_number $value] || $value <= 0} {
-            error "sigma '$formula' and '$carlo' cannot be compared"
-        }
-    }
-    set error [expr {($formula - $carlo) / $carlo}]
-    return [list $error [expr {abs($error) <= $bound}]]
+    return [::wobbit::rings::period_error $formula $carlo $bound sigma]
 }
 
 # A period change of a one-stage run against the composed per-stage slope
@@ -428,8 +422,9 @@ proc ::wobbit::sigma::session {facts cell_interface name plan count spread draws
 
 # The change of every run's period less the nominal one between two
 # sessions of the same runs at two steps, as shares of the nominal period
-# of the second: the worst, all of them, and the samples' sigma in ps of each
-proc ::wobbit::sigma::step_study {first second samples} {
+# of the second: the worst, all of them, the samples' sigma in ps of each,
+# and whether the worst lies within RESOLUTION
+proc ::wobbit::sigma::step_study {first second samples resolution} {
     foreach runs [list $first $second] {
         if {![dict exists $runs r0]} {
             error "step study: a session has no nominal run"
@@ -459,7 +454,7 @@ proc ::wobbit::sigma::step_study {first second samples} {
         lappend sigmas [lindex [moments $periods] 1]
     }
     set worst [tcl::mathfunc::max {*}[lmap change $changes {expr {abs($change)}}]]
-    return [list $worst $changes $sigmas]
+    return [list $worst $changes $sigmas [expr {$worst <= $resolution}]]
 }
 
 # HISTORY
@@ -539,7 +534,7 @@ proc ::wobbit::sigma::history_runs {spread short_results settled_results} {
         lassign [lrange $short_results $index [expr {$index + 1}]] falling_input rising_input
         foreach {result output} [list $falling_input rise $rising_input fall] {
             if {[dict get $result output] ne $output} {
-                error "history: the run after the dwell at ($offset) mV gives a $output output, not [dict get $result output]"
+                error "history: the run after the dwell at ($offset) mV gives a [dict get $result output] output, not $output"
             }
         }
         dict set short $offset [list [dict get $falling_input delay] [dict get $falling_input transition] \
@@ -976,7 +971,7 @@ proc ::wobbit::sigma::main {arguments} {
                 "MC sig" low high route1 err route2 err resid shift result] {*}$summary
         if {[dict size $errors]} {
             lappend lines "" {*}[::wobbit::report::histogram [lmap {cell error} $errors {expr {abs($error) / $bound}}] \
-                "|route 1 / MC - 1| / 15 %, every ring of the Monte Carlo"]
+                "|route 1 / MC - 1| / [format %g [expr {100 * $bound}]] %, every ring of the Monte Carlo"]
             set worst [worst $errors]
             lappend lines [format "worst ring %s at %s" $worst [percent [dict get $errors $worst]]]
         }
@@ -994,8 +989,7 @@ proc ::wobbit::sigma::main {arguments} {
             set fine [dict get $halves $cell]
             set first [::wobbit::rings::results $coarse [dict get $outputs [dict get $coarse name]]]
             set second [::wobbit::rings::results $fine [dict get $outputs [dict get $fine name]]]
-            lassign [step_study $first $second $samples] worst changes sigmas
-            set pass [expr {$worst <= $resolution}]
+            lassign [step_study $first $second $samples $resolution] worst changes sigmas pass
             if {!$pass} {
                 set failed 1
             }
