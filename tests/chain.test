@@ -88,6 +88,11 @@ test chain-1.9 {sta/chain_b.v runs through other pins, follows at u2 and hangs u
     list [dict get $chain module] [brief [dict get $chain stages]] [brief [dict get $chain sides]]
 } -result {chain_b {{u1 sky130_fd_sc_hd__inv_1 A {} in n1 negative_unate} {u2 sky130_fd_sc_hd__xnor2_1 A {B 1} n1 n2 positive_unate} {u3 sky130_fd_sc_hd__nor3_1 C {A 0 B 0} n2 n3 negative_unate} {u4 sky130_fd_sc_hd__nand2_2 B {A 1} n3 n4 negative_unate} {u5 sky130_fd_sc_hd__clkinv_8 A {} n4 n5 negative_unate} {u6 sky130_fd_sc_hd__a21oi_2 A2 {A1 1 B1 0} n5 out negative_unate}} {{u7 sky130_fd_sc_hd__nand2_2 A {B 1} n2 n7 negative_unate}}}
 
+test chain-1.10 {sta/chain_c.v takes a21oi_2 B1 through its three side states} -body {
+    set chain [netlist [file join $::wobbit_root sta chain_c.v]]
+    list [dict get $chain module] [brief [dict get $chain stages]] [brief [dict get $chain sides]]
+} -result {chain_c {{u1 sky130_fd_sc_hd__nand2_2 A {B 1} in n1 negative_unate} {u2 sky130_fd_sc_hd__a21oi_2 B1 {A1 0 A2 0} n1 n2 negative_unate} {u3 sky130_fd_sc_hd__a21oi_2 B1 {A1 1 A2 0} n2 n3 negative_unate} {u4 sky130_fd_sc_hd__a21oi_2 B1 {A1 0 A2 1} n3 n4 negative_unate} {u5 sky130_fd_sc_hd__inv_1 A {} n4 out negative_unate}} {}}
+
 # SENSES
 
 test chain-2.1 {senses come from the functions at the ties, and xnor2_1 with B at 1 follows} -body {

@@ -470,16 +470,25 @@ test paths-4.8 {the margin sets every arrival 4 ps later, just inside and just p
     "  margin: with u4 (a21oi_2) 4 ps slower on every path, worst fall at 0.1 ns and 0.01 pF, -9.99 %, 0 of 1 paths past 10 %" \
     "  margin: with u4 (a21oi_2) 4 ps slower on every path, worst fall at 0.1 ns and 0.01 pF, -10.01 %, 1 of 1 paths past 10 %"]
 
-test paths-4.9 {a chain without its a21oi_2 stage, or with two, has no margin} -body {
+# A path of 1 ns in ngspice at 1.0919 ns is +9.19 %, and with two a21oi_2
+# stages each 4 ps slower +9.99 %
+test paths-4.9 {a chain without an a21oi_2 stage has no margin, and one with two moves every path by twice the step} -body {
     set chain [::paths_test::chain chain]
     set stages [dict get $chain stages]
-    set entries [::wobbit::paths::compare {{rise 0 0} 1.0} {{rise 0 0} 1e-9} \
-        [dict create {rise 0 0} [list [::paths_test::stage u4 a21oi_2 rise 0.1 0.1]]] {time_unit 1e-9} {0.1} {0.01}]
-    lmap changed [list [lreplace $stages 3 3] [linsert $stages 0 [lindex $stages 3]]] {
-        catch {::wobbit::paths::margin_line [dict replace $chain stages $changed] $entries 1e-9} message
-        set message
+    set results {}
+    foreach arrival {1.0919 1.0921} {
+        set entries [::wobbit::paths::compare [dict create {rise 0 0} $arrival] {{rise 0 0} 1e-9} \
+            [dict create {rise 0 0} [list [::paths_test::stage u4 a21oi_2 rise 0.1 0.1]]] {time_unit 1e-9} {0.1} {0.01}]
+        foreach changed [list [lreplace $stages 3 3] [linsert $stages 0 [dict replace [lindex $stages 3] instance u7]]] {
+            catch {::wobbit::paths::margin_line [dict replace $chain stages $changed] $entries 1e-9} message
+            lappend results $message
+        }
     }
-} -result {{chain has 0 a21oi_2 stages, not 1} {chain has 2 a21oi_2 stages, not 1}}
+    set results
+} -result [list {chain has no a21oi_2 stage} \
+    "  margin: with u7, u4 (a21oi_2) each 4 ps slower on every path, worst rise at 0.1 ns and 0.01 pF, +9.99 %, 0 of 1 paths past 10 %" \
+    {chain has no a21oi_2 stage} \
+    "  margin: with u7, u4 (a21oi_2) each 4 ps slower on every path, worst rise at 0.1 ns and 0.01 pF, +10.01 %, 1 of 1 paths past 10 %"]
 
 # The fixed rise path of chain, at 0.01 ns and 10 fF, under two chain names.
 # ARRIVALS sets another arrival at out by chain name.

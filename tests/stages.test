@@ -98,7 +98,7 @@ test stages-1.4 {a missing library or candidate file fails before any run} -body
 
 # THE STAGE SET OF THE BUILD
 
-test stages-2.1 {no pair of the second chain is in the set, and every pair of the first chain and of the rings is} -body {
+test stages-2.1 {no pair of the other chains is in the set, and every pair of the first chain and of the rings is} -body {
     set measured [measured]
     set inside {}
     set missing {}
@@ -119,7 +119,7 @@ test stages-2.1 {no pair of the second chain is in the set, and every pair of th
         }
     }
     list [llength [dict get $measured excluded]] $inside $missing
-} -result {6 {} {}}
+} -result {9 {} {}}
 
 test stages-2.2 {the outside point is refused where the set holds its driver} -body {
     lassign [kit] kit facts

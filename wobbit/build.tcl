@@ -99,7 +99,7 @@ proc ::wobbit::build::stage_set {kit corner} {
             grid [::wobbit::grid::read [::wobbit::grid::path $root $corner $cell]]]
     }
     return [dict create kit $kit drivers $drivers \
-        chains [list [file join $root sta chain.v] [file join $root sta chain_b.v]]]
+        chains [list [file join $root sta chain.v] [file join $root sta chain_b.v] [file join $root sta chain_c.v]]]
 }
 
 # Every gridded cell's file, merged

@@ -12,7 +12,7 @@ namespace eval ::wobbit::paths {
     variable bound_pct 10.0             ;# path bound of the specification
     variable net_ohms 1                 ;# see prepare
     variable supply_pins {VGND 0 VNB 0 VPB vdd VPWR vdd}
-    variable chains {chain chain_b}     ;# netlists sta/NAME.v
+    variable chains {chain chain_b chain_c}    ;# netlists sta/NAME.v
     variable margin_cell sky130_fd_sc_hd__a21oi_2
     variable margin_ps 4.0
 }
@@ -678,9 +678,9 @@ proc ::wobbit::paths::order {a b} {
 
 # MARGIN
 
-# Our paths again with every arrival margin_ps later, as if the chain's
-# margin_cell stage were that much slower on every path. Returns the report
-# line.
+# Our paths again with every arrival later by margin_ps for each of the
+# chain's margin_cell stages, as if each were that much slower on every
+# path. Returns the report line.
 proc ::wobbit::paths::margin_line {chain entries time} {
     variable margin_cell
     variable margin_ps
@@ -688,18 +688,19 @@ proc ::wobbit::paths::margin_line {chain entries time} {
     set found [lmap stage [dict get $chain stages] {
         expr {[dict get $stage cell] eq $margin_cell ? [dict get $stage instance] : [continue]}
     }]
-    if {[llength $found] != 1} {
-        error "[dict get $chain module] has [llength $found] [short $margin_cell] stages, not 1"
+    if {![llength $found]} {
+        error "[dict get $chain module] has no [short $margin_cell] stage"
     }
-    set shift [expr {$margin_ps * 1e-12 / $time}]
+    set shift [expr {[llength $found] * $margin_ps * 1e-12 / $time}]
     set shifted [lmap entry $entries {
         set error [expr {100.0 * ([dict get $entry sta] + $shift - [dict get $entry direct]) / [dict get $entry direct]}]
         dict merge $entry [dict create error $error ratio [expr {abs($error) / $bound_pct}]]
     }]
     set worst [::wobbit::report::worst $shifted ratio]
     set past [llength [lmap entry $shifted {expr {[dict get $entry ratio] > 1.0 ? 1 : [continue]}}]]
-    return [format "  margin: with %s (%s) %g ps slower on every path, worst %s at %.4g ns and %.4g pF, %+.2f %%, %d of %d paths past 10 %%" \
-        [lindex $found 0] [short $margin_cell] $margin_ps [dict get $worst edge] [dict get $worst slew] \
+    set each [expr {[llength $found] > 1 ? " each" : ""}]
+    return [format "  margin: with %s (%s)%s %g ps slower on every path, worst %s at %.4g ns and %.4g pF, %+.2f %%, %d of %d paths past 10 %%" \
+        [join $found {, }] [short $margin_cell] $each $margin_ps [dict get $worst edge] [dict get $worst slew] \
         [dict get $worst load] [dict get $worst error] $past [llength $shifted]]
 }
 
@@ -731,7 +732,7 @@ proc ::wobbit::paths::chain_text {chain} {
 
 # Each chain's 18 paths on our library and, for reference, on the kit's,
 # with the STA files in build/NAME/CHAIN. Returns the report lines, the
-# number of our paths past the bound over both chains, and our entries by
+# number of our paths past the bound over all chains, and our entries by
 # chain.
 proc ::wobbit::paths::run {library kit_library facts build {name paths}} {
     variable root
@@ -743,7 +744,7 @@ proc ::wobbit::paths::run {library kit_library facts build {name paths}} {
     set slews [list [lindex $points 0] [lindex $points [expr {([llength $points] - 1) / 2}]] [lindex $points end]]
     set kit_dict [kit $kit_library]
 
-    # STA and decks of both chains
+    # STA and decks of every chain
     set results [dict create]
     set read [dict create]
     set jobs {}

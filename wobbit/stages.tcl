@@ -229,7 +229,7 @@ proc ::wobbit::stages::set_lines {measured} {
             format "%s %.2f" [short $driver] [expr {1e-3 * [lindex [lsearch -inline -index 0 $slopes $driver] 1]}]
         }] {, }]"
     }
-    lappend lines "Pairs of the second chain, kept out of the set: [join [lmap pair [dict get $measured excluded] {
+    lappend lines "Pairs of the other chains, kept out of the set: [join [lmap pair [dict get $measured excluded] {
         format "%s into %s %s" [short [lindex $pair 0]] [short [lindex $pair 1]] [lindex $pair 2]
     }] {, }]" "Drivers of each pin and edge:"
     dict for {key drivers} [dict get $measured set] {

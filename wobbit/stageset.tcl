@@ -697,14 +697,21 @@ proc ::wobbit::stageset::entries {drivers receivers set_of ladders reading outpu
 
 # Runs the ladders, chooses the set, runs the real pins and fits every pin
 # and edge of RECEIVERS (cell -> interface). DRIVERS maps each cell to its
-# interface and grid, CHAINS holds the netlists of the first and the
-# second chain, KIT the kit's library. LADDER_OUTPUTS may hold the ladder sessions' values
-# already. Returns a dict of rungs, strengths, set, entries, fitted
-# ({cell pin edge} -> minimax result), fineness and cpu.
+# interface and grid, CHAINS holds the netlists of the first chain and of
+# the chains whose pairs stay out, KIT the kit's library. LADDER_OUTPUTS may
+# hold the ladder sessions' values already. Returns a dict of rungs,
+# strengths, set, entries, fitted ({cell pin edge} -> minimax result),
+# fineness and cpu.
 proc ::wobbit::stageset::measure {facts kit drivers receivers chains build {ladder_outputs ""}} {
-    lassign $chains first second
-    set chain_pairs [pairs [::wobbit::chain::read_netlist $first $kit]]
-    set excluded [pairs [::wobbit::chain::read_netlist $second $kit]]
+    set chain_pairs [pairs [::wobbit::chain::read_netlist [lindex $chains 0] $kit]]
+    set excluded {}
+    foreach other [lrange $chains 1 end] {
+        foreach pair [pairs [::wobbit::chain::read_netlist $other $kit]] {
+            if {$pair ni $excluded} {
+                lappend excluded $pair
+            }
+        }
+    }
 
     set ladder_reading [ladder_jobs $facts $drivers]
     set missing [lmap job [dict values $ladder_reading] {
