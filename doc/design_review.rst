@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan, the sign-off command's help and the machine's facts. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. Where the part is not built yet, the row names the planned test, and the part stands on ``signoff/pending``.
 
-A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T1 to T6 stand so far. T6 was entered with the repair that fits the input capacitance, and T1 with the repair that starts every measured edge from a settled state.
+A review of the plan for the repairs and parts that followed added the T rows. Each is entered here with the part that it concerns, so T1 to T7 stand so far. T6 was entered with the repair that fits the input capacitance, and T1 with the repair that starts every measured edge from a settled state.
 
 A second reading of the plan against the specification added two cases (S1, S2) on the random telegraph noise study. They were not simulated, because that part is not built yet. Their rules are written into the pending rows of that part.
 
@@ -101,3 +101,8 @@ A second reading of the plan against the specification added two cases (S1, S2) 
      - A test that the first Gauss-Newton step equals the Cramer solve holds only from zero, because the fit starts from the linear solve. The re-run of a die at its fitted offsets was held to 2e-4 of T, tighter than the 4e-4 that the period models are held to (1.73e-4 measured at an unseen offset).
      - Compare the starting point with Cramer's rule, and hold the re-run to 4e-4 of T.
      - fit-3.1 computes Cramer's rule from the models' linear slopes at the planted die (+21.3, −11.3) mV and compares it with the linear solve. ``bin/wobbit offsets`` runs the rings of the worst-recovered die again at its fitted offsets and fails when either period differs from the die's own by more than 4e-4 of T (offsets-5.1 and 5.2 for the judgement).
+   * - T7
+     - high
+     - a21oi_2 B1 written at its slowest side state made a chain tied at A1A2 = 00 34.6 % slow.
+     - One timing group per state, with ``when`` and ``sdf_cond``, beside the slowest group.
+     - ``sta/chain_c.v`` in ``bin/wobbit paths``, sidestate-2.1 to 2.3.

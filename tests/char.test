@@ -612,3 +612,99 @@ test char-8.1 {xnor2_1 has four arc-states, and a copy with the senses swapped f
     list [lmap state $states {::wobbit::char::state_text $state}] {*}$outcomes
 } -match glob -result {{{A (negative_unate) with B=0} {A (positive_unate) with B=1} {B (negative_unate) with A=0} {B (positive_unate) with A=1}} {ok ok ok ok} {xnor2_1_swapped: Error: measure  p0r_delay  trig(TARG) : out of interval*}}
 }
+
+# LIBERTY OF SIDE STATES
+
+# A made-up a21oi cell on a 2 x 2 grid. Every value of the results is
+# STATE.POINT as a number: state 2 (B1 at A1A2 = 00) has the slowest
+# cell_rise at the first two points and state 4 (10) at the last two, and
+# state 3 (01) the slowest cell_fall at every point. Every transition
+# differs, so that a transition taken from the wrong state shows.
+namespace eval ::char_test {
+    variable side_grid {slew {0.01 1.5} load {0.001 0.1}}
+}
+
+proc ::char_test::side_interface {} {
+    set pins {}
+    foreach pin {A1 A2 B1} {
+        lappend pins [::wobbit::liberty::group pin $pin [list [::wobbit::liberty::simple direction input]]]
+    }
+    lappend pins [::wobbit::liberty::group pin Y [list [::wobbit::liberty::simple direction output] \
+        [::wobbit::liberty::simple function "!((A1&A2) | B1)" 1]]]
+    set library [::wobbit::liberty::group library x [list [::wobbit::liberty::group cell wobbit_a21oi $pins]]]
+    return [::wobbit::char::interface $library wobbit_a21oi]
+}
+
+proc ::char_test::side_results {} {
+    set rises {{0.1 0.1 0.1 0.1} {0.1 0.1 0.1 0.1} {0.50 0.51 0.40 0.41} {0.30 0.31 0.32 0.33} {0.45 0.46 0.52 0.53}}
+    set falls {{0.1 0.1 0.1 0.1} {0.1 0.1 0.1 0.1} {0.20 0.21 0.22 0.23} {0.60 0.61 0.62 0.63} {0.25 0.26 0.27 0.28}}
+    set results {}
+    foreach rise $rises fall $falls state {0 1 2 3 4} {
+        foreach rise_delay $rise fall_delay $fall point {0 1 2 3} {
+            # The last slew row must cross default_max_transition within the grid
+            set edge [expr {$point < 2 ? 0.2 : ($point == 2 ? 0.3 : 1.6)}]
+            lappend results [dict create cell_rise [expr {$rise_delay * 1e-9}] cell_fall [expr {$fall_delay * 1e-9}] \
+                rise_transition [expr {($edge + 0.01 * $state) * 1e-9}] \
+                fall_transition [expr {($edge + 0.001 * $state) * 1e-9}]]
+        }
+    }
+    return $results
+}
+
+# The timing groups of B1 in the cell group written from the results, each
+# as its when, its sdf_cond and its four tables' values
+proc ::char_test::side_groups {} {
+    variable facts
+    variable side_grid
+    set cell_interface [side_interface]
+    set candidates [dict create]
+    foreach pin {A1 A2 B1} {
+        dict set candidates $pin fitted {rise 0.002 fall 0.003}
+    }
+    set measured [::wobbit::char::tables $facts $cell_interface $side_grid [side_results] $candidates]
+    set cell [::wobbit::char::cell_group $cell_interface $measured]
+    set library [::wobbit::liberty::group library x [list [::wobbit::char::template_group wobbit_a21oi $side_grid] $cell]]
+    set written [::wobbit::liberty::parse [::wobbit::liberty::write $library] side]
+    set groups {}
+    foreach timing [::wobbit::liberty::children [::wobbit::liberty::child [::wobbit::liberty::child $written cell wobbit_a21oi] pin Y] timing] {
+        if {[string trim [::wobbit::liberty::attribute $timing related_pin] \"] ne "B1"} {
+            continue
+        }
+        set tables [lmap quantity {cell_rise cell_fall rise_transition fall_transition} {
+            join [dict get [::wobbit::liberty::table [lindex [::wobbit::liberty::children $timing $quantity] 0]] values]
+        }]
+        lappend groups [list [string trim [::wobbit::liberty::attribute $timing when ""] \"] \
+            [string trim [::wobbit::liberty::attribute $timing sdf_cond ""] \"] {*}$tables]
+    }
+    return $groups
+}
+
+namespace eval ::char_test {
+
+test char-10.1 {an arc of three side states is written as the slowest state without when and each state with its when and sdf_cond} -body {
+    join [side_groups] \n
+} -result {{} {} {0.5 0.51 0.52 0.53} {0.6 0.61 0.62 0.63} {0.22 0.22 0.34 1.64} {0.203 0.203 0.303 1.603}
+!A1&!A2 {A1 == 1'b0 && A2 == 1'b0} {0.5 0.51 0.4 0.41} {0.2 0.21 0.22 0.23} {0.22 0.22 0.32 1.62} {0.202 0.202 0.302 1.602}
+!A1&A2 {A1 == 1'b0 && A2 == 1'b1} {0.3 0.31 0.32 0.33} {0.6 0.61 0.62 0.63} {0.23 0.23 0.33 1.63} {0.203 0.203 0.303 1.603}
+A1&!A2 {A1 == 1'b1 && A2 == 1'b0} {0.45 0.46 0.52 0.53} {0.25 0.26 0.27 0.28} {0.24 0.24 0.34 1.64} {0.204 0.204 0.304 1.604}}
+
+test char-10.2 {an arc of one side state has a single group without when} -body {
+    variable facts
+    variable side_grid
+    set cell_interface [side_interface]
+    set candidates [dict create A1 {fitted {rise 0.002 fall 0.003}} A2 {fitted {rise 0.002 fall 0.003}} \
+        B1 {fitted {rise 0.002 fall 0.003}}]
+    set measured [::wobbit::char::tables $facts $cell_interface $side_grid [side_results] $candidates]
+    set output [::wobbit::char::pin_group $cell_interface $measured \
+        [::wobbit::liberty::group pin Y {}] {}]
+    lmap timing [::wobbit::liberty::children $output timing] {
+        list [::wobbit::liberty::attribute $timing related_pin] [::wobbit::liberty::attribute $timing when ""]
+    }
+} -result {{A1 {}} {A2 {}} {B1 {}} {B1 !A1&!A2} {B1 !A1&A2} {B1 A1&!A2}}
+
+test char-10.3 {side states as when and as sdf_cond} -body {
+    list [::wobbit::char::when_text {A1 0 A2 1}] [::wobbit::char::sdf_cond_text {A1 0 A2 1}] \
+        [::wobbit::char::when_text {B 1}] [::wobbit::char::sdf_cond_text {B 1}]
+} -result {!A1&A2 {A1 == 1'b0 && A2 == 1'b1} B {B == 1'b1}}
+
+}

@@ -92,6 +92,29 @@ test compare-1.5 {the range of an arc is the same whichever order its changes co
     }
 } -match glob -result {{wobbit_cell * cell_rise * -10.00 * +20.00 * -1.00 * +2.00} {wobbit_cell * cell_rise * -10.00 * +20.00 * -1.00 * +2.00}}
 
+# The made-up cell with a second group of A whose when is !B and whose
+# cell_rise at (0.1, 0.01) is 0.071 instead of 0.070
+proc ::compare_test::conditional {} {
+    variable text
+    set lines [split $text \n]
+    set first [lsearch -glob $lines "*timing () \{*"]
+    set last [expr {$first + 7}]
+    set group [lrange $lines $first $last]
+    set group [linsert $group 3 {        when : "!B" ;}]
+    set group [string map {"0.030, 0.070" "0.030, 0.071"} [join $group \n]]
+    return [::wobbit::liberty::parse [join [linsert $lines [expr {$last + 1}] $group] \n] conditional]
+}
+
+test compare-1.6 {a group with a when that the old library lacks is compared with its group without when, and else with its own} -body {
+    set new [conditional]
+    lmap old [list [library] $new] {
+        lmap entry [::wobbit::compare::tables $old $new] {
+            expr {[dict get $entry change_ps] != 0 ? [list [dict get $entry arc] [dict get $entry quantity] \
+                [format %.4f [dict get $entry change_ps]]] : [continue]}
+        }
+    }
+} -result {{{{A negative_unate when !B} cell_rise 1.0000}} {}}
+
 }
 
 namespace delete ::compare_test

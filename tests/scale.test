@@ -278,6 +278,53 @@ test scale-4.4 {a21oi_2 B1 takes the slowest side state of the die at each entry
     list [llength $members] $wrong
 } -result {3 0}
 
+test scale-4.11 {each B1 side state's group of a die library holds that state's die tables, and the group without when the slowest} -body {
+    set context [context]
+    set cell sky130_fd_sc_hd__a21oi_2
+    set plan [dict get $context plans $cell]
+    set die [::wobbit::scale::die_cell [dict get $context facts] $plan 45 -52]
+    set library [::wobbit::scale::context_library $context w2 45 -52]
+    set output [::wobbit::liberty::child [::wobbit::liberty::child $library cell $cell] pin Y]
+    set found {}
+    foreach timing [::wobbit::liberty::children $output timing] {
+        if {[string trim [::wobbit::liberty::attribute $timing related_pin] \"] ne "B1"} {
+            continue
+        }
+        set when [string trim [::wobbit::liberty::attribute $timing when ""] \"]
+        set wanted [dict get $die tables {B1 negative_unate}]
+        foreach member [dict get $plan arcs {B1 negative_unate}] {
+            if {[dict get $plan states $member when] eq $when} {
+                set wanted [dict get $die states $member]
+            }
+        }
+        set worst 0.0
+        foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+            set values [dict get [::wobbit::liberty::table [lindex [::wobbit::liberty::children $timing $quantity] 0]] values]
+            foreach row $values wanted_row [dict get $wanted $quantity] {
+                foreach value $row other $wanted_row {
+                    set worst [expr {max($worst, abs($value - $other) / abs($other))}]
+                }
+            }
+        }
+        lappend found [list $when [expr {$worst < 1e-6}]]
+    }
+    set found
+} -result {{{} 1} {!A1&!A2 1} {!A1&A2 1} {A1&!A2 1}}
+
+test scale-4.12 {a library whose side-state group disagrees with the per-state library fails} -body {
+    set context [context]
+    set cell sky130_fd_sc_hd__a21oi_2
+    set text [::wobbit::spice::read_text [::wobbit::build::library_path $corner]]
+    set start [string first {when : "!A1&A2"} $text]
+    regexp -start $start -indices {values \("([0-9.e-]+),} $text -> span
+    set first [string range $text {*}$span]
+    set changed [string replace $text {*}$span [expr {$first * 1.01}]]
+    set group [::wobbit::liberty::child [::wobbit::liberty::parse $changed changed] cell $cell]
+    set state_cell [::wobbit::liberty::child [::wobbit::liberty::read [::wobbit::build::state_path $corner $cell]] cell $cell]
+    set entries [::wobbit::rings::read_sens [file join $::wobbit_root build sens $corner.sens]]
+    failure {::wobbit::scale::cell_plan [dict get $context interfaces $cell] $group $state_cell $entries {linear linear}}
+} -match glob -result {sky130_fd_sc_hd__a21oi_2 B1 (negative_unate) when !A1&A2 cell_rise at 0.01 and 0.0005 is * in the library, but its arc-state in the per-state library gives *}
+
 test scale-4.5 {a per-state library that disagrees with the library fails} -body {
     set context [context]
     set cell $inv

@@ -267,7 +267,7 @@ proc ::unseen_test::judged_cell {} {
 # for these numbers: 0.001 / 0.00255, 0.02 / 0.0065, 0, 0.003 / 0.01765.
 proc ::unseen_test::judged {errors transitions} {
     set facts {time_unit 1e-9 default_max_transition 1.5}
-    set cell_interface {name sky130_fd_sc_hd__inv_1}
+    set cell_interface {name sky130_fd_sc_hd__inv_1 states {{pin A side {} sense negative_unate}}}
     set plan [dict create points {p q r} owners {{{A negative_unate} 0.2 0.02}} limit_first 1 max_capacitance 0.14]
     set result [dict create]
     foreach quantity {cell_rise cell_fall rise_transition fall_transition} centre {0.05 0.15 0.25 0.35} error $errors {
@@ -294,5 +294,80 @@ test unseen-5.2 {max_capacitance takes the slower run, in both orders} -body {
 test unseen-5.3 {a result missing for a point fails} -body {
     judged {0 0 0 0} {1.5}
 } -returnCodes error -match glob -result {2 results for 3 unseen points}
+
+# SIDE STATES
+
+# An a21oi-like cell whose B1 arc has the side states A1A2 = 00, 01 and 10:
+# a group without when and one group per state, every group's tables flat
+# at its own value (ns), each quantity offset by 0.1 ns from the one before
+proc ::unseen_test::states_cell {values {whens {"" !A1&!A2 !A1&A2 A1&!A2}}} {
+    set body {}
+    foreach when $whens value $values {
+        set timing [list [::wobbit::liberty::simple related_pin B1 1] \
+            [::wobbit::liberty::simple timing_sense negative_unate]]
+        if {$when ne ""} {
+            lappend timing [::wobbit::liberty::simple when $when 1]
+        }
+        foreach quantity {cell_rise cell_fall rise_transition fall_transition} offset {0.0 0.1 0.2 0.3} {
+            set flat [expr {$value + $offset}]
+            lappend timing [::wobbit::liberty::table_group $quantity wobbit_test {0.1 0.3} {0.01 0.03} \
+                [list [list $flat $flat] [list $flat $flat]]]
+        }
+        lappend body [::wobbit::liberty::group timing {} $timing]
+    }
+    set pin [::wobbit::liberty::group pin Y $body]
+    return [::wobbit::liberty::group cell made_up_a21oi [list $pin]]
+}
+
+# Entries of the B1 arc at one point, the runs of the three states giving
+# RUNS (ns, each quantity offset as the tables are), as {arc quantity ratio}
+proc ::unseen_test::state_entries {cell runs} {
+    set cell_interface [dict create name made_up_a21oi states [list \
+        {pin A1 side {A2 1 B1 0} sense negative_unate} \
+        {pin B1 side {A1 0 A2 0} sense negative_unate} \
+        {pin B1 side {A1 0 A2 1} sense negative_unate} \
+        {pin B1 side {A1 1 A2 0} sense negative_unate}]]
+    set owners {}
+    set results {}
+    foreach run $runs {
+        lappend owners {{B1 negative_unate} 0.2 0.02}
+        set result [dict create]
+        foreach quantity {cell_rise cell_fall rise_transition fall_transition} offset {0.0 0.1 0.2 0.3} {
+            dict set result $quantity [expr {($run + $offset) * 1e-9}]
+        }
+        lappend results $result
+    }
+    lmap entry [::wobbit::unseen::judge_entries {time_unit 1e-9} $cell_interface $cell $owners $results] {
+        list [dict get $entry arc] [dict get $entry quantity] [format %.3f [dict get $entry ratio]]
+    }
+}
+
+test unseen-6.1 {the group without when is held to the slowest run and each state's group to its own run} -body {
+    set entries [state_entries [states_cell {0.08 0.05 0.06 0.08}] {0.05 0.06 0.08}]
+    list [llength $entries] [lsort -unique [lmap entry $entries {lindex $entry 2}]] \
+        [lsort -unique [lmap entry $entries {lindex $entry 0}]]
+} -result {16 0.000 {{B1 negative_unate} {B1 negative_unate when !A1&!A2} {B1 negative_unate when !A1&A2} {B1 negative_unate when A1&!A2}}}
+
+# Runs of 00 and 10 swapped: the two states' groups miss by 30 ps against
+# bounds of 4 ps (5 % of an 80 ps run) and 2.5 ps (a 50 ps run), and the
+# slowest is the same
+test unseen-6.2 {runs given to the wrong states show as errors of those states' groups} -body {
+    set entries [state_entries [states_cell {0.08 0.05 0.06 0.08}] {0.08 0.06 0.05}]
+    lmap entry $entries {expr {[lindex $entry 1] eq "cell_rise" ? $entry : [continue]}}
+} -result {{{B1 negative_unate} cell_rise 0.000} {{B1 negative_unate when !A1&!A2} cell_rise 7.500} {{B1 negative_unate when !A1&A2} cell_rise 0.000} {{B1 negative_unate when A1&!A2} cell_rise 12.000}}
+
+# 00's group 2.01 ps and 1.99 ps off a run of 30 ps, above and below it
+test unseen-6.3 {a state's group just past and just inside its 2 ps bound, on both signs} -body {
+    lmap table {0.03201 0.02799 0.03199 0.02801} {
+        set entries [state_entries [states_cell [list 0.08 $table 0.06 0.08]] {0.03 0.06 0.08}]
+        lindex [lsearch -inline -index 0 $entries {B1 negative_unate when !A1&!A2}] 2
+    }
+} -result {1.005 1.005 0.995 0.995}
+
+test unseen-6.4 {a state without its own group, or a point short of one state's run, fails} -body {
+    set results {}
+    lappend results [catch {state_entries [states_cell {0.08 0.05 0.08} {"" !A1&!A2 A1&!A2}] {0.05 0.06 0.08}} message] $message
+    lappend results [catch {state_entries [states_cell {0.08 0.05 0.06 0.08}] {0.05 0.06}} message] $message
+} -result {1 {no cell_rise table for B1 (negative_unate) when !A1&A2} 1 {2 runs of B1 (negative_unate) at 0.2 and 0.02 for its 3 side states}}
 
 }

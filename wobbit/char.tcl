@@ -1051,23 +1051,49 @@ proc ::wobbit::char::pin_group {cell_interface measured pin kept} {
     lappend body [::wobbit::liberty::simple max_capacitance [$number [dict get $measured max_capacitance]]]
     set cell [dict get $cell_interface name]
     set grid [dict get $measured grid]
+    set arcs [arcs $cell_interface]
     dict for {arc tables} [dict get $measured tables] {
         lassign $arc related sense
-        set timing [list [::wobbit::liberty::simple related_pin $related 1] \
-            [::wobbit::liberty::simple timing_sense $sense] \
-            [::wobbit::liberty::simple timing_type combinational]]
-        foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
-            lappend timing [::wobbit::liberty::table_group $quantity [template_name $cell] \
-                [dict get $grid slew] [dict get $grid load] [dict get $tables $quantity]]
+        lappend body [timing_group $cell $grid $related $sense {} $tables]
+
+        # A tied side state is timed by its own group, and the group without
+        # when, the slowest state, stays for side inputs that logic drives
+        set members [dict get $arcs $arc]
+        if {[llength $members] > 1} {
+            foreach member $members {
+                lappend body [timing_group $cell $grid $related $sense \
+                    [dict get [lindex [dict get $cell_interface states] $member] side] [dict get $measured states $member]]
+            }
         }
-        lappend body [::wobbit::liberty::group timing {} $timing]
     }
     return [::wobbit::liberty::group pin [list $name] $body]
+}
+
+# A combinational timing group of the four TABLES, with when and sdf_cond
+# of SIDE unless it is empty
+proc ::wobbit::char::timing_group {cell grid related sense side tables} {
+    set timing [list [::wobbit::liberty::simple related_pin $related 1] \
+        [::wobbit::liberty::simple timing_sense $sense] \
+        [::wobbit::liberty::simple timing_type combinational]]
+    if {[dict size $side]} {
+        lappend timing [::wobbit::liberty::simple when [when_text $side] 1] \
+            [::wobbit::liberty::simple sdf_cond [sdf_cond_text $side] 1]
+    }
+    foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
+        lappend timing [::wobbit::liberty::table_group $quantity [template_name $cell] \
+            [dict get $grid slew] [dict get $grid load] [dict get $tables $quantity]]
+    }
+    return [::wobbit::liberty::group timing {} $timing]
 }
 
 # A side state as a when condition, {A1 0 A2 1} as !A1&A2
 proc ::wobbit::char::when_text {side} {
     return [join [lmap {pin value} $side {expr {$value ? $pin : "!$pin"}}] &]
+}
+
+# The same as an SDF condition, {A1 0 A2 1} as A1 == 1'b0 && A2 == 1'b1
+proc ::wobbit::char::sdf_cond_text {side} {
+    return [join [lmap {pin value} $side {format "%s == 1'b%d" $pin $value}] " && "]
 }
 
 # The arc-states of a measured cell, each as a timing group of its own with
@@ -1080,17 +1106,8 @@ proc ::wobbit::char::state_library {facts name measured cell_interface} {
     set body [list [::wobbit::liberty::simple direction output]]
     set index 0
     foreach state [dict get $cell_interface states] {
-        set timing [list [::wobbit::liberty::simple related_pin [dict get $state pin] 1] \
-            [::wobbit::liberty::simple timing_sense [dict get $state sense]] \
-            [::wobbit::liberty::simple timing_type combinational]]
-        if {[dict size [dict get $state side]]} {
-            lappend timing [::wobbit::liberty::simple when [when_text [dict get $state side]] 1]
-        }
-        foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
-            lappend timing [::wobbit::liberty::table_group $quantity [template_name $cell] \
-                [dict get $grid slew] [dict get $grid load] [dict get $measured states $index $quantity]]
-        }
-        lappend body [::wobbit::liberty::group timing {} $timing]
+        lappend body [timing_group $cell $grid [dict get $state pin] [dict get $state sense] \
+            [dict get $state side] [dict get $measured states $index]]
         incr index
     }
     set cell_group [::wobbit::liberty::group cell [list $cell] \

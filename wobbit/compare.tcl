@@ -7,11 +7,12 @@ namespace eval ::wobbit::compare {
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# Every timing table value of NEW against OLD at the same cell, arc and
-# quantity. Where the indexes differ, OLD is interpolated at NEW's points.
-# A cell, arc or table of NEW that OLD lacks fails, and so does an arc of
-# NEW with two tables of one quantity. Cells that only OLD has are passed
-# over.
+# Every timing table value of NEW against OLD at the same cell, arc, when
+# and quantity. Where the indexes differ, OLD is interpolated at NEW's
+# points, and a group of NEW with a when that OLD lacks is compared with
+# OLD's group without when, which OpenSTA takes in every side state. A
+# cell, arc or table of NEW that OLD lacks fails, and so does an arc of NEW
+# with two tables of one quantity. Cells that only OLD has are passed over.
 proc ::wobbit::compare::tables {old new} {
     variable quantities
     set units [lmap library [list $old $new] {
@@ -31,13 +32,15 @@ proc ::wobbit::compare::tables {old new} {
             foreach timing [::wobbit::liberty::children $pin timing] {
                 set related [string trim [::wobbit::liberty::attribute $timing related_pin] \"]
                 set sense [::wobbit::liberty::attribute $timing timing_sense]
+                set when [string trim [::wobbit::liberty::attribute $timing when ""] \"]
+                set arc [expr {$when eq "" ? "$related $sense" : "$related $sense when $when"}]
                 foreach quantity $quantities {
                     set groups [::wobbit::liberty::children $timing $quantity]
                     if {[llength $groups] != 1} {
-                        error "$name $related $sense has [llength $groups] $quantity tables"
+                        error "$name $arc has [llength $groups] $quantity tables"
                     }
                     set table [::wobbit::liberty::table [lindex $groups 0] $new]
-                    set before [::wobbit::unseen::timing_table $old_cell $related $sense $quantity]
+                    set before [old_table $old_cell $related $sense $when $quantity]
                     set row 0
                     foreach slew [dict get $table index_1] {
                         set column 0
@@ -45,7 +48,7 @@ proc ::wobbit::compare::tables {old new} {
                             set value [lindex [dict get $table values] $row $column]
                             set earlier [::wobbit::liberty::interpolate $before $slew $load]
                             set change [expr {($value - $earlier) * $time}]
-                            lappend entries [dict create cell $name arc "$related $sense" quantity $quantity \
+                            lappend entries [dict create cell $name arc $arc quantity $quantity \
                                 slew $slew load $load change_ps $change \
                                 change_pct [expr {100.0 * ($value - $earlier) / max(abs($earlier), 1e-12)}]]
                             incr column
@@ -62,6 +65,13 @@ proc ::wobbit::compare::tables {old new} {
     return $entries
 }
 
+proc ::wobbit::compare::old_table {old_cell related sense when quantity} {
+    if {$when ne "" && ![llength [::wobbit::unseen::timing_group $old_cell $related $sense $when]]} {
+        set when ""
+    }
+    return [::wobbit::unseen::timing_table $old_cell $related $sense $quantity $when]
+}
+
 proc ::wobbit::compare::report_lines {entries old_path new_path} {
     variable quantities
     set lines [list "Timing tables of $new_path against $old_path, [llength $entries] values" ""]
@@ -72,7 +82,7 @@ proc ::wobbit::compare::report_lines {entries old_path new_path} {
         lappend lines {*}[::wobbit::report::signed [lmap entry $chosen {dict get $entry change_ps}] \
             {-2 -1 -0.2 0.2 1 2 5} "$quantity change (ps)"] ""
     }
-    lappend lines [format "%-26s %-22s %-16s %9s %9s %9s %9s" cell arc quantity "min %" "max %" "min ps" "max ps"]
+    lappend lines [format "%-26s %-34s %-16s %9s %9s %9s %9s" cell arc quantity "min %" "max %" "min ps" "max ps"]
     set groups [dict create]
     foreach entry $entries {
         dict lappend groups [list [dict get $entry cell] [dict get $entry arc] [dict get $entry quantity]] $entry
@@ -81,7 +91,7 @@ proc ::wobbit::compare::report_lines {entries old_path new_path} {
         lassign $key cell arc quantity
         set percents [lmap entry $members {dict get $entry change_pct}]
         set picoseconds [lmap entry $members {dict get $entry change_ps}]
-        lappend lines [format "%-26s %-22s %-16s %+9.2f %+9.2f %+9.2f %+9.2f" $cell $arc $quantity \
+        lappend lines [format "%-26s %-34s %-16s %+9.2f %+9.2f %+9.2f %+9.2f" $cell $arc $quantity \
             [tcl::mathfunc::min {*}$percents] [tcl::mathfunc::max {*}$percents] \
             [tcl::mathfunc::min {*}$picoseconds] [tcl::mathfunc::max {*}$picoseconds]]
     }

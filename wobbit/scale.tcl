@@ -147,15 +147,15 @@ proc ::wobbit::scale::state_timing {state_cell cell_interface state} {
     error "the per-state library of [dict get $cell_interface name] has no timing group of [::wobbit::char::state_text $state]"
 }
 
-proc ::wobbit::scale::library_timing {cell_group cell_interface related sense} {
-    set output [::wobbit::liberty::child $cell_group pin [dict get $cell_interface output]]
-    foreach timing [::wobbit::liberty::children $output timing] {
-        if {[string trim [::wobbit::liberty::attribute $timing related_pin ""] \"] eq $related
-                && [::wobbit::liberty::attribute $timing timing_sense ""] eq $sense} {
-            return $timing
-        }
+# The library's timing group of RELATED and SENSE whose when is WHEN, or the
+# one without when if WHEN is empty
+proc ::wobbit::scale::library_timing {cell_group cell_interface related sense {when ""}} {
+    set timing [::wobbit::unseen::timing_group $cell_group $related $sense $when]
+    if {![llength $timing]} {
+        set condition [expr {$when eq "" ? "" : " when $when"}]
+        error "the library's [dict get $cell_interface name] has no timing group of $related ($sense)$condition"
     }
-    error "the library's [dict get $cell_interface name] has no timing group of $related ($sense)"
+    return $timing
 }
 
 proc ::wobbit::scale::quantity_table {timing quantity label} {
@@ -180,9 +180,11 @@ proc ::wobbit::scale::same_axis {got wanted} {
 
 # Everything a die of one cell needs that does not depend on the offsets:
 # its grid, its arcs with their member states, each arc-state's nominal
-# tables and the five coefficients of each quantity at every entry. The
-# slowest member at each entry must give the library's own value, so that
-# the per-state library and the library are known to come from one build.
+# tables, its when and the five coefficients of each quantity at every
+# entry. The slowest member at each entry must give the value of the
+# library's group without when, and where an arc has several side states,
+# each state's own tables must be those of its group, so that the per-state
+# library and the library are known to come from one build.
 proc ::wobbit::scale::cell_plan {cell_interface cell_group state_cell entries axes} {
     variable quantities
     set cell [dict get $cell_interface name]
@@ -217,6 +219,7 @@ proc ::wobbit::scale::cell_plan {cell_interface cell_group state_cell entries ax
                 error "per-state $label $quantity has other indexes than the library"
             }
             dict set states $index nominal $quantity [dict get $table values]
+            dict set states $index when [::wobbit::char::when_text [dict get $state side]]
 
             set tables [coefficient_tables $entries $cell_interface $state $quantity $axes]
             set first [lindex $tables 0]
@@ -244,7 +247,7 @@ proc ::wobbit::scale::cell_plan {cell_interface cell_group state_cell entries ax
                 foreach quantity $quantities {
                     set value [lindex [dict get $nominal $arc $quantity] $row $column]
                     set slowest [dict get $chosen $quantity]
-                    if {abs($value - $slowest) > 1e-6 * max(abs($value), abs($slowest)) + 1e-12} {
+                    if {![same_value $value $slowest]} {
                         error "$cell [lindex $arc 0] ([lindex $arc 1]) $quantity at [lindex $slews $row] and\
                             [lindex $loads $column] is $value in the library, but the slowest arc-state of the\
                             per-state library gives $slowest"
@@ -252,8 +255,34 @@ proc ::wobbit::scale::cell_plan {cell_interface cell_group state_cell entries ax
                 }
             }
         }
+        if {[llength $members] < 2} {
+            continue
+        }
+        lassign $arc related sense
+        foreach member $members {
+            set when [dict get $states $member when]
+            set timing [library_timing $cell_group $cell_interface $related $sense $when]
+            foreach quantity $quantities {
+                set table [quantity_table $timing $quantity "$cell $related ($sense) when $when"]
+                if {![same_axis [dict get $table index_1] $slews] || ![same_axis [dict get $table index_2] $loads]} {
+                    error "$cell $related ($sense) when $when $quantity has other indexes than the cell's first table"
+                }
+                foreach values [dict get $table values] own [dict get $states $member nominal $quantity] slew $slews {
+                    foreach value $values wanted $own load $loads {
+                        if {![same_value $value $wanted]} {
+                            error "$cell $related ($sense) when $when $quantity at $slew and $load is $value in the\
+                                library, but its arc-state in the per-state library gives $wanted"
+                        }
+                    }
+                }
+            }
+        }
     }
     return [dict create cell $cell slews $slews loads $loads arcs $arcs states $states]
+}
+
+proc ::wobbit::scale::same_value {a b} {
+    return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b)) + 1e-12}]
 }
 
 # One entry of a set of quantity tables as a result dict
@@ -385,11 +414,13 @@ proc ::wobbit::scale::die_cell_group {cell_group plan die} {
                     if {![dict exists $die tables $arc]} {
                         error "[dict get $plan cell] has no arc [lindex $arc 0] ([lindex $arc 1]) among its sensitivities"
                     }
+                    set die_tables [die_timing_tables $plan $die $arc \
+                        [string trim [::wobbit::liberty::attribute $timing when ""] \"]]
                     set timing_body {}
                     foreach table [dict get $timing body] {
                         if {[dict get $table kind] eq "group" && [dict get $table type] in $quantities} {
                             set nominal [dict get [::wobbit::liberty::table $table] values]
-                            set rows [dict get $die tables $arc [dict get $table type]]
+                            set rows [dict get $die_tables [dict get $table type]]
                             set shifts [lmap old_row $nominal new_row $rows {
                                 lmap old $old_row new $new_row {expr {$new - $old}}
                             }]
@@ -407,6 +438,20 @@ proc ::wobbit::scale::die_cell_group {cell_group plan die} {
     }
     dict set cell_group body $body
     return $cell_group
+}
+
+# The die's tables for a timing group of ARC: the slowest member's without
+# when, else those of the member state whose when is WHEN
+proc ::wobbit::scale::die_timing_tables {plan die arc when} {
+    if {$when eq ""} {
+        return [dict get $die tables $arc]
+    }
+    foreach member [dict get $plan arcs $arc] {
+        if {[dict get $plan states $member when] eq $when} {
+            return [dict get $die states $member]
+        }
+    }
+    error "[dict get $plan cell] [lindex $arc 0] ([lindex $arc 1]) has no side state for when $when"
 }
 
 # CONTEXT

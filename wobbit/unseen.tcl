@@ -77,16 +77,30 @@ proc ::wobbit::unseen::bound {measured time_unit} {
     return [expr {max($bound_pct / 100.0 * abs($measured), $bound_ps * 1e-12 / $time_unit)}]
 }
 
-proc ::wobbit::unseen::timing_table {cell_group related sense quantity} {
+# The timing group of RELATED and SENSE whose when is WHEN, or the group
+# without when if WHEN is empty. Empty if the cell has none.
+proc ::wobbit::unseen::timing_group {cell_group related sense {when ""}} {
     foreach pin [::wobbit::liberty::children $cell_group pin] {
         foreach timing [::wobbit::liberty::children $pin timing] {
-            if {[string trim [::wobbit::liberty::attribute $timing related_pin] \"] eq $related
-                    && [::wobbit::liberty::attribute $timing timing_sense] eq $sense} {
-                foreach table [::wobbit::liberty::children $timing $quantity] {
-                    return [::wobbit::liberty::table $table]
-                }
+            if {[string trim [::wobbit::liberty::attribute $timing related_pin ""] \"] eq $related
+                    && [::wobbit::liberty::attribute $timing timing_sense ""] eq $sense
+                    && [string trim [::wobbit::liberty::attribute $timing when ""] \"] eq $when} {
+                return $timing
             }
         }
+    }
+    return {}
+}
+
+proc ::wobbit::unseen::timing_table {cell_group related sense quantity {when ""}} {
+    set timing [timing_group $cell_group $related $sense $when]
+    if {[llength $timing]} {
+        foreach table [::wobbit::liberty::children $timing $quantity] {
+            return [::wobbit::liberty::table $table]
+        }
+    }
+    if {$when ne ""} {
+        error "no $quantity table for $related ($sense) when $when"
     }
     error "no $quantity table for $related ($sense)"
 }
@@ -163,30 +177,50 @@ proc ::wobbit::unseen::judge {facts cell_interface cell_group plan results} {
     return [dict create entries $entries max_capacitance $capacitance]
 }
 
-# The tables of CELL_GROUP against the slowest member run of each owner, one
-# dict per arc, point and quantity, with the error as a share of its bound
+# The tables of CELL_GROUP against the direct runs of each owner, one dict
+# per arc, point and quantity, with the error as a share of its bound. The
+# group without when is held to the slowest member run, and where an arc
+# has several side states, each state's group to that state's own run. The
+# runs of an owner come in the order of the arc's members.
 proc ::wobbit::unseen::judge_entries {facts cell_interface cell_group owners results} {
     if {[llength $results] != [llength $owners]} {
         error "[llength $results] results for [llength $owners] drawn points"
     }
     set time [dict get $facts time_unit]
+    set arcs [::wobbit::char::arcs $cell_interface]
+    set states [dict get $cell_interface states]
     set grouped [dict create]
     foreach owner $owners result $results {
         dict lappend grouped $owner $result
     }
     set entries {}
-    dict for {owner members} $grouped {
+    dict for {owner runs} $grouped {
         lassign $owner arc slew load
         lassign $arc related sense
-        set simulated [::wobbit::char::slowest $members]
-        foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
-            set table [timing_table $cell_group $related $sense $quantity]
-            set model [::wobbit::liberty::interpolate $table $slew $load]
-            set direct [expr {[dict get $simulated $quantity] / $time}]
-            set error [expr {$model - $direct}]
-            lappend entries [dict create cell [dict get $cell_interface name] arc "$related $sense" \
-                quantity $quantity slew $slew load $load model $model direct $direct \
-                error $error ratio [expr {abs($error) / [bound $direct $time]}]]
+        if {![dict exists $arcs $arc]} {
+            error "[dict get $cell_interface name] has no arc $related ($sense)"
+        }
+        set members [dict get $arcs $arc]
+        if {[llength $runs] != [llength $members]} {
+            error "[llength $runs] runs of $related ($sense) at $slew and $load for its [llength $members] side states"
+        }
+        set compared [list "" [::wobbit::char::slowest $runs]]
+        if {[llength $members] > 1} {
+            foreach member $members run $runs {
+                lappend compared [::wobbit::char::when_text [dict get [lindex $states $member] side]] $run
+            }
+        }
+        foreach {when simulated} $compared {
+            set label [expr {$when eq "" ? "$related $sense" : "$related $sense when $when"}]
+            foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+                set table [timing_table $cell_group $related $sense $quantity $when]
+                set model [::wobbit::liberty::interpolate $table $slew $load]
+                set direct [expr {[dict get $simulated $quantity] / $time}]
+                set error [expr {$model - $direct}]
+                lappend entries [dict create cell [dict get $cell_interface name] arc $label \
+                    quantity $quantity slew $slew load $load model $model direct $direct \
+                    error $error ratio [expr {abs($error) / [bound $direct $time]}]]
+            }
         }
     }
     return $entries
@@ -232,7 +266,7 @@ proc ::wobbit::unseen::report_lines {corner comparisons time_unit} {
             lappend lines {*}[::wobbit::report::histogram $ratios "error / bound, $cell"] ""
         }
     }
-    lappend lines [format "%-26s %-22s %-16s %6s %9s %9s %9s %9s %7s" cell arc quantity count "worst" "slew" "load" "error_ps" "error_%"]
+    lappend lines [format "%-26s %-34s %-16s %6s %9s %9s %9s %9s %7s" cell arc quantity count "worst" "slew" "load" "error_ps" "error_%"]
     set groups [dict create]
     foreach entry $entries {
         dict lappend groups [list [dict get $entry cell] [dict get $entry arc] [dict get $entry quantity]] $entry
@@ -240,7 +274,7 @@ proc ::wobbit::unseen::report_lines {corner comparisons time_unit} {
     set misses 0
     dict for {key members} $groups {
         set worst [::wobbit::report::worst $members ratio]
-        lappend lines [format "%-26s %-22s %-16s %6d %9.3f %9.4g %9.4g %9.3f %7.2f" \
+        lappend lines [format "%-26s %-34s %-16s %6d %9.3f %9.4g %9.4g %9.3f %7.2f" \
             [lindex $key 0] [lindex $key 1] [lindex $key 2] [llength $members] [dict get $worst ratio] \
             [dict get $worst slew] [dict get $worst load] [expr {[dict get $worst error] * $unit_ps}] \
             [expr {100.0 * [dict get $worst error] / max(abs([dict get $worst direct]), 1e-12)}]]
