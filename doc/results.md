@@ -2,11 +2,11 @@
 
 The figures below come from `.ci/run` on a clean clone, run as `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, so the worker pool had two cores. A section names the commit of its run, and where it names none the run is that of 89e6500.
 
-The latest run, of c89e7ec, was made in a clone beside the shared folder, so signoff compared the lock. It ended in `SIGNOFF PASS` with 952 tests passed and none failed, and the pending check passed with 20 rows. Its timed steps took 2754 s, about 46 minutes: build 691 s, capacitance 16 s, paths 138 s, sensitivities 647 s, rings 142 s, offsets 218 s, die check 204 s, jitter 13 s, σ_T 151 s, mapping 5 s, tests 439 s and signoff 90 s. The run of 00391a8 took 2557 s (build 720 s, sensitivities 675 s, tests 382 s), that of f975bdd 2301 s, that of 89e6500 1627 s, and that of 484204d, the last with the window, 2075 s on the same machine (build 1161 s).
+The latest run, of 6a14223, was made in a clone beside the shared folder, so signoff compared the lock. It ended in `SIGNOFF PASS` with 968 tests passed and none failed, and the pending check passed with 20 rows. Its timed steps took 1630 s, about 27 minutes: build 354 s, capacitance 8 s, paths 110 s, sensitivities 418 s, rings 79 s, offsets 119 s, die check 134 s, jitter 7 s, σ_T 89 s, mapping 3 s, tests 259 s and signoff 50 s. A clean clone of b68c9aa ran beside it, on two other cores of the same machine in the same hour, and its timed steps took 1600 s (paths 83 s, the other steps within 12 s of the new run's); its signoff failed the lock alone, because it lacks the two locked files that came later. The run of c89e7ec took 2754 s (build 691 s, paths 138 s, sensitivities 647 s, tests 439 s). The run of 00391a8 took 2557 s (build 720 s, sensitivities 675 s, tests 382 s), that of f975bdd 2301 s, that of 89e6500 1627 s, and that of 484204d, the last with the window, 2075 s on the same machine (build 1161 s).
 
 ## Sign-off
 
-`signoff run signoff/wobbit.toml` ended in `SIGNOFF PASS wobbit: 7 passed; not applicable: spec, goals` in the runs of 00391a8 and c89e7ec.
+`signoff run signoff/wobbit.toml` ended in `SIGNOFF PASS wobbit: 7 passed; not applicable: spec, goals` in the runs of 00391a8, c89e7ec and 6a14223. The table gives the run of 6a14223.
 
 | check | result |
 |---|---|
@@ -14,9 +14,9 @@ The latest run, of c89e7ec, was made in a clone beside the shared folder, so sig
 | rebuilt | `samples/wobbit__tt_025C_1v80.lib` equals the rebuilt library of six cells |
 | liberty | 22 of 22 items, no complaint from OpenSTA, Yosys read the file |
 | logic | 6 of 6 cells |
-| arcs | 124 of 124 items, at one grid point and one point between grid points per table, and pin capacitance |
-| reference | `kit_median_error_tt_plain_pct` = 9.30, the median of 11940 entries, against the bound of 25 % for plain netlists |
-| faults | `delay_at_20_80` caught by arcs, `dvtp_sign_flipped` caught by `bin/wobbit die --check 0 60` (Die libraries below), `c2c_as_period_deviation` caught by `bin/wobbit jitter --cases` at the alternating series (Jitter analyser below), 83 s for the three in the run of 00391a8 and 80 s in that of c89e7ec |
+| arcs | 148 of 148 items, at one grid point and one point between grid points per table, and pin capacitance; each a21oi_2 B1 group with a `when` is judged against its own side state |
+| reference | `kit_median_error_tt_plain_pct` = 9.40, the median of 14460 entries, against the bound of 25 % for plain netlists |
+| faults | `delay_at_20_80` caught by arcs, `dvtp_sign_flipped` caught by `bin/wobbit die --check 0 60` (Die libraries below), `c2c_as_period_deviation` caught by `bin/wobbit jitter --cases` at the alternating series (Jitter analyser below), 83 s for the three in the run of 00391a8, 80 s in that of c89e7ec and 45 s in that of 6a14223 |
 
 signoff judges the written library of the corner only. The die libraries are judged by our own check, and `plan:scale:signoff_die_corner` on the pending list says why no die corner is configured yet.
 
@@ -24,41 +24,41 @@ signoff compares capacitance only roughly (a factor of 1.35). Our own bound on i
 
 ## Our tables against the kit's
 
-`bin/wobbit reference` reads signoff's csv of every table entry beside the kit's and gives the error 100 (ours − kit) / |kit| in percent. The kit's tables come from extracted netlists and ours from the plain ones, so ours are faster at 83 % of the entries. Against the run of 484204d, the last with the window, the settled edges moved the medians by at most 0.9 point (nor3_1 `rise_transition`, which the shorter settled rises took from 9.7 to 10.6 %). Medians of the size of the error:
+`bin/wobbit reference` reads signoff's csv of every table entry beside the kit's and gives the error 100 (ours − kit) / |kit| in percent. The kit's tables come from extracted netlists and ours from the plain ones, so ours are faster at 84 % of the entries. The kit has one B1 table for a21oi_2, so signoff holds each of our three B1 side-state groups to it as well as our group without `when`. Against the run of 484204d, the last with the window, the settled edges moved the medians by at most 0.9 point (nor3_1 `rise_transition`, which the shorter settled rises took from 9.7 to 10.6 %). Medians of the size of the error in the run of 6a14223:
 
 | cell | all tables | cell_rise | cell_fall | rise_transition | fall_transition | entries |
 |---|---|---|---|---|---|---|
 | inv_1 | 11.2 | 20.5 | 12.2 | 9.3 | 6.3 | 900 |
 | nand2_2 | 5.6 | 4.3 | 8.0 | 5.2 | 6.9 | 1800 |
 | nor3_1 | 9.9 | 7.3 | 13.1 | 10.6 | 10.8 | 2520 |
-| a21oi_2 | 6.6 | 8.9 | 5.8 | 8.6 | 4.2 | 2520 |
+| a21oi_2 | 7.8 | 10.5 | 6.3 | 11.0 | 5.2 | 5040 |
 | xnor2_1 | 12.8 | 14.1 | 13.9 | 11.2 | 9.3 | 3360 |
 | clkinv_8 | 16.9 | 15.2 | 15.2 | 18.7 | 17.6 | 840 |
-| all | 9.3 | | | | | 11940 |
+| all | 9.4 | | | | | 14460 |
 
-Signed error of all 11940 entries (an error on a bin edge counts in the bin nearer zero):
+Signed error of all 14460 entries (an error on a bin edge counts in the bin nearer zero):
 
 | error (%) | below −50 | −50 to −25 | −25 to −10 | −10 to −5 | −5 to 0 | 0 to 5 | 5 to 10 | 10 to 25 | 25 to 50 | above 50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| entries | 111 | 865 | 4126 | 2401 | 2375 | 1012 | 550 | 389 | 111 | 0 |
+| entries | 177 | 1355 | 4800 | 2842 | 2924 | 1188 | 644 | 419 | 111 | 0 |
 
-The 111 entries below −50 % lie in `cell_fall` at the largest slews and smallest loads, where both delays are near zero or negative (a21oi_2 B1 at −11.2 ps against the kit's 0.18 ps is the largest share). clkinv_8 is faster than the kit at every entry, by 17 % at the median, the largest median of the six. `build/reports/reference_tt.txt` holds the histogram of each cell.
+The 177 entries below −50 % lie in `cell_fall` at the largest slews and smallest loads, where both delays are near zero or negative (a21oi_2 B1 with A1A2 = 01 at −15.4 ps against the kit's 0.18 ps is the largest share). Before the B1 side states had groups of their own, the run of 89e6500 gave 9.30 % over 11940 entries, a21oi_2 6.6 % over 2520. clkinv_8 is faster than the kit at every entry, by 17 % at the median, the largest median of the six. `build/reports/reference_tt.txt` holds the histogram of each cell.
 
 ## Unseen points
 
-`bin/wobbit build` compares every table with direct ngspice runs at 14 points per arc-state, drawn off the grid with seed 1 and the generator of drand48, with every slew and load interval hit, the last ones included. An arc with several side states (a21oi_2 B1) is run at each of its states' points in every state and compared with the slowest. The bound is 5 % of the direct value or 2 ps, whichever is larger. All 896 table values, as a share of the bound:
+`bin/wobbit build` compares every table with direct ngspice runs at 14 points per arc-state, drawn off the grid with seed 1 and the generator of drand48, with every slew and load interval hit, the last ones included. An arc with several side states (a21oi_2 B1) is run at each of its states' points in every state. Its group without `when` is compared with the slowest run, and each state's group with that state's own run. The bound is 5 % of the direct value or 2 ps, whichever is larger. All 1400 table values, as a share of the bound:
 
 | cell | values | 0 to 0.1 | 0.1 to 0.2 | 0.2 to 0.3 | 0.3 to 0.4 | 0.4 to 0.5 | over 0.5 | worst | worst at |
 |---|---|---|---|---|---|---|---|---|---|
 | inv_1 | 56 | 42 | 12 | 1 | 0 | 1 | 0 | 0.497 | cell_fall, 1.205 ns, 1.92 fF |
 | nand2_2 | 112 | 90 | 20 | 2 | 0 | 0 | 0 | 0.227 | B rise_transition, 1.123 ns, 141 fF |
 | nor3_1 | 168 | 139 | 26 | 3 | 0 | 0 | 0 | 0.225 | A cell_fall, 0.163 ns, 1.17 fF |
-| a21oi_2 | 280 | 237 | 38 | 5 | 0 | 0 | 0 | 0.270 | B1 cell_fall, 1.459 ns, 7.00 fF |
+| a21oi_2 | 784 | 622 | 139 | 23 | 0 | 0 | 0 | 0.299 | B1 with A1A2 = 01 cell_fall, 1.459 ns, 7.00 fF |
 | xnor2_1 | 224 | 210 | 13 | 1 | 0 | 0 | 0 | 0.235 | B negative_unate cell_fall, 1.201 ns, 7.33 fF |
 | clkinv_8 | 56 | 35 | 17 | 4 | 0 | 0 | 0 | 0.250 | cell_fall, 0.786 ns, 9.19 fF |
-| all | 896 | 753 | 126 | 16 | 0 | 1 | 0 | 0.497 | |
+| all | 1400 | 1138 | 227 | 34 | 0 | 1 | 0 | 0.497 | |
 
-The figures come from `.ci/run` on a clean clone of 89e6500, where the table and the direct runs both start every edge from its DC state. The worst value is inv_1 `cell_fall` at 1.205 ns and 1.922 fF, where the table gives 14.92 ps against 15.91 ps, as in the run of 91946a4. Delays near zero at large slew and small load are where the 2 ps term of the bound decides. `build/reports/unseen_tt_025C_1v80.txt` gives the worst point of each arc and table.
+The figures come from `.ci/run` on a clean clone of 6a14223, where the table and the direct runs both start every edge from its DC state. The other five cells gave the same figures as in the run of 89e6500, and the a21oi_2 groups of A1, A2 and B1 without `when` the same 280 values, worst 0.270. The worst value is inv_1 `cell_fall` at 1.205 ns and 1.922 fF, where the table gives 14.92 ps against 15.91 ps, as in the run of 91946a4. Delays near zero at large slew and small load are where the 2 ps term of the bound decides. `build/reports/unseen_tt_025C_1v80.txt` gives the worst point of each arc and table.
 
 ## max_capacitance
 
@@ -77,7 +77,8 @@ The kit's values are shown only for comparison, and none of them is used.
 
 ## Side states and senses
 
-- The B1 arc of a21oi_2 takes the slowest of A1A2 = 00, 01 and 10 at each point, separately for each output edge, with the transition of the state that gave the delay. In this run the state A1A2 = 10 was the slowest for both edges at all 225 grid points. test sidestate-1.2 runs each of the three states alone at 0.467 ns and 3.27 fF, where they differ by 3.7 % in `cell_fall` and 23 % in `cell_rise`, and the library's four entries there equal the slowest run to 7 digits.
+- The B1 arc of a21oi_2 has a timing group for each side state, A1A2 = 00, 01 and 10, holding that state's own tables with the state as `when` and `sdf_cond`, and a group without `when` that takes the slowest of the three at each point, separately for each output edge, with the transition of the state that gave the delay. In the run of 6a14223 the state A1A2 = 10 was the slowest for both edges at all 225 grid points, so the group without `when` holds the same tables as the group of 10. test sidestate-1.2 and 1.3 run each of the three states alone at 0.467 ns and 3.27 fF, where they differ by 3.7 % in `cell_fall` and 23 % in `cell_rise`. The group without `when` equals the slowest run there, and each state's group its own run, within 1e-4 of every value.
+- OpenSTA 3.1.0 switches the group without `when` off where the ties make a `when` true, and keeps every group whose `when` it cannot decide. sidestate-2.1 times `tests/cases/sidestate/states.v`, one a21oi_2 tied in each state and one with A1 driven by a port and A2 tied low, on the written library and on copies that hold one B1 group alone. Every tied stage gets its own state's delay on both edges, for max and min delay. The port-driven stage gets the slowest state's delay for max delay and the faster of 00 and 10 for min delay (sidestate-2.2), so a hold check through it is no longer timed at the slowest state.
 - xnor2_1 has four arc-states, one of each sense per pin, and the library has one timing group for each. A copy of the four with the senses swapped fails its ngspice session, because the output never makes the edge that the first delay measurement waits for (char-8.1).
 
 ## clkinv_8 at its largest load and slew
@@ -205,9 +206,9 @@ The tests step took 312 s in that run, against 209 s for 484204d and a limit of 
 
 ## Timed paths
 
-The figures of this section come from `.ci/run` on a clean clone of commit 89e6500, the first with the settled-edge library, run as above. The earlier figures, on the library of 5086ccb whose falling input edges followed a window, are given beside them.
+The figures of the first two chains come from `.ci/run` on a clean clone of commit 89e6500, the first with the settled-edge library, run as above, and the run of 6a14223 gave the same figures for both. The earlier figures, on the library of 5086ccb whose falling input edges followed a window, are given beside them. Those of the third chain come from the run of 6a14223.
 
-`bin/wobbit paths` times two six-cell chains in OpenSTA and writes the worst rise and the worst fall path of each with `write_path_spice`. `sta/chain.v` holds inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8, each a ring stage driven on its first pin with its side inputs tied. `sta/chain_b.v` takes the same cells through other pins: inv_1, xnor2_1 A with B at 1 (so it follows its input), nor3_1 C, nand2_2 B, clkinv_8 and a21oi_2 A2, with a second nand2_2 hung on the xnor2_1 output as a side load whose own output goes nowhere. Its driver and pin pairs never enter the capacitance fit. Each deck gets the kit's netlist and models, a capacitor of the end load that OpenSTA used, and a transient of its own. The path delay is measured from `in` to `out` at 50 % of the supply, as the library's thresholds say. The input slews are the smallest, middle and largest index of inv_1 (0.01, 0.2823 and 1.5 ns), and the end loads are 1, 10 and 50 fF, so each chain has 18 paths, and the command fails when one path of either chain misses 10 %. The decks of the kit's library are the same circuits, so the same ngspice runs serve both comparisons. Error of OpenSTA's arrival against ngspice, in percent:
+`bin/wobbit paths` times three chains in OpenSTA and writes the worst rise and the worst fall path of each with `write_path_spice`. `sta/chain.v` holds inv_1, nand2_2, nor3_1, a21oi_2, xnor2_1 and clkinv_8, each a ring stage driven on its first pin with its side inputs tied. `sta/chain_b.v` takes the same cells through other pins: inv_1, xnor2_1 A with B at 1 (so it follows its input), nor3_1 C, nand2_2 B, clkinv_8 and a21oi_2 A2, with a second nand2_2 hung on the xnor2_1 output as a side load whose own output goes nowhere. Its driver and pin pairs never enter the capacitance fit. Each deck gets the kit's netlist and models, a capacitor of the end load that OpenSTA used, and a transient of its own. The path delay is measured from `in` to `out` at 50 % of the supply, as the library's thresholds say. The input slews are the smallest, middle and largest index of inv_1 (0.01, 0.2823 and 1.5 ns), and the end loads are 1, 10 and 50 fF, so each chain has 18 paths, and the command fails when one path of any chain misses 10 %. The decks of the kit's library are the same circuits, so the same ngspice runs serve both comparisons. Error of OpenSTA's arrival against ngspice, in percent:
 
 `sta/chain.v`:
 
@@ -258,6 +259,37 @@ Each stage is measured in ngspice from the crossing at its input pin to the cros
 | `chain_b.v` | u6 | a21oi_2 A2 | −2.49 to −1.22 | −6.08 to −0.36 % | 0 | −3.92 to −1.84 |
 
 The settled tables brought the stacked stages closer to ngspice: nor3_1 A rising is now at most 2.97 ps fast (6.30 ps before), a21oi_2 A1 at most 2.22 ps (4.70 ps) and a21oi_2 A2 at most 2.49 ps (3.92 ps). xnor2_1's rising output into clkinv_8 A is still up to 23 ps fast in OpenSTA (−22.87, −12.28 and −4.87 ps at 1, 10 and 50 fF behind clkinv_8), and it carries the first chain's error on 15 paths, the fall paths at out. Its input is xnor2_1 A falling, whose settled `cell_rise` grew by up to 2.87 %, which took 1.4 ps off that stage's error. `bin/wobbit paths` prints every stage of every path with its error and names the stage with the largest error in ps. The earlier per-stage figures, on the `full_swing` capacitance, are under Pin capacitance below.
+
+### a21oi_2 B1 in its three side states
+
+`sta/chain_c.v` holds nand2_2 A (B at 1), three a21oi_2 stages driven on B1 with A1A2 tied at 00, 10 and 01, each driving the next one's B1, and inv_1. Its pairs of driver and pin (nand2_2 into a21oi_2 B1, a21oi_2 into a21oi_2 B1 and a21oi_2 into inv_1 A) never enter the capacitance fit. A rising input makes the 00 and 01 stages rise and the 10 stage fall, which gives the fall paths at out, and a falling input the reverse, so every state makes both output edges. Error of OpenSTA's arrival against ngspice in the run of 6a14223, in percent, beside the same decks timed on the library of b68c9aa, whose B1 arc had one group, the slowest state:
+
+| edge | slew (ns) | 1 fF | 10 fF | 50 fF | 1 fF, b68c9aa | 10 fF, b68c9aa | 50 fF, b68c9aa |
+|---|---|---|---|---|---|---|---|
+| rise | 0.01 | +3.65 | +2.34 | +1.08 | +4.16 | +2.71 | +1.25 |
+| rise | 0.2823 | +4.28 | +3.22 | +1.75 | +4.72 | +3.57 | +1.94 |
+| rise | 1.5 | +2.57 | +2.13 | +1.41 | +2.89 | +2.41 | +1.60 |
+| fall | 0.01 | +4.00 | +1.80 | +0.25 | +34.61 | +26.55 | +15.46 |
+| fall | 0.2823 | +5.35 | +3.35 | +1.47 | +28.25 | +22.70 | +14.28 |
+| fall | 1.5 | +6.95 | +4.80 | +2.49 | +29.90 | +24.32 | +15.59 |
+
+| \|error\| / 10 % | 0 to 0.2 | 0.2 to 0.4 | 0.4 to 0.6 | 0.6 to 0.8 | 0.8 to 1.0 | over 1.0 |
+|---|---|---|---|---|---|---|
+| `sta/chain_c.v`, our library | 6 | 8 | 3 | 1 | 0 | 0 |
+| `sta/chain_c.v`, the library of b68c9aa | 3 | 4 | 2 | 0 | 0 | 9 |
+| `sta/chain_c.v`, the kit's library | 0 | 1 | 1 | 2 | 0 | 14 |
+
+Stage errors over the 18 paths:
+
+| stage | cell | error (ps) | error | largest on | on the library of b68c9aa (ps) |
+|---|---|---|---|---|---|
+| u1 | nand2_2 A | +0.88 to +3.69 | +0.78 to +10.07 % | 0 of 18 paths | +0.88 to +3.69 |
+| u2 | a21oi_2 B1, 00 | −1.34 to +6.89 | −5.54 to +6.95 % | 3 | −0.89 to +40.15 |
+| u3 | a21oi_2 B1, 10 | +3.04 to +7.33 | +3.90 to +16.14 % | 15 | +3.04 to +7.33 |
+| u4 | a21oi_2 B1, 01 | −0.72 to +0.66 | −1.48 to +1.38 % | 0 | +0.48 to +19.86 |
+| u5 | inv_1 A | −3.84 to +1.81 | −2.00 to +6.96 % | 0 | −3.84 to +1.81 |
+
+On the library of b68c9aa every fall path missed 10 %, up to +34.61 %, because the rising 00 and 01 stages took the slowest state's delay, up to 40.15 ps too slow for u2 and 19.86 ps for u4. With a group for each state the worst path is +6.95 % (fall, 1.5 ns, 1 fF), where u2 rises 6.89 ps slow. The 10 stage, u3, whose group is the slowest state's on both libraries, is 3.0 to 7.3 ps slow on every path in both edges. Its load is the B1 pin of the 01 stage and its input the output of the 00 stage, and no run here separates which of the two carries that error.
 
 ## Mapping
 
@@ -425,24 +457,24 @@ The whole `.ci/run` of 0487a1c took 2500 s, about 42 minutes: build 1220 s, capa
 
 ### Check against direct runs
 
-`bin/wobbit die --check` writes the libraries of five dies and holds each to direct `delvto` runs. Every arc-state gets 14 slew and load points, drawn with seed 2301 plus its index by the generator of the unseen-point check (12 asked for, and the draw hits all 14 intervals of each axis of a 15-point grid). No point lies on a grid or sensitivity grid point. Every side state of an arc runs at every point of the arc, so a21oi_2 B1 runs its three states at 42 points. That makes 896 table values per die, each compared with the slowest direct state, delay and transition together, as a share of the bound of 5 % of the direct value or 2 ps:
+`bin/wobbit die --check` writes the libraries of five dies and holds each to direct `delvto` runs. Every arc-state gets 14 slew and load points, drawn with seed 2301 plus its index by the generator of the unseen-point check (12 asked for, and the draw hits all 14 intervals of each axis of a 15-point grid). No point lies on a grid or sensitivity grid point. Every side state of an arc runs at every point of the arc, so a21oi_2 B1 runs its three states at 42 points. The group without `when` is compared with the slowest direct state, delay and transition together, and each B1 state's group with that state's own run. That makes 1400 table values per die, given here as a share of the bound of 5 % of the direct value or 2 ps from the run of 6a14223 (the run of f975bdd had 896 values per die, before the B1 states had groups of their own, with the same worst values):
 
 | die (mV) | 0 to 0.1 | 0.1 to 0.2 | 0.2 to 0.3 | 0.3 to 0.4 | 0.4 to 0.5 | 0.5 to 0.6 | 0.6 to 0.7 | 0.7 to 0.8 | 0.8 to 0.9 | 0.9 to 1 | over 1 | worst |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| (+17, −11) | 710 | 136 | 40 | 7 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0.468 |
-| (−19, +14) | 723 | 137 | 32 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0.454 |
-| (+45, −52) | 654 | 154 | 50 | 14 | 9 | 5 | 5 | 4 | 1 | 0 | 0 | 0.808 |
-| (0, +60) | 685 | 158 | 38 | 8 | 4 | 3 | 0 | 0 | 0 | 0 | 0 | 0.570 |
-| (+60, +60) | 626 | 183 | 55 | 17 | 10 | 4 | 1 | 0 | 0 | 0 | 0 | 0.645 |
+| (+17, −11) | 1080 | 227 | 73 | 17 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0.468 |
+| (−19, +14) | 1099 | 255 | 41 | 2 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0.454 |
+| (+45, −52) | 988 | 258 | 81 | 30 | 14 | 6 | 12 | 10 | 1 | 0 | 0 | 0.808 |
+| (0, +60) | 1055 | 273 | 49 | 13 | 5 | 5 | 0 | 0 | 0 | 0 | 0 | 0.570 |
+| (+60, +60) | 952 | 292 | 106 | 25 | 17 | 7 | 1 | 0 | 0 | 0 | 0 | 0.645 |
 
-The worst value of each cell over the five dies:
+The worst value of each cell over the five dies, in the run of 6a14223:
 
 | cell | worst | die (mV) | table | slew (ns) | load (fF) | die library (ps) | direct (ps) |
 |---|---|---|---|---|---|---|---|
 | inv_1 | 0.738 | (+45, −52) | A `cell_fall` | 1.172 | 1.04 | 19.03 | 20.50 |
 | nand2_2 | 0.808 | (+45, −52) | B `cell_fall` | 1.128 | 1.06 | 51.68 | 53.85 |
 | nor3_1 | 0.522 | (+60, +60) | B `fall_transition` | 0.152 | 9.37 | 68.30 | 66.57 |
-| a21oi_2 | 0.759 | (+45, −52) | B1 `cell_fall` | 1.189 | 1.95 | 28.04 | 29.56 |
+| a21oi_2 | 0.765 | (+45, −52) | B1 with A1A2 = 00 `cell_fall` | 1.189 | 1.95 | 25.35 | 26.88 |
 | xnor2_1 | 0.491 | (0, +60) | B negative unate `rise_transition` | 0.114 | 0.74 | 55.07 | 56.45 |
 | clkinv_8 | 0.759 | (+45, −52) | A `cell_fall` | 0.960 | 3.02 | 42.15 | 43.81 |
 
