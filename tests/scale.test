@@ -311,6 +311,19 @@ test scale-4.11 {each B1 side state's group of a die library holds that state's 
     set found
 } -result {{{} 1} {!A1&!A2 1} {!A1&A2 1} {A1&!A2 1}}
 
+test scale-4.13 {a library value and a per-state value agree within 1e-6 of the larger and no further, in both orders} -body {
+    lmap pair {{1.0 1.0000009} {1.0000009 1.0} {1.0 1.0000011} {1.0000011 1.0}} {::wobbit::scale::same_value {*}$pair}
+} -result {1 1 0 0}
+
+# Two side states of one arc, each with tables of its own
+test scale-4.14 {a group takes the die tables of the state its when names, the group without when the arc's, and an unknown when fails} -body {
+    set plan [dict create cell made_up arcs {{B negative_unate} {1 2}} \
+        states {1 {when !A} 2 {when A}}]
+    set die [dict create tables {{B negative_unate} slowest} states {1 first 2 second}]
+    set found [lmap when {"" A !A} {::wobbit::scale::die_timing_tables $plan $die {B negative_unate} $when}]
+    lappend found [failure {::wobbit::scale::die_timing_tables $plan $die {B negative_unate} C}]
+} -result {slowest second first {made_up B (negative_unate) has no side state for when C}}
+
 test scale-4.12 {a library whose side-state group disagrees with the per-state library fails} -body {
     set context [context]
     set cell sky130_fd_sc_hd__a21oi_2

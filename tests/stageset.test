@@ -615,4 +615,12 @@ test stageset-11.10 {a read-back that differs fails} -body {
         [checked s0_fall_e0_vin {0 1.8 5e-11 1.8 1e-10 0 1e-9 0}] [checked s0_rise_e0_cr0 "" 1]
 } -match glob -result {{s0_rise_e0: cr1 reads back as '2e-15', not '1e-15'} ok {s0_fall_e0: vin reads back as '0 1.8 5e-11 1.8 1e-10 0 1e-9 0', not '*'} {no read-back of cr0 in s0_rise_e0}}
 
+
+test stageset-9.1 {a stage set without a chain whose pairs stay out fails before any run} -body {
+    lmap chains [list {} [list [file join $::wobbit_root sta chain.v]]] {
+        catch {::wobbit::stageset::measure {} {} {} {} $chains [file join $::wobbit_root build tests stageset]} message
+        set message
+    }
+} -result {{the stage set needs the first chain and at least one chain whose pairs stay out, not 0 chains} {the stage set needs the first chain and at least one chain whose pairs stay out, not 1 chains}}
+
 }

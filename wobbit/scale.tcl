@@ -135,16 +135,12 @@ proc ::wobbit::scale::read_sensitivities {path} {
 
 # The timing group of the per-state library that holds STATE
 proc ::wobbit::scale::state_timing {state_cell cell_interface state} {
-    set output [::wobbit::liberty::child $state_cell pin [dict get $cell_interface output]]
-    set when [::wobbit::char::when_text [dict get $state side]]
-    foreach timing [::wobbit::liberty::children $output timing] {
-        if {[string trim [::wobbit::liberty::attribute $timing related_pin ""] \"] eq [dict get $state pin]
-                && [::wobbit::liberty::attribute $timing timing_sense ""] eq [dict get $state sense]
-                && [string trim [::wobbit::liberty::attribute $timing when ""] \"] eq $when} {
-            return $timing
-        }
+    set timing [::wobbit::unseen::timing_group $state_cell [dict get $state pin] [dict get $state sense] \
+        [::wobbit::char::when_text [dict get $state side]]]
+    if {![llength $timing]} {
+        error "the per-state library of [dict get $cell_interface name] has no timing group of [::wobbit::char::state_text $state]"
     }
-    error "the per-state library of [dict get $cell_interface name] has no timing group of [::wobbit::char::state_text $state]"
+    return $timing
 }
 
 # The library's timing group of RELATED and SENSE whose when is WHEN, or the

@@ -703,6 +703,9 @@ proc ::wobbit::stageset::entries {drivers receivers set_of ladders reading outpu
 # strengths, set, entries, fitted ({cell pin edge} -> minimax result),
 # fineness and cpu.
 proc ::wobbit::stageset::measure {facts kit drivers receivers chains build {ladder_outputs ""}} {
+    if {[llength $chains] < 2} {
+        error "the stage set needs the first chain and at least one chain whose pairs stay out, not [llength $chains] chains"
+    }
     set chain_pairs [pairs [::wobbit::chain::read_netlist [lindex $chains 0] $kit]]
     set excluded {}
     foreach other [lrange $chains 1 end] {

@@ -82,8 +82,8 @@ proc ::wobbit::unseen::bound {measured time_unit} {
 proc ::wobbit::unseen::timing_group {cell_group related sense {when ""}} {
     foreach pin [::wobbit::liberty::children $cell_group pin] {
         foreach timing [::wobbit::liberty::children $pin timing] {
-            if {[string trim [::wobbit::liberty::attribute $timing related_pin ""] \"] eq $related
-                    && [::wobbit::liberty::attribute $timing timing_sense ""] eq $sense
+            if {[string trim [::wobbit::liberty::attribute $timing related_pin] \"] eq $related
+                    && [::wobbit::liberty::attribute $timing timing_sense] eq $sense
                     && [string trim [::wobbit::liberty::attribute $timing when ""] \"] eq $when} {
                 return $timing
             }
